@@ -1,0 +1,205 @@
+First-cut design note
+=====================
+
+The figures in this note come from ``make design-runs`` (design/runs.py) at the typical corner (tt,
+27 C, res and cap typical), with the gate bias held by a fixed source in place of ossel_bias so that
+the sweep sees the bias it names. Every other block is the committed schematic with its wire loads.
+
+Cell widths
+-----------
+
+The cells are sized by three limits together: their capacitance must fit the line shunts, the 4 dBm
+LO must still swing the drains, and their gate-to-drain coupling sets the LO-to-RF isolation. The
+sweep below changes the finger count of the end cells (M1, M4) and the inner cells (M2, M3) at 2 um
+a finger, with the padding recomputed so that each node keeps the same total (90 % of its shunt).
+RF is 18 GHz at -33 dBm, LO 17 GHz at 4 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - End fingers
+     - Inner fingers
+     - Bias (V)
+     - CL (dB)
+     - S11 (dB)
+     - Isolation (dB)
+   * - 8
+     - 20
+     - 0.62
+     - 10.41
+     - -19.8
+     - 33.5
+   * - 8
+     - 40
+     - 0.62
+     - 8.98
+     - -21.0
+     - 27.3
+   * - 12
+     - 30
+     - 0.62
+     - 9.08
+     - -20.2
+     - 29.5
+   * - 12
+     - 50
+     - 0.62
+     - 8.44
+     - -21.5
+     - 25.7
+   * - 16
+     - 30
+     - 0.62
+     - 8.73
+     - -20.2
+     - 28.2
+   * - 16
+     - 40
+     - 0.55
+     - 8.80
+     - -19.9
+     - 27.2
+   * - **16**
+     - **40**
+     - **0.62**
+     - **8.39**
+     - **-20.6**
+     - **26.6**
+   * - 16
+     - 40
+     - 0.70
+     - 9.91
+     - -20.9
+     - 26.2
+   * - 16
+     - 50
+     - 0.62
+     - 8.24
+     - -21.5
+     - 25.3
+
+The chosen cells are 16 fingers (32 um) at the ends and 40 fingers (80 um) inside, 224 um in all.
+Going to 50 inner fingers gains 0.15 dB and costs 1.3 dB of isolation, and the end drain of 32 um
+already takes 26 fF of the 35 fF end shunt. The whole table has 36 cases and is printed by the run.
+
+The best bias at 18 GHz with the LO on was found by hand runs of the same netlist over 0.45 to
+0.80 V: about 0.62 V at tt, 0.69 V at ss and -20 C, 0.64 V at ss and 85 C, and 0.52 V at ff and 85 C
+(res and cap at the corner's own setting). The spread follows the cells' threshold, which is what
+the replica in ossel_bias tracks.
+
+Line loss (R8)
+--------------
+
+An AC run of the whole mixer with the LO off drives one port at a time with an incident wave of
+1 V and prints the voltage at each cell node. With the gate bias at 0 V the cells are off and the
+figures show the lines and coils alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - GHz
+     - g1
+     - g2
+     - g3
+     - g4
+     - d1
+     - d2
+     - d3
+     - d4
+   * - 6
+     - -1.29
+     - -1.04
+     - -0.81
+     - -0.69
+     - 0.41
+     - 0.68
+     - 0.81
+     - 0.67
+   * - 12
+     - -1.47
+     - -1.81
+     - -1.45
+     - -1.03
+     - -1.68
+     - -1.54
+     - -0.33
+     - 0.18
+   * - 18
+     - -0.02
+     - -1.40
+     - -2.26
+     - -1.53
+     - 0.69
+     - -0.25
+     - -0.97
+     - -0.46
+   * - 24
+     - -0.20
+     - -0.43
+     - -3.06
+     - -2.61
+     - 0.88
+     - 1.00
+     - -1.51
+     - -1.61
+   * - 30
+     - -1.24
+     - 0.06
+     - -2.78
+     - -3.74
+     - -0.15
+     - 1.78
+     - -1.73
+     - -2.83
+
+At 30 GHz the last gate sees 3.7 dB less than the incident wave and the last drain 2.8 dB less,
+which is the coil loss and ripple that the budget of R8 expects. With the gate bias at 0.62 V and
+the LO off the channels conduct at zero drain voltage and the drain line loses 10 to 20 dB to d4;
+the run prints that case too. Under the LO the pump bench gives the real drain swings (below).
+
+Coil model (R10)
+----------------
+
+At RF 30 GHz and LO 29 GHz the committed coil model (parallel resistance for Q = 10 at the
+frequency the coil carries, series resistance for Q = 10 at 1 GHz) gives a conversion loss of
+8.26 dB, S11 of -14.2 dB and isolation of 23.7 dB. A plain series resistance for Q = 10 at the
+carried frequency gives 8.67 dB, -14.9 dB and 23.3 dB. The 0.4 dB difference is the LO-frequency
+resistance that the plain model puts in the IF path.
+
+LO drive (R2, R9)
+-----------------
+
+``signoff sim signoff/ossel_mixer.toml pump --corner tt`` with the LO alone at 4 dBm gives the drain
+swings below (peak volts).
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO (GHz)
+     - d1
+     - d2
+     - d3
+     - d4
+     - LO match (dB)
+   * - 5
+     - 0.25
+     - 0.22
+     - 0.20
+     - 0.19
+     - -7.2
+   * - 17
+     - 0.42
+     - 0.30
+     - 0.16
+     - 0.16
+     - -11.1
+   * - 29
+     - 0.44
+     - 0.32
+     - 0.11
+     - 0.07
+     - -15.0
+
+The first two cells take most of the LO above 17 GHz (0.72 and 0.64 mW of the 2.5 mW at 17 GHz),
+so the last two convert less. The conversion loss still meets its rows, but this is where the next
+iteration gains most: a tapered bias or smaller inner cells at the line's far end.

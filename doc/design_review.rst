@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working by hand and
+nodal calculation on the kit's model cards. A second reading of the plan added two cases (S1 and
+S2). The table keeps each failing case, its severity, the fix and the run that covers it. Figures
+named here come from the first cut at the typical corner unless the run says otherwise; the design
+note (doc/design_note.rst) holds the full tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R1
+     - At 1 GHz a plain DC block at the LO port hangs the LO source beside the IF filter and takes
+       0.7 to 3.9 dB of the IF; a plain d4 termination doubles that.
+     - serious
+     - HPin and HPterm high-pass sections, 300 ohm into each at 1 GHz at cap wcs.
+     - conversion bench prints ``if_in_lo_source_*`` and ``if_in_rlt_*`` at every corner. At tt
+       the IF in the LO source is 34 to 43 dB and in Rlt 40 to 50 dB below the IF port. Met.
+   * - R2
+     - An open far end of the drain line reflects the LO; drains at 5 GHz swing to nearly 1 V.
+     - serious
+     - Rlt through HPterm from the first cut.
+     - pump bench (LO alone at 5, 17, 29 GHz) prints the drain swing, the LO match and each cell's
+       LO power at every corner through the stretch row lo_return_loss. No drain swings above
+       0.45 V at tt. The LO match is -7.2 dB at 5 GHz at tt and worse at fast (see R9).
+   * - R3
+     - Rectified LO current lifts the drain line by 80 to 270 mV and moves the best bias.
+     - serious
+     - Lifdc across Cif returns the DC to VSS, Cifo AC-couples the IF port, trim centred with the
+       LO on.
+     - conversion bench prints ``d4_mean_*`` and ``if_dc_*``. At tt d4 sits at 24 to 33 mV and
+       the IF load carries no DC. The code sweep of loss with the LO on belongs to the trim work
+       and is open.
+   * - R4
+     - LO-to-RF coupling is the overlap plus a third of the channel capacitance, so isolation
+       falls under 15 dB for 250 to 300 um of cells.
+     - serious
+     - Terminated drain line, total width capped by isolation.
+     - width sweep in the design note, match bench at every corner (row lo_rf_isolation). With
+       224 um of cells the least isolation is 21 dB at tt.
+   * - R5
+     - A plain beta multiplier's I times R step varies 0.6 to 1.6 times over corners, so 4 bits
+       cannot hold both range and step.
+     - serious
+     - Ladder current derived to track the spread of the best bias.
+     - bias bench prints every code's VB, the smallest and largest step and the range at every
+       corner. See doc/bias.rst for the figures and what is still open.
+   * - R6
+     - The start-up bench can pass without a start-up circuit, or from a stuck generator.
+     - serious
+     - Worse of a 200 us ramp and the zero-current state, reference from a separate operating
+       point, transient fallback off.
+     - startup bench at every corner (row bias_startup). The planted fault that removes the
+       start-up device is open.
+   * - R7
+     - A trim row fitted only over the code range cannot see a range shortfall.
+     - serious
+     - Fit 100 mV beyond both ends, no value near the fitted edge, 16 strictly rising codes.
+     - trim row and its planted fault. Not built yet, listed in signoff/pending.
+   * - R8
+     - Coil loss and phase spread take 1.9 to 2.8 dB at 30 GHz and tilt flatness.
+     - serious
+     - Budget rebalanced to 7 dB of mixing.
+     - cl_30g and flatness at every corner, and the passive line run in the design note. At tt
+       cl_30g is 8.3 dB and flatness 1.1 dB.
+   * - R9
+     - 4 dBm cannot pump cells sized to the capacitance budget alone.
+     - serious
+     - Cells sized by LO drive and isolation as well, padding makes up the shunts.
+     - width sweep in the design note and the pump bench. The drains after the inner cells still
+       see little LO above 17 GHz (0.16 V at d4 at 17 GHz at tt); conversion loss meets its row
+       regardless, and the figures are kept in the design note.
+   * - R10
+     - A series resistance for Q = 10 at the LO puts LO-frequency loss on the IF.
+     - minor
+     - Parallel resistance for Q = 10 at the carried frequency, series for Q = 10 at 1 GHz.
+     - coil comparison in the design note: 8.26 dB against 8.67 dB at 30 GHz at tt.
+   * - R11
+     - Kind models runs no DRC, LVS or extraction.
+     - serious
+     - A configuration of kind analog for each drawn block.
+     - Not built yet: no block is drawn. Listed in signoff/pending.
+   * - R12
+     - Drain voltages reach 1.42 to 1.49 V at 7 dBm of LO with an open far end.
+     - serious
+     - Terminations of R2, DC return of R3, a project row.
+     - stress bench, project row device_voltage (1.32 V) at every corner. At tt the largest pair
+       is gate to drain, 1.08 V at 29 GHz.
+   * - R13
+     - Capacitors at cap bcs and thin margins on Cdcb, the d1 shunt, the IF rejection and S11.
+     - minor
+     - Capacitors sized at cap bcs, top plates toward the line nodes, margins tracked.
+     - match bench, and the conversion bench prints the IF filter's own 5 GHz rejection
+       (``if_filter_rejection_5g_db``) at every corner. Plate parasitics wait for extraction.
+   * - R14
+     - 190 to 290 transients of up to a minute each approach the 30 minute aim.
+     - minor
+     - Short match transients, no repeated work, run time printed.
+     - .ci/run prints the wall time. A transient of the whole mixer takes about 5 s here, so the
+       whole sign-off run takes minutes.
+   * - S1
+     - The assembled core is never drawn, checked or extracted, so a swapped code pin or the
+       wiring between leaves would go unseen.
+     - serious
+     - ossel_core gets its own layout and configuration of kind analog, and the rows run on its
+       extracted netlist with only the coils outside.
+     - Not built yet: the layout is the next work. Listed in signoff/pending.
+   * - S2
+     - Parts ship at the trimmed code, but flatness, return loss and isolation are judged only at
+       code 1000.
+     - serious
+     - Run the conversion and match benches at the code trim picks as well, and report the worse.
+     - Not built yet: it needs the trim procedure. Listed in signoff/pending.
