@@ -1,6 +1,6 @@
 """Design runs behind doc/design_note.rst: cell width sweep, passive line loss, coil model comparison.
 
-Run from the project root: python3 design/runs.py [widths|lines|coils] (all three by default).
+Run from the project root: python3 design/runs.py [junctions|widths|lines|coils] (all by default).
 Each case is one ngspice process with one thread, in build/design/.
 """
 import math
@@ -165,9 +165,23 @@ def coils():
             print(f"{label}: {loss:.2f} {s11:.1f} {isolation:.1f}")
 
 
+def junctions():
+    print("junction areas of the committed cells at an operating point (gate 0.62 V, drain 0 V)")
+    lines = [header(), leaves(), "vg g 0 dc 0.62", "vd d 0 dc 0", "x1 g d 0 ossel_cell_end", "x2 g d 0 ossel_cell_inner",
+             ".control", "op"]
+    for cell in ("x1", "x2"):
+        device = f"@n.{cell}.xm.nsg13_lv_nmos"
+        lines.append(f"print {device}[ad] {device}[as] {device}[cjd] {device}[cjs]")
+    deck = "\n".join(["* junctions", *lines, ".endc", ".end", ""])
+    run("junctions", deck)
+    for line in (BUILD / "junctions.log").read_text().split("\n"):
+        if line.startswith("@n."):
+            print(line)
+
+
 if __name__ == "__main__":
     prepare()
-    chosen = sys.argv[1:] or ["widths", "lines", "coils"]
+    chosen = sys.argv[1:] or ["junctions", "widths", "lines", "coils"]
     for step in chosen:
-        {"widths": widths, "lines": lambda: [lines(0.0), lines(0.62)], "coils": coils}[step]()
+        {"junctions": junctions, "widths": widths, "lines": lambda: [lines(0.0), lines(0.62)], "coils": coils}[step]()
         print()

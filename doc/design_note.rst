@@ -192,13 +192,13 @@ swings below (peak volts).
      - 0.30
      - 0.16
      - 0.16
-     - -11.1
+     - -11.2
    * - 29
      - 0.44
      - 0.32
      - 0.11
      - 0.07
-     - -15.0
+     - -15.1
 
 The first two cells take most of the LO above 17 GHz (0.72 and 0.64 mW of the 2.5 mW at 17 GHz),
 so the last two convert less. The conversion loss still meets its rows, but this is where the next

@@ -1,0 +1,79 @@
+# ossel-mixer
+
+ossel-mixer is a passive, drain-pumped, distributed down-conversion mixer for IHP SG13G2, built as a
+hard macro for a multiband receiver. It converts 6 to 30 GHz RF to a 1 GHz IF with 4 dBm of LO at RF
+minus 1 GHz, and its signal path draws no DC power. Four sg13_lv mixing cells sit at the shunt nodes
+of two seven-element low-pass ladders at 50 ohm and 40 GHz: a 0.5 dB Chebyshev gate line that
+carries the RF and a Butterworth drain line that carries the LO. Each cell's gate and drain
+capacitance is part of its line, with cap_cmim padding making up each shunt. The LO enters and
+leaves the drain line through high-pass sections (HPin, HPterm) that present at least 300 ohm at
+1 GHz, so the IF sees neither the LO source nor the termination. An LC T-network takes the IF from
+the far end of the drain line and returns the rectified LO current to VSS. A beta-multiplier bias
+generator with a replica device and a 4-bit rppd ladder sets the gate bias, trimmed by the code pins.
+
+```
+ RF --Cdcb-- g1 --Lg12-- g2 --Lg23-- g3 --Lg34-- g4 --Rterm-- gt --Cbyp-- VSS
+             |           |           |           |             |
+            M1          M2          M3          M4           Rfeed
+           (end)      (inner)     (inner)      (end)           |
+             |           |           |           |            VB <-- ossel_bias (VDD, TRIM[3:0])
+ LO --HPin-- d1 --Ld12-- d2 --Ld23-- d3 --Ld34-- d4 --Lif1-- ifm --Lif2-- Cifo -- IF
+                                                 |            |
+                                               HPterm     Cif || Lifdc
+                                                 |            |
+                                               Rlt          VSS
+```
+
+The coils are lumped models (Q = 10) outside the drawn core and connect between core pins.
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| RF | input | 50 ohm, 6 to 30 GHz, up to -3 dBm | DC blocked by Cdcb |
+| LO | input | 50 ohm, 5 to 29 GHz, 4 dBm (RF less 1 GHz) | DC blocked by HPin |
+| IF | output | 50 ohm, 1 GHz | AC coupled by Cifo |
+| VDD | supply | 1.08 to 1.32 V | bias generator only |
+| VSS | ground | 0 V | sources of the cells, terminations, DC return, substrate |
+| TRIM3 to TRIM0 | input | static CMOS levels from VDD | binary, a higher code gives a higher gate bias, 1000 is the default |
+
+The core (ossel_core) adds a pin at every coil terminal: G1 to G4, D1 to D4, HPI, HPT, IFM and IFO.
+
+## Use
+
+On a machine of the project's kind (ngspice, signoff and the IHP SG13G2 kit under PDK_ROOT), two
+commands do all the set-up and run the design:
+
+```
+make mix18     # the whole mixer at 18 GHz at tt: conversion loss at code 1000
+make test      # the measurement package's tests
+```
+
+Both install the Python packages they need (numpy, scipy, pytest) first. `make signoff` runs the
+whole sign-off, `make design-runs` repeats the runs behind doc/design_note.rst, and `bash .ci/run`
+is what CI runs.
+
+| Folder | Contents |
+|---|---|
+| circuit/ | one SPICE subcircuit a block; ossel_core and ossel_mixer are the levels above the leaves |
+| bench/ | ngspice testbenches and measure.py, which reads their rawfiles |
+| ossel/ | rawfile reader, tone measurement over whole periods, worst and best picks |
+| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| design/ | the design runs behind the design note |
+| doc/ | design note, bias generator, design review and design failures |
+
+## Tools
+
+The project needs ngspice (45 is used), the IHP SG13G2 kit and `signoff`, the sign-off command that
+judges every row of the specification over the corners and mismatch. Only a last line of
+`SIGNOFF PASS` from `signoff run signoff/ossel_mixer.toml` means signed off. While open items
+remain it ends in `SIGNOFF OPEN`, which lists what is still missing. Python 3 with numpy, scipy and
+pytest runs the measurement code and its tests.
+
+## Open items
+
+OPEN_ITEMS
