@@ -1,10 +1,10 @@
 PYTHON ?= python3
 CONFIG := signoff/ossel_mixer.toml
 
-.PHONY: setup test mix18 signoff design-runs clean
+.PHONY: setup test mix18 signoff design-runs crossings clean
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir --root-user-action=ignore -r requirements.txt
 
 test: setup
 	$(PYTHON) -m pytest -q
@@ -20,3 +20,10 @@ design-runs: setup
 
 clean:
 	rm -rf build spec
+
+CROSSINGS := slow_hot,fast_hot_low,slow_passives_fast,fast_passives_slow
+
+crossings: setup
+	for bench in mix18 conversion match stress bias startup; do \
+	  signoff sim design/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 || exit 1; \
+	done

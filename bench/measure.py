@@ -10,7 +10,6 @@ import ossel  # noqa: E402
 IF_FREQUENCY = 1e9
 RF_DBM = -33.0
 LO_DBM = 4.0
-STRESS_LO_DBM = 7.0
 PORT_OHMS = 50.0
 
 
@@ -22,7 +21,10 @@ def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasureError("SIGNOFF_DIR is not set, so there is no run to read")
-    return Path(folder)
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasureError(f"SIGNOFF_DIR {folder} is not a folder")
+    return folder
 
 
 def load(name):

@@ -1,4 +1,3 @@
-import os
 import re
 import sys
 from pathlib import Path
@@ -7,6 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import ossel  # noqa: E402
+from measure import MeasureError, run_folder, settled_tone  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
@@ -30,39 +30,10 @@ HELD_TOLERANCE = 1e-3
 # F_dsb = (N/R_load + 2*G*k*T0) / (2*G*k*T0) = 1 + N / (2*G*k*T0*R_load)
 
 
-class NoiseError(RuntimeError):
-    pass
-
-
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise NoiseError("SIGNOFF_DIR is not set, so there is no run to read")
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise NoiseError(f"SIGNOFF_DIR {folder} is not a folder")
-    return folder
-
-
-def settled_tone(plot, vector, frequency, periods=2, tolerance_db=0.1):
-    time = plot["time"]
-    start, stop = ossel.last_periods(time, 2 * periods)
-    middle = start + periods * ossel.IF_PERIOD
-    earlier = ossel.tone_amplitude(time, plot[vector], frequency, start, middle)
-    later = ossel.tone_amplitude(time, plot[vector], frequency, middle, stop)
-    if abs(earlier) == 0 or abs(later) == 0:
-        raise NoiseError(f"{vector} holds no tone at {frequency / 1e9:g} GHz")
-    drift = 20 * np.log10(abs(later) / abs(earlier))
-    if abs(drift) > tolerance_db:
-        raise NoiseError(f"{vector} at {frequency / 1e9:g} GHz moves by {drift:.3f} dB between the last two "
-                         f"windows of {periods} IF periods, so it has not settled")
-    return later
-
-
 def conversion_gain(plot):
     # available power of a source of open-circuit amplitude a behind R: a^2 / (8 R)
-    source = settled_tone(plot, "v(rfs)", RF_FREQUENCY)
-    output = settled_tone(plot, "v(if)", IF_FREQUENCY)
+    source = settled_tone(plot, "v(rfs)", RF_FREQUENCY, 2, 0.1)
+    output = settled_tone(plot, "v(if)", IF_FREQUENCY, 2, 0.1)
     available = abs(source) ** 2 / (8 * PORT_OHMS)
     delivered = abs(output) ** 2 / (2 * PORT_OHMS)
     return delivered / available
@@ -78,7 +49,7 @@ def check_held(plot, transient, k, path):
         wanted = float(np.interp(at, time, transient[f"v(xdut.{node})"]))
         held = float(np.real(plot[f"held_{node}"][0]))
         if not abs(held - wanted) <= HELD_TOLERANCE:
-            raise NoiseError(f"{path} holds {node} at {held:.6g} V, but the transient has {wanted:.6g} V "
+            raise MeasureError(f"{path} holds {node} at {held:.6g} V, but the transient has {wanted:.6g} V "
                              f"at phase {k} ({at * 1e9:.6g} ns)")
 
 
@@ -92,20 +63,20 @@ def frozen_noise(folder, transient):
     if set(found) != expected:
         missing = sorted(expected - set(found))
         extra = sorted(set(found) - expected)
-        raise NoiseError(f"frozen points in {folder}: missing {missing}, unexpected {extra}; "
+        raise MeasureError(f"frozen points in {folder}: missing {missing}, unexpected {extra}; "
                          f"the deck writes noise_0 to noise_{FROZEN_POINTS - 1}")
     densities = []
     for k in range(FROZEN_POINTS):
         plot = ossel.read_plot(found[k])
         if plot.npoints != 1:
-            raise NoiseError(f"{found[k]} holds {plot.npoints} frequencies, not one")
+            raise MeasureError(f"{found[k]} holds {plot.npoints} frequencies, not one")
         frequency = float(np.real(plot["frequency"][0]))
         if abs(frequency - IF_FREQUENCY) > 1e-6 * IF_FREQUENCY:
-            raise NoiseError(f"{found[k]} is at {frequency:g} Hz, not at the IF")
+            raise MeasureError(f"{found[k]} is at {frequency:g} Hz, not at the IF")
         # onoise_spectrum is in V/sqrt(Hz)
         density = float(np.real(plot["onoise_spectrum"][0])) ** 2
         if not (np.isfinite(density) and density > 0):
-            raise NoiseError(f"{found[k]} holds no usable output noise: {density!r}")
+            raise MeasureError(f"{found[k]} holds no usable output noise: {density!r}")
         check_held(plot, transient, k, found[k])
         densities.append(density)
     return np.array(densities)
@@ -113,14 +84,14 @@ def frozen_noise(folder, transient):
 
 def noise_figure_db(gain, densities):
     if not (np.isfinite(gain) and gain > 0):
-        raise NoiseError(f"conversion gain {gain!r} is not a positive number")
+        raise MeasureError(f"conversion gain {gain!r} is not a positive number")
     source = 2 * gain * BOLTZMANN * REFERENCE_KELVIN * PORT_OHMS
     return 10 * np.log10(1 + np.mean(densities) / source)
 
 
 def show(name, value):
     if not np.isfinite(value):
-        raise NoiseError(f"{name} is not a number")
+        raise MeasureError(f"{name} is not a number")
     print(f"{name} = {value:.6g}")
 
 
@@ -138,5 +109,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (NoiseError, ossel.RawFileError, ossel.ToneError, KeyError, OSError, ValueError) as error:
+    except (MeasureError, ossel.RawFileError, ossel.ToneError, KeyError, OSError, ValueError) as error:
         sys.exit(f"noise_post.py: {error}")

@@ -203,3 +203,57 @@ swings below (peak volts).
 The first two cells take most of the LO above 17 GHz (0.72 and 0.64 mW of the 2.5 mW at 17 GHz),
 so the last two convert less. The conversion loss still meets its rows, but this is where the next
 iteration gains most: a tapered bias or smaller inner cells at the line's far end.
+
+Crossings
+---------
+
+``make crossings`` runs the mixer's and the bias generator's benches once at the crossings that the
+specification's ranges allow, outside CI, through design/crossings.toml (the sign-off
+configuration with four more corners, no mismatch samples). Every row holds at all four.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Worst CL (dB)
+     - Flatness (dB)
+     - Worst S11 (dB)
+     - Least isolation (dB)
+     - Peak pair at 7 dBm (V)
+     - Steps (mV)
+     - Start-up (us)
+   * - ss, 1.08 V, 85 C, passives wcs
+     - 8.98
+     - 1.09
+     - -9.53
+     - 20.7
+     - 1.10
+     - 20.4 to 22.0
+     - 6.02
+   * - ff, 1.08 V, 85 C, passives bcs
+     - 9.22
+     - 0.67
+     - -11.5
+     - 20.2
+     - 0.95
+     - 19.5 to 21.0
+     - 4.07
+   * - ss, 1.08 V, -20 C, passives bcs
+     - 9.14
+     - 0.86
+     - -10.5
+     - 21.7
+     - 1.20
+     - 19.4 to 22.1
+     - 3.89
+   * - ff, 1.32 V, 85 C, passives wcs
+     - 9.22
+     - 1.04
+     - -9.41
+     - 20.5
+     - 0.96
+     - 21.0 to 22.3
+     - 6.02
+
+The least PMOS drain-source margin of the bias generator at code 1111 is 76 mV, at ss and -20 C
+with bcs passives.

@@ -28,7 +28,33 @@ The coils are lumped models (Q = 10) outside the drawn core and connect between 
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/ossel_mixer.toml` at tt, slow and fast (the corners are in the
+table below), on the schematic with estimated wire loads: no block is drawn yet, so none of these
+is from an extracted layout. Code 1000 throughout. "Worst" is the worst corner, or the worst of
+eight fixed-seed mismatch samples at tt.
+
+| Row | Limit | tt | Worst | Where |
+|---|---|---|---|---|
+| Conversion loss at 18 GHz (function_typical, function) | at most 12 dB | 8.39 dB | 8.91 dB | fast |
+| Conversion loss at 18 GHz with mismatch, 8 samples | at most 12 dB | | 8.46 dB | tt sample 8 |
+| Conversion loss at 6, 12, 18, 24, 30 GHz | at most 12 dB | 7.60 to 8.72 dB | 9.10 dB | 12 GHz, fast |
+| Flatness over those five points | at most 3 dB | 1.12 dB | 1.23 dB | slow |
+| RF return loss, 6 to 30 GHz, LO applied | -7 dB or better | -9.94 dB | -8.82 dB | slow |
+| LO-to-RF isolation, LO 5 to 29 GHz | at least 15 dB | 21.0 dB | 20.5 dB | fast |
+| Bias generator power | at most 120 uW at tt | 17.3 uW | | |
+| Bias start-up (worse of ramp and zero-current state) | at most 10 us | 4.89 us | 5.78 us | slow |
+| Peak voltage on any cell terminal pair, 7 dBm LO (project row) | at most 1.32 V | 1.08 V | 1.19 V | slow |
+| DSB noise figure at 18 GHz, estimate from 16 frozen LO phases (stretch) | at most 11 dB | 7.19 dB | 9.26 dB | fast |
+| LO return loss at 5, 17, 29 GHz (project stretch row) | -7 dB or better | -7.24 dB | -5.96 dB | slow, missed |
+| Trim error after trim | at most 0.5 dB | | | not built |
+| Model against transistors | at most 1 dB | | | not built |
+| Input 1 dB compression (stretch, from the model) | at least -3 dBm | | | not built |
+
+| Corner | Process | VDD | Temperature | Passives |
+|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 C | typical |
+| slow | ss | 1.08 V | -20 C | res, cap and hbt wcs |
+| fast | ff | 1.32 V | 85 C | res, cap and hbt bcs |
 
 ## Ports
 
@@ -76,4 +102,20 @@ pytest runs the measurement code and its tests.
 
 ## Open items
 
-OPEN_ITEMS
+The list that CI prints is signoff/pending. In short:
+
+- The trim procedure, the Verilog-A model and their command benches are not written, so the rows
+  trim, pretrim, model_agreement and compression have no figure yet.
+- No block is drawn. Every leaf, and the assembled core with its wiring, still needs a Magic
+  layout, a configuration of kind analog (DRC, LVS, extraction) and the rows on its extracted
+  netlist.
+- The conversion and match benches must also run at the code that trim picks for each corner.
+- The LO return loss misses -7 dB at slow (5 GHz), because the first two cells absorb most of the
+  LO at the bias that gives the lowest loss.
+- Two planted faults wait for their parts (the ladder short for the trim row, a circuit slip that
+  moves a model figure) and one for the layout. The start-up fault is in place.
+- The datasheet is not written.
+
+The design is described in doc/design_note.rst (cell sizing, line loss, coil model, LO drive),
+doc/bias.rst (the bias generator), doc/design_review.rst (the review's cases and their status) and
+doc/failures.rst (design failures met so far).
