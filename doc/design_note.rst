@@ -257,3 +257,40 @@ configuration with four more corners, no mismatch samples). Every row holds at a
 
 The least PMOS drain-source margin of the bias generator at code 1111 is 76 mV, at ss and -20 C
 with bcs passives.
+
+Codes away from the default
+---------------------------
+
+Parts ship at the code that trim picks, not at 1000. Until the trim procedure exists, the
+conversion and match benches were run five codes either side of the default with
+``signoff sim signoff/ossel_mixer.toml conversion --corner tt,slow,fast --samples 0 --at code=3``
+(and ``match``, and ``code=13``); the code 1000 line is from ``signoff run``. The worst figure over
+the three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Worst CL (dB)
+     - Flatness (dB)
+     - Worst S11 (dB)
+     - Least isolation (dB)
+   * - 0011
+     - 10.66 (6 GHz, fast)
+     - 1.08
+     - -9.59
+     - 19.5
+   * - 1000
+     - 9.10 (12 GHz, fast)
+     - 1.23
+     - -8.82
+     - 20.5
+   * - 1101
+     - 13.78 (6 GHz, slow)
+     - 1.58
+     - -8.59
+     - 21.7
+
+Flatness, return loss and isolation hold at both ends. Code 1101 misses the loss limit at slow,
+where it puts the gate bias 0.11 V above the best bias; trim picks the lowest loss at 18 GHz and so
+would not choose it there. The rows at the trimmed code itself stay open until trim is built.

@@ -51,14 +51,15 @@ note (doc/design_note.rst) holds the full tables.
      - serious
      - Ladder current derived to track the spread of the best bias.
      - bias bench prints every code's VB, the smallest and largest step and the range at every
-       corner. See doc/bias.rst for the figures and what is still open.
+       corner. Steps stay within 19.4 to 22.6 mV at the three corners and the four crossings, and
+       code 1000 lies within two codes of the best bias at each corner (doc/bias.rst).
    * - R6
      - The start-up bench can pass without a start-up circuit, or from a stuck generator.
      - serious
      - Worse of a 200 us ramp and the zero-current state, reference from a separate operating
        point, transient fallback off.
-     - startup bench at every corner (row bias_startup). The planted fault that removes the
-       start-up device is open.
+     - startup bench at every corner (row bias_startup), 5.8 us at worst. The planted fault
+       no_startup_injector removes the injector and fails bias_startup at every corner.
    * - R7
      - A trim row fitted only over the code range cannot see a range shortfall.
      - serious
@@ -117,4 +118,6 @@ note (doc/design_note.rst) holds the full tables.
        code 1000.
      - serious
      - Run the conversion and match benches at the code trim picks as well, and report the worse.
-     - Not built yet: it needs the trim procedure. Listed in signoff/pending.
+     - Not built yet: it needs the trim procedure. Listed in signoff/pending. Meanwhile the
+       design note shows flatness, return loss and isolation still met five codes either side of
+       1000 at tt, slow and fast.
