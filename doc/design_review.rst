@@ -92,8 +92,8 @@ note (doc/design_note.rst) holds the full tables.
      - Drain voltages reach 1.42 to 1.49 V at 7 dBm of LO with an open far end.
      - serious
      - Terminations of R2, DC return of R3, a project row.
-     - stress bench, project row device_voltage (1.32 V) at every corner. At tt the largest pair
-       is gate to drain, 1.08 V at 29 GHz.
+     - stress bench, project row device_voltage (1.32 V) at every corner. The largest pair is
+       gate to drain at 29 GHz: 1.08 V at tt, 1.19 V at slow, 1.20 V at the worst crossing.
    * - R13
      - Capacitors at cap bcs and thin margins on Cdcb, the d1 shunt, the IF rejection and S11.
      - minor
@@ -104,8 +104,8 @@ note (doc/design_note.rst) holds the full tables.
      - 190 to 290 transients of up to a minute each approach the 30 minute aim.
      - minor
      - Short match transients, no repeated work, run time printed.
-     - .ci/run prints the wall time. A transient of the whole mixer takes about 5 s here, so the
-       whole sign-off run takes minutes.
+     - .ci/run prints the wall time. A transient of the whole mixer takes about 5 s here, and the
+       whole ``signoff run`` with the planted fault took 1 min 45 s on 8 cores.
    * - S1
      - The assembled core is never drawn, checked or extracted, so a swapped code pin or the
        wiring between leaves would go unseen.

@@ -28,9 +28,9 @@ The coils are lumped models (Q = 10) outside the drawn core and connect between 
 
 ## Results
 
-Figures from `signoff run signoff/ossel_mixer.toml` at tt, slow and fast (the corners are in the
-table below), on the schematic with estimated wire loads: no block is drawn yet, so none of these
-is from an extracted layout. Code 1000 throughout. "Worst" is the worst corner, or the worst of
+Figures from `signoff run signoff/ossel_mixer.toml` (signoff 1.6c, run on 2026-12-22, ending in
+SIGNOFF OPEN) at tt, slow and fast, on the schematic with estimated wire loads. No block is drawn
+yet, so none of these is from an extracted layout. Code 1000 throughout. "Worst" is the worst corner, or the worst of
 eight fixed-seed mismatch samples at tt.
 
 | Row | Limit | tt | Worst | Where |
@@ -44,11 +44,14 @@ eight fixed-seed mismatch samples at tt.
 | Bias generator power | at most 120 uW at tt | 17.3 uW | | |
 | Bias start-up (worse of ramp and zero-current state) | at most 10 us | 4.89 us | 5.78 us | slow |
 | Peak voltage on any cell terminal pair, 7 dBm LO (project row) | at most 1.32 V | 1.08 V | 1.19 V | slow |
-| DSB noise figure at 18 GHz, estimate from 16 frozen LO phases (stretch) | at most 11 dB | 7.19 dB | 9.26 dB | fast |
+| DSB noise figure at 18 GHz, estimate from 16 frozen LO phases (stretch) | at most 11 dB | 8.17 dB | 9.26 dB | fast |
 | LO return loss at 5, 17, 29 GHz (project stretch row) | -7 dB or better | -7.24 dB | -5.96 dB | slow, missed |
 | Trim error after trim | at most 0.5 dB | | | not built |
 | Model against transistors | at most 1 dB | | | not built |
 | Input 1 dB compression (stretch, from the model) | at least -3 dBm | | | not built |
+
+Every row also holds at the four crossings of design/crossings.toml (`make crossings`), with the
+worst conversion loss 9.22 dB; doc/design_note.rst has those figures.
 
 | Corner | Process | VDD | Temperature | Passives |
 |---|---|---|---|---|
@@ -80,8 +83,8 @@ make test      # the measurement package's tests
 ```
 
 Both install the Python packages they need (numpy, scipy, pytest) first. `make signoff` runs the
-whole sign-off, `make design-runs` repeats the runs behind doc/design_note.rst, and `bash .ci/run`
-is what CI runs.
+whole sign-off, `make design-runs` and `make crossings` repeat the runs behind
+doc/design_note.rst, and `bash .ci/run` is what CI runs.
 
 | Folder | Contents |
 |---|---|
