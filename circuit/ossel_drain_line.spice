@@ -1,6 +1,6 @@
 .subckt ossel_drain_line LO HPI D1 D4 HPT VSS
 * input high-pass, coil at HPI outside the core
-xhic1 LO HPI cap_cmim w=19.1u l=19.1u $ 0.55 pF
+xhic1 LO HPI cap_cmim w=19.1u l=19.1u $ 0.55 pF, with 1.83 nH and xhic2 the least LO loss over cap corners (design/runs.py sections)
 xhic2 HPI D1 cap_cmim w=17.5u l=17.5u $ 0.46 pF: 300 ohm into the section at 1 GHz at cap wcs
 
 * termination high-pass, coil at HPT outside the core

@@ -1,6 +1,6 @@
 """Design runs behind doc/design_note.rst: cell width sweep, passive line loss, coil model comparison.
 
-Run from the project root: python3 design/runs.py [junctions|widths|lines|coils] (all by default).
+Run from the project root: python3 design/runs.py [sections|junctions|widths|lines|coils] (all by default).
 Each case is one ngspice process with one thread, in build/design/.
 """
 import math
@@ -165,6 +165,45 @@ def coils():
             print(f"{label}: {loss:.2f} {s11:.1f} {isolation:.1f}")
 
 
+def sections():
+    """HPin sized by hand-coded ABCD matrices: Q = 10 shunt coil, caps at +-10 %, 50 ohm each side."""
+    from scipy.optimize import minimize
+
+    band = np.linspace(5e9, 29e9, 49)
+
+    def insertion_loss(series_in, shunt, series_out, frequency):
+        omega = 2 * np.pi * frequency
+        coil = 1 / (1 / (1j * omega * shunt) + 1 / (10 * omega * shunt))
+        loss = []
+        for k, w in enumerate(omega):
+            first = np.array([[1, 1 / (1j * w * series_in)], [0, 1]])
+            middle = np.array([[1, 0], [1 / coil[k], 1]])
+            last = np.array([[1, 1 / (1j * w * series_out)], [0, 1]])
+            (a, b), (c, d) = first @ middle @ last
+            loss.append(-20 * np.log10(abs(2 / (a + b / 50 + c * 50 + d))))
+        return np.array(loss)
+
+    def impedance_at_if(series_in, shunt, series_out):
+        omega = 2 * np.pi * 1e9
+        coil = 1j * omega * shunt + omega * shunt / 10
+        source = 1 / (1j * omega * series_in) + 50
+        return abs(1 / (1j * omega * series_out) + 1 / (1 / coil + 1 / source))
+
+    def cost(x):
+        series_in, shunt, series_out = x[0] * 1e-12, x[1] * 1e-9, x[2] * 1e-12
+        worst = max(insertion_loss(series_in * k, shunt, series_out * k, band).max() for k in (0.9, 1.0, 1.1))
+        return worst + max(0.0, 300 - impedance_at_if(series_in * 1.1, shunt, series_out * 1.1))
+
+    best = minimize(cost, [0.62, 1.78, 0.51], method="Nelder-Mead")
+    print("HPin and HPterm: series C, shunt L, series C with the worst LO loss over cap corners")
+    print(f"optimum {best.x[0]:.3f} pF, {best.x[1]:.3f} nH, {best.x[2]:.3f} pF: worst {best.fun:.2f} dB")
+    drawn = (0.547e-12, 1.83e-9, 0.459e-12)
+    for k, corner in ((0.9, "bcs"), (1.0, "typ"), (1.1, "wcs")):
+        loss = insertion_loss(drawn[0] * k, drawn[1], drawn[2] * k, band)
+        print(f"drawn at cap {corner}: LO loss {loss.min():.2f} to {loss.max():.2f} dB from 5 to 29 GHz, "
+              f"{impedance_at_if(drawn[0] * k, drawn[1], drawn[2] * k):.0f} ohm into the section at 1 GHz")
+
+
 def junctions():
     print("junction areas of the committed cells at an operating point (gate 0.62 V, drain 0 V)")
     lines = [header(), leaves(), "vg g 0 dc 0.62", "vd d 0 dc 0", "x1 g d 0 ossel_cell_end", "x2 g d 0 ossel_cell_inner",
@@ -181,7 +220,7 @@ def junctions():
 
 if __name__ == "__main__":
     prepare()
-    chosen = sys.argv[1:] or ["junctions", "widths", "lines", "coils"]
+    chosen = sys.argv[1:] or ["sections", "junctions", "widths", "lines", "coils"]
     for step in chosen:
-        {"junctions": junctions, "widths": widths, "lines": lambda: [lines(0.0), lines(0.62)], "coils": coils}[step]()
+        {"sections": sections, "junctions": junctions, "widths": widths, "lines": lambda: [lines(0.0), lines(0.62)], "coils": coils}[step]()
         print()

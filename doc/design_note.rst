@@ -5,6 +5,35 @@ The figures in this note come from ``make design-runs`` (design/runs.py) at the 
 27 C, res and cap typical), with the gate bias held by a fixed source in place of ossel_bias so that
 the sweep sees the bias it names. Every other block is the committed schematic with its wire loads.
 
+High-pass sections
+------------------
+
+HPin and HPterm are each a series cap_cmim, a shunt coil to VSS and a second series cap_cmim. They
+must present at least 300 ohm to the drain line at 1 GHz at cap wcs and lose at most 1 dB of LO
+from 5 to 29 GHz. ``python3 design/runs.py sections`` sizes them with a Q = 10 shunt coil and
+50 ohm on both sides, over the capacitor corners (plus and minus 10 %), and checks the drawn values
+(0.547 pF, 1.83 nH, 0.459 pF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cap corner
+     - LO loss, 5 to 29 GHz (dB)
+     - Into the section at 1 GHz (ohm)
+   * - bcs
+     - 0.18 to 1.16
+     - 373
+   * - typical
+     - 0.15 to 1.04
+     - 335
+   * - wcs
+     - 0.13 to 0.95
+     - 303
+
+The worst loss is at 5 GHz, and the optimum over the corners is 1.14 dB, so a three-element section
+with a Q = 10 coil cannot hold both the 300 ohm and the 1 dB budget at every corner. The miss is
+0.16 dB at 5 GHz at cap bcs and stays open; a fourth element or a higher-Q coil would close it.
+
 Cell widths
 -----------
 
