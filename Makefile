@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ossel_mixer.toml
 
-.PHONY: setup test mix18 signoff design-runs crossings clean
+.PHONY: setup test mix18 signoff design-runs code-sweep crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir --root-user-action=ignore -r requirements.txt
@@ -20,6 +20,9 @@ design-runs: setup
 
 clean:
 	rm -rf build spec
+
+code-sweep: setup
+	signoff sim $(CONFIG) mix18 --corner tt,slow,fast --samples 0 --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 
 CROSSINGS := slow_hot,fast_hot_low,slow_passives_fast,fast_passives_slow
 

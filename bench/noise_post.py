@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import ossel  # noqa: E402
-from measure import MeasureError, run_folder, settled_tone  # noqa: E402
+from measure import MeasureError, run_folder, settled_tone, show  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
@@ -50,7 +50,7 @@ def check_held(plot, transient, k, path):
         held = float(np.real(plot[f"held_{node}"][0]))
         if not abs(held - wanted) <= HELD_TOLERANCE:
             raise MeasureError(f"{path} holds {node} at {held:.6g} V, but the transient has {wanted:.6g} V "
-                             f"at phase {k} ({at * 1e9:.6g} ns)")
+                               f"at phase {k} ({at * 1e9:.6g} ns)")
 
 
 def frozen_noise(folder, transient):
@@ -64,7 +64,7 @@ def frozen_noise(folder, transient):
         missing = sorted(expected - set(found))
         extra = sorted(set(found) - expected)
         raise MeasureError(f"frozen points in {folder}: missing {missing}, unexpected {extra}; "
-                         f"the deck writes noise_0 to noise_{FROZEN_POINTS - 1}")
+                           f"the deck writes noise_0 to noise_{FROZEN_POINTS - 1}")
     densities = []
     for k in range(FROZEN_POINTS):
         plot = ossel.read_plot(found[k])
@@ -87,12 +87,6 @@ def noise_figure_db(gain, densities):
         raise MeasureError(f"conversion gain {gain!r} is not a positive number")
     source = 2 * gain * BOLTZMANN * REFERENCE_KELVIN * PORT_OHMS
     return 10 * np.log10(1 + np.mean(densities) / source)
-
-
-def show(name, value):
-    if not np.isfinite(value):
-        raise MeasureError(f"{name} is not a number")
-    print(f"{name} = {value:.6g}")
 
 
 def main():

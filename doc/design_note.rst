@@ -287,6 +287,90 @@ configuration with four more corners, no mismatch samples). Every row holds at a
 The least PMOS drain-source margin of the bias generator at code 1111 is 76 mV, at ss and -20 C
 with bcs passives.
 
+Loss against code (R3)
+----------------------
+
+``make code-sweep`` runs the mix18 bench at every code at tt, slow and fast (``signoff sim
+signoff/ossel_mixer.toml mix18 --corner tt,slow,fast --samples 0 --at code=0,...,15``), RF 18 GHz
+with the LO on. Conversion loss in dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - slow
+     - fast
+   * - 0000
+     - 11.06
+     - 9.96
+     - 11.90
+   * - 0001
+     - 10.50
+     - 9.40
+     - 11.38
+   * - 0010
+     - 9.98
+     - 8.90
+     - 10.88
+   * - 0011
+     - 9.50
+     - 8.49
+     - 10.40
+   * - 0100
+     - 9.09
+     - 8.18
+     - 9.97
+   * - 0101
+     - 8.77
+     - 7.99
+     - 9.59
+   * - 0110
+     - 8.52
+     - 7.93
+     - 9.28
+   * - 0111
+     - 8.38
+     - 8.00
+     - 9.05
+   * - 1000
+     - 8.39
+     - 8.26
+     - 8.91
+   * - 1001
+     - 8.52
+     - 8.72
+     - 8.88
+   * - 1010
+     - 8.84
+     - 9.39
+     - 8.98
+   * - 1011
+     - 9.33
+     - 10.23
+     - 9.22
+   * - 1100
+     - 10.02
+     - 11.18
+     - 9.63
+   * - 1101
+     - 10.87
+     - 12.20
+     - 10.21
+   * - 1110
+     - 11.84
+     - 13.25
+     - 10.94
+   * - 1111
+     - 12.87
+     - 14.32
+     - 11.81
+
+The lowest loss falls at 0111 or 1000 at tt (8.38 dB), 0110 at slow (7.93 dB) and 1001 at fast
+(8.88 dB), so the best code lies within two codes of the default at every corner and the range
+keeps six codes or more on each side. The default code costs 0.34 dB at slow and under 0.05 dB at
+tt and fast. The minimum is shallow: one code either side of the best costs 0.1 to 0.3 dB.
+
 Codes away from the default
 ---------------------------
 

@@ -36,8 +36,8 @@ note (doc/design_note.rst) holds the full tables.
      - Lifdc across Cif returns the DC to VSS, Cifo AC-couples the IF port, trim centred with the
        LO on.
      - conversion bench prints ``d4_mean_*`` and ``if_dc_*``. At tt d4 sits at 24 to 33 mV and
-       the IF load carries no DC. The code sweep of loss with the LO on belongs to the trim work
-       and is open.
+       the IF load carries no DC. The sweep of loss against code at 18 GHz with the LO on (design
+       note, ``make code-sweep``) puts the best code within two codes of 1000 at tt, slow and fast.
    * - R4
      - LO-to-RF coupling is the overlap plus a third of the channel capacitance, so isolation
        falls under 15 dB for 250 to 300 um of cells.

@@ -83,7 +83,7 @@ make test      # the measurement package's tests
 ```
 
 Both install the Python packages they need (numpy, scipy, pytest) first. `make signoff` runs the
-whole sign-off, `make design-runs` and `make crossings` repeat the runs behind
+whole sign-off, `make design-runs`, `make code-sweep` and `make crossings` repeat the runs behind
 doc/design_note.rst, and `bash .ci/run` is what CI runs.
 
 | Folder | Contents |
