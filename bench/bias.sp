@@ -29,13 +29,14 @@ xcl2 vbl 0 cap_cmim w=28u l=30u
 xcl3 vbl 0 cap_cmim w=28u l=30u
 xcl4 vbl 0 cap_cmim w=28u l=30u
 
-.save v(vb) i(vmeas)
+.save v(vb) i(vmeas) v(xbias.pg)
 
 .control
 optran 1 1 1 0 10u 0
 setplot const
 let vbs = vector(16)*0 - 1
 let pm = vector(4)*0 - 1
+let pgon = 0
 let k = 0
 set nfail = 0
 while k < 16
@@ -55,6 +56,9 @@ while k < 16
     set nfail = 1
   else
     let const.vbs[const.k] = v(vb)
+    if k = 8
+      let const.pgon = vdd - v(xbias.pg)
+    end
     if k = 15
       let const.pm[0] = @n.xbias.xmp2.nsg13_lv_pmos[vds] - @n.xbias.xmp2.nsg13_lv_pmos[vdss]
       let const.pm[1] = @n.xbias.xmp3.nsg13_lv_pmos[vds] - @n.xbias.xmp3.nsg13_lv_pmos[vdss]
@@ -106,7 +110,13 @@ alter vt0 dc = 0
 tran 20n 20u
 meas tran iavg avg i(vmeas) from=15u to=20u
 meas tran vbend find v(vb) at=20u
-if $nfail = 0
+meas tran pgend find v(xbias.pg) at=20u
+* the mirror gate sits near VDD only in the zero-current state, so a stuck generator gives no power
+let running = (const.pgon gt 0.2) * ((vdd - pgend) gt 0.2)
+if running = 0
+  echo "no start: the mirror gate is within 0.2 V of VDD, so the generator carries no current"
+end
+if $nfail = 0 & running > 0
   let vref = const.vbs[8]
   let verr = abs(vbend - vref)
   if verr < 0.01*vref

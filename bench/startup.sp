@@ -42,7 +42,7 @@ xclb4 vblb 0 cap_cmim w=28u l=30u
 + v(xb.pg)={vdd-0.45} v(xb.dd)={vdd-0.45} v(xb.n1)=0.35 v(xb.u)=0.55 v(xb.uc)=0.3
 + v(xb.w)=0.3 v(xb.src)=0.2 v(vbb)=0.5 v(vblb)=0.5
 
-.save v(vba) v(vbb)
+.save v(vba) v(vbb) v(xa.pg) v(xb.pg)
 
 .control
 optran 1 1 1 0 10u 0
@@ -51,6 +51,8 @@ set sa = "$&v(vba)"
 set sb = "$&v(vbb)"
 strcmp ea "$sa" ""
 strcmp eb "$sb" ""
+set pa = "$&v(xa.pg)"
+set pb = "$&v(xb.pg)"
 setplot const
 let opok = 1
 if $ea = 0
@@ -66,6 +68,12 @@ if opok = 0
 else
   let refa = $sa
   let refb = $sb
+  * the mirror gate sits near VDD only in the zero-current state, which is no reference
+  let pgon = ((vdd - $pa) gt 0.2) * ((vdd - $pb) gt 0.2)
+  if pgon = 0
+    echo "no start: the reference operating point carries no current"
+    let opok = 0
+  end
 end
 tran 50n 215u
 let ok = const.opok
