@@ -1,7 +1,12 @@
 PYTHON ?= python3
 CONFIG := signoff/ossel_mixer.toml
 
-.PHONY: setup test mix18 signoff design-runs code-sweep crossings clean
+.PHONY: setup test mix18 signoff design-runs code-sweep crossings clean layout
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LEAVES := ossel_cell_end ossel_cell_inner ossel_gate_line ossel_drain_line ossel_if_filter ossel_bias
+LAYOUT_CELLS := $(LEAVES) ossel_core
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir --root-user-action=ignore -r requirements.txt
@@ -30,3 +35,15 @@ crossings: setup
 	for bench in mix18 conversion match stress bias startup; do \
 	  signoff sim design/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 || exit 1; \
 	done
+
+# layout: one Magic script a cell, run in build/layout so that the core finds the leaves' .mag
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/ossel_core.gds: $(LEAVES:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/extblock.py
+	@mkdir -p build/layout
+	@rm -f $@ build/layout/$*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "layout: $* wrote no GDS, see build/layout/$*.log" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
