@@ -1,12 +1,3 @@
-"""ossel: measurement code for the ossel-mixer RF down-conversion mixer.
-
-- :mod:`ossel.rawfile`: read (and write) ngspice rawfiles, ASCII or binary.
-- :mod:`ossel.tone`: tone amplitudes from non-uniformly sampled transients.
-- :mod:`ossel.pick`: worst/best picks with order-independent tie rules.
-
-Needs numpy only.
-"""
-
 from .pick import DEFAULT_CODE, best_code, code_value, worst_max, worst_min
 from .rawfile import Plot, RawFileError, parse_raw, read_plot, read_raw, write_raw
 from .tone import (

@@ -1,23 +1,3 @@
-"""Pick a worst or best value, deterministically.
-
-``worst_max`` and ``worst_min`` take a dict ``{key: value}`` or a list of
-``(key, value)`` pairs and return the ``(key, value)`` with the largest or the
-least value.  ``best_code`` takes ``{code: loss_db}`` and returns the code of
-least loss.
-
-The result never depends on the order of the input:
-
-* ties (equal values) in ``worst_max``/``worst_min`` go to the least key
-  (keys in their natural order; keys that do not compare with each other are
-  ordered by type name, then by ``repr``);
-* ties in ``best_code`` go to the code closest to the default code 1000 (= 8),
-  then to the lower code.
-
-A NaN or non-numeric value, an empty input and a key given twice raise
-``ValueError``.  Infinite values are allowed (an isolation of +inf dB is a
-legitimate best, a return loss of -inf dB a legitimate match).
-"""
-
 from __future__ import annotations
 
 import math
@@ -26,8 +6,9 @@ from typing import Any, Hashable, Iterable, List, Mapping, Tuple, Union
 
 __all__ = ["worst_max", "worst_min", "best_code", "DEFAULT_CODE", "code_value"]
 
+# ties go to the least key, and a code tie to the code nearest the default, then the lower one,
+# so no pick depends on the order of its input
 DEFAULT_CODE = 0b1000
-"""The trim code before trim, 1000 = 8."""
 
 Pairs = Union[Mapping[Hashable, Any], Iterable[Tuple[Hashable, Any]]]
 

@@ -1,43 +1,3 @@
-"""Read (and write) ngspice rawfiles.
-
-The format, as ngspice 45 writes it (``write`` in a control block, ``set
-appendwrite``, or ``ngspice -b -r FILE``), is one or more plots one after the
-other.  Each plot is a text header::
-
-    Title: tiny rc
-    Date: Tue Dec 22 07:03:36  2026
-    Command: ngspice-45, Build ...
-    Plotname: Transient Analysis
-    Flags: real                      (or: complex)
-    No. Variables: 4
-    No. Points: 208                  (-r files pad the number with spaces)
-    Variables:
-    <TAB>0<TAB>time<TAB>time
-    <TAB>1<TAB>v(in)<TAB>voltage
-    ...
-    Values:                          (ASCII, ``set filetype=ascii``)
-    or
-    Binary:                          (binary, the default)
-
-followed by the data:
-
-* ASCII: for each point, `` <index><TAB><value of variable 0>`` then one
-  ``<TAB><value>`` line per further variable, then an empty line.  Values are
-  ``%.15e``; a complex value is ``re,im``.
-* Binary: No. Points x No. Variables little-endian float64 (point-major);
-  in a complex plot every value, the scale included, is two float64 (re, im).
-
-The next plot, if any, starts right after the data with its ``Title:`` line.
-
-The reader is strict: a file that is cut short (fewer points than the header's
-``No. Points``, a cut binary block, a missing ``Values:``/``Binary:`` section,
-an ASCII file ending mid-line) or garbled (an unparseable header line, a
-variable count that disagrees with ``No. Variables``, a token that is not a
-number, a point index out of sequence, bytes after a plot that are not a new
-header) raises :class:`RawFileError`, whose message names the file and the
-fault.  It never returns part of a plot.
-"""
-
 from __future__ import annotations
 
 import os
@@ -58,20 +18,15 @@ __all__ = [
 
 PathLike = Union[str, "os.PathLike[str]"]
 
-# A header line: a key made of letters, dots and spaces at column 0, then ':'.
 _HEADER_RE = re.compile(r"^([A-Za-z][A-Za-z. ]*?)\s*:\s?(.*)$")
-# Every plot starts with its Title: line; searched in bytes, it ends an ASCII
-# values block.
+# a plot's Title: line also ends the ASCII values block before it
 _PLOT_START_RE = re.compile(rb"^Title:", re.MULTILINE)
 
 _KNOWN_FLAGS = {"real", "complex", "padded"}
-# header keys that a plot gives once; others (Command:, Option:) may repeat
 _SINGLE_KEYS = {"title", "date", "plotname", "flags", "no. variables", "no. points", "dimensions"}
 
 
 class RawFileError(ValueError):
-    """A rawfile that is truncated, garbled or not a rawfile at all."""
-
     def __init__(self, path: PathLike, message: str):
         self.path = os.fspath(path)
         self.reason = message
@@ -80,15 +35,7 @@ class RawFileError(ValueError):
 
 @dataclass
 class Plot:
-    """One plot of a rawfile.
-
-    ``names`` are the variable names lower-cased as ngspice prints them
-    (``time``, ``frequency``, ``v(if)``, ``i(vlo)``); ``data`` has one row per
-    variable (shape ``(len(names), npoints)``), float64 for a real plot and
-    complex128 for a complex one.  ``plot["v(if)"]`` gives one row (the name is
-    looked up case-insensitively); ``plot.scale`` is the first variable (time,
-    frequency or the swept source).
-    """
+    """Variables lower-cased as ngspice prints them, one data row each; names match case-insensitively."""
 
     title: str
     plotname: str
@@ -197,8 +144,6 @@ def _guess_type(name: str) -> str:
     return "notype"
 
 
-# ---------------------------------------------------------------------------
-# reading
 
 
 class _Reader:
@@ -244,7 +189,6 @@ class _Reader:
     def at_end(self) -> bool:
         return not self.blob[self.pos:].strip()
 
-    # -- one plot ---------------------------------------------------------
     def plot(self, number: int) -> Plot:
         where = f"plot {number}"
         header: Dict[str, str] = {}
@@ -582,8 +526,6 @@ def read_plot(path: PathLike, name: Optional[str] = None) -> Plot:
     return found[0]
 
 
-# ---------------------------------------------------------------------------
-# writing (ngspice's layout, for tests and synthetic data)
 
 
 def write_raw(path: PathLike, plots: Union[Plot, Iterable[Plot]], binary: bool = True,

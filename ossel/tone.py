@@ -1,27 +1,3 @@
-"""Tone amplitudes from ngspice transients (non-uniform time steps).
-
-The complex amplitude of a tone of frequency ``f`` in ``x(t)`` over a window
-``[start, stop]`` that holds whole cycles of ``f`` is::
-
-    A = 2 / W * integral_start^stop x(t) * exp(-j*2*pi*f*t) dt,   W = stop - start
-
-so ``a*cos(2*pi*f*t + phi)`` gives ``a*exp(j*phi)``: the peak amplitude, with
-the phase referred to t = 0 of the simulation (not to the window start).  For
-f = 0 the mean of x over the window is returned.
-
-The samples are joined by a piecewise cubic: on each step ``[t_i, t_i+1]`` the
-cubic through the four nearest samples ``t_i-1 .. t_i+2`` (Lagrange, on the
-uneven steps as they are).  The product with ``exp(-j*2*pi*f*t)`` is then
-integrated with 6-point Gauss-Legendre on every step, cut into pieces of at
-most 1/8 of a cycle of f, and the window edges are cut exactly where they fall
-(between samples), so the only error is that of the cubic through the samples.
-``method="linear"`` uses straight lines between samples instead (the exact
-integral of the linearly interpolated signal).
-
-The IF period (1 ns at IF 1 GHz) holds whole cycles of every tone in the
-mixer (all multiples of 1 GHz), so windows are whole numbers of that period.
-"""
-
 from __future__ import annotations
 
 import math
@@ -41,20 +17,19 @@ __all__ = [
     "port_power_dbm",
 ]
 
+# every tone of the mixer is a multiple of the 1 GHz IF, so one IF period holds whole cycles of all
 IF_PERIOD = 1e-9
-"""Base period: IF 1 GHz. Every tone of the mixer (multiples of 1 GHz) completes
-whole cycles in it."""
 
-_WHOLE_TOL = 1e-6  # how close to a whole number a count of periods/cycles must be
+_WHOLE_TOL = 1e-6
 _GAUSS_N = 6
 _GAUSS_X, _GAUSS_W = np.polynomial.legendre.leggauss(_GAUSS_N)
-_MAX_PHASE_STEP = math.pi / 4  # radians of f per Gauss piece
+_MAX_PHASE_STEP = math.pi / 4
 _NEAR_DUPLICATE = 1e-2  # samples closer than this x median step are merged
-_MARGIN = 4  # samples kept beyond each window edge for the cubic stencils
+_MARGIN = 4
 
 
 class ToneError(ValueError):
-    """A tone cannot be measured as asked (window, sampling or input fault)."""
+    pass
 
 
 def _as_arrays(time, x) -> Tuple[np.ndarray, np.ndarray]:
@@ -103,12 +78,7 @@ def _clamp_window(t: np.ndarray, start: float, stop: float) -> Tuple[float, floa
 
 
 def last_periods(time, n: int, period: float = IF_PERIOD) -> Tuple[float, float]:
-    """The window of the last ``n`` whole periods of the run.
-
-    The window ends on the last multiple of ``period`` not after the end of
-    the data (so it is aligned to the IF period from t = 0) and starts
-    ``n * period`` earlier.  Returns ``(start, stop)`` in seconds.
-    """
+    """(start, stop) of the last n whole periods, aligned to multiples of the period from t = 0."""
     if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or n < 1:
         raise ToneError(f"the number of periods must be a whole number >= 1, not {n!r}")
     period = float(period)
@@ -145,13 +115,9 @@ def tone_amplitude(
     min_points_per_cycle: float = 8.0,
     method: str = "cubic",
 ) -> complex:
-    """Peak complex amplitude of the tone ``freq`` in ``x`` over ``[start, stop]``.
+    """Peak complex amplitude of freq over [start, stop], phase referred to t = 0; the mean for freq = 0.
 
-    ``a*cos(2*pi*freq*t + phi)`` gives ``a*exp(1j*phi)`` (phase referred to
-    t = 0); ``freq = 0`` gives the mean.  Raises :class:`ToneError` if the
-    window is outside the data, is not a whole number of ``period`` (or of
-    cycles of ``freq``), or holds fewer than ``min_points_per_cycle`` samples
-    per cycle of ``freq`` on average.
+    The window must hold whole periods and whole cycles of freq, inside the data.
     """
     freq = float(freq)
     period = float(period)
@@ -192,11 +158,10 @@ def tone_amplitude(
 
 
 def fourier_integral(time, x, freq: float, start: float, stop: float, *, method: str = "cubic") -> complex:
-    """``2/W * integral x(t) exp(-j 2 pi f t) dt`` over ``[start, stop]`` (the mean for f = 0).
+    """2/W times the integral of x(t) exp(-j 2 pi f t) over the window, with no whole-cycle check.
 
-    The bare integral behind :func:`tone_amplitude`, with no check that the
-    window holds whole periods or enough samples: over a window that is not a
-    whole number of cycles the result leaks other tones and is wrong.
+    Each sample step is joined by the cubic through its four nearest samples and integrated by
+    6-point Gauss-Legendre in pieces of at most 1/8 cycle, with the window edges cut exactly.
     """
     if method not in ("cubic", "linear"):
         raise ToneError(f"method must be 'cubic' or 'linear', not {method!r}")
@@ -205,7 +170,7 @@ def fourier_integral(time, x, freq: float, start: float, stop: float, *, method:
     freq = float(freq)
     omega = 2.0 * math.pi * freq
 
-    # the samples that matter: the window plus a few on each side
+    # window and stencil margin
     lo = max(int(np.searchsorted(t, start, side="right")) - 1 - _MARGIN, 0)
     hi = min(int(np.searchsorted(t, stop, side="left")) + 1 + _MARGIN, t.size)
     tl, vl = t[lo:hi], v[lo:hi]
@@ -215,11 +180,11 @@ def fourier_integral(time, x, freq: float, start: float, stop: float, *, method:
     if tl.size < 2:
         raise ToneError("fewer than 2 distinct samples around the window")
 
-    # integration breakpoints: the window edges and every sample inside
+    # breakpoints
     inner = tl[(tl > start) & (tl < stop)]
     edges = np.concatenate(([start], inner, [stop]))
     a, b = edges[:-1], edges[1:]
-    # cut each step so that f turns by at most _MAX_PHASE_STEP per piece
+    # pieces of at most 1/8 cycle
     pieces = np.maximum(1, np.ceil(omega * (b - a) / _MAX_PHASE_STEP)).astype(int)
     if pieces.max() > 1:
         seg = np.repeat(np.arange(a.size), pieces)
@@ -228,12 +193,12 @@ def fourier_integral(time, x, freq: float, start: float, stop: float, *, method:
         h = (b - a)[seg] / pieces[seg]
         a = a[seg] + k * h
         b = a + h
-        b[np.cumsum(pieces) - 1] = edges[1:]  # exact right ends
+        b[np.cumsum(pieces) - 1] = edges[1:]
     half = 0.5 * (b - a)
     mid = 0.5 * (b + a)
     nodes = mid[:, None] + half[:, None] * _GAUSS_X[None, :]
     weights = half[:, None] * _GAUSS_W[None, :]
-    # which sample step each piece lies in (by its midpoint)
+    # sample step of each piece
     step = np.clip(np.searchsorted(tl, mid, side="right") - 1, 0, tl.size - 2)
     values = _interpolate(tl, vl, step, nodes, method)
     if omega == 0.0:
@@ -245,13 +210,8 @@ def fourier_integral(time, x, freq: float, start: float, stop: float, *, method:
 
 
 def _merge_close(t: np.ndarray, v: np.ndarray) -> Tuple[np.ndarray, np.ndarray]:
-    """Drop samples that (nearly) repeat the time of the one before.
-
-    ngspice may repeat a time point or take a tiny step at a breakpoint; a
-    cubic through two samples a hair apart would turn solver noise into large
-    slopes.  Of samples closer than 1 % of the median step, the first is kept
-    (an exact repeat keeps the last value, the one after the event).
-    """
+    # ngspice repeats a time point or takes a tiny step at breakpoints, and a cubic through two
+    # samples a hair apart turns solver noise into large slopes; an exact repeat keeps the later value
     if t.size < 3:
         keep = np.concatenate((np.diff(t) > 0, [True]))
         return t[keep], v[keep]
@@ -260,7 +220,6 @@ def _merge_close(t: np.ndarray, v: np.ndarray) -> Tuple[np.ndarray, np.ndarray]:
     if positive.size == 0:
         return t[-1:], v[-1:]
     tiny = _NEAR_DUPLICATE * float(np.median(positive))
-    # exact repeats: keep the last of each run
     keep = np.concatenate((dt > 0, [True]))
     t, v = t[keep], v[keep]
     if np.all(np.diff(t) >= tiny):
@@ -271,7 +230,7 @@ def _merge_close(t: np.ndarray, v: np.ndarray) -> Tuple[np.ndarray, np.ndarray]:
         if t[i] - last >= tiny:
             kept.append(i)
             last = t[i]
-    if kept[-1] != t.size - 1:  # keep the final sample, drop the one before
+    if kept[-1] != t.size - 1:
         kept[-1] = t.size - 1
     idx = np.asarray(kept)
     return t[idx], v[idx]
@@ -281,7 +240,7 @@ def _interpolate(t: np.ndarray, v: np.ndarray, step: np.ndarray, nodes: np.ndarr
     if method == "linear" or t.size < 4:
         return np.interp(nodes, t, v)
     j0 = np.clip(step - 1, 0, t.size - 4)
-    origin = t[step][:, None]  # shift times to the step for precision
+    origin = t[step][:, None]
     ts = [(t[j0 + k] - t[step])[:, None] for k in range(4)]
     vs = [v[j0 + k][:, None] for k in range(4)]
     u = nodes - origin
@@ -296,7 +255,6 @@ def _interpolate(t: np.ndarray, v: np.ndarray, step: np.ndarray, nodes: np.ndarr
 
 
 def watts_to_dbm(watts: float) -> float:
-    """Power in dBm; 0 W gives -inf, negative power raises."""
     watts = float(watts)
     if math.isnan(watts) or watts < 0:
         raise ValueError(f"power must be >= 0 W to be put in dBm, not {watts!r}")
@@ -306,8 +264,7 @@ def watts_to_dbm(watts: float) -> float:
 
 
 def power_dbm(amplitude, resistance: float = 50.0) -> float:
-    """Power in dBm of a tone of peak amplitude ``amplitude`` (V, complex or
-    real) across ``resistance`` ohms: ``|a|^2 / (2 R)``."""
+    """dBm of a tone of peak amplitude (V) across resistance."""
     resistance = float(resistance)
     if not (resistance > 0 and math.isfinite(resistance)):
         raise ValueError(f"resistance must be positive, not {resistance!r}")
@@ -318,19 +275,11 @@ def power_dbm(amplitude, resistance: float = 50.0) -> float:
 
 
 def port_power(v_amplitude, i_amplitude) -> float:
-    """Real power (W) delivered into a port at one tone: ``0.5 * Re(V * conj(I))``.
-
-    ``V`` and ``I`` are peak complex amplitudes at the same frequency (from
-    :func:`tone_amplitude`), ``I`` the current flowing *into* the port's
-    positive terminal.  For a port fed by an ngspice voltage source ``vsrc``
-    (+ node on the port) the current into the port is ``-i(vsrc)``, since
-    ngspice counts a source's current from its + node through the source.
-    """
+    # i_amplitude flows into the port; for a port fed by a voltage source that is -i(vsrc)
     return 0.5 * float((complex(v_amplitude) * complex(i_amplitude).conjugate()).real)
 
 
 def port_power_dbm(v_amplitude, i_amplitude) -> float:
-    """:func:`port_power` in dBm (raises if the power flows out of the port)."""
     p = port_power(v_amplitude, i_amplitude)
     if p < 0:
         raise ValueError(
