@@ -139,16 +139,20 @@ def pump():
         gamma = (voltage - PORT_OHMS * current) / (voltage + PORT_OHMS * current)
         matches[lo] = 20 * np.log10(abs(gamma))
         show(f"lo{lo}g_match_db", matches[lo])
+    show("lo_match_db", ossel.worst_max(matches)[1])
 
-        # ids is the channel current along its conduction, never negative, so |v_ds| * ids is the
-        # power each cell takes from the LO
+
+def pump_cells():
+    # ids is the channel current along its conduction, never negative, so |v_ds| * ids is the
+    # power each cell takes from the LO; the device names exist only in the schematic
+    for lo in (5, 17, 29):
+        plot = load(f"pump_cells_{lo}")
         time = plot["time"]
         start, stop = ossel.last_periods(time, 1)
         for cell in range(1, 5):
             channel = plot[f"i(@n.xdut.xcore.xcell{cell}.xm.nsg13_lv_nmos[ids])"]
             power = ossel.tone_amplitude(time, np.abs(plot[f"v(xdut.d{cell})"]) * channel, 0.0, start, stop).real
             show(f"lo{lo}g_cell{cell}_uw", 1e6 * power)
-    show("lo_match_db", ossel.worst_max(matches)[1])
 
 
 def stress():
@@ -171,7 +175,8 @@ def stress():
     show("peak_v", ossel.worst_max({f"{lo}_{cell}_{pair}": value for (lo, cell, pair), value in peaks.items()})[1])
 
 
-BENCHES = {"mix18": mix18, "conversion": conversion, "match": match, "pump": pump, "stress": stress}
+BENCHES = {"mix18": mix18, "conversion": conversion, "match": match, "pump": pump, "pump_cells": pump_cells,
+           "stress": stress}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

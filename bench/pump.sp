@@ -1,10 +1,8 @@
-* pump: LO alone at 5, 17 and 29 GHz, drain swing, LO match and each cell's LO power
+* pump: LO alone at 5, 17 and 29 GHz, drain swing and LO match
 .include ../circuit/ossel_mixer.spice
 .param code=8 frf=18g flo=17g prf=-300 plo=4
 .include mixer_ports.inc
 .save v(lo) i(vlo) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4)
-.save @n.xdut.xcore.xcell1.xm.nsg13_lv_nmos[ids] @n.xdut.xcore.xcell2.xm.nsg13_lv_nmos[ids]
-.save @n.xdut.xcore.xcell3.xm.nsg13_lv_nmos[ids] @n.xdut.xcore.xcell4.xm.nsg13_lv_nmos[ids]
 
 .control
 foreach lo 5 17 29
