@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ossel_mixer.toml
 
-.PHONY: setup test mix18 signoff design-runs code-sweep crossings clean layout
+.PHONY: setup test mix18 signoff design-runs code-sweep crossings clean layout layout-plot
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -47,3 +47,6 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "layout: $* wrote no GDS, see build/layout/$*.log" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+layout-plot: build/layout/ossel_core.gds
+	$(KLAYOUT_PYTHON) layout/plot_core.py $< doc/ossel_core_layout.png
