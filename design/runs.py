@@ -69,7 +69,9 @@ def cell(name, fingers, gate_total_ff, drain_total_ff):
 
 def mixer_deck(title, body_params, analysis, saves, bias=0.62, replace=None, coil=None):
     mixer = (ROOT / "circuit" / "ossel_mixer.spice").read_text().replace(".include ossel_coil.spice\n", "")
-    mixer = mixer.replace(".include ossel_core.spice\n", (ROOT / "circuit" / "ossel_core.spice").read_text())
+    core = "".join(line for line in (ROOT / "circuit" / "ossel_core.spice").read_text().splitlines(True)
+                   if not line.startswith(".include"))
+    mixer = mixer.replace(".include ossel_core.spice\n", core)
     coil = coil or (ROOT / "circuit" / "ossel_coil.spice").read_text()
     ports = (ROOT / "bench" / "mixer_ports.inc").read_text()
     return "\n".join([f"* {title}", header(), leaves(replace), fixed_bias(bias), coil, mixer,

@@ -13,11 +13,11 @@ def plot(gds, png):
     view.load_layout(str(gds), True)
     view.load_layer_props(str(LAYER_PROPERTIES))
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.cellview(0).layout().top_cell().dbbox()
     height = max(200, int(WIDTH * box.height() / box.width()))
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
+    view.zoom_box(box.enlarged(2, 2))
     view.save_image(str(png), WIDTH, height)
 
 
