@@ -1,0 +1,114 @@
+load ossel_gate_line -silent
+set gap 140
+units microns
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# metal lo to metal hi over one via area; TopMetal1 reaches 0.32 um past a TopVia1
+proc stack {x1 y1 x2 y2 lo hi} {
+    for {set i $lo} {$i <= $hi} {incr i} {
+        set g [expr {$i == 6 && $lo < 6 ? 0.32 : 0.1}]
+        rect m$i [expr {$x1 - $g}] [expr {$y1 - $g}] [expr {$x2 + $g}] [expr {$y2 + $g}]
+    }
+    for {set i $lo} {$i < $hi} {incr i} {
+        rect via$i $x1 $y1 $x2 $y2
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+proc device {name generator parameters} {
+    file delete -force $name.mag
+    load $name -silent
+    box values 0 0 0 0
+    sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] $parameters]
+    save $name
+    load ossel_gate_line -silent
+}
+
+proc place {name x y} {
+    getcell $name child 0 0 parent $x $y
+}
+
+set pad 3.9
+device ossel_gate_line_unit cap_cmim {w 30 l 30 doports 0}
+device ossel_gate_line_pad cap_cmim [list w $pad l $pad doports 0]
+device ossel_gate_line_rterm rppd {w 5 l 0.71 bar 0 guard 0 doports 0}
+device ossel_gate_line_rfeed rppd {w 0.5 l 20 bar 0 guard 0 doports 0}
+units microns
+
+# cdcb: three units in a row on one Metal5 plate (G1), top plates joined on TopMetal1 (RF)
+foreach c {0 1 2} {
+    place ossel_gate_line_unit [expr {15.6 + 31.8 * $c}] 15.6
+}
+rect m5 0 0 94.8 31.2
+rect m6 0.8 0.8 94.0 30.4
+rect m6 0 14.6 0.8 16.6
+rect m5 94.8 0 99.0 3.4
+stack 96.4 0.4 98.6 2.6 5 6
+rect m6 95.68 0 99.0 2.92
+
+# termination group: Cbyp in a 3 by 2 grid, its bottom-left place holds Rterm, Rfeed and the G4 padding
+set x0 [expr {99.0 + $gap}]
+foreach {c r} {1 0 2 0 0 1 1 1 2 1} {
+    place ossel_gate_line_unit [expr {$x0 + 15.6 + 31.8 * $c}] [expr {15.6 + 31.8 * $r}]
+}
+rect m5 [expr {$x0 + 31.8}] 0 [expr {$x0 + 94.8}] 63.0
+rect m5 [expr {$x0}] 31.8 [expr {$x0 + 31.8}] 63.0
+rect m6 [expr {$x0 + 32.6}] 0.8 [expr {$x0 + 94.0}] 62.2
+rect m6 [expr {$x0 + 0.8}] 32.6 [expr {$x0 + 32.6}] 62.2
+
+# rterm, G4 head down to the pin, GT head up to Cbyp
+place ossel_gate_line_rterm [expr {$x0 + 3.0}] 6.0
+rect m1 [expr {$x0 + 0.52}] 2.9 [expr {$x0 + 5.48}] 5.56
+rect m2 [expr {$x0 + 0.57}] 2.9 [expr {$x0 + 5.43}] 5.6
+stack [expr {$x0 + 0.7}] 3.0 [expr {$x0 + 5.3}] 4.6 1 6
+rect m6 [expr {$x0}] 0 [expr {$x0 + 5.62}] 4.92
+rect m1 [expr {$x0 + 0.52}] 6.44 [expr {$x0 + 5.48}] 9.1
+rect m2 [expr {$x0 + 0.57}] 6.4 [expr {$x0 + 5.43}] 9.1
+stack [expr {$x0 + 0.7}] 7.4 [expr {$x0 + 5.3}] 9.0 1 6
+rect m6 [expr {$x0}] 7.08 [expr {$x0 + 8.0}] 33.0
+
+# g4 padding, bottom plate joined to Cbyp's on Metal5
+set px [expr {$x0 + 7.0 + $pad / 2}]
+set py [expr {0.9 + $pad / 2}]
+place ossel_gate_line_pad $px $py
+rect m6 [expr {$x0 + 5.62}] [expr {$py - $pad / 2 + 0.2}] [expr {$px - $pad / 2 + 0.2}] [expr {$py + $pad / 2 - 0.2}]
+rect m5 [expr {$px + $pad / 2}] 0.3 [expr {$x0 + 31.8}] 2.3
+
+# rfeed, GT head to the TopMetal1 column, VB head down to the pin on Metal3
+place ossel_gate_line_rfeed [expr {$x0 + 14.5}] 20.0
+rect m2 [expr {$x0 + 6.0}] 29.9 [expr {$x0 + 14.7}] 30.5
+stack [expr {$x0 + 6.0}] 29.0 [expr {$x0 + 7.6}] 30.5 2 6
+rect m2 [expr {$x0 + 13.5}] 9.4 [expr {$x0 + 15.5}] 10.0
+stack [expr {$x0 + 13.6}] 9.5 [expr {$x0 + 15.4}] 9.9 2 3
+rect m3 [expr {$x0 + 13.5}] 0 [expr {$x0 + 15.5}] 10.0
+
+# vss: substrate ties under Cbyp's bottom row, stacked up to the Metal5 plates
+rect m1 [expr {$x0 + 32.0}] 0 [expr {$x0 + 94.6}] 2.0
+rect m2 [expr {$x0 + 32.0}] 0 [expr {$x0 + 94.6}] 2.0
+for {set x [expr {$x0 + 33.0}]} {$x < $x0 + 93.0} {set x [expr {$x + 6.0}]} {
+    box values $x 0.4 [expr {$x + 2.0}] 0.7
+    sg13g2::subconn_draw
+    stack $x 1.1 [expr {$x + 2.0}] 1.7 1 5
+}
+
+# ports, in the schematic's order
+pin RF m6 0 14.6 2.0 16.6
+pin G1 m6 95.68 0 99.0 2.92
+pin G4 m6 [expr {$x0}] 0 [expr {$x0 + 5.62}] 2.0
+pin VB m3 [expr {$x0 + 13.5}] 0 [expr {$x0 + 15.5}] 2.0
+pin VSS m2 [expr {$x0 + 40.0}] 0 [expr {$x0 + 44.0}] 2.0
+
+save ossel_gate_line
+gds write ossel_gate_line
+quit -noprompt
