@@ -51,6 +51,10 @@ set po [expr {$outer + 1.2}]
 set pi [expr {$inner + 1.2}]
 set height $po
 
+proc plate {x1 y1 side} {
+    rect m6 [expr {$x1 + 0.8}] [expr {$y1 + 0.8}] [expr {$x1 + $side - 0.8}] [expr {$y1 + $side - 0.8}]
+}
+
 # hpin: outer capacitor (LO) at the left, inner (D1) at the right, top-aligned on one Metal5 plate (HPI);
 # the HPI via sits between their top plates
 set hx [expr {$po - 0.8 + 1.64}]
@@ -59,6 +63,8 @@ set w1 [expr {$ix + $pi}]
 place ossel_drain_line_outer [expr {$po / 2}] [expr {$po / 2}]
 place ossel_drain_line_inner [expr {$ix + $pi / 2}] [expr {$height - $pi / 2}]
 rect m5 0 0 $w1 $height
+plate 0 0 $po
+plate $ix [expr {$height - $pi}] $pi
 rect m6 0 [expr {$po / 2 - 1.0}] 0.8 [expr {$po / 2 + 1.0}]
 stack [expr {$hx + 0.32}] 0.32 [expr {$hx + 1.68}] 1.9 5 6
 rect m6 $hx 0 [expr {$hx + 2.0}] 2.22
@@ -73,6 +79,8 @@ set w2 [expr {$ox + $po}]
 place ossel_drain_line_inner [expr {$x0 + $pi / 2}] [expr {$height - $pi / 2}]
 place ossel_drain_line_outer [expr {$ox + $po / 2}] [expr {$po / 2}]
 rect m5 $x0 0 $w2 $height
+plate $x0 [expr {$height - $pi}] $pi
+plate $ox 0 $po
 rect m6 [expr {$x0 + 0.8}] [expr {$height - 0.8}] [expr {$x0 + 2.8}] $height
 stack [expr {$tx + 0.32}] 0.32 [expr {$tx + 1.68}] 1.9 5 6
 rect m6 $tx 0 [expr {$tx + 2.0}] 2.22
