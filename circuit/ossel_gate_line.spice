@@ -1,7 +1,7 @@
 .subckt ossel_gate_line RF G1 G4 VB VSS
 * dc block, bottom plates on g1
 xcdcb1 RF G1 cap_cmim w=30u l=30u $ three units, 4.05 pF: 7.3 ohm at 6 GHz at cap bcs
-xcdcb2 RF G1 cap_cmim w=30u l=30u $ bottom plates on G1, counted in its 138 fF shunt, none on the RF port
+xcdcb2 RF G1 cap_cmim w=30u l=30u $ bottom plates on G1 (29 fF extracted), counted in its 138 fF shunt, none on the RF port
 xcdcb3 RF G1 cap_cmim w=30u l=30u
 
 * termination and bias feed
