@@ -1,58 +1,68 @@
 * startup: time for VB to settle within 1 %, the worse of a 200 us supply ramp and the zero-current state
-* two copies run in one transient: A ramps VDD and is timed from 99 % of VDD; B has VDD up and is
-* held at zero current by .ic (without uic, so the held state is a DC solution) and released at 0
-* the reference comes from a separate operating point; a generator that never starts prints no figure
+* two whole mixers, RF and LO off, run in one transient: A ramps VDD and is timed from 99 % of VDD;
+* B has VDD up and is held at zero current by .ic (without uic, so the held state is a DC solution)
+* and released at 0; the reference comes from a separate operating point; a generator that never
+* starts prints no figure
+.include ../circuit/ossel_mixer.spice
 
 .csparam vdd={vdd}
 .param t99={0.99*200u}
 .csparam t99={t99}
 
-* ---- A: slow supply ramp ----
-xa vdda 0 t3a 0 0 0 vba ossel_bias
+* A: slow supply ramp, code 1000 with TRIM3 following VDD
 vdda vdda 0 dc {vdd} pwl(0 0 200u {vdd})
 vt3a t3as 0 dc {vdd} pwl(0 0 200u {vdd})
 rt3a t3as t3a 1k
-xrfa vba vbla 0 rppd w=0.5u l=384u b=0
-xcla1 vbla 0 cap_cmim w=28u l=30u
-xcla2 vbla 0 cap_cmim w=28u l=30u
-xcla3 vbla 0 cap_cmim w=28u l=30u
-xcla4 vbla 0 cap_cmim w=28u l=30u
+rt2a t2a 0 1k
+rt1a t1a 0 1k
+rt0a t0a 0 1k
+vrfa rfas 0 dc 0
+rrfa rfas rfa 50
+vloa loas 0 dc 0
+rloa loas loa 50
+rifa ifa 0 50
+xa rfa loa ifa vdda 0 t3a t2a t1a t0a ossel_mixer
 
-* ---- B: zero-current state with VDD up ----
-xb vddb 0 t3b t2b t1b t0b vbb ossel_bias
+* B: zero-current state with VDD up
 vddb vddb 0 dc {vdd}
 vt3b t3bs 0 dc {vdd}
 rt3b t3bs t3b 1k
 rt2b t2b 0 1k
 rt1b t1b 0 1k
 rt0b t0b 0 1k
-xrfb vbb vblb 0 rppd w=0.5u l=384u b=0
-xclb1 vblb 0 cap_cmim w=28u l=30u
-xclb2 vblb 0 cap_cmim w=28u l=30u
-xclb3 vblb 0 cap_cmim w=28u l=30u
-xclb4 vblb 0 cap_cmim w=28u l=30u
-.ic v(xb.pg)={vdd} v(xb.dd)={vdd} v(xb.n1)=0 v(xb.ns)=0 v(xb.u)=0 v(xb.uc)=0 v(xb.w)=0
-+ v(xb.src)=0 v(vbb)=0 v(vblb)=0
+vrfb rfbs 0 dc 0
+rrfb rfbs rfb 50
+vlob lobs 0 dc 0
+rlob lobs lob 50
+rifb ifb 0 50
+xb rfb lob ifb vddb 0 t3b t2b t1b t0b ossel_mixer
+
+* the gate line follows VB at DC, so holding VB holds it too
+.ic v(xb.xcore.xbias.pg)={vdd} v(xb.xcore.xbias.dd)={vdd} v(xb.xcore.xbias.n1)=0
++ v(xb.xcore.xbias.ns)=0 v(xb.xcore.xbias.u)=0 v(xb.xcore.xbias.uc)=0 v(xb.xcore.xbias.w)=0
++ v(xb.xcore.xbias.src)=0 v(xb.xcore.vb)=0
 
 * The separate operating point is steered to the running state: without the start-up device the
 * zero-current state is a valid DC solution too, and an op that landed there would make a stuck
 * generator look settled. The nodeset values are only Newton's first guess.
-.nodeset v(xa.pg)={vdd-0.45} v(xa.dd)={vdd-0.45} v(xa.n1)=0.35 v(xa.u)=0.55 v(xa.uc)=0.3
-+ v(xa.w)=0.3 v(xa.src)=0.2 v(vba)=0.5 v(vbla)=0.5
-+ v(xb.pg)={vdd-0.45} v(xb.dd)={vdd-0.45} v(xb.n1)=0.35 v(xb.u)=0.55 v(xb.uc)=0.3
-+ v(xb.w)=0.3 v(xb.src)=0.2 v(vbb)=0.5 v(vblb)=0.5
+.nodeset v(xa.xcore.xbias.pg)={vdd-0.45} v(xa.xcore.xbias.dd)={vdd-0.45} v(xa.xcore.xbias.n1)=0.35
++ v(xa.xcore.xbias.u)=0.55 v(xa.xcore.xbias.uc)=0.3 v(xa.xcore.xbias.w)=0.3
++ v(xa.xcore.xbias.src)=0.2 v(xa.xcore.vb)=0.5
++ v(xb.xcore.xbias.pg)={vdd-0.45} v(xb.xcore.xbias.dd)={vdd-0.45} v(xb.xcore.xbias.n1)=0.35
++ v(xb.xcore.xbias.u)=0.55 v(xb.xcore.xbias.uc)=0.3 v(xb.xcore.xbias.w)=0.3
++ v(xb.xcore.xbias.src)=0.2 v(xb.xcore.vb)=0.5
 
-.save v(vba) v(vbb) v(xa.pg) v(xb.pg)
+.save v(xa.xcore.vb) v(xb.xcore.vb) v(xa.xcore.xbias.pg) v(xb.xcore.xbias.pg)
 
 .control
 optran 1 1 1 0 10u 0
 op
-set sa = "$&v(vba)"
-set sb = "$&v(vbb)"
+set sa = "$&v(xa.xcore.vb)"
+set sb = "$&v(xb.xcore.vb)"
 strcmp ea "$sa" ""
 strcmp eb "$sb" ""
-set pa = "$&v(xa.pg)"
-set pb = "$&v(xb.pg)"
+set pa = "$&v(xa.xcore.xbias.pg)"
+set pb = "$&v(xb.xcore.xbias.pg)"
 setplot const
 let opok = 1
 if $ea = 0
@@ -80,14 +90,14 @@ let ok = const.opok
 let ix = vector(length(time))
 let nlast = length(time) - 1
 * B: last sample outside the 1 % band, from t = 0
-let badb = abs(v(vbb) - const.refb) gt 0.01*const.refb
+let badb = abs(v(xb.xcore.vb) - const.refb) gt 0.01*const.refb
 if badb[nlast] > 0
   echo "no start: zero-current case (B) never settles within 1 %"
   let ok = 0
 end
 * A: the same, from the moment VDD reaches 99 %
 let after = time ge const.t99
-let bada = (abs(v(vba) - const.refa) gt 0.01*const.refa) * after
+let bada = (abs(v(xa.xcore.vb) - const.refa) gt 0.01*const.refa) * after
 if bada[nlast] > 0
   echo "no start: ramp case (A) never settles within 1 %"
   let ok = 0

@@ -20,17 +20,12 @@ xrref1 ns nr1 VSS rppd w=1u l=lref b=0
 xrref2 nr1 nr2 VSS rppd w=1u l=lref b=0
 xrref3 nr2 VSS VSS rppd w=1u l=lref b=0
 
-* start-up: sense, injector, keeper
-* the keeper holds the loop off, so the zero-current state is a real DC solution and the
-* injector is what starts the loop; two skewed inverters avoid a half-started lock-up
+* start-up: sense and injector
 xmps snb pg VDD VDD sg13_lv_pmos w=16u l=2u ng=4 $ twice the loop current, beats xmns once the loop runs
-xmns snb VDD VSS VSS sg13_lv_nmos w=0.15u l=20u $ weak pull-down, snb low only with loop current
-xmkip snk snb VDD VDD sg13_lv_pmos w=0.15u l=1u $ weak pull-up: low threshold, keeper lets go first
-xmkin snk snb VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmns snb VDD VSS VSS sg13_lv_nmos w=0.15u l=20u $ weak pull-down, snb low only with no loop current
 xmjip sn snb VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmjin sn snb VSS VSS sg13_lv_nmos w=0.15u l=1u $ weak pull-down: high threshold, injector acts only near zero current
-xmst pg sn n1 VSS sg13_lv_nmos w=1u l=0.5u $ injector, outruns the keeper
-xmkp n1 snk VSS VSS sg13_lv_nmos w=0.15u l=2u $ keeper, weak
+xmst pg sn n1 VSS sg13_lv_nmos w=1u l=0.5u $ injector, starts the loop within 0.1 us
 
 * threshold-tracking current, Vgs of a cell-like device over R_c
 xmp4 u pg VDD VDD sg13_lv_pmos w=8u l=2u ng=2 $ copy of I_P for the threshold stack
@@ -88,7 +83,6 @@ xcp_n1 n1 VSS cparasitic c=3f
 xcp_ns ns VSS cparasitic c=2f
 xcp_sn sn VSS cparasitic c=2f
 xcp_snb snb VSS cparasitic c=2f
-xcp_snk snk VSS cparasitic c=2f
 xcp_u u VSS cparasitic c=2f
 xcp_uc uc VSS cparasitic c=2f
 xcp_w w VSS cparasitic c=2f
