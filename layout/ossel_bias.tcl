@@ -31,7 +31,10 @@ proc place {name x y {orient 0}} {
 }
 
 # vias as 0.26 um squares centred on a point
-proc via1 {x y} {rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]}
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
 proc via2 {x y} {rect via2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]}
 
 # channels: a horizontal Metal2 track a net, drawn at the end over every point that joins it
@@ -154,6 +157,17 @@ nmos ossel_bias_n2 1.5 0.13 2
 nmos ossel_bias_stack 5 1 2
 nmos ossel_bias_sink 0.15 20 1
 nmos ossel_bias_pulldown 0.15 1 1
+# the generator's gate pad on a narrow device comes within 0.145 um of the contact pads: cut it back
+foreach {name l} {ossel_bias_sink 20 ossel_bias_pulldown 1} {
+    load $name -silent
+    set e [expr {$l / 2.0 - 0.02}]
+    box values -[expr {$e + 1.0}] 0.1 -$e 0.3
+    erase m1
+    box values $e 0.1 [expr {$e + 1.0}] 0.3
+    erase m1
+    save $name
+}
+load ossel_bias -silent
 nmos ossel_bias_inject 1 0.5 1
 nmos ossel_bias_ninv 0.5 0.13 1
 pmos ossel_bias_pmirror 2 2 2
@@ -225,7 +239,6 @@ lassign $r2 xl2 xr2 y4
 lassign $r1 xl1 xr1 y5
 vjump $xr2 $y4 $y5
 rect m1 $xr3 [expr {$y4 - 0.2}] $xl2 [expr {$y4 + 0.2}]
-via1 $xl3 $y4
 rect m2 [expr {$xl3 - 0.15}] 0 [expr {$xl3 + 0.15}] $y4
 
 # ladder: a dummy, r3_0..r3_7, r2_0..r2_3, r1_0, r1_1, r0_0, a dummy; heads at top and bottom
@@ -256,8 +269,7 @@ foreach {j dx} {0 -0.75 16 0.75} {
 }
 set yfoot [expr {$ybot - 0.9}]
 foreach j {0 15 16} {
-    vjump $lx($j) $yfoot $ybot
-    via1 $lx($j) $yfoot
+    rect m2 [expr {$lx($j) - 0.15}] $yfoot [expr {$lx($j) + 0.15}] $ybot
 }
 rect m2 [expr {$lx(0) - 0.2}] [expr {$yfoot - 0.15}] [expr {$lx(16) + 1.6}] [expr {$yfoot + 0.15}]
 set xvl [expr {$lx(16) + 1.4}]
@@ -266,9 +278,7 @@ stub D VSS [expr {$lx(16) + 0.75}] $ytop
 
 # rbase: a3 at its left head, src at its right head
 lassign $rb xbl xbr y6
-riseto D a3 [expr {$xbl - 0.6}] $y6
-rect m1 [expr {$xbl - 0.75}] [expr {$y6 - 0.2}] $xbl [expr {$y6 + 0.2}]
-via1 [expr {$xbl - 0.6}] $y6
+riseto D a3 $xbl $y6
 stub R1 src $xbr $y6
 
 # switches above the ladder, xs3 xs2 xs1 xs0
@@ -360,10 +370,24 @@ foreach {b x} {3 20.0 2 21.0 1 22.0 0 23.0} {join C g$b $x}
 
 # ns and w from the bars
 set yr3 [expr {$ybar0 + 2.2 * 3}]
-via1 1.16 $yr3
 riseto C w 1.16 $yr3
-via1 $xl1 $y5
 riseto C ns $xl1 $y5
+
+# substrate ties within 20 um of every nmos: under the n1 row on its VSS stripes, and above the replica
+set yt [expr {$yn1 - 1.2}]
+foreach x {10.28 11.3 12.32 31.64 32.66 33.68 46.28 48.52 85.28 87.32 89.36 91.4 93.44 95.48 97.52 100.245 102.245 104.245 106.245} {
+    box values [expr {$x - 0.08}] [expr {$yt - 0.45}] [expr {$x + 0.08}] [expr {$yt + 0.45}]
+    sg13g2::subconn_draw
+}
+set yt 30.6
+rect m1 38.0 [expr {$yt - 0.2}] 89.0 [expr {$yt + 0.2}]
+for {set x 38.5} {$x < 88.5} {set x [expr {$x + 5.0}]} {
+    box values $x [expr {$yt - 0.08}] [expr {$x + 1.0}] [expr {$yt + 0.08}]
+    sg13g2::subconn_draw
+}
+via1 50.0 $yt
+via2 50.0 $yt
+rect m2 49.8 [expr {$yt - 0.2}] 50.2 [expr {$yt + 0.2}]
 
 # rails: VSS at the bottom, VDD at the top with the n-well ties
 set top [expr {$yvdd + 2.6}]
@@ -377,7 +401,7 @@ rect via1 0.4 1.3 [expr {$width - 0.4}] 1.6
 riseto C VSS 50.0 1.0
 rect m1 0 $yvdd $width [expr {$yvdd + 2.0}]
 rect m2 0 $yvdd $width [expr {$yvdd + 2.0}]
-for {set x 1.0} {$x < 110.0} {set x [expr {$x + 4.0}]} {ntap $x [expr {$yvdd + 0.85}] [expr {$x + 2.0}] [expr {$yvdd + 1.15}]}
+for {set x 1.0} {$x < 106.0} {set x [expr {$x + 4.0}]} {ntap $x [expr {$yvdd + 0.85}] [expr {$x + 2.0}] [expr {$yvdd + 1.15}]}
 rect via1 0.4 [expr {$yvdd + 1.4}] [expr {$width - 0.4}] [expr {$yvdd + 1.7}]
 riseto B VDD 60.0 [expr {$yvdd + 1.0}]
 rect nwell 0 [expr {$yp - 0.9}] 110.0 $top
