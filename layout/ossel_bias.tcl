@@ -44,7 +44,8 @@ proc tracks {} {
     foreach key [array names ::tx] {
         set y $::ty($key)
         set xs [lsort -real $::tx($key)]
-        rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.15}]
+        set e [expr {[lindex $xs end] - [lindex $xs 0] < 0.2 ? 0.3 : 0.2}]
+        rect m2 [expr {[lindex $xs 0] - $e}] [expr {$y - 0.15}] [expr {[lindex $xs end] + $e}] [expr {$y + 0.15}]
     }
 }
 
@@ -320,8 +321,10 @@ for {set k 0} {$k <= 16} {incr k} {if {$k % 2} {lappend n2nets pg} else {lappend
 foreach x {5.2 17.4 26.56 38.76} {mos n ossel_bias_n16 $x $yn1 1.5 0.13 16 $n2nets C B n1}
 foreach x {11.3 32.66} {mos n ossel_bias_n4 $x $yn1 1.5 0.13 4 {VSS n1 VSS n1 VSS} C B n1 0 n1}
 
-# start-up: injector (its own lines, so a fault can take it out), pull-down, sink
+# start-up injector, xmst
 mos n ossel_bias_inject 44.5 $yn1 1 0.5 1 {pg n1} C B sn
+
+# start-up pull-down and sink
 mos n ossel_bias_pulldown 47.0 $yn1 0.15 1 1 {VSS sn} C B snb
 mos n ossel_bias_sink 58.74 $yn1 0.15 20 1 {VSS snb} C B VDD
 
