@@ -396,7 +396,7 @@ rect m2 49.8 [expr {$yt - 0.2}] 50.2 [expr {$yt + 0.2}]
 set top [expr {$yvdd + 2.6}]
 rect m1 0 0 $width $yvss
 rect m2 0 0 $width $yvss
-for {set x 1.0} {$x < $width - 1.0} {set x [expr {$x + 4.0}]} {
+for {set x 1.0} {$x < $width - 2.5} {set x [expr {$x + 4.0}]} {
     box values $x 0.7 [expr {$x + 2.0}] 1.0
     sg13g2::subconn_draw
 }
