@@ -193,7 +193,6 @@ set ysw 41.6
 set yn1 54.0
 set yp 67.2
 set yvdd 80.6
-set height [expr {$yvdd + 2.2}]
 
 # channel D (switches), under the switch row
 foreach {net y} {VSS 37.4 a0 38.0 a1 38.6 a2 39.2 a3 39.8} {track D $net $y}
