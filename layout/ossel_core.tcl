@@ -11,18 +11,22 @@ proc pin {name layer x1 y1 x2 y2} {
     dict set pins $name [list $layer $x1 $y1 $x2 $y2]
 }
 
-# port boxes of a leaf in its own microns, read from its .mag (5 nm units)
+# port boxes of a leaf in its own microns, read from its .mag (10 nm units times its magscale)
 proc ports {leaf} {
     set found {}
+    set unit 0.01
     set file [open $leaf.mag]
     foreach line [split [read $file] \n] {
         set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq "magscale"} {
+            set unit [expr {0.01 * [lindex $words 1] / double([lindex $words 2])}]
+        }
         if {[lindex $words 0] ni {rlabel flabel}} continue
         set rest [lrange $words 2 end]
         if {[lindex $rest 0] eq "s"} {set rest [lrange $rest 1 end]}
         lassign $rest x1 y1 x2 y2
-        dict lappend found [lindex $words end] [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
-            [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+        dict lappend found [lindex $words end] [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] \
+            [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
     }
     close $file
     return $found
