@@ -29,7 +29,7 @@ rif if 0 50
 
 xdut rf lo if vddi 0 trim3 trim2 trim1 trim0 ossel_mixer
 
-.save v(xdut.xcore.vb) i(vmeas) v(xdut.xcore.xbias.pg)
+.save v(xdut.xcore.vb) i(vmeas) v(xdut.xcore.xbias_pg)
 
 .control
 optran 1 1 1 0 10u 0
@@ -56,7 +56,7 @@ while k < 16
   else
     let const.vbs[const.k] = v(xdut.xcore.vb)
     if k = 8
-      let const.pgon = vdd - v(xdut.xcore.xbias.pg)
+      let const.pgon = vdd - v(xdut.xcore.xbias_pg)
     end
   end
   destroy all
@@ -81,7 +81,7 @@ if $isempty = 0
   set nfail = 1
 else
   let const.vblow = v(xdut.xcore.vb)
-  let const.pglow = vlow - v(xdut.xcore.xbias.pg)
+  let const.pglow = vlow - v(xdut.xcore.xbias_pg)
 end
 destroy all
 setplot const
@@ -133,7 +133,7 @@ end
 tran 20n 20u
 meas tran iavg avg i(vmeas) from=15u to=20u
 meas tran vbend find v(xdut.xcore.vb) at=20u
-meas tran pgend find v(xdut.xcore.xbias.pg) at=20u
+meas tran pgend find v(xdut.xcore.xbias_pg) at=20u
 let running = (vdd - pgend) gt 0.2
 if running = 0
   echo "no start: the mirror gate is within 0.2 V of VDD at 20 us, so the generator carries no current"

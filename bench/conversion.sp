@@ -2,7 +2,7 @@
 .include ../circuit/ossel_mixer.spice
 .param code=8 frf=18g flo=17g prf=-33 plo=4
 .include mixer_ports.inc
-.save v(if) v(lo) v(xdut.d4) v(xdut.xcore.xdrain.ltm)
+.save v(if) v(lo) v(xdut.d4) v(xdut.xcore.xdrain_ltm)
 
 .control
 foreach rf 6 12 18 24 30

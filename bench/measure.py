@@ -88,7 +88,7 @@ def conversion():
 
         # IF lost in the LO source and in Rlt, relative to the IF port
         lo_port = settled_tone(plot, "v(lo)", IF_FREQUENCY, 2, 40, reference=if_amplitude)
-        termination = settled_tone(plot, "v(xdut.xcore.xdrain.ltm)", IF_FREQUENCY, 2, 40, reference=if_amplitude)
+        termination = settled_tone(plot, "v(xdut.xcore.xdrain_ltm)", IF_FREQUENCY, 2, 40, reference=if_amplitude)
         show(f"cl_{rf}g_db", loss)
         show(f"if_in_lo_source_{rf}g_db", ossel.power_dbm(lo_port, PORT_OHMS) - if_dbm)
         show(f"if_in_rlt_{rf}g_db", ossel.power_dbm(termination, PORT_OHMS) - if_dbm)

@@ -38,21 +38,21 @@ rifb ifb 0 50
 xb rfb lob ifb vddb 0 t3b t2b t1b t0b ossel_mixer
 
 * the gate line follows VB at DC, so holding VB holds it too
-.ic v(xb.xcore.xbias.pg)={vdd} v(xb.xcore.xbias.dd)={vdd} v(xb.xcore.xbias.n1)=0
-+ v(xb.xcore.xbias.ns)=0 v(xb.xcore.xbias.u)=0 v(xb.xcore.xbias.uc)=0 v(xb.xcore.xbias.w)=0
-+ v(xb.xcore.xbias.src)=0 v(xb.xcore.vb)=0
+.ic v(xb.xcore.xbias_pg)={vdd} v(xb.xcore.xbias_dd)={vdd} v(xb.xcore.xbias_n1)=0
++ v(xb.xcore.xbias_ns)=0 v(xb.xcore.xbias_u)=0 v(xb.xcore.xbias_uc)=0 v(xb.xcore.xbias_w)=0
++ v(xb.xcore.xbias_src)=0 v(xb.xcore.vb)=0
 
 * The separate operating point is steered to the running state: without the start-up device the
 * zero-current state is a valid DC solution too, and an op that landed there would make a stuck
 * generator look settled. The nodeset values are only Newton's first guess.
-.nodeset v(xa.xcore.xbias.pg)={vdd-0.45} v(xa.xcore.xbias.dd)={vdd-0.45} v(xa.xcore.xbias.n1)=0.35
-+ v(xa.xcore.xbias.u)=0.55 v(xa.xcore.xbias.uc)=0.3 v(xa.xcore.xbias.w)=0.3
-+ v(xa.xcore.xbias.src)=0.2 v(xa.xcore.vb)=0.5
-+ v(xb.xcore.xbias.pg)={vdd-0.45} v(xb.xcore.xbias.dd)={vdd-0.45} v(xb.xcore.xbias.n1)=0.35
-+ v(xb.xcore.xbias.u)=0.55 v(xb.xcore.xbias.uc)=0.3 v(xb.xcore.xbias.w)=0.3
-+ v(xb.xcore.xbias.src)=0.2 v(xb.xcore.vb)=0.5
+.nodeset v(xa.xcore.xbias_pg)={vdd-0.45} v(xa.xcore.xbias_dd)={vdd-0.45} v(xa.xcore.xbias_n1)=0.35
++ v(xa.xcore.xbias_u)=0.55 v(xa.xcore.xbias_uc)=0.3 v(xa.xcore.xbias_w)=0.3
++ v(xa.xcore.xbias_src)=0.2 v(xa.xcore.vb)=0.5
++ v(xb.xcore.xbias_pg)={vdd-0.45} v(xb.xcore.xbias_dd)={vdd-0.45} v(xb.xcore.xbias_n1)=0.35
++ v(xb.xcore.xbias_u)=0.55 v(xb.xcore.xbias_uc)=0.3 v(xb.xcore.xbias_w)=0.3
++ v(xb.xcore.xbias_src)=0.2 v(xb.xcore.vb)=0.5
 
-.save v(xa.xcore.vb) v(xb.xcore.vb) v(xa.xcore.xbias.pg) v(xb.xcore.xbias.pg)
+.save v(xa.xcore.vb) v(xb.xcore.vb) v(xa.xcore.xbias_pg) v(xb.xcore.xbias_pg)
 
 .control
 optran 1 1 1 0 10u 0
@@ -61,8 +61,8 @@ set sa = "$&v(xa.xcore.vb)"
 set sb = "$&v(xb.xcore.vb)"
 strcmp ea "$sa" ""
 strcmp eb "$sb" ""
-set pa = "$&v(xa.xcore.xbias.pg)"
-set pb = "$&v(xb.xcore.xbias.pg)"
+set pa = "$&v(xa.xcore.xbias_pg)"
+set pb = "$&v(xb.xcore.xbias_pg)"
 setplot const
 let opok = 1
 if $ea = 0
