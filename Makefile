@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ossel_mixer.toml
 
-.PHONY: setup test mix18 signoff design-runs code-sweep crossings clean layout layout-plot
+.PHONY: setup test mix18 signoff design-runs code-sweep crossings clean layout layout-plot nodes schematic-runs
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -50,3 +50,10 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 
 layout-plot: build/layout/ossel_core.gds
 	$(KLAYOUT_PYTHON) layout/plot_core.py $< doc/ossel_core_layout.png
+
+nodes: setup layout
+	signoff sim design/nodes.toml core_nodes --corner tt,slow,fast --samples 0
+
+schematic-runs: setup
+	signoff sim design/schematic.toml pump_cells --corner tt,slow,fast --samples 0 --schematic
+	signoff sim design/schematic.toml bias_margin --corner tt,slow,fast --samples 0 --schematic
