@@ -35,12 +35,14 @@ Start-up fallback setting
    fell through to the transient fallback. The benches use ``optran 1 1 1 0 10u 0``, where a step
    size of 0 is what turns the fallback off.
 
-Start-up from leakage
+Start-up keeper that served only a fault
    Without a keeper the beta multiplier started from the models' sub-threshold leakage (4 us at
-   fast), so removing the start-up device would not have failed the start-up row. A weak keeper
-   now holds the loop off until the injector acts. A single inverter driving both keeper and
-   injector locked up half-started at 0.38 V on a coarse ramp; two inverters with skewed
-   thresholds removed that state.
+   fast), so removing the injector would not have failed the start-up row at fast. A weak keeper
+   was added to hold the loop off until the injector acted, which made the zero-current state a
+   held state and start-up a race between two devices. The keeper is removed. The injector starts
+   the loop within about 0.1 us at tt, and without the injector the loop takes about 30 us at tt
+   and never starts at slow, so the planted fault still fails its row. No half-started state came
+   back in coarse-step ramps, a 2 ms ramp or a DC sweep of VDD at the corners and crossings.
 
 Reference operating point landing on the off state
    With the start-up device removed, the start-up bench's separate operating point found the
@@ -52,3 +54,66 @@ LO absorbed by the first cells
    two take most of the LO above 17 GHz and the last drains swing 0.07 to 0.16 V. The LO return
    loss misses -7 dB at slow. Conversion loss still meets every row with 3 dB of margin. Not fixed
    yet; the open item lo_return_loss keeps it.
+
+Stale load on VB
+   The bias and start-up benches hung 200 kohm and 5 pF on VB, while the gate line feeds VB
+   through 10 kohm into 6.75 pF with the cells' gates behind Rterm. Both benches now load VB with
+   the whole mixer, RF and LO at 0 V through 50 ohm. Start-up is 5.0 to 6.0 us, set by VB's own
+   time constant of about 1.1 us.
+
+Devices drawn at the origin
+   The kit's Magic generators draw at the origin whatever the box, so every device of a block
+   landed on top of the others. Each device is drawn once into a child cell named after its block
+   and placed with ``getcell``.
+
+Stale child cells
+   ``make`` deleted only a block's top .mag, so ``load`` picked up device cells from an earlier run
+   and the generator drew over them; an end drain read 5.0 fF of wiring instead of 2.4 fF. Each
+   script empties every cell that it draws before drawing.
+
+Paint over a via
+   Painting Metal2 over an existing Via1 erased the via and left the drains floating. The scripts
+   paint metal first and vias last.
+
+Drain contact stripes
+   The generator's full-length source and drain contact stripes face each other and added about
+   5.3 fF to the end drain, whose whole room was 3.4 fF. Contacts now cover 40 % of each finger,
+   drains at the bottom and sources at the top, and the drain rises in one narrow stack to
+   TopMetal2, which brings the end drain's wiring to 3.1 fF.
+
+Pins clipped or shrunk
+   A TopMetal1 label over a top plate that lives in a child cell was clipped to the parent's own
+   TopMetal1, and a Metal2 label box that held a Via1 shrank to a 0.1 um strip. TopMetal1 is
+   painted over the top plates in the parent, and pin areas are kept clear of vias.
+
+MIM spacing at a pin stub
+   An IF pin stub placed at a MIM corner broke the 0.6 um TopMetal1-to-MIM space. The stub crosses
+   the MIM edge in the middle of a side.
+
+High-pass sections under 300 ohm after extraction
+   The extracted D1-to-HPI plate coupling (2.2 fF) took the impedance into each section to 298.7
+   ohm at slow. The inner capacitors were cut from 17.5 to 17.35 um, which gives 304 ohm.
+
+Termination low after extraction
+   Rterm read 49.25 ohm at tt and 45.3 ohm at fast with the heads' model and the G4 padding. Its
+   length went from 0.69 to 0.71 um, which gives 50.3 ohm at tt and 46.3 to 54.2 ohm over the
+   corners.
+
+Bias generator layout
+   Metal2 rails with undersized Via1 strips left the substrate and the n-well unconnected to their
+   pins, which LVS caught. The generator's gate pad on the 0.15 um devices sat 0.145 um from their
+   contact pads against a 0.18 um rule, and the script trims it. The latch-up rule needed extra
+   substrate ties under the NMOS row and above the replica.
+
+Leaf ports read at the wrong scale
+   The core reads each leaf's port boxes from its .mag, and Magic writes a .mag at half the grid
+   (``magscale 1 2``) only where the cell needs it. The IF filter was written at the full grid, so
+   its ports were read at half their place and the core's IF pins landed beside the filter's. The
+   core now reads each file's magscale.
+
+Inner net names on the extracted core
+   The start-up bench's ``.ic`` and ``.nodeset`` named the bias generator's nets hierarchically
+   (``xb.xcore.xbias.pg``), which ngspice rejects once the core is one flat extracted subcircuit.
+   The benches name them as the extraction does (``xb.xcore.xbias_pg``), which is also what the
+   rawfiles carry.
+
