@@ -14,10 +14,10 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q
 
-mix18: setup
+mix18: setup layout
 	signoff sim $(CONFIG) mix18 --corner tt
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
 
 design-runs: setup
@@ -26,12 +26,12 @@ design-runs: setup
 clean:
 	rm -rf build spec
 
-code-sweep: setup
+code-sweep: setup layout
 	signoff sim $(CONFIG) mix18 --corner tt,slow,fast --samples 0 --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 
 CROSSINGS := slow_hot,fast_hot_low,slow_passives_fast,fast_passives_slow
 
-crossings: setup
+crossings: setup layout
 	for bench in mix18 conversion match stress bias startup; do \
 	  signoff sim design/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 || exit 1; \
 	done

@@ -1,7 +1,8 @@
-First-cut design note
-=====================
+Design note
+===========
 
-The figures in this note come from ``make design-runs`` (design/runs.py) at the typical corner (tt,
+The sections up to "Codes away from the default" describe the first cut on the schematic, and their
+figures come from ``make design-runs`` (design/runs.py) at the typical corner (tt,
 27 C, res and cap typical), with the gate bias held by a fixed source in place of ossel_bias so that
 the sweep sees the bias it names. Every other block is the committed schematic with its wire loads.
 
@@ -109,7 +110,7 @@ RF is 18 GHz at -33 dBm, LO 17 GHz at 4 dBm.
 
 The chosen cells are 16 fingers (32 um) at the ends and 40 fingers (80 um) inside, 224 um in all.
 Going to 50 inner fingers gains 0.15 dB and costs 1.3 dB of isolation, and the end drain of 32 um
-already takes 26 fF of the 35 fF end shunt. The whole table has 36 cases and is printed by the run.
+takes 28 fF of the 35 fF end shunt (30.5 fF with its extracted wiring). The whole table has 36 cases and is printed by the run.
 
 The best bias at 18 GHz with the LO on was found by hand runs of the same netlist over 0.45 to
 0.80 V: about 0.62 V at tt, 0.69 V at ss and -20 C, 0.64 V at ss and 85 C, and 0.52 V at ff and 85 C
@@ -407,3 +408,94 @@ the three corners:
 Flatness, return loss and isolation hold at both ends. Code 1101 misses the loss limit at slow,
 where it puts the gate bias 0.11 V above the best bias; trim picks the lowest loss at 18 GHz and so
 would not choose it there. The rows at the trimmed code itself stay open until trim is built.
+
+
+Extracted core
+--------------
+
+Every block is drawn, and every locked row runs on the flat extraction of the core
+(``signoff run signoff/ossel_mixer.toml``, README). Extraction is capacitance only, and it splits
+every multi-finger device into its fingers, so the core's netlist holds 525 devices and a 10 ns
+transient of the whole mixer takes about 76 s against 5 s on the schematic. The whole sign-off run
+of the mixer took 11 min 42 s of wall time on 8 cores.
+
+*Sizes changed by extraction.* The end cell's gate padding is 4.9 um square (about 37 fF, was
+78 fF), because Cdcb's bottom plates now load G1 with 28.8 fF and a 3.9 um pad at G4 matches them.
+The end cell has no drain padding: its device and wiring reach 30.5 fF of the 35 fF shunt. The
+inner cell's paddings are 6 um (gate) and 5.5 um (drain). The inner high-pass capacitors are
+17.35 um (0.454 pF), because 2.2 fF of extracted D1-to-HPI coupling took the impedance into the
+section to 298.7 ohm at slow with 17.5 um. Rterm is 0.71 um long (was 0.69 um).
+
+*Line nodes against their shunts.* ``make nodes`` runs bench/core_nodes.sp on the extracted core
+(``signoff sim design/nodes.toml core_nodes --corner tt,slow,fast``). Each line node is driven by
+a small signal at 18 GHz with the other line nodes held at their bias, the gates at 0.62 V and the
+drains at 0 V, and the far plates of Cdcb and the high-pass capacitors following their node, so that
+only their plate loads count. The capacitance includes the devices, the padding and all the
+extracted wiring and plates. G4 also carries the termination branch (Rterm into Cbyp), about
+4.6 fF at 18 GHz. In fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Shunt
+     - tt
+     - slow
+     - fast
+   * - G1
+     - 138
+     - 130.6
+     - 132.6
+     - 128.5
+   * - G2, G3
+     - 210
+     - 194.3
+     - 195.7
+     - 192.6
+   * - G4
+     - 138
+     - 137.5
+     - 140.9
+     - 134.5
+   * - D1
+     - 35
+     - 34.4
+     - 34.0
+     - 34.7
+   * - D4
+     - 35
+     - 34.4
+     - 34.1
+     - 34.8
+   * - D2, D3
+     - 143
+     - 124.7
+     - 128.5
+     - 121.0
+
+Without the termination branch (4.6 fF at tt and 3.6 fF at slow, from Rterm and Cbyp at the
+corner), G4 is 132.9 fF at tt and 137.3 fF at slow, so every node is within its shunt. G4 at slow
+and the end drains leave under 1 fF, which is why the d1 and d4 pins sit beside their cells on
+short TopMetal2 wires.
+
+*IF filter.* The plan gives the IF filter at most 0.7 dB of loss at 1 GHz with its coils. The drawn
+filter loses 0.867 dB at tt and 0.878 dB at slow (``signoff run signoff/ossel_if_filter.toml``).
+Three attempts were recorded on the filter's own bench:
+
+1. The first-cut values (Cif 2.7 pF, Cifo 4.05 pF) on the extracted layout: 0.87 dB.
+2. A search over Cif and Cifo and over extra capacitors at the filter's pins (a shunt at IFO, a
+   shunt at IF, a trap across IFM and IFO): never below 0.870 dB.
+3. A search over the coil values that keeps 20 dB of 5 GHz rejection and 10 ohm to VSS: never below
+   0.81 dB.
+
+The series resistance of the Q = 10 coils alone costs about 0.37 dB in Lif1 and Lif2 and about
+0.4 dB in the Lifdc tank (597 ohm at 1 GHz), so the budget cannot be met with these coils. The row
+stays open in signoff/pending with its best figure. The conversion loss, which includes it, holds
+with 2.8 dB of margin. A 0.5 pF cap_cmim from IFM to IFO, in parallel with Lif2, would raise the
+5 GHz rejection from 17.1 dB at fast to about 36 dB for 0.01 dB more loss (estimated on the
+schematic, not built).
+
+*High-pass sections.* With the coil model's series resistance counted, the drawn HPin loses
+1.25 dB of LO at 5 GHz at tt and 1.38 dB at fast (``signoff run signoff/ossel_drain_line.toml``),
+against the plan's 1 dB. The table at the top of this note used a coil with only the parallel
+resistance. The miss stays in signoff/pending.

@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working by hand and
 nodal calculation on the kit's model cards. A second reading of the plan added two cases (S1 and
-S2). The table keeps each failing case, its severity, the fix and the run that covers it. Figures
-named here come from the first cut at the typical corner unless the run says otherwise; the design
-note (doc/design_note.rst) holds the full tables.
+S2). A second round read the first cut's netlists and waveforms (D1 to D3) and the plan for layout,
+model and trim (H1 to H4). The table keeps each failing case, its severity, the fix and the run that
+covers it. Figures of R1 to R14 come from the first cut on the schematic at the typical corner
+unless the run says otherwise. Figures of D1 to D3, H1 and S1 come from ``signoff run
+signoff/ossel_mixer.toml`` on the extracted core. The design note (doc/design_note.rst) holds the
+full tables.
 
 .. list-table::
    :header-rows: 1
@@ -58,8 +61,9 @@ note (doc/design_note.rst) holds the full tables.
      - serious
      - Worse of a 200 us ramp and the zero-current state, reference from a separate operating
        point, transient fallback off.
-     - startup bench at every corner (row bias_startup), 5.8 us at worst. The planted fault
-       no_startup_injector removes the injector and fails bias_startup at every corner.
+     - startup bench at every corner (row bias_startup), 6.0 us at worst on the extracted core. The
+       planted fault no_startup_injector removes the injector from the schematic and the layout
+       and fails bias_startup: about 30 us at tt and no start at slow.
    * - R7
      - A trim row fitted only over the code range cannot see a range shortfall.
      - serious
@@ -87,7 +91,8 @@ note (doc/design_note.rst) holds the full tables.
      - Kind models runs no DRC, LVS or extraction.
      - serious
      - A configuration of kind analog for each drawn block.
-     - Not built yet: no block is drawn. Listed in signoff/pending.
+     - Every leaf and the core have a configuration of kind analog in signoff/, each DRC clean,
+       matching its schematic and holding its own rows on its extraction (README). Met.
    * - R12
      - Drain voltages reach 1.42 to 1.49 V at 7 dBm of LO with an open far end.
      - serious
@@ -99,7 +104,7 @@ note (doc/design_note.rst) holds the full tables.
      - minor
      - Capacitors sized at cap bcs, top plates toward the line nodes, margins tracked.
      - match bench, and the conversion bench prints the IF filter's own 5 GHz rejection
-       (``if_filter_rejection_5g_db``) at every corner. Plate parasitics wait for extraction.
+       (``if_filter_rejection_5g_db``) at every corner. The top-plate rule is replaced by H1.
    * - R14
      - 190 to 290 transients of up to a minute each approach the 30 minute aim.
      - minor
@@ -112,7 +117,9 @@ note (doc/design_note.rst) holds the full tables.
      - serious
      - ossel_core gets its own layout and configuration of kind analog, and the rows run on its
        extracted netlist with only the coils outside.
-     - Not built yet: the layout is the next work. Listed in signoff/pending.
+     - signoff/ossel_core.toml (DRC, LVS, extraction, 18 GHz loss of the whole mixer on the
+       extracted core), and every locked row runs on the flat extraction of the core. The planted
+       fault trim_pins_swapped swaps the TRIM3 and TRIM2 pads and fails LVS of the core. Met.
    * - S2
      - Parts ship at the trimmed code, but flatness, return loss and isolation are judged only at
        code 1000.
@@ -121,3 +128,56 @@ note (doc/design_note.rst) holds the full tables.
      - Not built yet: it needs the trim procedure. Listed in signoff/pending. Meanwhile the
        design note shows flatness, return loss and isolation still met five codes either side of
        1000 at tt, slow and fast.
+   * - D1
+     - A start-up keeper holds the beta multiplier off against its own injector. It was added so
+       that removing the injector fails the start-up row, which makes the design weaker so that a
+       fault is caught.
+     - serious
+     - Keeper removed. The injector alone starts the loop.
+     - startup bench at tt, slow, fast (6.0 us worst) and at the four crossings (6.2 us worst, on
+       the schematic, ``signoff sim design/crossings.toml startup``). Without the injector the loop
+       starts from leakage in about 30 us at tt and never at slow, so no_startup_injector still
+       fails bias_startup. No half-started state was found. Met.
+   * - D2
+     - The bias and start-up benches load VB with 200 kohm and 5 pF, not with the gate line and
+       the cells.
+     - serious
+     - Both benches instantiate the whole mixer with RF and LO at 0 V through 50 ohm.
+     - bias and startup benches on the extracted core: start-up 5.1 us at tt, 6.0 us at slow.
+       Met.
+   * - D3
+     - VB follows the supply by about 80 mV/V, so a part trimmed at 1.2 V and run at 1.08 V sits
+       about half a code off.
+     - minor
+     - The sensitivity is printed for the datasheet. No cascode was added.
+     - bias bench figure ``vb_supply_mv_per_v`` at code 1000: 121 mV/V at tt, 145 at slow, 102 at
+       fast on the extracted core, so 0.1 V of supply moves VB by up to two thirds of a code.
+       Printed, not improved.
+   * - H1
+     - Cdcb's Metal5 bottom plates on the RF port add 27 to 31 fF outside g1's shunt and take the
+       worst S11 to about -7.4 dB.
+     - serious
+     - Every bottom plate on VSS or on a node whose shunt counts it: Cdcb's on G1 (with the end
+       cell's gate padding cut and a matching pad at G4), the high-pass capacitors' on HPI and HPT,
+       Cifo's on IFO.
+     - match bench on the extracted core: worst S11 -8.70 dB at slow. Extracted capacitance of
+       every line node against its shunt in the design note (``make nodes``): every node within
+       its shunt. Met.
+   * - H2
+     - A compression term fitted 30 dB below compression leaves the model's P1dB an assumption.
+     - serious
+     - An 18 GHz sweep of RF power on transistors at each corner, the cubic fitted to it.
+     - model bench. Not built yet, listed in signoff/pending.
+   * - H3
+     - No trimmed code at tt, and plain decks cannot take a code chosen at run time.
+     - minor
+     - Each corner's trimmed code from its code voltages without mismatch, and a command bench that
+       runs the conversion and match decks at that code.
+     - Not built yet, listed in signoff/pending (trimmed_code_rows).
+   * - H4
+     - The trim error compares the model as run with the minimum of its own fit, two different
+       quantities.
+     - serious
+     - Both sides from the model as run in ngspice and read by the same tone measurement.
+     - trim bench and a test of the procedure with a known loss curve. Not built yet, listed in
+       signoff/pending.

@@ -26,38 +26,86 @@ generator with a replica device and a 4-bit rppd ladder sets the gate bias, trim
 
 The coils are lumped models (Q = 10) outside the drawn core and connect between core pins.
 
+## Layout
+
+![The drawn core](doc/ossel_core_layout.png)
+
+The core (ossel_core) is drawn by one Magic script a block under layout/, built from the kit's
+device generators, and is 467 by 158 um. The gate line runs along the top with Cdcb at its left
+and the termination (Rterm, Cbyp, Rfeed) at its right. The four cells stand in a row under the gap
+between them, with their gates strapped from above and their drains from below. The drain line
+runs along the bottom with the HPin capacitors at its left and the HPterm capacitors and Rlt at its
+right. The IF filter and the bias generator sit at the right. Every coil terminal is a pin on the
+top edge (G1 to G4) or the bottom edge (D1 to D4, HPI, HPT, IFM, IFO). Every MIM bottom plate
+(Metal5) sits on VSS or on a node whose shunt counts it: Cdcb's on G1, the high-pass capacitors'
+on HPI and HPT, Cifo's on IFO. `make layout` writes the .mag and GDS files into build/layout, and
+`make layout-plot` draws the picture above from the GDS.
+
 ## Results
 
 Figures from `signoff run signoff/ossel_mixer.toml` (signoff 1.6c, run on 2026-12-22, ending in
-SIGNOFF OPEN) at tt, slow and fast, on the schematic with estimated wire loads. No block is drawn
-yet, so none of these is from an extracted layout. Code 1000 throughout. "Worst" is the worst corner, or the worst of
-eight fixed-seed mismatch samples at tt.
+SIGNOFF OPEN) on the flat extraction of the drawn core (Magic, capacitance only), with only the
+coil models outside. "Worst" is the worst corner, or the worst of eight fixed-seed mismatch
+samples at tt. Code 1000 throughout.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Conversion loss at 18 GHz (function_typical, function) | at most 12 dB | 8.39 dB | 8.91 dB | fast |
-| Conversion loss at 18 GHz with mismatch, 8 samples | at most 12 dB | | 8.46 dB | tt sample 8 |
-| Conversion loss at 6, 12, 18, 24, 30 GHz | at most 12 dB | 7.60 to 8.72 dB | 9.10 dB | 12 GHz, fast |
-| Flatness over those five points | at most 3 dB | 1.12 dB | 1.23 dB | slow |
-| RF return loss, 6 to 30 GHz, LO applied | -7 dB or better | -9.94 dB | -8.82 dB | slow |
-| LO-to-RF isolation, LO 5 to 29 GHz | at least 15 dB | 21.0 dB | 20.5 dB | fast |
+| Conversion loss at 18 GHz (function_typical, function) | at most 12 dB | 8.42 dB | 8.98 dB | fast |
+| Conversion loss at 18 GHz with mismatch, 8 samples | at most 12 dB | | 8.47 dB | tt sample 8 |
+| Conversion loss at 6, 12, 18, 24, 30 GHz | at most 12 dB | 7.59 to 8.78 dB | 9.22 dB | 12 GHz, fast |
+| Flatness over those five points | at most 3 dB | 1.19 dB | 1.29 dB | slow |
+| RF return loss, 6 to 30 GHz, LO applied | -7 dB or better | -9.60 dB | -8.70 dB | slow |
+| LO-to-RF isolation, LO 5 to 29 GHz | at least 15 dB | 20.6 dB | 20.1 dB | fast |
 | Bias generator power | at most 120 uW at tt | 17.3 uW | | |
-| Bias start-up (worse of ramp and zero-current state) | at most 10 us | 4.89 us | 5.78 us | slow |
-| Peak voltage on any cell terminal pair, 7 dBm LO (project row) | at most 1.32 V | 1.08 V | 1.19 V | slow |
-| DSB noise figure at 18 GHz, estimate from 16 frozen LO phases (stretch) | at most 11 dB | 8.17 dB | 9.26 dB | fast |
-| LO return loss at 5, 17, 29 GHz (project stretch row) | -7 dB or better | -7.24 dB | -5.96 dB | slow, missed |
+| Bias start-up (worse of ramp and zero-current state) | at most 10 us | 5.10 us | 6.04 us | slow |
+| Peak voltage on any cell terminal pair, 7 dBm LO (project row) | at most 1.32 V | 1.09 V | 1.19 V | slow |
+| DSB noise figure at 18 GHz, estimate from 16 frozen LO phases (stretch) | at most 11 dB | 8.21 dB | 9.33 dB | fast |
+| LO return loss at 5, 17, 29 GHz (project stretch row) | -7 dB or better | -7.08 dB | -5.84 dB | slow, missed |
 | Trim error after trim | at most 0.5 dB | | | not built |
 | Model against transistors | at most 1 dB | | | not built |
 | Input 1 dB compression (stretch, from the model) | at least -3 dBm | | | not built |
 
-Every row also holds at the four crossings of design/crossings.toml (`make crossings`), with the
-worst conversion loss 9.22 dB; doc/design_note.rst has those figures.
+The planted fault no_startup_injector, which removes the injector from the schematic and the
+layout, fails bias_startup in the same run (no start at slow).
 
-| Corner | Process | VDD | Temperature | Passives |
-|---|---|---|---|---|
-| tt | tt | 1.2 V | 27 C | typical |
-| slow | ss | 1.08 V | -20 C | res, cap and hbt wcs |
-| fast | ff | 1.32 V | 85 C | res, cap and hbt bcs |
+The bias bench (`signoff sim signoff/ossel_mixer.toml bias --corner tt,slow,fast --samples 0`, on
+the extracted core) gives these figures of the generator with its real load:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| VB at code 1000 | 0.618 V | 0.729 V | 0.501 V |
+| VB at 0000 and 1111 | 0.442 and 0.766 V | 0.556 and 0.871 V | 0.325 and 0.650 V |
+| Smallest and largest step | 20.9 and 22.4 mV | 19.6 and 22.1 mV | 21.2 and 22.7 mV |
+| Supply sensitivity of VB at code 1000 | 121 mV/V | 145 mV/V | 102 mV/V |
+| Supply power | 17.3 uW | 13.1 uW | 22.5 uW |
+
+### Drawn blocks
+
+Each drawn block has its own configuration of kind analog in signoff/, which runs the kit's DRC,
+LVS against its schematic, extraction and one or more rows on that block alone, at tt, slow and
+fast. Every block and the core are DRC clean and match their schematics. Figures from
+`signoff run signoff/BLOCK.toml`, extracted:
+
+| Block | Row | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| ossel_cell_end | gate node at its bias | at most 94.2 fF | 90.1 fF | 93.5 fF | 86.3 fF |
+| ossel_cell_end | drain node | at most 31.5 fF | 30.5 fF | 30.7 fF | 30.2 fF |
+| ossel_cell_inner | gate node at its bias | at most 189 fF | 183.6 fF | 188.7 fF | 177.9 fF |
+| ossel_cell_inner | drain node | at most 128.7 fF | 123.1 fF | 128.4 fF | 117.8 fF |
+| ossel_gate_line | termination seen at G4, 6 GHz | 45 to 55 ohm | 50.3 ohm | 54.2 ohm | 46.3 ohm |
+| ossel_drain_line | impedance into HPin and into HPterm at 1 GHz | at least 300 ohm | 335 ohm | 304 ohm | 373 ohm |
+| ossel_drain_line | HPin LO loss at 5 GHz (stretch) | at most 1 dB | 1.25 dB | 1.14 dB | 1.38 dB, missed |
+| ossel_if_filter | IF loss at 1 GHz with its coils | at most 0.7 dB | 0.87 dB | 0.88 dB | 0.87 dB, open |
+| ossel_if_filter | LO rejection at 5 GHz (stretch) | at least 20 dB | 18.3 dB | 19.4 dB | 17.1 dB, missed |
+| ossel_if_filter | DC resistance to VSS (stretch) | at most 10 ohm | 9.1 ohm | 9.1 ohm | 9.1 ohm |
+| ossel_bias | VB at code 1000 less the best bias | -40 to 40 mV | -2.0 mV | 39.0 mV | -19.3 mV |
+| ossel_core | conversion loss at 18 GHz, whole mixer | at most 12 dB | 8.42 dB | 8.31 dB | 8.98 dB |
+
+The cell limits are 90 % of each shunt (the end gate's less the 30 fF that Cdcb's bottom plates put
+on G1), which leaves the rest for the core's wiring. The extracted capacitance of every line node
+of the whole core against its shunt is in doc/design_note.rst. The planted fault
+trim_pins_swapped, in signoff/ossel_core.toml, swaps the TRIM3 and TRIM2 pads of the bias
+generator's layout and must fail LVS of the core.
 
 ## Ports
 
@@ -74,51 +122,56 @@ The core (ossel_core) adds a pin at every coil terminal: G1 to G4, D1 to D4, HPI
 
 ## Use
 
-On a machine of the project's kind (ngspice, signoff and the IHP SG13G2 kit under PDK_ROOT), two
-commands do all the set-up and run the design:
+On a machine of the project's kind (ngspice, Magic, KLayout's Python module, signoff and the IHP
+SG13G2 kit under PDK_ROOT), two commands do all the set-up and run the design:
 
 ```
-make mix18     # the whole mixer at 18 GHz at tt: conversion loss at code 1000
+make mix18     # draws the core, then the whole mixer at 18 GHz at tt on its extraction, code 1000
 make test      # the measurement package's tests
 ```
 
-Both install the Python packages they need (numpy, scipy, pytest) first. `make signoff` runs the
-whole sign-off, `make design-runs`, `make code-sweep` and `make crossings` repeat the runs behind
-doc/design_note.rst, and `bash .ci/run` is what CI runs.
+Both install the Python packages they need (numpy, scipy, pytest) first. `make layout` draws every
+block and the core, `make signoff` runs the whole sign-off of the mixer, and `bash .ci/run` is what
+CI runs: the tests, the layout, and `signoff run` on every configuration in signoff/. The runs
+behind doc/design_note.rst are `make design-runs`, `make code-sweep`, `make crossings`, `make nodes`
+(line-node capacitance of the extracted core) and `make schematic-runs` (figures that read devices
+inside the blocks, so they run on the schematic).
 
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block; ossel_core and ossel_mixer are the levels above the leaves |
+| layout/ | one Magic script a block and the core, the EXTBlock step for rppd, the layout picture |
 | bench/ | ngspice testbenches and measure.py, which reads their rawfiles |
 | ossel/ | rawfile reader, tone measurement over whole periods, worst and best picks |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| signoff/ | the sign-off configurations (the mixer, each drawn block, the core), the locked limits and the list of open items |
 | design/ | the design runs behind the design note |
-| doc/ | design note, bias generator, design review and design failures |
+| doc/ | design note, bias generator, design review, design failures and the layout picture |
 
 ## Tools
 
-The project needs ngspice (45 is used), the IHP SG13G2 kit and `signoff`, the sign-off command that
-judges every row of the specification over the corners and mismatch. Only a last line of
-`SIGNOFF PASS` from `signoff run signoff/ossel_mixer.toml` means signed off. While open items
-remain it ends in `SIGNOFF OPEN`, which lists what is still missing. Python 3 with numpy, scipy and
-pytest runs the measurement code and its tests.
+The project needs ngspice (45 is used), Magic (8.3), KLayout's Python module (in the Python that
+PYTHON_EXE names), the IHP SG13G2 kit and `signoff`, the sign-off command that judges every row of
+the specification over the corners and mismatch, and the DRC, LVS and extraction of every drawn
+block. Only a last line of `SIGNOFF PASS` from `signoff run signoff/ossel_mixer.toml` means signed
+off. While open items remain it ends in `SIGNOFF OPEN`, which lists what is still missing. Python 3
+with numpy, scipy and pytest runs the measurement code and its tests.
 
 ## Open items
 
 The list that CI prints is signoff/pending. In short:
 
 - The trim procedure, the Verilog-A model and their command benches are not written, so the rows
-  trim, pretrim, model_agreement and compression have no figure yet.
-- No block is drawn. Every leaf, and the assembled core with its wiring, still needs a Magic
-  layout, a configuration of kind analog (DRC, LVS, extraction) and the rows on its extracted
-  netlist.
-- The conversion and match benches must also run at the code that trim picks for each corner.
-- The LO return loss misses -7 dB at slow (5 GHz), because the first two cells absorb most of the
-  LO at the bias that gives the lowest loss.
-- Two planted faults wait for their parts (the ladder short for the trim row, a circuit slip that
-  moves a model figure) and one for the layout. The start-up fault is in place.
+  trim, pretrim, model_agreement and compression have no figure yet, and the conversion and match
+  benches do not yet run at the code that trim picks for each corner.
+- Two planted faults wait for those parts: the ladder short for the trim row and a circuit slip
+  that moves a model figure. The start-up fault and the layout fault are in place.
+- The IF filter loses 0.87 to 0.88 dB at 1 GHz against the plan's 0.7 dB, and rejects only 17.1 dB
+  of 5 GHz LO at fast against 20 dB. HPin loses 1.38 dB of 5 GHz LO at fast against the plan's
+  1 dB. The LO return loss misses -7 dB at slow (5 GHz), because the first two cells absorb most
+  of the LO at the bias that gives the lowest loss. None of these moves a row of the
+  specification, which all hold.
 - The datasheet is not written.
 
-The design is described in doc/design_note.rst (cell sizing, line loss, coil model, LO drive),
-doc/bias.rst (the bias generator), doc/design_review.rst (the review's cases and their status) and
-doc/failures.rst (design failures met so far).
+The design is described in doc/design_note.rst (cell sizing, line loss, coil model, LO drive, the
+extracted core), doc/bias.rst (the bias generator), doc/design_review.rst (the review's cases and
+their status) and doc/failures.rst (design failures met so far).
