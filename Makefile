@@ -4,7 +4,7 @@ CONFIG := signoff/ossel_mixer.toml
 .PHONY: setup test mix18 signoff design-runs code-sweep crossings clean layout layout-plot nodes schematic-runs
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_PYTHON ?= $(PYTHON)
 LEAVES := ossel_cell_end ossel_cell_inner ossel_gate_line ossel_drain_line ossel_if_filter ossel_bias
 LAYOUT_CELLS := $(LEAVES) ossel_core
 
@@ -37,7 +37,7 @@ crossings: setup layout
 	done
 
 # layout: one Magic script a cell, run in build/layout so that the core finds the leaves' .mag
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+layout: setup $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 build/layout/ossel_core.gds: $(LEAVES:%=build/layout/%.gds)
 

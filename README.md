@@ -122,15 +122,15 @@ The core (ossel_core) adds a pin at every coil terminal: G1 to G4, D1 to D4, HPI
 
 ## Use
 
-On a machine of the project's kind (ngspice, Magic, KLayout's Python module, signoff and the IHP
-SG13G2 kit under PDK_ROOT), two commands do all the set-up and run the design:
+On a machine of the project's kind (ngspice, Magic, signoff and the IHP SG13G2 kit under
+PDK_ROOT), two commands do all the set-up and run the design:
 
 ```
 make mix18     # draws the core, then the whole mixer at 18 GHz at tt on its extraction, code 1000
 make test      # the measurement package's tests
 ```
 
-Both install the Python packages they need (numpy, scipy, pytest) first. `make layout` draws every
+Both install the Python packages they need (numpy, scipy, pytest, klayout) first. `make layout` draws every
 block and the core, `make signoff` runs the whole sign-off of the mixer, and `bash .ci/run` is what
 CI runs: the tests, the layout, and `signoff run` on every configuration in signoff/. The runs
 behind doc/design_note.rst are `make design-runs`, `make code-sweep`, `make crossings`, `make nodes`
@@ -149,12 +149,12 @@ inside the blocks, so they run on the schematic).
 
 ## Tools
 
-The project needs ngspice (45 is used), Magic (8.3), KLayout's Python module (in the Python that
-PYTHON_EXE names), the IHP SG13G2 kit and `signoff`, the sign-off command that judges every row of
+The project needs ngspice (45 is used), Magic (8.3), the IHP SG13G2 kit and `signoff`, the sign-off command that judges every row of
 the specification over the corners and mismatch, and the DRC, LVS and extraction of every drawn
 block. Only a last line of `SIGNOFF PASS` from `signoff run signoff/ossel_mixer.toml` means signed
 off. While open items remain it ends in `SIGNOFF OPEN`, which lists what is still missing. Python 3
-with numpy, scipy and pytest runs the measurement code and its tests.
+with numpy, scipy and pytest runs the measurement code and its tests, and KLayout's Python module
+(klayout) adds the rppd blocking layer to Magic's GDS and draws the layout picture.
 
 ## Open items
 
