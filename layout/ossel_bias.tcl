@@ -1,34 +1,8 @@
+set block ossel_bias
+source [file join [file dirname [info script]] common.tcl]
 load ossel_bias -silent
 units microns
 drc off
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
-proc device {name draw} {
-    file delete -force $name.mag
-    load $name -silent
-    box values 0 0 0 0
-    uplevel #0 $draw
-    save $name
-    load ossel_bias -silent
-}
-
-proc place {name x y {orient 0}} {
-    box values 0 0 0 0
-    getcell $name $orient child 0 0 parent $x $y
-    select clear
-}
 
 # vias as 0.26 um squares centred on a point
 proc via1 {x y} {
@@ -141,13 +115,13 @@ proc ntap {x1 y1 x2 y2} {
 set ng {guard 0 doports 0 topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0}
 set pg {guard 0 doports 0 topc 0 botc 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0}
 proc nmos {name w l nf} {
-    device $name [list sg13g2::sg13_lv_nmos_draw [dict merge [sg13g2::sg13_lv_nmos_defaults] $::ng [list w $w l $l nf $nf]]]
+    device $name sg13_lv_nmos [dict merge $::ng [list w $w l $l nf $nf]]
 }
 proc pmos {name w l nf} {
-    device $name [list sg13g2::sg13_lv_pmos_draw [dict merge [sg13g2::sg13_lv_pmos_defaults] $::pg [list w $w l $l nf $nf]]]
+    device $name sg13_lv_pmos [dict merge $::pg [list w $w l $l nf $nf]]
 }
 proc bar {name l} {
-    device $name [list sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w 1 l $l bar 0 guard 0 doports 0]]]
+    device $name rppd [list w 1 l $l bar 0 guard 0 doports 0]
 }
 nmos ossel_bias_n16 1.5 0.13 16
 nmos ossel_bias_n4 1.5 0.13 4
@@ -179,7 +153,7 @@ bar ossel_bias_unit 16
 bar ossel_bias_rbase 120
 bar ossel_bias_rc 98.8
 bar ossel_bias_rref 60.8
-device ossel_bias_cvb {sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 25 l 25 doports 0}]}
+device ossel_bias_cvb cap_cmim {w 25 l 25 doports 0}
 units microns
 
 # floor plan, bottom to top

@@ -1,12 +1,9 @@
+set block ossel_core
+source [file join [file dirname [info script]] common.tcl]
 units microns
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
 # pins are labelled at the end, in the schematic's port order
-proc pin {name layer x1 y1 x2 y2} {
+proc edge_pin {name layer x1 y1 x2 y2} {
     global pins
     dict set pins $name [list $layer $x1 $y1 $x2 $y2]
 }
@@ -47,7 +44,7 @@ proc at {instance port {which 0}} {
     return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
 }
 
-proc place {instance leaf x y} {
+proc put {instance leaf x y} {
     global origin
     box values $x $y $x $y
     getcell $leaf child 0 0 parent $x $y
@@ -55,16 +52,6 @@ proc place {instance leaf x y} {
     dict set origin $instance [list $leaf $x $y]
 }
 
-# metal lo to metal hi over one via area; TopMetal1 reaches 0.32 um past a TopVia1
-proc stack {x1 y1 x2 y2 lo hi} {
-    for {set i $lo} {$i <= $hi} {incr i} {
-        set g [expr {$i == 6 && $lo < 6 ? 0.32 : 0.1}]
-        rect m$i [expr {$x1 - $g}] [expr {$y1 - $g}] [expr {$x2 + $g}] [expr {$y2 + $g}]
-    }
-    for {set i $lo} {$i < $hi} {incr i} {
-        rect via$i $x1 $y1 $x2 $y2
-    }
-}
 
 set pins {}
 set leaves {ossel_cell_end ossel_cell_inner ossel_gate_line ossel_drain_line ossel_if_filter ossel_bias}
@@ -103,17 +90,17 @@ set spacing [expr {($cell4_x - $cell1_x - $end_width - 2 * $inner_width) / 3}]
 set cell2_x [expr {$cell1_x + $end_width + $spacing}]
 set cell3_x [expr {$cell2_x + $inner_width + $spacing}]
 
-place xgate ossel_gate_line 0 $gate_y
-place xdrain ossel_drain_line $drain_x 0
-place xcell1 ossel_cell_end $cell1_x $cell_y
-place xcell2 ossel_cell_inner $cell2_x $cell_y
-place xcell3 ossel_cell_inner $cell3_x $cell_y
-place xcell4 ossel_cell_end $cell4_x $cell_y
+put xgate ossel_gate_line 0 $gate_y
+put xdrain ossel_drain_line $drain_x 0
+put xcell1 ossel_cell_end $cell1_x $cell_y
+put xcell2 ossel_cell_inner $cell2_x $cell_y
+put xcell3 ossel_cell_inner $cell3_x $cell_y
+put xcell4 ossel_cell_end $cell4_x $cell_y
 
 set right_x [expr {max($gate_width, $drain_x + $drain_width) + 6.0}]
-place xif ossel_if_filter $right_x 0
+put xif ossel_if_filter $right_x 0
 set bias_y [expr {$filter_height + 6.0}]
-place xbias ossel_bias $right_x $bias_y
+put xbias ossel_bias $right_x $bias_y
 set core_width [expr {$right_x + max($bias_width, $filter_width)}]
 set core_height [expr {max($gate_y + $gate_height, $bias_y + $bias_height) + 6.0}]
 
@@ -129,14 +116,14 @@ set g4_wire [list [expr {$g4x1 - 5.0}] [expr {$g4x1 - 2.0}]]
 foreach n {1 2 3} {
     lassign [dict get $gate_x $n] x1 x2
     rect m6 $x1 [lindex [at xcell$n G] 1] $x2 $top
-    pin G$n m6 $x1 [expr {$top - 2.0}] $x2 $top
+    edge_pin G$n m6 $x1 [expr {$top - 2.0}] $x2 $top
 }
 lassign $g4_wire w1 w2
 rect m6 $c4x1 [lindex [at xcell4 G] 1] $c4x2 [expr {$channel + 2.0}]
 rect m6 $w1 $channel $c4x2 [expr {$channel + 2.0}]
 rect m6 $g4x1 $channel $g4x2 $g4y2
 rect m6 $w1 $channel $w2 $top
-pin G4 m6 $w1 [expr {$top - 2.0}] $w2 $top
+edge_pin G4 m6 $w1 [expr {$top - 2.0}] $w2 $top
 
 # g1: the gate line's pin across to the first cell's strap
 lassign [at xgate G1] x1 y1 x2 y2
@@ -167,7 +154,7 @@ foreach n {1 2 3 4} {
     }
     rect m7 [expr {min($x1, $w1)}] [expr {$y2 - 2.0}] [expr {max($x2, $w2)}] $y2
     rect m7 $w1 0 $w2 $y2
-    pin D$n m7 $w1 0 $w2 2.0
+    edge_pin D$n m7 $w1 0 $w2 2.0
 }
 
 # vss: a Metal2 bus under the cells, tied to each cell's left strap, the lines and the right blocks
@@ -184,7 +171,7 @@ rect m2 $x1 $bus_y1 $x2 $y2
 lassign [at xdrain VSS] x1 y1 x2 y2
 rect m2 $x1 $y1 [expr {$bus_x2}] $y2
 rect m2 [expr {$bus_x2 - 1.5}] 0 $bus_x2 $bus_y2
-pin VSS m2 $x1 $y1 $x2 $y2
+edge_pin VSS m2 $x1 $y1 $x2 $y2
 lassign [at xif VSS] x1 y1 x2 y2
 rect m2 [expr {$bus_x2 - 1.5}] $y1 $x2 $y2
 lassign [at xbias VSS] x1 y1 x2 y2
@@ -204,33 +191,28 @@ rect m3 $gx1 [expr {$channel + 0.2}] [expr {$vb_x + 2.0}] [expr {$channel + 2.2}
 rect m3 $gx1 [expr {$channel + 0.2}] $gx2 $gy2
 
 # line ports: RF on the left edge, LO brought to it, high-pass and IF coil terminals on the bottom
-pin RF m6 {*}[at xgate RF]
+edge_pin RF m6 {*}[at xgate RF]
 lassign [at xdrain LO] x1 y1 x2 y2
 rect m6 0 $y1 $x2 $y2
-pin LO m6 0 $y1 2.0 $y2
-pin HPI m6 {*}[at xdrain HPI]
-pin HPT m6 {*}[at xdrain HPT]
-pin IFM m6 {*}[at xif IFM]
-pin IFO m6 {*}[at xif IFO]
+edge_pin LO m6 0 $y1 2.0 $y2
+edge_pin HPI m6 {*}[at xdrain HPI]
+edge_pin HPT m6 {*}[at xdrain HPT]
+edge_pin IFM m6 {*}[at xif IFM]
+edge_pin IFO m6 {*}[at xif IFO]
 
 # if port and the generator's supply and code pins on the right edge
 lassign [at xif IF] x1 y1 x2 y2
 set middle [expr {($y1 + $y2) / 2}]
 rect m6 $x1 [expr {$middle - 1.0}] $core_width [expr {$middle + 1.0}]
-pin IF m6 [expr {$core_width - 2.0}] [expr {$middle - 1.0}] $core_width [expr {$middle + 1.0}]
+edge_pin IF m6 [expr {$core_width - 2.0}] [expr {$middle - 1.0}] $core_width [expr {$middle + 1.0}]
 foreach name {VDD TRIM3 TRIM2 TRIM1 TRIM0} layer {m2 m3 m3 m3 m3} {
     lassign [at xbias $name] x1 y1 x2 y2
     rect $layer $x1 $y1 $core_width $y2
-    pin $name $layer [expr {$core_width - 2.0}] $y1 $core_width $y2
+    edge_pin $name $layer [expr {$core_width - 2.0}] $y1 $core_width $y2
 }
 
 foreach name {RF LO IF VDD VSS TRIM3 TRIM2 TRIM1 TRIM0 G1 G2 G3 G4 D1 D2 D3 D4 HPI HPT IFM IFO} {
-    lassign [dict get $pins $name] layer x1 y1 x2 y2
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
+    pin $name {*}[dict get $pins $name]
 }
 
 save ossel_core

@@ -1,43 +1,8 @@
+set block ossel_gate_line
+source [file join [file dirname [info script]] common.tcl]
 load ossel_gate_line -silent
 set gap 140
 units microns
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# metal lo to metal hi over one via area; TopMetal1 reaches 0.32 um past a TopVia1
-proc stack {x1 y1 x2 y2 lo hi} {
-    for {set i $lo} {$i <= $hi} {incr i} {
-        set g [expr {$i == 6 && $lo < 6 ? 0.32 : 0.1}]
-        rect m$i [expr {$x1 - $g}] [expr {$y1 - $g}] [expr {$x2 + $g}] [expr {$y2 + $g}]
-    }
-    for {set i $lo} {$i < $hi} {incr i} {
-        rect via$i $x1 $y1 $x2 $y2
-    }
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
-proc device {name generator parameters} {
-    file delete -force $name.mag
-    load $name -silent
-    box values 0 0 0 0
-    sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] $parameters]
-    save $name
-    load ossel_gate_line -silent
-}
-
-proc place {name x y} {
-    getcell $name child 0 0 parent $x $y
-}
 
 set pad 3.9
 device ossel_gate_line_unit cap_cmim {w 30 l 30 doports 0}

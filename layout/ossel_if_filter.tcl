@@ -1,53 +1,25 @@
+set block ossel_if_filter
+source [file join [file dirname [info script]] common.tcl]
 load ossel_if_filter -silent
 units microns
 
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
+device ossel_if_filter_unit cap_cmim {w 30 l 30 doports 0}
 
-# metal lo to metal hi over one via area; TopMetal1 reaches 0.32 um past a TopVia1
-proc stack {x1 y1 x2 y2 lo hi} {
-    for {set i $lo} {$i <= $hi} {incr i} {
-        set g [expr {$i == 6 && $lo < 6 ? 0.32 : 0.1}]
-        rect m$i [expr {$x1 - $g}] [expr {$y1 - $g}] [expr {$x2 + $g}] [expr {$y2 + $g}]
-    }
-    for {set i $lo} {$i < $hi} {incr i} {
-        rect via$i $x1 $y1 $x2 $y2
-    }
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
-file delete -force ossel_if_filter_unit.mag
-load ossel_if_filter_unit -silent
-box values 0 0 0 0
-sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 30 l 30 doports 0}]
-save ossel_if_filter_unit
-load ossel_if_filter -silent
-units microns
-
-proc place {c r} {
+proc unit {c r} {
     getcell ossel_if_filter_unit child 0 0 parent [expr {15.6 + 31.8 * $c}] [expr {15.6 + 31.8 * $r}]
 }
 
 # cif: the left column, top plates joined (IFM), bottom plates on VSS
-place 0 0
-place 0 1
+unit 0 0
+unit 0 1
 rect m5 0 0 31.2 63.0
 rect m6 0.8 0.8 30.4 62.2
 rect m6 27.4 0 30.4 0.8
 
 # cifo: the rest of the 3 by 2 grid but its bottom middle, top plates joined (IF), bottom plates (IFO)
-place 1 1
-place 2 1
-place 2 0
+unit 1 1
+unit 2 1
+unit 2 0
 rect m5 31.8 31.8 94.8 63.0
 rect m5 63.6 0 94.8 31.8
 rect m6 32.6 32.6 94.0 62.2

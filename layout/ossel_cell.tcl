@@ -1,0 +1,171 @@
+source [file join [file dirname [info script]] common.tcl]
+drc off
+
+# start every cell empty, whatever an earlier run left on disk
+proc fresh {cell} {
+    load $cell -silent
+    units microns
+    box values -1000 -1000 1000 1000
+    select area
+    delete
+    erase *
+}
+fresh $block
+
+# a via inset in a box; paint metal first, since metal painted over a via breaks it
+proc cut {via x1 y1 x2 y2 inset} {
+    rect $via [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+}
+
+# metal column over one box, vias inset, bottom and top metal numbered 1 to 7
+proc column {x1 y1 x2 y2 bottom top} {
+    for {set m $bottom} {$m <= $top} {incr m} {rect m$m $x1 $y1 $x2 $y2}
+    for {set m $bottom} {$m < $top} {incr m} {
+        cut via$m $x1 $y1 $x2 $y2 [expr {$m == 5 ? 0.35 : 0.05}]
+    }
+}
+
+# move contact columns along their diffusion, from rows y1..y2 to rows from y3
+proc shift_contacts {xs y1 y2 y3} {
+    set y4 [expr {$y3 + $y2 - $y1}]
+    foreach x $xs {
+        box values [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+        erase m1
+        erase ndc
+        rect ndiff [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
+        rect ndc [expr {$x - 0.08}] $y3 [expr {$x + 0.08}] $y4
+        rect m1 [expr {$x - 0.13}] $y3 [expr {$x + 0.13}] $y4
+    }
+}
+
+# finger pitch 0.51 um; diffusion k at x = k * pitch, sources at even k and drains at odd k
+set p 0.51
+set half [expr {$fingers / 2}]
+set xs [expr {$half * $p}]
+set xd [expr {($half - 1) * $p + 0.2}]
+set xdiff [expr {($half + 1) * $p + 0.15}]
+set xtap [expr {$xdiff + 0.42}]
+set xedge [expr {$xtap + 1.9}]
+
+# device: contacts on 40 % of each finger, the drains' at the bottom and the sources' at the top,
+# so that no drain stripe faces a source stripe
+fresh ${block}_mos
+sg13g2::sg13_lv_nmos_draw [dict merge [sg13g2::sg13_lv_nmos_defaults] [list w 2 l 0.13 nf $fingers \
+    topc 1 botc 0 guard 0 conn_gates 1 doports 0 viasrc 0 viadrn 0 viagate 0 diffcov 40]]
+set drains {}
+set sources {}
+for {set k -$half} {$k <= $half} {incr k} {
+    if {$k % 2} {lappend drains [expr {$k * $p}]} else {lappend sources [expr {$k * $p}]}
+}
+shift_contacts $drains -0.465 0.275 -1.025
+shift_contacts $sources -0.465 0.275 0.095
+save ${block}_mos
+
+# end dummy, gate contact at the bottom; its diffusion sits 0.19 um above its origin
+fresh ${block}_dummy
+sg13g2::sg13_lv_nmos_draw [dict merge [sg13g2::sg13_lv_nmos_defaults] {w 2 l 0.13 nf 1 \
+    topc 0 botc 1 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0 diffcov 40}]
+shift_contacts [list [expr {-$p / 2}] [expr {$p / 2}]] -0.275 0.465 0.285
+save ${block}_dummy
+
+fresh ${block}_gate_pad
+sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w [lindex $gate_pad 0] l [lindex $gate_pad 1] doports 0]]
+save ${block}_gate_pad
+if {$drain_pad != {}} {
+    fresh ${block}_drain_pad
+    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w [lindex $drain_pad 0] l [lindex $drain_pad 1] doports 0]]
+    save ${block}_drain_pad
+}
+
+load ${block} -silent
+units microns
+place ${block}_mos 0 0
+place ${block}_dummy [expr {-($half + 0.5) * $p}] -0.19
+place ${block}_dummy [expr {($half + 0.5) * $p}] -0.19
+
+# sources to the vss bar
+rect m2 -$xedge 0.12 $xedge 0.81
+foreach x [concat $sources [expr {-($half + 1) * $p}] [expr {($half + 1) * $p}]] {
+    rect via1 [expr {$x - 0.1}] 0.17 [expr {$x + 0.1}] 0.76
+}
+
+# drains to their bar, and one narrow stack under it up to topmetal2
+set ybot -2.8
+if {$drain_pad != {}} {
+    set dh [expr {[lindex $drain_pad 1] / 2.0 + 0.6}]
+    set yd [expr {-2.6 - $dh}]
+    set ybot [expr {$yd - $dh}]
+}
+rect m2 -$xd -1.0 $xd -0.31
+rect m2 -0.4 -2.2 0.4 -1.0
+foreach m {m3 m4 m5} {rect $m -0.4 -2.2 0.4 -1.4}
+rect m6 -1.0 -2.8 1.0 -0.8
+rect m7 -1.0 $ybot 1.0 -0.8
+foreach x $drains {rect via1 [expr {$x - 0.1}] -0.95 [expr {$x + 0.1}] -0.36}
+foreach via {via2 via3 via4} {cut $via -0.4 -2.2 0.4 -1.4 0.05}
+cut via5 -0.4 -2.2 0.4 -1.4 0.09
+cut via6 -1.0 -2.8 1.0 -0.8 0.05
+
+# drain padding under the stack, top plate joined on topmetal1, bottom plate to vss
+if {$drain_pad != {}} {
+    place ${block}_drain_pad 0 $yd
+    rect m6 -1.0 $yd 1.0 -2.8
+    rect m5 -$xedge [expr {$yd - 1.0}] $xedge [expr {$yd + 1.0}]
+}
+
+# dummy gates out to the vss straps
+foreach s {-1 1} {
+    set a [expr {$s * ($xs + 0.125)}]
+    set b [expr {$s * $xedge}]
+    rect m1 [expr {min($a, $b)}] -1.395 [expr {max($a, $b)}] -1.235
+}
+
+# gate strap up to topmetal1
+rect m1 -$xs 1.045 $xs 3.05
+column -$xs 1.3 $xs 3.05 1 6
+
+# gate padding beside the device, bottom plate to vss
+set gw [expr {[lindex $gate_pad 0] / 2.0 + 0.6}]
+set gh [expr {[lindex $gate_pad 1] / 2.0 + 0.6}]
+set yg [expr {3.05 + 0.4 + $gh}]
+set ytop [expr {$yg + $gh + 0.4}]
+place ${block}_gate_pad 0 $yg
+rect m6 [expr {-$gw + 0.8}] 1.3 [expr {$gw - 0.8}] $yg
+rect m6 -1.5 $yg 1.5 $ytop
+rect m5 -$xedge [expr {$yg - 1.0}] $xedge [expr {$yg + 1.0}]
+
+# vss edge straps: metal1 over the substrate tap, metal2 2 um wide with the pin clear of vias
+foreach s {-1 1} {
+    set a [expr {$s * ($xtap - 0.1)}]
+    set b [expr {$s * $xedge}]
+    set x1 [expr {min($a, $b)}]
+    set x2 [expr {max($a, $b)}]
+    set t [expr {$s * ($xtap + 0.15)}]
+    box values [expr {$t - 0.15}] -1.0 [expr {$t + 0.15}] 0.8
+    sg13g2::subconn_draw
+    set m1a [expr {$t - 0.25}]
+    set m1b [expr {$t + 0.25}]
+    rect m1 $m1a $ybot $m1b $ytop
+    rect m2 $x1 $ybot $x2 $ytop
+    column $x1 [expr {$yg - 1.0}] $x2 [expr {$yg + 1.0}] 2 5
+    if {$drain_pad != {}} {column $x1 [expr {$yd - 1.0}] $x2 [expr {$yd + 1.0}] 2 5}
+    cut via1 $m1a $ybot $m1b -1.2 0.05
+    cut via1 $m1a 0.7 $m1b $ytop 0.05
+}
+
+# pins in the schematic's order: G on top, D at the bottom, VSS left and right
+pin G m6 -1.5 [expr {$ytop - 2.0}] 1.5 $ytop
+pin D m7 -1.0 $ybot 1.0 [expr {$ybot + 2.0}]
+pin VSS m2 -$xedge -1.25 [expr {-$xedge + 2.0}] 0.75
+pin VSS m2 [expr {$xedge - 2.0}] -1.25 $xedge 0.75
+
+# origin at the lower left
+box values -$xedge $ybot $xedge $ytop
+select area
+move e $xedge
+move n [expr {-$ybot}]
+select clear
+
+save ${block}
+gds write ${block}
+quit -noprompt
