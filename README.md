@@ -140,7 +140,7 @@ inside the blocks, so they run on the schematic).
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block; ossel_core and ossel_mixer are the levels above the leaves |
-| layout/ | one Magic script a block and the core, the EXTBlock step for rppd, the layout picture |
+| layout/ | one Magic script a block and the core, their shared drawing helpers (common.tcl), the EXTBlock step for rppd, the layout picture |
 | bench/ | ngspice testbenches and measure.py, which reads their rawfiles |
 | ossel/ | rawfile reader, tone measurement over whole periods, worst and best picks |
 | signoff/ | the sign-off configurations (the mixer, each drawn block, the core), the locked limits and the list of open items |
