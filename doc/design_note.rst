@@ -239,7 +239,9 @@ Crossings
 
 ``make crossings`` runs the mixer's and the bias generator's benches once at the crossings that the
 specification's ranges allow, outside CI, through design/crossings.toml (the sign-off
-configuration with four more corners, no mismatch samples). Every row holds at all four.
+configuration with four more corners, no mismatch samples). The figures below come from the
+extracted core (run on 2026-12-22, 19 min 25 s of wall time on 8 cores). Every row holds at all
+four.
 
 .. list-table::
    :header-rows: 1
@@ -253,40 +255,41 @@ configuration with four more corners, no mismatch samples). Every row holds at a
      - Steps (mV)
      - Start-up (us)
    * - ss, 1.08 V, 85 C, passives wcs
-     - 8.98
-     - 1.09
-     - -9.53
-     - 20.7
-     - 1.10
+     - 9.01
+     - 1.17
+     - -9.28
+     - 20.0
+     - 1.11
      - 20.4 to 22.0
-     - 6.02
+     - 6.25
    * - ff, 1.08 V, 85 C, passives bcs
-     - 9.22
-     - 0.67
-     - -11.5
-     - 20.2
-     - 0.95
-     - 19.5 to 21.0
-     - 4.07
+     - 9.32
+     - 0.71
+     - -10.79
+     - 19.7
+     - 0.96
+     - 19.5 to 21.1
+     - 4.30
    * - ss, 1.08 V, -20 C, passives bcs
-     - 9.14
-     - 0.86
-     - -10.5
-     - 21.7
+     - 9.39
+     - 1.05
+     - -9.96
+     - 21.5
      - 1.20
      - 19.4 to 22.1
-     - 3.89
+     - 4.13
    * - ff, 1.32 V, 85 C, passives wcs
      - 9.22
-     - 1.04
-     - -9.41
-     - 20.5
-     - 0.96
+     - 1.11
+     - -9.21
+     - 19.8
+     - 0.97
      - 21.0 to 22.3
-     - 6.02
+     - 6.22
 
 The least PMOS drain-source margin of the bias generator at code 1111 is 76 mV, at ss and -20 C
-with bcs passives.
+with bcs passives (first cut, schematic; ``make schematic-runs`` repeats the figure at the three
+corners: 296, 89 and 500 mV at tt, slow and fast).
 
 Loss against code (R3)
 ----------------------
