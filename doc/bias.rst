@@ -93,7 +93,10 @@ Benches
 
 The bias and start-up benches load VB with the whole mixer (``ossel_mixer``) with RF and LO at 0 V
 through 50 ohm and the IF into 50 ohm, so VB drives Rfeed, Cbyp and the four cells' gates. They
-probe nets only, so they also run on the extracted core. Every operating point runs with the
+probe nets only, never device parameters. signoff maps hierarchical names in probes onto the
+extracted core but not in ``.ic`` and ``.nodeset``, so both benches name the generator's nets as the
+extraction does (``xdut.xcore.xbias_pg``) and run on the extracted core only; with ``--schematic``
+those names do not exist and the run fails. Every operating point runs with the
 transient fallback off (``optran 1 1 1 0 10u 0``; a step size of 0 turns it off and keeps Newton,
 gmin and source stepping). A failed operating point, or a mirror gate within 0.2 V of VDD, prints
 no figure. The start-up reference comes from a separate operating point that a ``.nodeset``
@@ -102,9 +105,10 @@ steers to the running state.
 Figures
 -------
 
-From ``signoff sim signoff/ossel_mixer.toml bias --corner tt,slow,fast`` (and ``startup``), the
-margin from the command above and the offset from ``signoff run signoff/ossel_bias.toml``
-(extracted layout):
+From ``signoff sim signoff/ossel_mixer.toml bias --corner tt,slow,fast --samples 0`` and the
+start-up row of ``signoff run signoff/ossel_mixer.toml``, both on the extracted core, the margin
+from the command above (schematic) and the offset from ``signoff run signoff/ossel_bias.toml``
+(the generator's own extracted layout):
 
 ================================  ========  ========  ========
 figure                            tt        slow      fast
@@ -118,9 +122,9 @@ step_max_mv                       22.4      22.1      22.7
 range_mv                          324       315       326
 vb_supply_mv_per_v                121       145       102
 pmos_margin_mv (code 1111)        296       89        500
-settle_zero_us                    5.03      5.99      4.18
+settle_zero_us                    5.10      6.04      4.23
 settle_ramp_us                    0         0         0
-settle_us                         5.03      5.99      4.18
+settle_us                         5.10      6.04      4.23
 vb_offset_mv (ossel_bias row)     -2.0      39.0      -19.3
 ================================  ========  ========  ========
 
@@ -130,10 +134,11 @@ gates. The best gate bias at 18 GHz with the LO on (doc/design_note.rst) is abou
 1000 within 40 mV (two codes) of it.
 
 Crossings, ``signoff sim design/crossings.toml startup --corner
-slow_hot,fast_hot_low,slow_passives_fast,fast_passives_slow --samples 0``: settle_us 6.23, 4.25,
-4.06 and 6.17 us.
+slow_hot,fast_hot_low,slow_passives_fast,fast_passives_slow --samples 0`` on the extracted core
+(``make crossings``): settle_us 6.25, 4.30, 4.13 and 6.22 us.
 
-Mismatch, ``signoff sim signoff/ossel_mixer.toml bias --corner slow,fast --samples 8``: step_min
+Mismatch, ``signoff sim signoff/ossel_mixer.toml bias --corner slow,fast --samples 8``, run on the
+schematic before the core was drawn: step_min
 18.8 mV and step_max 23.2 mV at worst, vb_default within 0.710 to 0.732 V at slow and 0.483 to
 0.505 V at fast (sigma 7 mV).
 

@@ -134,8 +134,8 @@ full tables.
        fault is caught.
      - serious
      - Keeper removed. The injector alone starts the loop.
-     - startup bench at tt, slow, fast (6.0 us worst) and at the four crossings (6.2 us worst, on
-       the schematic, ``signoff sim design/crossings.toml startup``). Without the injector the loop
+     - startup bench at tt, slow, fast (6.0 us worst) and at the four crossings (6.25 us worst,
+       ``make crossings``), all on the extracted core. Without the injector the loop
        starts from leakage in about 30 us at tt and never at slow, so no_startup_injector still
        fails bias_startup. No half-started state was found. Met.
    * - D2

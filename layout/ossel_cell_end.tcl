@@ -1,4 +1,5 @@
 set block ossel_cell_end
+# device and padding as in circuit/ossel_cell_end.spice, where each size has its reason
 set fingers 16
 set gate_pad {4.9 4.9}
 set drain_pad {}
