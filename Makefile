@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ossel_mixer.toml
 
-.PHONY: setup test mix18 signoff design-runs code-sweep crossings clean layout layout-plot nodes schematic-runs
+.PHONY: setup test mix18 signoff design-runs code-sweep crossings clean layout layout-plot nodes schematic-runs lo-drive
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON)
@@ -57,3 +57,6 @@ nodes: setup layout
 schematic-runs: setup
 	signoff sim design/schematic.toml pump_cells --corner tt,slow,fast --samples 0 --schematic
 	signoff sim design/schematic.toml bias_margin --corner tt,slow,fast --samples 0 --schematic
+
+lo-drive: setup layout
+	signoff sim design/lo_drive.toml lo_drive --corner tt,slow,fast --samples 0

@@ -105,6 +105,12 @@ def conversion():
     show("cl_worst_db", ossel.worst_max(losses)[1])
 
 
+def lo_drive():
+    for lo in (0, 2, 4, 6, 8):
+        loss, _ = conversion_loss(load(f"lo_drive_{lo}"))
+        show(f"cl_lo{lo}dbm_db", loss)
+
+
 def reflection(plot, frequency):
     voltage = settled_tone(plot, "v(rf)", frequency, 1, 0.2)
     current = -settled_tone(plot, "i(vrf)", frequency, 1, 0.2)
@@ -175,7 +181,7 @@ def stress():
     show("peak_v", ossel.worst_max({f"{lo}_{cell}_{pair}": value for (lo, cell, pair), value in peaks.items()})[1])
 
 
-BENCHES = {"mix18": mix18, "conversion": conversion, "match": match, "pump": pump, "pump_cells": pump_cells,
+BENCHES = {"mix18": mix18, "lo_drive": lo_drive, "conversion": conversion, "match": match, "pump": pump, "pump_cells": pump_cells,
            "stress": stress}
 
 if __name__ == "__main__":

@@ -1,0 +1,329 @@
+"""Runs of the whole mixer and of its model for the command benches (model, trim, trimmed).
+
+signoff runs a command bench once for each corner and sample, with the corner and the sample's
+seed in $SIGNOFF_HEADER and the extracted core in $SIGNOFF_NETLIST. Every transistor run here
+includes both, so it sees the same corner, the same mismatch draw and the same netlist as the deck
+benches. Each run is one ngspice process with one thread in its own folder under $SIGNOFF_DIR;
+a run that fails (non-zero exit, an ngspice error, a missing rawfile or figure) raises RunError, and
+the bench exits non-zero.
+"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+import ossel  # noqa: E402
+import ossel.model as om  # noqa: E402
+import ossel.trim as ot  # noqa: E402
+
+KIT_NGSPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+MODEL_OSDI = ROOT / "build" / "model" / "ossel_mixer.osdi"
+
+IF_FREQUENCY = 1e9
+PORT_OHMS = 50.0
+RF_DBM = -33.0
+LO_DBM = 4.0
+CODES = tuple(range(16))
+
+# transistor transients: the IF settles within 0.1 dB in 5 ns at every bias of the fitted axis
+# (period-by-period check at tt, 0.35 to 0.87 V), so 7 ns leaves two whole IF periods to compare
+POINT_STOP = "7n"
+# ngspice processes at once for one bench run; signoff runs several bench runs side by side
+WORKERS = 3
+
+_ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|run simulation\(s\) aborted",
+                         re.IGNORECASE)
+_FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RunError(f"{name} is not set: this script is a command bench of signoff")
+    return value
+
+
+def run_folder():
+    folder = Path(setting("SIGNOFF_DIR"))
+    if not folder.is_dir():
+        raise RunError(f"SIGNOFF_DIR {folder} is not a folder")
+    return folder
+
+
+def show(name, value):
+    """Print one figure as signoff reads it; a figure that is no number is an error, never printed."""
+    value = float(value)
+    if not np.isfinite(value):
+        raise RunError(f"{name} is not a number")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def mixer_top():
+    """The mixer's top level (coils around the core) without the schematic core, which the netlist replaces."""
+    lines = []
+    for line in (ROOT / "circuit" / "ossel_mixer.spice").read_text().splitlines():
+        if line.strip().lower() == ".include ossel_core.spice":
+            continue
+        if line.strip().lower() == ".include ossel_coil.spice":
+            line = f".include {ROOT / 'circuit' / 'ossel_coil.spice'}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def ports(code, frf, prf=RF_DBM, plo=LO_DBM):
+    """bench/mixer_ports.inc at one code, frequency and drive; the corner's vdd comes from the header."""
+    lines = [f".param code={int(code)} frf={frf:.6g} flo={frf - IF_FREQUENCY:.6g} prf={prf:.6g} plo={plo:.6g}"]
+    for line in (ROOT / "bench" / "mixer_ports.inc").read_text().splitlines():
+        if re.match(r"^\.param\s+vdd\s*=", line.strip(), re.IGNORECASE):
+            continue
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def transistor_deck(title, body, control):
+    return "\n".join([
+        f"* {title}",
+        f".include {setting('SIGNOFF_HEADER')}",
+        f".include {setting('SIGNOFF_NETLIST')}",
+        mixer_top(),
+        body,
+        ".control",
+        control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def _spiceinit(osdi):
+    text = (KIT_NGSPICE / ".spiceinit").read_text() if not osdi else ""
+    text += "set num_threads=1\n"
+    if osdi:
+        if not MODEL_OSDI.is_file():
+            raise RunError(f"{MODEL_OSDI} is missing: build the model first (make model)")
+        text += f"pre_osdi {MODEL_OSDI}\n"
+    return text
+
+
+def run(folder, deck, rawfiles=(), osdi=False):
+    """Run one deck with ngspice in its own folder; return the log text.
+
+    osdi: the deck uses the compiled behavioural model alone, with no kit models.
+    """
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(_spiceinit(osdi))
+    (folder / "run.sp").write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    (folder / "run.log").write_text(log)
+    if proc.returncode != 0:
+        raise RunError(f"ngspice exited with {proc.returncode} in {folder} (see run.log)")
+    for line in log.splitlines():
+        if _ERROR_LINE.search(line):
+            raise RunError(f"ngspice reported '{line.strip()}' in {folder}")
+    for name in rawfiles:
+        if not (folder / name).is_file():
+            raise RunError(f"{folder} wrote no rawfile {name}")
+    return log
+
+
+def run_all(jobs, workers=WORKERS):
+    """Run (function, args) jobs side by side; the first failure is raised once all have ended."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(function, *args) for function, args in jobs]
+        results, first_error = [], None
+        for future in futures:
+            try:
+                results.append(future.result())
+            except Exception as error:  # noqa: BLE001 - re-raised below
+                first_error = first_error or error
+                results.append(None)
+    if first_error is not None:
+        raise first_error
+    return results
+
+
+def figures(log):
+    """The `name = number` lines that a deck echoes, as a dict."""
+    found = {}
+    for line in log.splitlines():
+        match = _FIGURE_LINE.match(line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def if_loss(path, prf=RF_DBM, settle_db=0.1):
+    """Conversion loss from a rawfile: RF available power less the IF tone's power in 50 ohm.
+
+    The tone is measured over the last whole IF period, after checking that the period before agrees
+    within settle_db, so an IF still settling gives no figure.
+    """
+    plot = ossel.read_plot(path)
+    time = plot["time"]
+    start, stop = ossel.last_periods(time, 2)
+    middle = start + ossel.IF_PERIOD
+    earlier = ossel.tone_amplitude(time, plot["v(if)"], IF_FREQUENCY, start, middle)
+    later = ossel.tone_amplitude(time, plot["v(if)"], IF_FREQUENCY, middle, stop)
+    if abs(earlier) == 0 or abs(later) == 0:
+        raise RunError(f"{path} holds no IF tone")
+    drift = 20 * np.log10(abs(later) / abs(earlier))
+    if abs(drift) > settle_db:
+        raise RunError(f"{path}: the IF moves by {drift:.3f} dB between its last two periods, so it has not settled")
+    return prf - ossel.power_dbm(later, PORT_OHMS)
+
+
+# ---- transistor runs ----
+
+def code_voltages(folder):
+    """VB at each of the 16 codes from operating points of the whole mixer, RF and LO off.
+
+    Each operating point runs in a fresh plot with the transient fallback off, and a code whose
+    operating point failed gets no voltage (None), so it can never read as the previous code's.
+    """
+    body = "\n".join([
+        ports(8, 18e9),
+        ".csparam vdd={vdd}",
+        ".save v(xdut.xcore.vb)",
+    ])
+    control = """optran 1 1 1 0 10u 0
+let k = 0
+while k < 16
+  let v3 = floor(k/8)*vdd
+  let v2 = (floor(k/4) - 2*floor(k/8))*vdd
+  let v1 = (floor(k/2) - 2*floor(k/4))*vdd
+  let v0 = (k - 2*floor(k/2))*vdd
+  alter vt3 dc = $&v3
+  alter vt2 dc = $&v2
+  alter vt1 dc = $&v1
+  alter vt0 dc = $&v0
+  op
+  set vbstr = "$&v(xdut.xcore.vb)"
+  strcmp isempty "$vbstr" ""
+  if $isempty = 0
+    echo "operating point failed at code $&k"
+  else
+    let vk = v(xdut.xcore.vb)
+    echo "vb_$&k = $&vk"
+  end
+  destroy all
+  let k = k + 1
+end"""
+    log = run(folder, transistor_deck("code voltages of the whole mixer, RF and LO off", body, control))
+    found = figures(log)
+    return [found.get(f"vb_{k}") for k in CODES]
+
+
+def point_deck(frf, vb=None, code=8, prf=RF_DBM, plo=LO_DBM):
+    """A transient of the whole mixer at one RF frequency and drive; VB forced at the core's VB net when given."""
+    body = [ports(code, frf, prf, plo), ".save v(if)"]
+    if vb is not None:
+        # the bias generator's output is overridden by a DC force at the core's VB net
+        body.append(f"vforce xdut.xcore.vb 0 dc {vb:.6f}")
+    control = f"tran 0.5p {POINT_STOP} 0 1p\nwrite point"
+    title = f"whole mixer, RF {frf / 1e9:g} GHz at {prf:g} dBm, " + (f"VB forced to {vb:.4f} V" if vb is not None
+                                                                      else f"code {code}")
+    return transistor_deck(title, "\n".join(body), control)
+
+
+def point_loss(folder, frf, vb=None, code=8, prf=RF_DBM, plo=LO_DBM):
+    run(folder, point_deck(frf, vb, code, prf, plo), rawfiles=["point"])
+    return if_loss(Path(folder) / "point", prf)
+
+
+def check_rising(voltages):
+    """The 16 code voltages rise strictly; a failed or flat code gives a message, else None."""
+    for k, value in enumerate(voltages):
+        if value is None:
+            return f"code {k} has no voltage (its operating point failed)"
+    for k in range(1, len(voltages)):
+        if not voltages[k] > voltages[k - 1]:
+            return f"code {k} ({voltages[k]:.4f} V) does not rise above code {k - 1} ({voltages[k - 1]:.4f} V)"
+    return None
+
+
+def fit_axis(voltages, points=5, beyond=0.1):
+    """The fitted bias axis: from 100 mV below code 0000 to 100 mV above code 1111, equally spaced."""
+    return np.linspace(voltages[0] - beyond, voltages[-1] + beyond, points)
+
+
+# ---- model runs ----
+
+def model_deck(card, frf, vb, prf=RF_DBM, plo=LO_DBM, stop="2n"):
+    """The behavioural model between the same 50 ohm ports, VB from a DC source."""
+    arf = 2 * np.sqrt(2 * PORT_OHMS * 1e-3 * 10 ** (prf / 10))
+    alo = 2 * np.sqrt(2 * PORT_OHMS * 1e-3 * 10 ** (plo / 10))
+    return "\n".join([
+        f"* model at RF {frf / 1e9:g} GHz, {prf:g} dBm, VB {vb:.5f} V",
+        f"vrf rfs 0 dc 0 sin(0 {arf:.6g} {frf:.6g})",
+        "rrf rfs rf 50",
+        f"vlo los 0 dc 0 sin(0 {alo:.6g} {frf - IF_FREQUENCY:.6g})",
+        "rlo los lo 50",
+        "rif if 0 50",
+        f"vvb vb 0 dc {vb:.6f}",
+        f"nmix rf lo if vb mixm frf={frf:.6g}",
+        card,
+        ".save v(if)",
+        ".control",
+        f"tran 0.5p {stop} 0 0.5p",
+        "write point",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def model_loss(folder, card, frf, vb, prf=RF_DBM):
+    run(folder, model_deck(card, frf, vb, prf), rawfiles=["point"], osdi=True)
+    return if_loss(Path(folder) / "point", prf)
+
+
+# ---- the model of this run, and the model as a source of IF power for the trim procedure ----
+
+def fitted_card(folder, voltages, frf=18e9):
+    """The model card of this run: a quadratic of the 18 GHz loss in VB over the fitted axis."""
+    axis = fit_axis(voltages)
+    vc = float(axis[len(axis) // 2])
+    for k, vb in enumerate(axis):
+        show(f"fit_vb{k}_v", vb)
+    jobs = [(point_loss, (folder / f"fit_18g_{k}", frf, vb)) for k, vb in enumerate(axis)]
+    losses = run_all(jobs)
+    for k, value in enumerate(losses):
+        show(f"cl_18g_vb{k}_db", value)
+    a0, a1, a2, residuals = om.fit_quadratic(axis, losses, vc)
+    show("fit_residual_18g_db", max(abs(r) for r in residuals))
+    card = om.model_card("mixm", {f: (a0, a1, a2) for f in om.FIT_FREQUENCIES}, vc, 0.0)
+    (folder / "ossel_mixer.model").write_text(card + "\n")
+    return card, axis
+
+
+class ModelSource:
+    """A source of IF power for the trim procedure: the model in ngspice, one run a request."""
+
+    def __init__(self, folder, card, voltages):
+        self.folder, self.card, self.voltages = folder, card, voltages
+        self.runs = 0
+
+    def at_bias(self, vb):
+        self.runs += 1
+        run = self.folder / f"model_{self.runs:03d}"
+        run(run, model_deck(self.card, ot.TRIM_RF_HZ, vb, ot.TRIM_RF_DBM), rawfiles=["point"], osdi=True)
+        return run / "point"
+
+    def __call__(self, code):
+        return self.at_bias(self.voltages[code])
