@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ossel_mixer.toml
 
-.PHONY: setup test mix18 signoff design-runs code-sweep crossings clean layout layout-plot nodes schematic-runs lo-drive
+.PHONY: setup test mix18 signoff design-runs code-sweep crossings clean layout layout-plot nodes schematic-runs lo-drive model
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON)
@@ -14,10 +14,10 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q
 
-mix18: setup layout
+mix18: setup layout model
 	signoff sim $(CONFIG) mix18 --corner tt
 
-signoff: setup layout
+signoff: setup layout model
 	signoff run $(CONFIG)
 
 design-runs: setup
@@ -60,3 +60,10 @@ schematic-runs: setup
 
 lo-drive: setup layout
 	signoff sim design/lo_drive.toml lo_drive --corner tt,slow,fast --samples 0
+
+# the behavioural model, compiled by OpenVAF for ngspice
+model: build/model/ossel_mixer.osdi
+
+build/model/ossel_mixer.osdi: model/ossel_mixer.va
+	@mkdir -p build/model
+	openvaf $< -o $@

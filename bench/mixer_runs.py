@@ -20,7 +20,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 import ossel  # noqa: E402
-import ossel.model as om  # noqa: E402
 import ossel.trim as ot  # noqa: E402
 
 KIT_NGSPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -305,6 +304,8 @@ def fitted_card(folder, voltages, frf=18e9):
     losses = run_all(jobs)
     for k, value in enumerate(losses):
         show(f"cl_18g_vb{k}_db", value)
+    import ossel.model as om
+
     a0, a1, a2, residuals = om.fit_quadratic(axis, losses, vc)
     show("fit_residual_18g_db", max(abs(r) for r in residuals))
     card = om.model_card("mixm", {f: (a0, a1, a2) for f in om.FIT_FREQUENCIES}, vc, 0.0)
