@@ -66,4 +66,4 @@ model: build/model/ossel_mixer.osdi
 
 build/model/ossel_mixer.osdi: model/ossel_mixer.va
 	@mkdir -p build/model
-	openvaf $< -o $@
+	openvaf --target_cpu generic $< -o $@

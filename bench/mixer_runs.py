@@ -111,7 +111,7 @@ def _spiceinit(osdi):
     if osdi:
         if not MODEL_OSDI.is_file():
             raise RunError(f"{MODEL_OSDI} is missing: build the model first (make model)")
-        text += f"pre_osdi {MODEL_OSDI}\n"
+        text += f"osdi {MODEL_OSDI}\n"
     return text
 
 
@@ -295,7 +295,10 @@ def model_loss(folder, card, frf, vb, prf=RF_DBM):
 # ---- the model of this run, and the model as a source of IF power for the trim procedure ----
 
 def fitted_card(folder, voltages, frf=18e9):
-    """The model card of this run: a quadratic of the 18 GHz loss in VB over the fitted axis."""
+    """The model card of this run: the quartic of the 18 GHz loss in VB through five points of the axis.
+
+    The trim needs 18 GHz alone, so the card carries this fit at every frequency and is run at 18 GHz only.
+    """
     axis = fit_axis(voltages)
     vc = float(axis[len(axis) // 2])
     for k, vb in enumerate(axis):
@@ -306,9 +309,8 @@ def fitted_card(folder, voltages, frf=18e9):
         show(f"cl_18g_vb{k}_db", value)
     import ossel.model as om
 
-    a0, a1, a2, residuals = om.fit_quadratic(axis, losses, vc)
-    show("fit_residual_18g_db", max(abs(r) for r in residuals))
-    card = om.model_card("mixm", {f: (a0, a1, a2) for f in om.FIT_FREQUENCIES}, vc, 0.0)
+    coefficients = om.fit_quartic(axis, losses, vc)
+    card = om.model_card("mixm", {f: coefficients for f in om.FIT_FREQUENCIES}, vc, 0.0, axis=(axis[0], axis[-1]))
     (folder / "ossel_mixer.model").write_text(card + "\n")
     return card, axis
 
@@ -322,9 +324,9 @@ class ModelSource:
 
     def at_bias(self, vb):
         self.runs += 1
-        run = self.folder / f"model_{self.runs:03d}"
-        run(run, model_deck(self.card, ot.TRIM_RF_HZ, vb, ot.TRIM_RF_DBM), rawfiles=["point"], osdi=True)
-        return run / "point"
+        where = self.folder / f"model_{self.runs:03d}"
+        run(where, model_deck(self.card, ot.TRIM_RF_HZ, vb, ot.TRIM_RF_DBM), rawfiles=["point"], osdi=True)
+        return where / "point"
 
     def __call__(self, code):
         return self.at_bias(self.voltages[code])

@@ -3,8 +3,10 @@
 1. The 16 code voltages from operating points of the whole mixer (extracted core) set the bias axis:
    100 mV below code 0000 to 100 mV above code 1111, five equally spaced points.
 2. Transistor transients with VB forced at the core's VB net, at each point of the axis, at 6, 12,
-   18, 24 and 30 GHz (RF at -33 dBm, LO at RF - 1 GHz and 4 dBm): a quadratic of CL in VB at each
-   frequency, which the model interpolates in frequency.
+   18, 24 and 30 GHz (RF at -33 dBm, LO at RF - 1 GHz and 4 dBm): the quartic of CL in VB through
+   the five points at each frequency, which the model interpolates in frequency. The least-squares
+   quadratic that the plan first named is printed beside it for the record (fit_residual_*): it
+   misses the points by up to 1.1 dB (doc/model_note.rst).
 3. An 18 GHz sweep of RF power on transistors at code 1000 (the bias generator running): the cubic
    term and the transistor P1dB.
 4. One more transistor transient at 18 GHz at a bias between two fitted points, and the model
@@ -20,7 +22,8 @@ import ossel.model as om
 
 FREQUENCIES_GHZ = (6, 12, 18, 24, 30)
 SWEEP_DBM = (-30, -18, -12, -8, -5, -2, 0, 3)
-MODEL_SWEEP_DBM = tuple(range(-30, 11))
+# the transistor sweep's range: beyond it the cubic is not fitted, and it folds back above +4 dBm
+MODEL_SWEEP_DBM = tuple(range(-30, 4))
 
 
 def main():
@@ -57,11 +60,10 @@ def main():
         at += len(axis)
         for k, value in enumerate(cl):
             show(f"cl_{ghz}g_vb{k}_db", value)
-        a0, a1, a2, residuals = om.fit_quadratic(axis, cl, vc)
-        coefficients[ghz * 1e9] = (a0, a1, a2)
-        show(f"a0_{ghz}g_db", a0)
-        show(f"a1_{ghz}g_db_per_v", a1)
-        show(f"a2_{ghz}g_db_per_v2", a2)
+        coefficients[ghz * 1e9] = om.fit_quartic(axis, cl, vc)
+        for k, a in enumerate(coefficients[ghz * 1e9]):
+            show(f"a{k}_{ghz}g", a)
+        residuals = om.fit_quadratic(axis, cl, vc)[3]
         show(f"fit_residual_{ghz}g_db", max(abs(r) for r in residuals))
     cl18_transistor = losses[at]
     sweep = losses[at + 1:]
@@ -81,7 +83,7 @@ def main():
         print(f"no cubic term: {error}")
         c3 = 0.0
     show("c3_per_v2", c3)
-    card = om.model_card("mixm", coefficients, vc, c3)
+    card = om.model_card("mixm", coefficients, vc, c3, axis=(axis[0], axis[-1]))
     (folder / "ossel_mixer.model").write_text(card + "\n")
 
     cl18_model = mr.model_loss(folder / "model_check", card, 18e9, check_vb)

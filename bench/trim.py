@@ -3,9 +3,9 @@
 1. The 16 code voltages from operating points of the whole mixer (extracted core, this sample's
    mismatch). They must rise strictly, or no trim figure is printed.
 2. The model at 18 GHz, fitted in this run: transistor transients with VB forced at the core's VB
-   net at five points from 100 mV below code 0000 to 100 mV above code 1111, and a quadratic of CL
-   in VB (the trim needs 18 GHz alone, so the model card carries this fit at every frequency and
-   is run at 18 GHz only).
+   net at five points from 100 mV below code 0000 to 100 mV above code 1111, and the quartic of CL
+   in VB through them (the trim needs 18 GHz alone, so the model card carries this fit at every
+   frequency and is run at 18 GHz only).
 3. The trim procedure (ossel.trim) with the model in ngspice as its source of IF power: VB at each
    code's voltage, the IF read by the procedure's tone measurement, the lowest loss picked.
 4. The best continuous bias: a search over VB on the same model runs, read by the same measurement
@@ -45,6 +45,11 @@ def main():
         return ot.TRIM_RF_DBM - ot.rawfile_if_power_dbm(source.at_bias(vb))
 
     best_vb, best_loss, at_edge = ot.best_bias(loss_at, float(axis[0]), float(axis[-1]))
+    # the code runs are runs of the same model on the same axis: a code that beats the search
+    # (by less than the search's tolerance) is the best bias found
+    best_code_loss = min(result.losses.values())
+    if best_code_loss < best_loss:
+        best_vb, best_loss = voltages[result.code], best_code_loss
     show("best_vb_v", best_vb)
     show("best_cl_db", best_loss)
     show("model_runs", source.runs)

@@ -1,7 +1,10 @@
 """Fits that turn transistor figures into the parameters of model/ossel_mixer.va, and its card.
 
-The model's conversion loss at fit frequency f_i is CL_i(VB) = a0_i + a1_i*u + a2_i*u^2 with
-u = VB - vc, linear in frequency between the five fit frequencies and held outside them. Its RF
+The model's conversion loss at fit frequency f_i is CL_i(VB) = a0_i + a1_i*u + ... + a4_i*u^4 with
+u = VB - vc (VB held to the fitted axis), linear in frequency between the five fit frequencies and
+held outside them. The bench fits the quartic through five points of the bias axis
+(fit_quartic); a quadratic (fit_quadratic, a3 = a4 = 0) is what the plan first named, and its
+residuals are printed for the record. Its RF
 pin voltage is compressed by a cubic: x = V(rf) - c3*V(rf)^3, so the fundamental of an RF pin
 amplitude A becomes A*(1 - 0.75*c3*A^2) and the loss rises by -20*log10(1 - 0.75*c3*A^2).
 """
@@ -18,6 +21,7 @@ __all__ = [
     "FIT_FREQUENCIES",
     "VLO_4DBM",
     "fit_quadratic",
+    "fit_quartic",
     "fit_cubic",
     "p1db_dbm",
     "analytic_p1db_dbm",
@@ -35,7 +39,7 @@ VLO_4DBM = math.sqrt(2.0 * 50.0 * 10.0 ** 0.4 * 1e-3)
 # resolves about 0.01 dB, so smaller rises say nothing about c3)
 _MIN_COMPRESSION_DB = 0.1
 
-Coefficients = Mapping[float, Tuple[float, float, float]]
+Coefficients = Mapping[float, Tuple[float, ...]]
 
 
 def _vector(values, what: str) -> np.ndarray:
@@ -97,6 +101,26 @@ def fit_quadratic(vb, cl_db, vc) -> Tuple[float, float, float, np.ndarray]:
     (a0, a1, a2), *_ = np.linalg.lstsq(design, cl, rcond=None)
     residuals = cl - design @ np.array([a0, a1, a2])
     return float(a0), float(a1), float(a2), residuals
+
+
+def fit_quartic(vb, cl_db, vc) -> Tuple[float, float, float, float, float]:
+    """(a0, a1, a2, a3, a4): the quartic in u = vb - vc through five points of the bias axis.
+
+    Five points fix it exactly, so it has no residual at them; the model bench judges it at a bias
+    between the points against a fresh transistor run.
+    """
+    v = _vector(vb, "bias voltages")
+    cl = _vector(cl_db, "conversion losses")
+    vc = float(vc)
+    if not math.isfinite(vc):
+        raise ValueError(f"the centre vc must be finite, not {vc!r}")
+    if v.size != 5 or cl.size != 5:
+        raise ValueError(f"a quartic through the axis needs exactly 5 points, got {v.size} biases and {cl.size} losses")
+    if np.unique(v).size != 5:
+        raise ValueError(f"bias voltages repeat: {v.tolist()}; each point needs its own bias")
+    u = v - vc
+    design = np.vander(u, 5, increasing=True)
+    return tuple(float(a) for a in np.linalg.solve(design, cl))
 
 
 def _compression_db(c3: float, a2_pin: np.ndarray) -> np.ndarray:
@@ -183,7 +207,7 @@ def analytic_p1db_dbm(c3: float, r0: float = 50.0) -> Optional[float]:
 
 
 def _rows(coefficients: Coefficients) -> np.ndarray:
-    """The coefficients as a 5 x 3 array in the order of FIT_FREQUENCIES."""
+    """The coefficients as a 5 x 3 (quadratic) or 5 x 5 (quartic) array in the order of FIT_FREQUENCIES."""
     if not isinstance(coefficients, Mapping):
         raise ValueError(f"coefficients must be a dict {{frequency_hz: (a0, a1, a2)}}, not {coefficients!r}")
     given = {}
@@ -198,14 +222,16 @@ def _rows(coefficients: Coefficients) -> np.ndarray:
     rows = []
     for f in FIT_FREQUENCIES:
         row = _vector(given[f], f"coefficients at {f / 1e9:g} GHz")
-        if row.size != 3:
-            raise ValueError(f"coefficients at {f / 1e9:g} GHz must be (a0, a1, a2), got {given[f]!r}")
+        if row.size not in (3, 5):
+            raise ValueError(f"coefficients at {f / 1e9:g} GHz must be (a0, a1, a2) or (a0, .., a4), got {given[f]!r}")
         rows.append(row)
+    if len({row.size for row in rows}) != 1:
+        raise ValueError("coefficients must have the same length at every fit frequency")
     return np.array(rows)
 
 
 def interpolate(coefficients: Coefficients, frf: float) -> Tuple[float, float, float]:
-    """(a0, a1, a2) at frf: linear between the fit frequencies, held at the ends, as the model does."""
+    """The coefficients at frf (as many as given): linear between the fit frequencies, held at the ends, as the model does."""
     rows = _rows(coefficients)
     frf = _positive(frf, "frf")
     f = FIT_FREQUENCIES
@@ -225,6 +251,7 @@ def model_card(
     c3: float,
     vlo: float = VLO_4DBM,
     r0: float = 50.0,
+    axis: Optional[Tuple[float, float]] = None,
 ) -> str:
     """The `.model NAME ossel_mixer_model ...` text, one `+` line for each fit frequency."""
     if not isinstance(name, str) or not name or any(ch.isspace() for ch in name):
@@ -239,6 +266,12 @@ def model_card(
     vlo = _positive(vlo, "vlo")
     r0 = _positive(r0, "r0")
     lines = [f".model {name} ossel_mixer_model vc={vc:.10g} c3={c3:.10g} vlo={vlo:.10g} r0={r0:.10g}"]
-    for i, (f, (a0, a1, a2)) in enumerate(zip(FIT_FREQUENCIES, rows), start=1):
-        lines.append(f"+ f{i}={f:.10g} a0_{i}={a0:.10g} a1_{i}={a1:.10g} a2_{i}={a2:.10g}")
+    if axis is not None:
+        vmin, vmax = (float(v) for v in axis)
+        if not (math.isfinite(vmin) and math.isfinite(vmax) and vmin < vmax):
+            raise ValueError(f"the fitted axis must be (low, high) with low < high, not {axis!r}")
+        lines.append(f"+ vmin={vmin:.10g} vmax={vmax:.10g}")
+    for i, (f, row) in enumerate(zip(FIT_FREQUENCIES, rows), start=1):
+        terms = " ".join(f"a{k}_{i}={a:.10g}" for k, a in enumerate(row))
+        lines.append(f"+ f{i}={f:.10g} {terms}")
     return "\n".join(lines) + "\n"

@@ -15,6 +15,7 @@ from ossel.model import (
     analytic_p1db_dbm,
     fit_cubic,
     fit_quadratic,
+    fit_quartic,
     interpolate,
     model_card,
     p1db_dbm,
@@ -43,6 +44,36 @@ def loss_db(coefficients, frf, vb, vc=VC):
 def model_rise_db(c3, pin_dbm, r0=50.0):
     a2_pin = 2.0 * r0 * 1e-3 * 10.0 ** (np.asarray(pin_dbm) / 10.0)
     return -20.0 * np.log10(1.0 - 0.75 * c3 * a2_pin)
+
+
+# --- fit_quartic
+
+
+def test_fit_quartic_goes_through_five_points_and_recovers_a_quartic():
+    vb = np.array([0.34, 0.47, 0.60, 0.73, 0.86])
+    vc = 0.60
+    truth = (8.4, 2.0, 100.0, 150.0, 400.0)
+    u = vb - vc
+    cl = sum(a * u ** k for k, a in enumerate(truth))
+    assert fit_quartic(vb, cl, vc) == pytest.approx(truth, rel=1e-9)
+    # a bent curve (no quartic) still comes back exactly at the five points
+    bent = np.array([13.3, 10.2, 8.4, 11.4, 18.2])
+    coefficients = fit_quartic(vb[::-1], bent[::-1], vc)
+    assert sum(a * u ** k for k, a in enumerate(coefficients)) == pytest.approx(bent, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "vb, cl, message",
+    [
+        ([0.3, 0.4, 0.5, 0.6], [9, 8, 8, 9], "exactly 5"),
+        ([0.3, 0.4, 0.5, 0.6, 0.7, 0.8], [9, 8, 8, 9, 10, 11], "exactly 5"),
+        ([0.3, 0.4, 0.4, 0.6, 0.7], [9, 8, 8, 9, 10], "repeat"),
+        ([0.3, 0.4, 0.5, 0.6, 0.7], [9, 8, float("nan"), 9, 10], "NaN"),
+    ],
+)
+def test_fit_quartic_refuses_bad_input(vb, cl, message):
+    with pytest.raises(ValueError, match=message):
+        fit_quartic(vb, cl, 0.5)
 
 
 # --- fit_quadratic
@@ -352,6 +383,22 @@ def test_model_loss_follows_the_bias_quadratic(tmp_path, osdi):
     for vb, loss in zip(biases, measured):
         u = vb - VC
         assert loss == pytest.approx(a0 + a1 * u + a2 * u * u, abs=0.05)
+
+
+def test_model_loss_follows_a_quartic_and_holds_the_axis_ends(tmp_path, osdi):
+    quartic = {f: (8.4, 2.0, 100.0, 150.0, 400.0) for f in FIT_FREQUENCIES}
+    card = model_card("mixm", quartic, VC, 0.0, axis=(VC - 0.2, VC + 0.2))
+
+    def expected(vb):
+        u = min(max(vb, VC - 0.2), VC + 0.2) - VC
+        return sum(a * u ** k for k, a in enumerate(quartic[18e9]))
+
+    # 0.15 V off the centre the u^3 and u^4 terms add 0.5 and 0.2 dB; beyond the axis the end holds
+    biases = (VC + 0.15, VC - 0.15, VC + 0.3, VC - 0.35)
+    measured = run_model(tmp_path, osdi, card, [(18e9, PRF_SMALL, vb) for vb in biases])
+    for vb, loss in zip(biases, measured):
+        assert loss == pytest.approx(expected(vb), abs=0.05)
+    assert measured[2] == pytest.approx(expected(VC + 0.2), abs=0.05)
 
 
 def test_model_loss_interpolates_in_frequency(tmp_path, osdi):
