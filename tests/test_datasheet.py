@@ -1,0 +1,287 @@
+"""doc/datasheet.py: printed figures, worst and where, the rows table, and each input it reads.
+
+The run it reads in the later tests is made up: tests/cases/datasheet/make_cases.py writes it.
+No test looks at a plot's pixels; the plots are only checked to be written at their size.
+"""
+
+import importlib.util
+import shutil
+import struct
+
+import pytest
+
+from conftest import CASES, ROOT
+
+_spec = importlib.util.spec_from_file_location("datasheet", ROOT / "doc" / "datasheet.py")
+ds = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(ds)
+
+CASE = CASES / "datasheet"
+CONFIG = CASE / "signoff" / "ossel_mixer.toml"
+PENDING = CASE / "signoff" / "pending"
+RUN = CASE / "run"
+LO = CASE / "lo" / "case_lo_drive.sim.lo_drive"
+CORNERS = ("tt", "slow", "fast")
+
+LOG = """\
+Note: No compatibility mode selected!
+Circuit: * conversion at tt
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+Total DRAM available = 31.2 GiB.
+cl_6g_db = 7.59004
+tran1.cl_12g_db = 8.78484
+iavg                =  1.25e-05 from=  1.000e-09 to=  7.000e-09
+CL_18G_DB = 8.42392e+00
+stack = 8388608 bytes.
+Warning: v(if) has no value at the start
+cl_flat = -1.5
+"""
+
+
+# ------------------------------------------------------------------------ printed figures
+
+def test_figure_lines_are_read_and_chatter_ignored():
+    found = ds.parse_figures(LOG, "case.log")
+    assert found == {"cl_6g_db": [7.59004], "cl_12g_db": [8.78484], "iavg": [1.25e-05],
+                     "cl_18g_db": [8.42392], "cl_flat": [-1.5]}
+
+
+@pytest.mark.parametrize("line", ["cl_db = abc", "cl_db = failed", "cl_db = nan", "cl_db = 8.4dB", "cl_db ="])
+def test_a_garbled_figure_line_fails(line):
+    with pytest.raises(ds.DatasheetError, match=r"case.log, line 6: figure cl_db is not a number"):
+        ds.parse_figures(LOG.replace("tran1.cl_12g_db = 8.78484", line), "case.log")
+
+
+def test_a_missing_figure_fails_with_its_name_and_file(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text(LOG)
+    figures = ds.Figures.read(log)
+    assert figures.get("cl_6g_db") == 7.59004
+    with pytest.raises(ds.DatasheetError, match=r"post.log: figure cl_24g_db is missing"):
+        figures.get("cl_24g_db")
+    with pytest.raises(ds.DatasheetError, match=r"missing.log is missing"):
+        ds.Figures.read(tmp_path / "missing.log")
+
+
+def test_a_figure_printed_twice_with_two_values_fails():
+    figures = ds.Figures(ds.parse_figures("a = 1\na = 1\nb = 1\nb = 2\n", "x.log"), "x.log")
+    assert figures.get("a") == 1.0
+    with pytest.raises(ds.DatasheetError, match="b is printed 2 times with different values"):
+        figures.get("b")
+
+
+def test_a_series_with_a_gap_fails():
+    figures = ds.Figures(ds.parse_figures("s0_db = 1\ns1_db = 2\ns3_db = 4\n", "x.log"), "x.log")
+    assert list(figures.series(lambda k: f"s{k}_db", 2)) == [1.0, 2.0]
+    with pytest.raises(ds.DatasheetError, match="figure s2_db is missing"):
+        figures.series(lambda k: f"s{k}_db")
+
+
+# ------------------------------------------------------------------------ worst and where
+
+TINY_LIMITS = """\
+kind = "models"
+[[corner]]
+name = "tt"
+[[corner]]
+name = "slow"
+[[corner]]
+name = "fast"
+[[spec]]
+name = "loss"
+figure = "b.cl_db"
+max = 12
+unit = "dB"
+[[spec]]
+name = "iso"
+figure = "b.iso_db"
+min = 15
+unit = "dB"
+[[spec]]
+name = "band"
+figure = "b.off_mv"
+min = -40
+max = 40
+unit = "mV"
+[[spec]]
+name = "tie"
+figure = "b.tie_db"
+max = 1
+unit = "dB"
+[[spec]]
+name = "open_row"
+figure = "b.x_db"
+max = 1
+unit = "dB"
+[[spec]]
+name = "idle"
+figure = "b.y_db"
+max = 1
+unit = "dB"
+stretch = true
+"""
+
+TINY_VALUES = [
+    "loss,tt,8.4,dB,configured", "loss,slow,9.2,dB,configured", "loss,fast,8.9,dB,configured",
+    "iso,tt,20.6,dB,configured", "iso,slow,21.0,dB,configured", "iso,fast,20.1,dB,configured",
+    "band,tt,-2,mV,configured", "band,slow,39,mV,configured", "band,fast,-41,mV,configured",
+    "tie,tt sample 2,0.3,dB,configured", "tie,tt sample 1,0.3,dB,configured", "tie,tt,0.1,dB,configured",
+]
+
+
+def tiny_config(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "tiny.limits.toml").write_text(TINY_LIMITS)
+    (tmp_path / "signoff" / "tiny.toml").write_text('include = "signoff/tiny.limits.toml"\n')
+    return ds.load_config(tmp_path / "signoff" / "tiny.toml")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_and_where_in_either_order(tmp_path, order):
+    config = tiny_config(tmp_path)
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(TINY_VALUES[::order]) + "\n")
+    values, netlists = ds.read_values(tmp_path / "values.csv", config)
+    assert netlists == {"configured"}
+    open_rows = ds.pending_rows("tiny:spec:open_*  not built\nother:spec:idle  another\n", config)
+    assert open_rows == {"open_row"}
+    lines = {line.row.name: line for line in ds.row_lines(config, values, open_rows, {})}
+    assert (lines["loss"].worst, lines["loss"].where, lines["loss"].status) == ("9.20 dB", "slow (worst of 3)", "met")
+    assert (lines["iso"].worst, lines["iso"].where) == ("20.1 dB", "fast (worst of 3)")
+    # fast is 1 mV outside the band, slow 1 mV inside: fast is worst
+    assert (lines["band"].worst, lines["band"].where, lines["band"].status) == ("-41.0 mV", "fast (worst of 3)", "missed")
+    # a tie goes to the least place, whatever the order of the file
+    assert (lines["tie"].worst, lines["tie"].where) == ("0.300 dB", "tt sample 1 (worst of 3)")
+    assert lines["open_row"].status == "open (signoff/pending)"
+    assert lines["idle"].status == "not run; stretch, gates nothing"
+
+
+def test_values_and_report_of_two_runs_fail(tmp_path):
+    config = tiny_config(tmp_path)
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(TINY_VALUES) + "\n")
+    values, _ = ds.read_values(tmp_path / "values.csv", config)
+    ds.row_lines(config, values, set(), {"spec.loss": 9.2})
+    with pytest.raises(ds.DatasheetError, match="not of one run"):
+        ds.row_lines(config, values, set(), {"spec.loss": 8.9})
+
+
+@pytest.mark.parametrize("line, message", [
+    ("nothere,tt,1,dB,configured", "row nothere is not in"),
+    ("loss,tt,1,mV,configured", "row loss is in 'mV'"),
+    ("loss,tt,abc,dB,configured", "value of loss at tt is not a number"),
+    ("loss,slow,8,dB,configured", "row loss has two values at slow"),
+])
+def test_a_bad_values_line_fails(tmp_path, line, message):
+    config = tiny_config(tmp_path)
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(TINY_VALUES + [line]) + "\n")
+    with pytest.raises(ds.DatasheetError, match=message):
+        ds.read_values(tmp_path / "values.csv", config)
+
+
+# ------------------------------------------------------------------------ the benches' logs
+
+def test_model_log():
+    model = ds.load_model(RUN, CORNERS)
+    tt, fast = model["tt"], model["fast"]
+    assert list(tt.sweep_pin) == [-30, -18, -12, -8, -5, -2, 0, 3]
+    assert len(tt.model_pin) == 21 and tt.model_pin[-1] == 10
+    assert tt.p1db_transistor == pytest.approx(-2 + 2 * 0.4 / 0.6, abs=1e-4)
+    assert tt.p1db_model == pytest.approx(0.858276, abs=1e-5)
+    assert fast.p1db_transistor is None  # the fast sweep rises only 0.8 dB
+
+
+def test_trimmed_log():
+    trimmed = ds.load_trimmed(RUN, CORNERS)
+    assert {corner: t.code for corner, t in trimmed.items()} == {"tt": 8, "slow": 6, "fast": 10}
+    assert trimmed["slow"].cl[6] == pytest.approx(8.3)
+    assert trimmed["slow"].vb[0] == pytest.approx(0.47)
+
+
+def test_trim_log():
+    config = ds.load_config(CONFIG)
+    samples = {s.where: s for s in ds.load_trim(RUN, config)}
+    assert list(samples) == ["slow sample 1", "slow sample 2", "fast sample 1", "fast sample 2"]
+    assert (samples["fast sample 1"].code, samples["fast sample 1"].error_db) == (8, pytest.approx(0.06))
+    assert samples["slow sample 2"].error_db is None and "edge" in samples["slow sample 2"].note
+    assert samples["fast sample 2"].code is None and "do not rise" in samples["fast sample 2"].note
+
+
+def test_lo_drive_log():
+    powers, losses = ds.load_lo_drive(LO, CORNERS)
+    assert list(powers) == [0, 2, 4, 6, 8]
+    assert list(losses["slow"]) == pytest.approx([11.3, 10.3, 9.3, 8.3, 7.3])
+
+
+# ------------------------------------------------------------------------ the whole datasheet
+
+def png_size(path):
+    head = path.read_bytes()[:24]
+    assert head[:8] == b"\x89PNG\r\n\x1a\n", f"{path} is not a PNG"
+    return struct.unpack(">II", head[16:24])
+
+
+def test_the_whole_datasheet(tmp_path):
+    written = ds.write_datasheet(RUN, LO, tmp_path, CONFIG, PENDING)
+    names = sorted(p.name for p in written)
+    assert names == sorted(p.name for p in tmp_path.iterdir())
+    assert len([n for n in names if n.endswith(".png")]) == 5
+    for path in written:
+        if path.suffix == ".png":
+            assert png_size(path) == (640, 400)
+            assert path.stat().st_size < 60_000
+    rows = (tmp_path / "datasheet_rows.rst").read_text()
+    assert rows.startswith(".. generated by doc/datasheet.py")
+    assert "|run| replace:: signoff run signoff/ossel_mixer.toml, extracted core, " in rows
+    assert "ending in SIGNOFF OPEN" in rows
+    assert "make lo-drive (case_lo_drive), extracted core" in rows
+    assert "open (signoff/pending); stretch, gates nothing" in rows  # noise_figure
+    assert "\n   * - bias_power (locked)\n     - bias power, not run here\n     - at most 120 uW\n     -\n" \
+           "     -\n     - not run\n" in rows
+    assert "\n   * - band (project)\n     - a row with both limits\n     - -40 to 40 mV\n     - 39.0 mV\n" in rows
+    trim = (tmp_path / "datasheet_trim.rst").read_text()
+    assert "   * - slow\n     - 0110\n" in trim
+
+
+def copy_case(tmp_path):
+    shutil.copytree(CASE, tmp_path / "case", ignore=shutil.ignore_patterns("make_cases.py"))
+    return tmp_path / "case"
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("run/spec/trimmed/slow/command.log", "trimmed/slow/command.log is missing"),
+    ("run/spec/model/tt/command.log", "model/tt/command.log is missing"),
+    ("run/spec/trim/fast_sample_1/command.log", "trim/fast_sample_1/command.log is missing"),
+    ("run/spec/conversion/fast/post.log", "conversion/fast/post.log is missing"),
+    ("lo/case_lo_drive.sim.lo_drive/spec/lo_drive/tt/post.log", "lo_drive/tt/post.log is missing"),
+    ("run/report.json", "report.json is missing"),
+])
+def test_a_missing_log_writes_nothing(tmp_path, damage, message):
+    case = copy_case(tmp_path)
+    (case / damage).unlink()
+    out = tmp_path / "doc"
+    with pytest.raises(ds.DatasheetError, match=message):
+        ds.write_datasheet(case / "run", case / "lo" / LO.name, out,
+                           case / "signoff" / "ossel_mixer.toml", case / "signoff" / "pending")
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("log, old, new, message", [
+    ("trimmed/fast/command.log", "code7_cl_db", "code7_cl", "figure code7_cl_db is missing"),
+    ("trimmed/tt/command.log", "code = 8", "code = 8.5", "code = 8.5 is not a trim code"),
+    ("model/slow/command.log", "model_sweep4_cl_db = ", "model_sweep4_cl_db = x", "not a number"),
+    ("model/tt/command.log", "p1db_in_dbm", "p1db_other", "no p1db_in_dbm, though the model's loss rises"),
+    ("match/tt/post.log", "iso_lo17g_db = ", "iso_lo17g_db = failed #", "iso_lo17g_db is not a number"),
+])
+def test_a_hole_or_garbled_figure_fails(tmp_path, log, old, new, message):
+    case = copy_case(tmp_path)
+    path = case / "run" / "spec" / log
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(ds.DatasheetError, match=message):
+        ds.write_datasheet(case / "run", case / "lo" / LO.name, tmp_path / "doc",
+                           case / "signoff" / "ossel_mixer.toml", case / "signoff" / "pending")
+
+
+def test_the_script_exits_non_zero_with_a_message(tmp_path, capsys):
+    assert ds.main([str(tmp_path / "nothing"), str(LO)]) == 1
+    assert "datasheet: " in capsys.readouterr().err
