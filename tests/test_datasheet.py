@@ -234,7 +234,7 @@ def test_the_whole_datasheet(tmp_path):
     assert "ending in SIGNOFF OPEN" in rows
     assert "make lo-drive (case_lo_drive), extracted core" in rows
     assert "open (signoff/pending); stretch, gates nothing" in rows  # noise_figure
-    assert "\n   * - bias_power (locked)\n     - bias power, not run here\n     - at most 120 uW\n     -\n" \
+    assert "\n   * - bias\\_power (locked)\n     - bias power, not run here\n     - at most 120 uW\n     -\n" \
            "     -\n     - not run\n" in rows
     assert "\n   * - band (project)\n     - a row with both limits\n     - -40 to 40 mV\n     - 39.0 mV\n" in rows
     trim = (tmp_path / "datasheet_trim.rst").read_text()

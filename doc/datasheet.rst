@@ -1,0 +1,187 @@
+ossel-mixer datasheet
+=====================
+
+ossel-mixer is a passive, drain-pumped, distributed down-conversion mixer for IHP SG13G2, built as a
+hard macro for a multiband receiver. It converts RF from 6 to 30 GHz to a 1 GHz IF, with 4 dBm of
+LO at RF minus 1 GHz, and its signal path draws no DC power. Four sg13_lv mixing cells sit at the
+shunt nodes of two seven-element low-pass ladders at 50 ohm and 40 GHz: a 0.5 dB Chebyshev gate
+line that carries the RF and a Butterworth drain line that carries the LO. The LO enters and leaves
+the drain line through high-pass sections that present at least 300 ohm at 1 GHz, and an LC
+T-network takes the IF from the far end of the drain line. A beta-multiplier bias generator with a
+4-bit rppd ladder sets the gate bias VB, trimmed by the code pins. The coils are lumped models
+(Q = 10) outside the drawn core.
+
+Every figure on this page is a simulation; no part has been measured. Each table and plot names
+the run that made it. The plots and tables are written by ``doc/datasheet.py``; the text around
+them is not, and says what each one shows.
+
+Ports and pins
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 34 40
+
+   * - Port
+     - Direction
+     - Level
+     - Notes
+   * - RF
+     - input
+     - 50 ohm, 6 to 30 GHz, up to -3 dBm
+     - DC blocked by Cdcb
+   * - LO
+     - input
+     - 50 ohm, 5 to 29 GHz, 4 dBm (RF less 1 GHz)
+     - DC blocked by HPin
+   * - IF
+     - output
+     - 50 ohm, 1 GHz
+     - AC coupled by Cifo
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V
+     - bias generator only
+   * - VSS
+     - ground
+     - 0 V
+     - sources of the cells, terminations, DC return, substrate
+   * - TRIM3 to TRIM0
+     - input
+     - static CMOS levels from VDD
+     - binary, a higher code gives a higher gate bias, 1000 is the default
+
+The core (ossel_core) adds a pin at every coil terminal: G1 to G4 on the gate line, D1 to D4 on
+the drain line, HPI and HPT at the high-pass sections, and IFM and IFO in the IF network. The coils
+connect between these pins outside the core.
+
+Operating conditions
+--------------------
+
+- Supply VDD 1.08 to 1.32 V (bias generator only), temperature -20 to 85 C.
+- The three corners as run, from ``signoff/ossel_mixer.limits.toml``:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - MOS
+       - VDD
+       - Temperature
+       - res, cap, hbt
+     * - tt
+       - tt
+       - 1.2 V
+       - 27 C
+       - typical
+     * - slow
+       - ss
+       - 1.08 V
+       - -20 C
+       - wcs
+     * - fast
+       - ff
+       - 1.32 V
+       - 85 C
+       - bcs
+
+- Mismatch: eight fixed-seed samples at tt (conversion loss at 18 GHz), and eight at each of slow
+  and fast for the trim.
+- LO 4 dBm at RF - 1 GHz from 50 ohm; RF 6 to 30 GHz from 50 ohm at -33 dBm for the small-signal
+  figures; IF 1 GHz into 50 ohm.
+- Coils outside the core as lumped models with Q = 10; every row runs on the flat extraction of
+  the drawn core (Magic, capacitance only) with only the coil models outside.
+- Trim code 1000 unless a row or plot names another code.
+
+Specification
+-------------
+
+The table lists every row of the specification: the locked rows of
+``signoff/ossel_mixer.limits.toml`` and the project's rows of ``signoff/ossel_mixer.toml``. Worst is
+the worst figure over the corners and mismatch samples that the row runs at (the largest for an
+upper limit, the least for a lower limit, the one furthest out for a band), and Where names that
+corner or sample. A stretch row is printed and gates nothing. A row with no figure is either open
+(listed in ``signoff/pending``) or not run (the run had no bench for it).
+
+.. include:: datasheet_rows.rst
+
+Performance
+-----------
+
+.. figure:: datasheet_cl_frequency.png
+   :alt: conversion loss against RF frequency at tt, slow and fast
+
+   Conversion loss from 6 to 30 GHz at code 1000, with the 12 dB limit; conversion bench of |run|.
+
+.. figure:: datasheet_match.png
+   :alt: RF reflection and LO-to-RF isolation against frequency at tt, slow and fast
+
+   RF reflection (LO applied) and LO-to-RF isolation at code 1000, with their limits; match bench
+   of |run|.
+
+.. figure:: datasheet_cl_lo_power.png
+   :alt: conversion loss at 18 GHz against LO power at tt, slow and fast
+
+   Conversion loss at 18 GHz against LO power from 0 to 8 dBm, code 1000; |lo_drive_run|.
+
+.. figure:: datasheet_compression.png
+   :alt: conversion loss at 18 GHz against RF input power, model and transistors
+
+   Compression at 18 GHz: the behavioural model's loss against RF power (lines) and the transistor
+   sweep it was fitted to (points), P1dB marked; model bench of |run|.
+
+Trim
+----
+
+The code on TRIM3..TRIM0 sets the gate bias, about 21 mV a step. Production trim steps the 16
+codes with an 18 GHz RF tone and picks the code of least conversion loss; the procedure, its
+set-up and what it refuses are in ``doc/trim.rst``. In the sign-off, the trim bench runs that
+procedure on the behavioural model at each code's voltage, taken from DC runs of the core on
+transistors for each mismatch sample at slow and fast, and the trimmed bench picks each corner's
+code without mismatch and reruns the transistor conversion and match decks at that code (the
+``trimmed_*`` rows above).
+
+.. figure:: datasheet_cl_code.png
+   :alt: model conversion loss at 18 GHz against trim code at tt, slow and fast
+
+   The model's conversion loss at 18 GHz at each code's voltage, no mismatch, each corner's trimmed
+   code circled; trimmed bench of |run|.
+
+.. include:: datasheet_trim.rst
+
+Behavioural model
+-----------------
+
+``model/ossel_mixer.va`` is a Verilog-A model of the whole mixer between 50 ohm ports, for OpenVAF
+and ngspice. Its loss is a fit of CL(frf, VB), made in the same sign-off run from transistor
+transients of the whole mixer at each corner, with a third-order term fitted to a transistor sweep
+of RF power at 18 GHz. Its pins, equations and parameters are in ``model/README.rst``. The model
+agreement row holds the model to the transistors at a bias the fit did not use, and the
+compression row is the model's input P1dB.
+
+Layout
+------
+
+.. figure:: ossel_core_layout.png
+   :alt: the drawn core, ossel_core
+
+   The drawn core (ossel_core), 467 by 158 um, drawn from the GDS that ``make layout`` writes
+   (``make layout-plot``).
+
+The gate line runs along the top with Cdcb at its left and the termination at its right. The four
+cells stand in a row below it, and the drain line runs along the bottom with the HPin capacitors at
+its left and the HPterm capacitors at its right. The IF filter and the bias generator sit at the
+right. Every coil terminal is a pin on the top edge (G1 to G4) or the bottom edge (D1 to D4, HPI,
+HPT, IFM, IFO).
+
+Regenerating
+------------
+
+After a whole ``signoff run signoff/ossel_mixer.toml`` (``make signoff``) and ``make lo-drive``::
+
+    make datasheet
+
+runs ``python3 doc/datasheet.py build/signoff/ossel_mixer build/signoff/ossel_mixer_lo_drive.sim.lo_drive``,
+which rewrites the five plots, ``doc/datasheet_rows.rst`` and ``doc/datasheet_trim.rst``. It reads
+every input first and stops with a message, writing nothing, when a bench, corner, sample or figure
+is missing or a printed figure is not a number.
