@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ossel_mixer.toml
 
-.PHONY: setup test mix18 signoff design-runs code-sweep crossings clean layout layout-plot nodes schematic-runs lo-drive model
+.PHONY: setup test mix18 signoff design-runs code-sweep crossings clean layout layout-plot nodes schematic-runs lo-drive model datasheet
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON)
@@ -67,3 +67,7 @@ model: build/model/ossel_mixer.osdi
 build/model/ossel_mixer.osdi: model/ossel_mixer.va
 	@mkdir -p build/model
 	openvaf --target_cpu generic $< -o $@
+
+# datasheet plots and tables from the last whole sign-off run and the LO drive run
+datasheet: setup
+	$(PYTHON) doc/datasheet.py build/signoff/ossel_mixer build/signoff/ossel_mixer_lo_drive.sim.lo_drive
