@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working by hand and
 nodal calculation on the kit's model cards. A second reading of the plan added two cases (S1 and
 S2). A second round read the first cut's netlists and waveforms (D1 to D3) and the plan for layout,
-model and trim (H1 to H4). The table keeps each failing case, its severity, the fix and the run that
+model and trim (H1 to H4). M1 records a change of the plan's model fit made while building it.
+The table keeps each failing case, its severity, the fix and the run that
 covers it. Figures of R1 to R14 come from the first cut on the schematic at the typical corner
 unless the run says otherwise. Figures of D1 to D3, H1 and S1 come from ``signoff run
 signoff/ossel_mixer.toml`` on the extracted core. The design note (doc/design_note.rst) holds the
@@ -68,7 +69,10 @@ full tables.
      - A trim row fitted only over the code range cannot see a range shortfall.
      - serious
      - Fit 100 mV beyond both ends, no value near the fitted edge, 16 strictly rising codes.
-     - trim row and its planted fault. Not built yet, listed in signoff/pending.
+     - trim bench (row trim, slow and fast, eight samples each): worst error after trim 0.019 dB
+       (slow sample 5). The planted fault ladder_top_short shorts the top segment in the schematic
+       and the layout; codes 1000 to 1111 then repeat 0000 to 0111, and all 16 trim runs give no
+       value. Met.
    * - R8
      - Coil loss and phase spread take 1.9 to 2.8 dB at 30 GHz and tilt flatness.
      - serious
@@ -125,9 +129,8 @@ full tables.
        code 1000.
      - serious
      - Run the conversion and match benches at the code trim picks as well, and report the worse.
-     - Not built yet: it needs the trim procedure. Listed in signoff/pending. Meanwhile the
-       design note shows flatness, return loss and isolation still met five codes either side of
-       1000 at tt, slow and fast.
+     - trimmed bench at tt, slow and fast (codes 0111, 0110 and 1000), rows trimmed_*: worst loss
+       9.22 dB, flatness 1.39 dB, S11 -8.92 dB, isolation 20.1 dB. Met.
    * - D1
      - A start-up keeper holds the beta multiplier off against its own injector. It was added so
        that removing the injector fails the start-up row, which makes the design weaker so that a
@@ -167,17 +170,32 @@ full tables.
      - A compression term fitted 30 dB below compression leaves the model's P1dB an assumption.
      - serious
      - An 18 GHz sweep of RF power on transistors at each corner, the cubic fitted to it.
-     - model bench. Not built yet, listed in signoff/pending.
+     - model bench: eight transients from -30 to +3 dBm at each corner; transistor P1dB -4.44,
+       -5.25 and -3.20 dBm beside the model's -3.44, -3.81 and -2.63 dBm (tt, slow, fast). The
+       cubic reaches 1 dB later than the transistors (doc/model_note.rst). Built; the stretch row
+       compression is missed at tt and slow.
    * - H3
      - No trimmed code at tt, and plain decks cannot take a code chosen at run time.
      - minor
      - Each corner's trimmed code from its code voltages without mismatch, and a command bench that
        runs the conversion and match decks at that code.
-     - Not built yet, listed in signoff/pending (trimmed_code_rows).
+     - trimmed bench, as S2. Met.
    * - H4
      - The trim error compares the model as run with the minimum of its own fit, two different
        quantities.
      - serious
      - Both sides from the model as run in ngspice and read by the same tone measurement.
-     - trim bench and a test of the procedure with a known loss curve. Not built yet, listed in
-       signoff/pending.
+     - trim bench, where the best continuous bias is a search over VB on runs of the same model
+       read by the same measurement (about 130 model runs a sample), and tests/test_trim.py with
+       known loss curves worked by hand. Met.
+   * - M1
+     - The plan's fit, a least-squares quadratic of CL in VB, misses the transistor points by up to
+       1.43 dB, because the loss rises about four times faster above the best bias than below; its
+       minimum lies 38 to 55 mV low, so the model agrees with the transistors only to 0.71 dB at tt
+       and the trim picks codes that cost the real part loss.
+     - serious
+     - The quartic in VB through the five points of the axis, VB held to the axis in the model.
+       This change of the plan was not put through an independent review; it is recorded here
+       with its run.
+     - model bench (row model_agreement): 0.19, 0.04 and 0.12 dB at tt, slow and fast. The
+       quadratic's residuals stay printed (``fit_residual_*``) for the record. Met.

@@ -117,3 +117,21 @@ Inner net names on the extracted core
    The benches name them as the extraction does (``xb.xcore.xbias_pg``), which is also what the
    rawfiles carry.
 
+
+Quadratic bias fit
+   The model's loss was first a least-squares quadratic in VB over the fitted axis, as the plan
+   named it. The loss rises about four times faster above the best bias than below, so the
+   quadratic missed the transistor points by up to 1.43 dB, put its minimum 38 to 55 mV low and
+   agreed with a fresh transistor run at tt to only 0.71 dB; the trim on it picked codes one to
+   two steps low. The model now takes the quartic through the five points and holds VB to the
+   axis (doc/model_note.rst, review case M1): 0.19 dB at tt.
+
+Cubic past its range
+   Run from -30 to +10 dBm, the model's cubic folded back above about +4 dBm and its loss fell to
+   6 dB at +10 dBm. The model's compression curve is now run only over the transistor sweep's
+   range, -30 to +3 dBm, where the cubic was fitted.
+
+LO power as a corner parameter
+   ``signoff sim ... mix18 --at plo=...`` was refused: the mix18 deck reaches ``plo`` only through
+   mixer_ports.inc, and signoff requires the deck itself to use it. The LO drive sweep is a bench
+   of its own (bench/lo_drive.sp) that steps the LO power with ``alterparam`` in one run.
