@@ -228,6 +228,17 @@ end"""
     return [found.get(f"vb_{k}") for k in CODES]
 
 
+def rising_code_voltages(folder):
+    """The 16 code voltages, printed; a bench that needs them all rising stops here otherwise."""
+    voltages = code_voltages(folder)
+    problem = check_rising(voltages)
+    if problem:
+        raise RunError(f"the code voltages do not rise strictly: {problem}")
+    for k, value in enumerate(voltages):
+        show(f"code{k}_vb_v", value)
+    return voltages
+
+
 def point_deck(frf, vb=None, code=8, prf=RF_DBM, plo=LO_DBM):
     """A transient of the whole mixer at one RF frequency and drive; VB forced at the core's VB net when given."""
     body = [ports(code, frf, prf, plo), ".save v(if)"]

@@ -22,18 +22,25 @@ import ossel.model as om
 
 FREQUENCIES_GHZ = (6, 12, 18, 24, 30)
 SWEEP_DBM = (-30, -18, -12, -8, -5, -2, 0, 3)
-# the transistor sweep's range: beyond it the cubic is not fitted, and it folds back above +4 dBm
+# the transistor sweep's range: beyond it the cubic is not fitted (its loss peaks near +6 dBm)
 MODEL_SWEEP_DBM = tuple(range(-30, 4))
+
+
+def show_sweep(prefix, p1db_name, powers, losses):
+    """Print a sweep of RF power and its P1dB; a sweep that never compresses 1 dB prints no P1dB."""
+    for k, (prf, cl) in enumerate(zip(powers, losses)):
+        show(f"{prefix}{k}_pin_dbm", prf)
+        show(f"{prefix}{k}_cl_db", cl)
+    p1db = om.p1db_dbm(powers, losses)
+    if p1db is None:
+        print(f"no {p1db_name}: the loss rises less than 1 dB up to {powers[-1]} dBm")
+    else:
+        show(p1db_name, p1db)
 
 
 def main():
     folder = mr.run_folder()
-    voltages = mr.code_voltages(folder / "codes")
-    problem = mr.check_rising(voltages)
-    if problem:
-        raise RunError(f"the code voltages do not rise strictly, so the bias axis is unknown: {problem}")
-    for k, value in enumerate(voltages):
-        show(f"code{k}_vb_v", value)
+    voltages = mr.rising_code_voltages(folder / "codes")
     axis = mr.fit_axis(voltages)
     vc = float(axis[len(axis) // 2])
     # between the two fitted points that straddle code 1000's voltage
@@ -67,14 +74,7 @@ def main():
         show(f"fit_residual_{ghz}g_db", max(abs(r) for r in residuals))
     cl18_transistor = losses[at]
     sweep = losses[at + 1:]
-    for k, (prf, cl) in enumerate(zip(SWEEP_DBM, sweep)):
-        show(f"sweep{k}_pin_dbm", prf)
-        show(f"sweep{k}_cl_db", cl)
-    p1db_transistor = om.p1db_dbm(SWEEP_DBM, sweep)
-    if p1db_transistor is None:
-        print(f"no transistor P1dB: the loss rises less than 1 dB up to {SWEEP_DBM[-1]} dBm")
-    else:
-        show("p1db_transistor_dbm", p1db_transistor)
+    show_sweep("sweep", "p1db_transistor_dbm", SWEEP_DBM, sweep)
 
     try:
         c3 = om.fit_cubic(SWEEP_DBM, sweep)
@@ -94,14 +94,7 @@ def main():
     jobs = [(mr.model_loss, (folder / f"model_sweep_{k}", card, 18e9, voltages[8], prf))
             for k, prf in enumerate(MODEL_SWEEP_DBM)]
     model_sweep = mr.run_all(jobs)
-    for k, (prf, cl) in enumerate(zip(MODEL_SWEEP_DBM, model_sweep)):
-        show(f"model_sweep{k}_pin_dbm", prf)
-        show(f"model_sweep{k}_cl_db", cl)
-    p1db_model = om.p1db_dbm(MODEL_SWEEP_DBM, model_sweep)
-    if p1db_model is None:
-        print(f"no model P1dB: the model's loss rises less than 1 dB up to {MODEL_SWEEP_DBM[-1]} dBm")
-    else:
-        show("p1db_in_dbm", p1db_model)
+    show_sweep("model_sweep", "p1db_in_dbm", MODEL_SWEEP_DBM, model_sweep)
 
 
 if __name__ == "__main__":

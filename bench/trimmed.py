@@ -44,12 +44,7 @@ def run_deck(folder, name, code):
 
 def main():
     folder = mr.run_folder()
-    voltages = mr.code_voltages(folder / "codes")
-    problem = mr.check_rising(voltages)
-    if problem:
-        raise RunError(f"the code voltages do not rise strictly: {problem}")
-    for k, value in enumerate(voltages):
-        show(f"code{k}_vb_v", value)
+    voltages = mr.rising_code_voltages(folder / "codes")
 
     card, _ = mr.fitted_card(folder, voltages)
     result = ot.trim(mr.ModelSource(folder, card, voltages))
