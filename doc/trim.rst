@@ -54,9 +54,10 @@ trimmed:
 The sign-off bench
 ------------------
 
-The trim bench of the sign-off (written with the benches) uses this module with the Verilog-A
-model as its source. At slow and fast, for each mismatch sample, it takes the 16 code voltages from
-DC runs of the core on transistors. ``check_rising`` requires them to rise strictly, since a failed
+The trim bench of the sign-off (bench/trim.py) uses this module with the Verilog-A model as its
+source. At slow and fast, for each mismatch sample, it takes the 16 code voltages from DC runs of
+the core on transistors, and fits the model's 18 GHz loss from five transistor transients over the
+axis (doc/model_note.rst). ``check_rising`` requires them to rise strictly, since a failed
 operating point leaves the previous voltage, which reads as a flat step. The source runs the model
 in ngspice with VB at each code's voltage and returns its rawfile, and ``trim`` picks the code.
 ``best_bias`` finds the best continuous VB on the model's fitted bias axis. It runs a 5 mV grid,
@@ -73,4 +74,8 @@ What was run
 ``python3 -m pytest -q tests/test_trim.py`` ran synthetic captures with known IF power (unevenly
 sampled, with 17 and 35 GHz leftovers and a DC offset), ngspice rawfiles of a resistive IF-like
 deck (no kit models), broken rawfiles, and loss curves whose pick, best bias and error are worked
-out by hand in the tests. No part and no model has been trimmed with it yet.
+out by hand in the tests. No part has been trimmed with it. The sign-off run
+``signoff run signoff/ossel_mixer.toml`` of 2026-12-22 trimmed the model for each of eight
+mismatch samples at slow and at fast: codes 0101 to 1001, with an error after trim of at most
+0.019 dB (slow sample 5) and an error at code 1000 of up to 0.63 dB (slow sample 8); the
+datasheet lists each sample.
