@@ -48,8 +48,9 @@ figure and where, the plots, the trim procedure and the model. Figures from
 `signoff run signoff/ossel_mixer.toml` (signoff 1.6c, run on 2026-12-22) on the flat extraction of the drawn core (Magic, capacitance only), with only the
 coil models outside. "Worst" is the worst corner, or the worst of eight fixed-seed mismatch
 samples at tt. Code 1000, except the trim rows and the rows at each corner's trimmed code (0111
-at tt, 0110 at slow, 1000 at fast). The run ended in SIGNOFF FAIL only because signoff/pending
-still listed the trim and model rows, which were then met; the list was brought up to date.
+at tt, 0110 at slow, 1000 at fast). The figures come from the clean-clone CI run of the last commit but
+one, whose `signoff run signoff/ossel_mixer.toml` ended in SIGNOFF PASS (stretch rows gate nothing;
+the open items below are the project's own).
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
@@ -149,8 +150,8 @@ make test      # the measurement package's tests
 Both install the Python packages they need (numpy, scipy, pytest, klayout, matplotlib) first.
 `make layout` draws every block and the core, `make model` compiles the behavioural model with
 OpenVAF, `make signoff` runs the whole sign-off of the mixer, and `bash .ci/run` is what CI runs:
-the tests, the layout, the model, and `signoff run` on every configuration in signoff/ (about 48
-minutes on 8 cores). After a whole sign-off run, `make lo-drive` (loss against LO power) and
+the tests, the layout, the model, and `signoff run` on every configuration in signoff/ (51
+minutes on 8 cores, clean clone). After a whole sign-off run, `make lo-drive` (loss against LO power) and
 `make datasheet` redraw the datasheet's plots and tables. The runs
 behind doc/design_note.rst are `make design-runs`, `make code-sweep`, `make crossings`, `make nodes`
 (line-node capacitance of the extracted core) and `make schematic-runs` (figures that read devices
@@ -187,7 +188,7 @@ The list that CI prints is signoff/pending. Every part of the specification is b
   of these moves a row of the specification, which all hold.
 - The stretch row compression is missed at tt and slow: the model's P1dB is -3.44 and -3.81 dBm
   against -3 dBm, and the transistors compress earlier still (doc/model_note.rst).
-- CI takes about 48 minutes against the specification's 30-minute aim: the extracted core makes
+- CI takes 51 minutes (3073 s, clean clone) against the specification's 30-minute aim: the extracted core makes
   each transient of the whole mixer about 60 s, and the model, trim and trimmed benches add about
   160 of them.
 
