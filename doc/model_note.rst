@@ -4,7 +4,7 @@ Model note
 The behavioural model (model/ossel_mixer.va, described in model/README.rst) is fitted in every
 sign-off run by the model bench (bench/model.py), at each corner, from transistor transients of the
 whole mixer on the flat extraction of the core. Every figure below comes from
-``signoff run signoff/ossel_mixer.toml`` on 2026-12-22 (in /work/main, and again in the clean-clone CI
+``signoff run signoff/ossel_mixer.toml`` on 2026-12-22 (in the working tree, and again in the clean-clone CI
 run, which printed the same figures), read from ``build/signoff/ossel_mixer/spec/model/CORNER/command.log``.
 
 The fit
