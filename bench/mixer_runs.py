@@ -167,24 +167,14 @@ def figures(log):
     return found
 
 
-def if_loss(path, prf=RF_DBM, settle_db=0.1):
+def if_loss(path, prf=RF_DBM):
     """Conversion loss from a rawfile: RF available power less the IF tone's power in 50 ohm.
 
-    The tone is measured over the last whole IF period, after checking that the period before agrees
-    within settle_db, so an IF still settling gives no figure.
+    The trim procedure's measurement (ossel.trim.loss_db): the last whole IF period, after checking
+    that the period before agrees within 0.1 dB, so an IF still settling gives no figure. Transistor
+    and model runs are read by the same code.
     """
-    plot = ossel.read_plot(path)
-    time = plot["time"]
-    start, stop = ossel.last_periods(time, 2)
-    middle = start + ossel.IF_PERIOD
-    earlier = ossel.tone_amplitude(time, plot["v(if)"], IF_FREQUENCY, start, middle)
-    later = ossel.tone_amplitude(time, plot["v(if)"], IF_FREQUENCY, middle, stop)
-    if abs(earlier) == 0 or abs(later) == 0:
-        raise RunError(f"{path} holds no IF tone")
-    drift = 20 * np.log10(abs(later) / abs(earlier))
-    if abs(drift) > settle_db:
-        raise RunError(f"{path}: the IF moves by {drift:.3f} dB between its last two periods, so it has not settled")
-    return prf - ossel.power_dbm(later, PORT_OHMS)
+    return ot.loss_db(Path(path), prf)
 
 
 # ---- transistor runs ----
