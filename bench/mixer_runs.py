@@ -9,9 +9,12 @@ the bench exits non-zero.
 """
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -34,8 +37,7 @@ CODES = tuple(range(16))
 # transistor transients: the IF settles within 0.1 dB in 5 ns at every bias of the fitted axis
 # (period-by-period check at tt, 0.35 to 0.87 V), so 7 ns leaves two whole IF periods to compare
 POINT_STOP = "7n"
-# ngspice processes at once for one bench run; signoff runs several bench runs side by side
-WORKERS = 3
+RF_OPTIONS = ROOT / "bench" / "rf_options.inc"
 
 _ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|run simulation\(s\) aborted",
                          re.IGNORECASE)
@@ -68,6 +70,13 @@ def show(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def show_cpu():
+    """This bench run's CPU time with its ngspice processes', for the time that CI prints."""
+    used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    print(f"cpu_seconds = {used:.1f}", flush=True)
+
+
 def mixer_top():
     """The mixer's top level (coils around the core) without the schematic core, which the netlist replaces."""
     lines = []
@@ -90,13 +99,15 @@ def ports(code, frf, prf=RF_DBM, plo=LO_DBM):
     return "\n".join(lines)
 
 
-def transistor_deck(title, body, control):
+def transistor_deck(title, body, control, rf=False):
+    """A deck of the whole mixer on this run's netlist; rf: an RF transient, with the RF decks' tolerances."""
     return "\n".join([
         f"* {title}",
         f".include {setting('SIGNOFF_HEADER')}",
         f".include {setting('SIGNOFF_NETLIST')}",
         mixer_top(),
         body,
+        RF_OPTIONS.read_text() if rf else "",
         ".control",
         control,
         ".endc",
@@ -115,6 +126,50 @@ def _spiceinit(osdi):
     return text
 
 
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
+def simulators_running():
+    """ngspice processes now running on the machine, this bench's and every other's."""
+    count = 0
+    for status in Path("/proc").glob("[0-9]*/comm"):
+        try:
+            if status.read_text().strip() == "ngspice":
+                count += 1
+        except OSError:
+            pass
+    return count
+
+
+class _Slots:
+    """Starts an ngspice process only while the machine has a core to spare.
+
+    signoff runs several bench runs side by side, so a fixed count of workers either idles cores or
+    crowds them. A bench with no process of its own running may always start one, so it never waits
+    on others forever.
+    """
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.own = 0
+
+    def start(self, command, **kw):
+        with self.lock:
+            while self.own > 0 and simulators_running() >= cores():
+                time.sleep(0.5)
+            process = subprocess.Popen(command, **kw)
+            self.own += 1
+        return process
+
+    def done(self):
+        with self.lock:
+            self.own -= 1
+
+
+_SLOTS = _Slots()
+
+
 def run(folder, deck, rawfiles=(), osdi=False):
     """Run one deck with ngspice in its own folder; return the log text.
 
@@ -127,8 +182,13 @@ def run(folder, deck, rawfiles=(), osdi=False):
     (folder / ".spiceinit").write_text(_spiceinit(osdi))
     (folder / "run.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
+    proc = _SLOTS.start(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
+                        stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    try:
+        stdout, stderr = proc.communicate()
+    finally:
+        _SLOTS.done()
+    log = stdout + stderr
     (folder / "run.log").write_text(log)
     if proc.returncode != 0:
         raise RunError(f"ngspice exited with {proc.returncode} in {folder} (see run.log)")
@@ -141,9 +201,12 @@ def run(folder, deck, rawfiles=(), osdi=False):
     return log
 
 
-def run_all(jobs, workers=WORKERS):
-    """Run (function, args) jobs side by side; the first failure is raised once all have ended."""
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+def run_all(jobs):
+    """Run (function, args) jobs side by side, as many at once as there are cores to spare.
+
+    The first failure is raised once all have ended.
+    """
+    with ThreadPoolExecutor(max_workers=cores()) as pool:
         futures = [pool.submit(function, *args) for function, args in jobs]
         results, first_error = [], None
         for future in futures:
@@ -155,6 +218,18 @@ def run_all(jobs, workers=WORKERS):
     if first_error is not None:
         raise first_error
     return results
+
+
+def wait_all(futures):
+    """Wait for every future; the first failure is raised once all have ended."""
+    first_error = None
+    for future in futures:
+        try:
+            future.result()
+        except Exception as error:  # noqa: BLE001 - re-raised below
+            first_error = first_error or error
+    if first_error is not None:
+        raise first_error
 
 
 def figures(log):
@@ -238,7 +313,7 @@ def point_deck(frf, vb=None, code=8, prf=RF_DBM, plo=LO_DBM):
     control = f"tran 0.5p {POINT_STOP} 0 1p\nwrite point"
     title = f"whole mixer, RF {frf / 1e9:g} GHz at {prf:g} dBm, " + (f"VB forced to {vb:.4f} V" if vb is not None
                                                                       else f"code {code}")
-    return transistor_deck(title, "\n".join(body), control)
+    return transistor_deck(title, "\n".join(body), control, rf=True)
 
 
 def point_loss(folder, frf, vb=None, code=8, prf=RF_DBM, plo=LO_DBM):

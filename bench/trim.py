@@ -66,3 +66,5 @@ if __name__ == "__main__":
         main()
     except (RunError, ValueError, OSError, KeyError) as error:
         sys.exit(f"trim: {error}")
+    finally:
+        mr.show_cpu()
