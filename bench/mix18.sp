@@ -2,6 +2,7 @@
 .include ../circuit/ossel_mixer.spice
 .param code=8 frf=18g flo=17g prf=-33 plo=4
 .include mixer_ports.inc
+.include rf_options.inc
 .save v(if) v(rf) i(vrf) v(xdut.d4)
 
 .control

@@ -2,6 +2,7 @@
 .include ../circuit/ossel_mixer.spice
 .param code=8 frf=18g flo=17g prf=-300 plo=4
 .include mixer_ports.inc
+.include rf_options.inc
 .save v(lo) i(vlo) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4)
 
 .control
