@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ossel_mixer.toml
 
-.PHONY: setup test mix18 signoff design-runs code-sweep crossings clean layout layout-plot nodes schematic-runs lo-drive model datasheet
+.PHONY: setup test mix18 signoff design-runs code-sweep crossings clean layout layout-plot nodes schematic-runs lo-drive model datasheet fits tolerances rc-compare
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON)
@@ -60,6 +60,22 @@ schematic-runs: setup
 
 lo-drive: setup layout
 	signoff sim design/lo_drive.toml lo_drive --corner tt,slow,fast --samples 0
+
+# the whole grids behind the lean fits of the model and trim benches
+fits: setup layout model
+	signoff sim design/fits.toml grid --corner tt,slow,fast --samples 0
+	signoff sim design/fits.toml trimgrid --corner slow,fast
+
+# mix18 and match at tt with capacitance only and with wire resistance extracted on the core
+rc-compare: setup layout model
+	for bench in mix18 match; do \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
+	  signoff sim design/rc.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+# the rf decks at tight and loose tolerances, at slow
+tolerances: setup layout
+	signoff sim design/tolerances.toml tolerances --corner slow --samples 0
 
 # the behavioural model, compiled by OpenVAF for ngspice
 model: build/model/ossel_mixer.osdi

@@ -2,28 +2,38 @@
 
 1. The 16 code voltages from operating points of the whole mixer (extracted core) set the bias axis:
    100 mV below code 0000 to 100 mV above code 1111, five equally spaced points.
-2. Transistor transients with VB forced at the core's VB net, at each point of the axis, at 6, 12,
-   18, 24 and 30 GHz (RF at -33 dBm, LO at RF - 1 GHz and 4 dBm): the quartic of CL in VB through
-   the five points at each frequency, which the model interpolates in frequency. The least-squares
-   quadratic that the plan first named is printed beside it for the record (fit_residual_*): it
-   misses the points by up to 1.1 dB (doc/model_note.rst).
+2. Transistor transients with VB forced at the core's VB net (RF at -33 dBm, LO at RF - 1 GHz and
+   4 dBm): at 18 GHz at all five points of the axis, the quartic of CL in VB through them; at 6,
+   12, 24 and 30 GHz at two points, the 18 GHz quartic moved in level and tilt through them
+   (doc/model_note.rst gives the whole grid that shows the shape holds). The model interpolates
+   in frequency.
 3. An 18 GHz sweep of RF power on transistors at code 1000 (the bias generator running): the cubic
    term and the transistor P1dB.
-4. One more transistor transient at 18 GHz at a bias between two fitted points, and the model
-   compiled and run in ngspice at that bias: cl18_error_db.
+4. Agreement (cl18_error_db): transistor transients at 18 GHz at three biases the fit never used,
+   the fitted best bias and two codes either side of it, against the compiled model run in ngspice
+   at the same biases; the worst of the three. One more pair at 21 GHz, a frequency the fit never
+   used, at the best bias, is printed (cl21_error_db) and gates nothing.
 5. The model's own compression curve at 18 GHz, code 1000's voltage: p1db_in_dbm.
 """
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import mixer_runs as mr
 from mixer_runs import RunError, show
 
 import ossel.model as om
 
-FREQUENCIES_GHZ = (6, 12, 18, 24, 30)
-SWEEP_DBM = (-30, -18, -12, -8, -5, -2, 0, 3)
+FIT_GHZ = 18
+SHIFTED_GHZ = (6, 12, 24, 30)
+# the two axis points of the level and tilt at the other frequencies, either side of the centre
+SHIFT_POINTS = (1, 3)
+SWEEP_DBM = (-30, -6, -3, 0, 3)
 # the transistor sweep's range: beyond it the cubic is not fitted (its loss peaks near +6 dBm)
 MODEL_SWEEP_DBM = tuple(range(-30, 4))
+CHECK_CODES = (-2, 0, 2)
+UNFITTED_GHZ = 21
+# a check bias this close to a fitted point is moved off it, V
+CHECK_CLEARANCE = 0.005
 
 
 def show_sweep(prefix, p1db_name, powers, losses):
@@ -38,44 +48,64 @@ def show_sweep(prefix, p1db_name, powers, losses):
         show(p1db_name, p1db)
 
 
+def check_biases(best, step, axis):
+    """The best bias and two codes either side, each moved off any fitted point and held to the axis."""
+    biases = []
+    for codes in CHECK_CODES:
+        vb = min(max(best + codes * step, float(axis[0])), float(axis[-1]))
+        for point in axis:
+            if abs(vb - point) < CHECK_CLEARANCE:
+                vb = point + CHECK_CLEARANCE if vb >= point else point - CHECK_CLEARANCE
+        biases.append(vb)
+    return biases
+
+
 def main():
     folder = mr.run_folder()
     voltages = mr.rising_code_voltages(folder / "codes")
     axis = mr.fit_axis(voltages)
     vc = float(axis[len(axis) // 2])
-    # between the two fitted points that straddle code 1000's voltage
-    upper = next(k for k in range(1, len(axis)) if axis[k] >= voltages[8])
-    check_vb = 0.5 * (axis[upper - 1] + axis[upper])
+    step = (voltages[-1] - voltages[0]) / (len(voltages) - 1)
     show("axis_lo_v", axis[0])
     show("axis_hi_v", axis[-1])
     for k, vb in enumerate(axis):
         show(f"fit_vb{k}_v", vb)
-    show("check_vb_v", check_vb)
 
-    jobs = []
-    for ghz in FREQUENCIES_GHZ:
-        for k, vb in enumerate(axis):
-            jobs.append((mr.point_loss, (folder / f"fit_{ghz}g_{k}", ghz * 1e9, vb)))
-    jobs.append((mr.point_loss, (folder / "check", 18e9, check_vb)))
-    for k, prf in enumerate(SWEEP_DBM):
-        jobs.append((mr.point_loss, (folder / f"sweep_{k}", 18e9, None, 8, prf)))
-    losses = mr.run_all(jobs)
+    with ThreadPoolExecutor(max_workers=mr.cores()) as pool:
+        # 18 GHz first: the agreement biases wait for its fit
+        fit = [pool.submit(mr.point_loss, folder / f"fit_{FIT_GHZ}g_{k}", FIT_GHZ * 1e9, vb)
+               for k, vb in enumerate(axis)]
+        shifted = {ghz: [pool.submit(mr.point_loss, folder / f"fit_{ghz}g_{k}", ghz * 1e9, axis[k])
+                         for k in SHIFT_POINTS] for ghz in SHIFTED_GHZ}
+        sweep = [pool.submit(mr.point_loss, folder / f"sweep_{k}", FIT_GHZ * 1e9, None, 8, prf)
+                 for k, prf in enumerate(SWEEP_DBM)]
 
-    coefficients, at = {}, 0
-    for ghz in FREQUENCIES_GHZ:
-        cl = losses[at:at + len(axis)]
-        at += len(axis)
-        for k, value in enumerate(cl):
+        cl18 = [job.result() for job in fit]
+        base = om.fit_quartic(axis, cl18, vc)
+        best, _ = om.quartic_minimum(base, vc, axis[0], axis[-1])
+        biases = check_biases(best, step, axis)
+        checks = [pool.submit(mr.point_loss, folder / f"check_{k}", FIT_GHZ * 1e9, vb)
+                  for k, vb in enumerate(biases)]
+        unfitted = pool.submit(mr.point_loss, folder / "check_unfitted", UNFITTED_GHZ * 1e9, best)
+        mr.wait_all([*fit, *sweep, *checks, unfitted, *(job for jobs in shifted.values() for job in jobs)])
+
+    coefficients = {FIT_GHZ * 1e9: base}
+    for k, value in enumerate(cl18):
+        show(f"cl_{FIT_GHZ}g_vb{k}_db", value)
+    # the plan's first fit, a least-squares quadratic, for the record (doc/design_review.rst, M1)
+    show(f"fit_residual_{FIT_GHZ}g_db", max(abs(r) for r in om.fit_quadratic(axis, cl18, vc)[3]))
+    for ghz, jobs in shifted.items():
+        cl = [job.result() for job in jobs]
+        for k, value in zip(SHIFT_POINTS, cl):
             show(f"cl_{ghz}g_vb{k}_db", value)
-        coefficients[ghz * 1e9] = om.fit_quartic(axis, cl, vc)
-        for k, a in enumerate(coefficients[ghz * 1e9]):
-            show(f"a{k}_{ghz}g", a)
-        residuals = om.fit_quadratic(axis, cl, vc)[3]
-        show(f"fit_residual_{ghz}g_db", max(abs(r) for r in residuals))
-    cl18_transistor = losses[at]
-    sweep = losses[at + 1:]
-    show_sweep("sweep", "p1db_transistor_dbm", SWEEP_DBM, sweep)
+        coefficients[ghz * 1e9] = om.fit_shifted(base, [axis[k] for k in SHIFT_POINTS], cl, vc)
+    for ghz in sorted(coefficients):
+        for k, a in enumerate(coefficients[ghz]):
+            show(f"a{k}_{ghz / 1e9:g}g", a)
+    show("best_vb_v", best)
 
+    sweep = [job.result() for job in sweep]
+    show_sweep("sweep", "p1db_transistor_dbm", SWEEP_DBM, sweep)
     try:
         c3 = om.fit_cubic(SWEEP_DBM, sweep)
     except ValueError as error:
@@ -86,12 +116,22 @@ def main():
     card = om.model_card("mixm", coefficients, vc, c3, axis=(axis[0], axis[-1]))
     (folder / "ossel_mixer.model").write_text(card + "\n")
 
-    cl18_model = mr.model_loss(folder / "model_check", card, 18e9, check_vb)
-    show("cl18_transistor_db", cl18_transistor)
-    show("cl18_model_db", cl18_model)
-    show("cl18_error_db", abs(cl18_model - cl18_transistor))
+    pairs = [(f"check_{k}", FIT_GHZ, vb, job.result()) for k, (vb, job) in enumerate(zip(biases, checks))]
+    pairs.append(("check_unfitted", UNFITTED_GHZ, best, unfitted.result()))
+    jobs = [(mr.model_loss, (folder / f"model_{name}", card, ghz * 1e9, vb)) for name, ghz, vb, _ in pairs]
+    model = mr.run_all(jobs)
+    errors = []
+    for (name, ghz, vb, transistor), value in zip(pairs, model):
+        show(f"{name}_vb_v", vb)
+        show(f"{name}_transistor_db", transistor)
+        show(f"{name}_model_db", value)
+        if ghz == FIT_GHZ:
+            errors.append(abs(value - transistor))
+        else:
+            show(f"cl{ghz}_error_db", abs(value - transistor))
+    show("cl18_error_db", max(errors))
 
-    jobs = [(mr.model_loss, (folder / f"model_sweep_{k}", card, 18e9, voltages[8], prf))
+    jobs = [(mr.model_loss, (folder / f"model_sweep_{k}", card, FIT_GHZ * 1e9, voltages[8], prf))
             for k, prf in enumerate(MODEL_SWEEP_DBM)]
     model_sweep = mr.run_all(jobs)
     show_sweep("model_sweep", "p1db_in_dbm", MODEL_SWEEP_DBM, model_sweep)
@@ -102,3 +142,5 @@ if __name__ == "__main__":
         main()
     except (RunError, ValueError, OSError, KeyError) as error:
         sys.exit(f"model: {error}")
+    finally:
+        mr.show_cpu()

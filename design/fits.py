@@ -1,0 +1,116 @@
+"""The grids behind the lean fits of the model and trim benches (doc/model_note.rst, Lean fits).
+
+grid (each corner, no mismatch): transistor transients at all five points of the bias axis at 6, 12,
+18, 24 and 30 GHz, and an 18 GHz sweep of RF power from -30 to +3 dBm in eight steps. Printed: at
+each frequency but 18 GHz, the error of the 18 GHz quartic moved in level and tilt through two
+points, at the three points it did not use, for every pair of points; and the cubic and P1dB of
+the full sweep against those of the lean sweep.
+
+trimgrid (each mismatch sample at slow and fast): the five 18 GHz points of the trim bench's fit,
+and the code that each lean fit picks against the quartic's pick, with what the lean pick costs on
+the quartic. The picks are read from the fitted polynomials at the code voltages, not from model
+runs in ngspice.
+"""
+import itertools
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import mixer_runs as mr  # noqa: E402
+from mixer_runs import RunError, show  # noqa: E402
+
+import ossel.model as om  # noqa: E402
+
+FREQUENCIES_GHZ = (6, 12, 18, 24, 30)
+FULL_SWEEP_DBM = (-30, -18, -12, -8, -5, -2, 0, 3)
+LEAN_SWEEP_DBM = (-30, -6, -3, 0, 3)
+# lean fits of the trim bench's 18 GHz curve: the axis points each uses
+TRIM_FITS = {"p0234": (0, 2, 3, 4), "p0134": (0, 1, 3, 4), "p0124": (0, 1, 2, 4), "p024": (0, 2, 4)}
+
+
+def polynomial_through(axis, points, cl, vc):
+    """The polynomial in u = vb - vc through the given axis points, lowest order first."""
+    u = np.array([axis[k] for k in points]) - vc
+    return np.linalg.solve(np.vander(u, len(points), increasing=True), np.array(cl))
+
+
+def evaluate(coefficients, u):
+    return np.polyval(np.asarray(coefficients)[::-1], u)
+
+
+def grid():
+    folder = mr.run_folder()
+    voltages = mr.rising_code_voltages(folder / "codes")
+    axis = mr.fit_axis(voltages)
+    vc = float(axis[2])
+    jobs = [(mr.point_loss, (folder / f"fit_{ghz}g_{k}", ghz * 1e9, vb))
+            for ghz in FREQUENCIES_GHZ for k, vb in enumerate(axis)]
+    jobs += [(mr.point_loss, (folder / f"sweep_{k}", 18e9, None, 8, prf)) for k, prf in enumerate(FULL_SWEEP_DBM)]
+    losses = mr.run_all(jobs)
+    table = {ghz: losses[5 * i:5 * i + 5] for i, ghz in enumerate(FREQUENCIES_GHZ)}
+    sweep = losses[5 * len(FREQUENCIES_GHZ):]
+    for ghz, cl in table.items():
+        for k, value in enumerate(cl):
+            show(f"cl_{ghz}g_vb{k}_db", value)
+
+    base = om.fit_quartic(axis, table[18], vc)
+    for first, second in itertools.combinations(range(5), 2):
+        worst = 0.0
+        for ghz in FREQUENCIES_GHZ:
+            if ghz == 18:
+                continue
+            points = (first, second)
+            shifted = om.fit_shifted(base, [axis[k] for k in points], [table[ghz][k] for k in points], vc)
+            for k in range(5):
+                if k not in points:
+                    error = abs(evaluate(shifted, axis[k] - vc) - table[ghz][k])
+                    worst = max(worst, error)
+                    if points == (1, 3):
+                        show(f"shift13_{ghz}g_vb{k}_error_db", error)
+        show(f"shift{first}{second}_worst_error_db", worst)
+
+    for k, (prf, cl) in enumerate(zip(FULL_SWEEP_DBM, sweep)):
+        show(f"sweep{k}_pin_dbm", prf)
+        show(f"sweep{k}_cl_db", cl)
+    lean = [sweep[FULL_SWEEP_DBM.index(prf)] if prf in FULL_SWEEP_DBM else None for prf in LEAN_SWEEP_DBM]
+    if None in lean:
+        raise RunError(f"the lean sweep {LEAN_SWEEP_DBM} needs points that the full sweep does not run")
+    for name, powers, values in (("full", FULL_SWEEP_DBM, sweep), ("lean", LEAN_SWEEP_DBM, lean)):
+        show(f"{name}_c3_per_v2", om.fit_cubic(powers, values))
+        p1db = om.p1db_dbm(powers, values)
+        if p1db is not None:
+            show(f"{name}_p1db_transistor_dbm", p1db)
+        show(f"{name}_p1db_model_dbm", om.analytic_p1db_dbm(om.fit_cubic(powers, values)))
+
+
+def trimgrid():
+    folder = mr.run_folder()
+    voltages = mr.rising_code_voltages(folder / "codes")
+    axis = mr.fit_axis(voltages)
+    vc = float(axis[2])
+    cl = mr.run_all([(mr.point_loss, (folder / f"fit_18g_{k}", 18e9, vb)) for k, vb in enumerate(axis)])
+    for k, value in enumerate(cl):
+        show(f"cl_18g_vb{k}_db", value)
+    codes = np.array(voltages) - vc
+    quartic = polynomial_through(axis, range(5), cl, vc)
+    on_quartic = evaluate(quartic, codes)
+    pick = int(np.argmin(on_quartic))
+    show("quartic_code", pick)
+    agree = 1
+    for name, points in TRIM_FITS.items():
+        lean = polynomial_through(axis, points, [cl[k] for k in points], vc)
+        code = int(np.argmin(evaluate(lean, codes)))
+        show(f"{name}_code", code)
+        show(f"{name}_cost_db", on_quartic[code] - on_quartic[pick])
+        if name == "p0234" and code != pick:
+            agree = 0
+    show("p0234_agrees", agree)
+
+
+if __name__ == "__main__":
+    try:
+        {"grid": grid, "trimgrid": trimgrid}[sys.argv[1]]()
+    except (RunError, ValueError, OSError, KeyError, IndexError) as error:
+        sys.exit(f"fits: {error}")
