@@ -4,76 +4,110 @@ ossel_bias: gate-bias generator
 ``circuit/ossel_bias.spice`` sets the DC level VB of the mixer's gate line. Pins:
 ``VDD VSS TRIM3 TRIM2 TRIM1 TRIM0 VB``. VB = Vgs(replica) + I * (R_base + code * R_unit). Code
 1000 is the default, and a higher code gives a higher VB. Only sg13_lv_nmos, sg13_lv_pmos, rppd
-(w = 1 um, b = 0) and cap_cmim are used. The layout is ``layout/ossel_bias.tcl``.
+(w = 1 um, b = 0) and cap_cmim are used, and no subcircuit of the project carries ``m``. The layout
+is ``layout/ossel_bias.tcl``.
+
+The generator has 64 MOS fingers. The drawn core is extracted flat, and Magic extracts every
+finger as a device of its own, so each finger costs as much as a mixing cell's finger at every
+time step of an RF transient, although the generator is idle there. The first cut had 352 fingers.
 
 Topology and sizes
 ------------------
 
 *Current.* The trim step I * R_unit must hold between 15 and 30 mV at every corner. A beta
-multiplier alone gives a PTAT current, and its step goes from 0.76 times typical at slow to 1.30
-times at fast. The output current is therefore the sum of two parts, and each one times an rppd
-ratio gives a voltage that does not depend on the sheet resistance:
+multiplier alone gives a PTAT current, whose step falls at slow and rises at fast. The output
+current is therefore the sum of two parts, and each one times an rppd ratio gives a voltage that
+does not depend on the sheet resistance:
 
-- I_P from a beta multiplier: xmn1 (8 fingers) and xmn2 (64 fingers) of sg13_lv_nmos at L = 0.13 um
-  and 1.5 um per finger, in weak inversion, with R_ref (3 bars, 47 kohm) under xmn2 and a 1:1 PMOS
-  mirror (L = 2 um, 2 um fingers). I_P is about 1.8 uA at tt. L = 0.13 um is used because its
-  threshold is about 0.1 V higher than at L = 1 um, so xmn2 leaks less at fast.
-- I_C = Vgs(xmc)/R_c: a copy of I_P runs through the stack xms (L = 1 um) + xmc (24 fingers, L =
-  0.13 um, 1.5 um per finger, like the cells). The follower xmd is matched to xms and copies
-  Vgs(xmc) onto R_c (4 bars, 103 kohm). I_C is about 3 uA at tt. It falls with temperature and with
-  a lower threshold.
+- I_P from a beta multiplier: xmn1 (one finger) and xmn2 (eight fingers) of sg13_lv_nmos at
+  L = 0.13 um and 10 um a finger, in weak inversion, with R_ref (three bars of ``lref``, 35 kohm)
+  under xmn2 and a 1:1 PMOS mirror (L = 2 um, 4 um fingers). I_P is about 2.4 uA at tt. The 10 um
+  finger gives xmn1 1.3 um2 of gate for matching (the first cut's xmn1 had 1.56 um2). L = 0.13 um
+  is kept from the first cut: its threshold is about 0.1 V higher than at L = 0.5 um, so the pair
+  leaks less with the loop off.
+- I_C = Vgs(xmc)/R_c: a copy of I_P runs through the stack xms (L = 1 um) + xmc (four fingers of
+  2 um at L = 0.13 um, as in the cells). The follower xmd is matched to xms and copies Vgs(xmc)
+  onto R_c (four bars of ``lc``, 99 kohm). I_C is about 3.6 uA at tt. It falls with temperature
+  and with a lower threshold.
 
-The mix (lref against lc) makes the mean step the same at slow, tt and fast. The CTAT part is set
-by a cell-like threshold, so the code range follows the cells' threshold rather than the mobility.
+The mix (``lref`` against ``lc``) sets how VB(1000) moves from slow to fast. It is chosen so that
+code 1000 sits as far above the best bias at slow as at fast; the mean step is then 0.94 times its tt
+value at slow and 1.05 times at fast.
 
-*Output.* I = I_P + I_C, about 4.8 uA, flows from xmp3 + xmp6 into the replica xmr (sg13_lv_nmos,
-L = 0.13 um, w/ng = 1.5 um, 192 fingers, diode-connected). At 25 nA a finger its Vgs is about
-0.28 V, which leaves room under 0.62 V for R_base. Under the replica's source sit R_base and the 8,
-4, 2 and 1 unit segments (one unit is a 16 um rppd bar, about 4.2 kohm), each built from unit bars.
-Each segment is shorted by an sg13_lv_nmos switch whose source is the segment's lower node. The LSB
-sits next to VSS, so no switch source is more than 7 units (about 0.14 V) above VSS. The switch
-widths (12, 6, 3 and 3 um) keep R_on/R about the same for every bit. An inverter on each TRIM pin
-drives its switch. Two dummy unit bars (xrdl, xrdr) with both heads on VSS close the bar row.
-VB carries 1 pF of cap_cmim.
+*Output.* I = I_P + I_C, about 6 uA at tt, flows from xmp3 + xmp6 into the replica xmr
+(sg13_lv_nmos, diode-connected, 16 fingers of 2 um at L = 0.13 um). The replica has the cells'
+finger width, 2 um, rather than the first cut's 1.5 um, so that its narrow-width threshold shift is
+the cells' own; 16 fingers are as many as an end cell has. At about 0.4 uA a finger its Vgs is
+0.38 V at tt, which leaves room under 0.62 V for R_base, and its threshold moves less from slow to
+fast than the first cut's replica at 25 nA a finger did, which is what lets code 1000 sit within
+6 mV of the best bias at all three corners. Under the replica's source sit R_base (one bar of
+``lbase``) and the 8, 4, 2 and 1 unit segments (one unit is a 12 um rppd bar, about 3.1 kohm),
+each built from unit bars. Each segment is shorted by an sg13_lv_nmos switch whose source is the
+segment's lower node. The LSB sits next to VSS, so no switch source is more than 7 units (about
+0.15 V) above VSS. The switch widths (12, 6, 3 and 3 um) keep R_on/R about the same for bits 0 to
+2; xs3 is as wide as xs2 because its source sits highest. An inverter on each TRIM pin drives its
+switch. Two dummy unit bars (xrdl, xrdr) with both heads on VSS close the bar row. VB carries 1 pF
+of cap_cmim.
 
-*Moving the centre.* Change ``lbase`` (the single R_base bar) and nothing else. VB(1000) moves by
-1.37 mV per um at tt and the steps do not change. lbase = 120 um puts code 1000 at 0.618 V at tt.
+*Moving the centre.* Change ``lbase`` and nothing else. VB(1000) moves by about 1.7 mV per um at
+tt and the steps do not change. ``lbase`` = 50.5 um puts code 1000 6 mV below the best bias at tt
+and 5 to 6 mV above it at slow and fast.
 
-*Start-up.* A PMOS copy of the loop current (xmps) works against an always-on weak sink (xmns,
-0.15/20 um). Their node snb is low only when the loop carries no current. An inverter with a high
-threshold (xmjip, xmjin) then drives the injector xmst (1/0.5 um, mirror gate to n1), which starts
-the loop within about 0.1 us at tt. At the operating point snb sits within 30 mV of VDD and the
-injector's gate is below 0.2 mV. Without xmst the loop still starts from
-the devices' leakage: about 30 us at tt, not within 215 us at slow, and about 5 us at fast.
+*Start-up.* A PMOS copy of twice the loop current (xmps) works against an always-on weak sink
+(xmns, 0.15/20 um). Their node snb is low only when the loop carries no current. An inverter with
+a high threshold (xmjip, xmjin) then drives the injector xmst (1/0.5 um, mirror gate to n1), which
+pulls the mirror gate down within a few ns of the zero-current state at every corner and
+crossing (a scratch transient of the schematic, not a committed bench). At the operating point snb sits within 20 mV of VDD and the injector's gate within
+0.2 mV of VSS. There is no keeper.
 
-No half-started state was found: the start-up transient with time steps of up to 10 us, a 2 ms
-supply ramp with steps of up to 20 us, and a DC sweep of VDD from 0 V all reach the operating point
-at tt, slow, fast and the four crossings of design/crossings.toml.
+Fingers, by device, in the first cut and now (the ``ng`` of each device in the schematic; the
+extracted layout of ``signoff run signoff/ossel_bias.toml`` holds the same 64 MOS devices):
+
+========================  ==========  ==========  =================================
+device                    first cut   now         drawn as
+========================  ==========  ==========  =================================
+xmr (replica)             192         16          2 um fingers, L = 0.13 um
+xmn2, xmn1 (1:8 pair)     64, 8       8, 1        10 um fingers, L = 0.13 um
+xmc                       24          4           2 um fingers, L = 0.13 um
+xms, xmd                  4, 4        2, 2        8 um fingers, L = 1 um
+xmp1, xmp2, xmp3, xmp4    4 each      2 each      4 um fingers, L = 2 um
+xmp5, xmp6                4, 4        2, 2        8 um fingers, L = 2 um
+xmps                      4           2           8 um fingers, L = 2 um
+xs3, xs2, xs1, xs0        2, 2, 4, 8  1, 1, 1, 2  3, 3, 6 and 2 x 6 um, L = 0.13 um
+xmns, xmjip, xmjin, xmst  1 each      1 each      unchanged
+inverters (8 devices)     1 each      1 each      unchanged
+total                     352         64
+========================  ==========  ==========  =================================
 
 Layout
 ------
 
-``make build/layout/ossel_bias.gds`` runs ``layout/ossel_bias.tcl``: 127.0 by 83.2 um, DRC clean,
-LVS match (``signoff run signoff/ossel_bias.toml``). Devices are drawn by the kit's generators into
-cells named ossel_bias_*. Sources and drains drop on Metal1 to Metal2 tracks, one a net in each
-channel, and Metal3 risers join the channels.
+``make build/layout/ossel_bias.gds`` runs ``layout/ossel_bias.tcl``: 127.0 by 73.2 um (the first
+cut was 127.0 by 83.2 um), DRC clean, LVS match (``signoff run signoff/ossel_bias.toml``). Devices
+are drawn by the kit's generators into cells named ossel_bias_*. Sources and drains drop on Metal1
+to Metal2 tracks, one a net in each channel, and Metal3 risers join the channels.
 
 - Rows from the bottom: the VSS rail with substrate ties; the long bars (R_c, R_ref, R_base) lying
-  flat; the ladder's 17 unit bars standing in one row, with the replica in two rows of 96 fingers
-  beside it and the 25 um VB capacitor over the bars; the switches above the ladder; the NMOS row;
-  the PMOS row in one n-well; the VDD rail with its well ties.
+  flat; the ladder's 17 unit bars standing in one row on the left, with the switches above them,
+  and the analog NMOS row on the right (replica, 1:8 pair, xmc, xms and xmd); the 25 um VB
+  capacitor over the bars at the right; the start-up NMOS and the inverters' NMOS; the PMOS row in
+  one n-well; the VDD rail with its well ties.
 - The ladder bars run dummy, 8, 4, 2, 1, dummy, joined head to head. Each dummy has both heads on
-  VSS, as xrdl and xrdr have in the schematic, and LVS matches them.
-- xmn1 and xmn2 are in one row, common-centroid: xmn2, xmn1, xmn2, xmn2, xmn1, xmn2 (blocks of
-  16 and 4 fingers).
-- The pg mirror is interdigitated on one diffusion: two-finger units in the order xmp1 xmp2 xmp3
-  xmp4 xmp4 xmp3 xmp2 xmp1. The dd mirror likewise: xmp5 xmp6 xmp6 xmp5. xms and xmd stand as
-  xms xmd xmd xms.
+  VSS, as xrdl and xrdr have in the schematic.
+- The 1:8 pair is common-centroid in one row: four fingers of xmn2, xmn1, four fingers of xmn2.
+- The pg mirror is interdigitated in two-finger units that share a VDD source: xmp1 xmp2 | xmp3
+  xmp4 | xmp4 xmp3 | xmp2 xmp1. The dd mirror likewise: xmp5 xmp6 | xmp6 xmp5. xms and xmd stand
+  as xms xmd xmd xms.
+- The MIM's bottom plate (Metal5) is on VSS, its top plate on VB.
 - xmst is drawn by one line of the script, so tests/faults/no_startup_injector.patch removes it
   from the schematic and the layout alike.
-- Pins: VB on Metal3 at the top edge (x 88.6 to 90.6); VDD on Metal2 at the right edge (y 80.6 to
-  82.6); TRIM3, TRIM2, TRIM1, TRIM0 on Metal3 at the right edge (y from 52.4, 49.4, 46.4, 43.4, each
-  2 um); VSS on Metal2 at the bottom edge (x 60 to 64).
+- Pins: VB on Metal3 at the top edge (x 88.6 to 90.6); VDD on Metal2 at the right edge (y 70.6 to
+  72.6); TRIM3, TRIM2, TRIM1, TRIM0 on Metal3 at the right edge (y from 47.4, 44.4, 41.4, 38.4,
+  each 2 um); VSS on Metal2 at the bottom edge (x 60 to 64).
+
+``layout/ossel_core.tcl`` places and wires the block from its size and ports, so it is unchanged.
+The block sets the core's height, which falls from 158.2 to 148.2 um. The flat extraction of the
+core holds 237 devices, 184 of them MOS fingers (first cut: 525 and 472).
 
 Benches
 -------
@@ -87,7 +121,7 @@ Benches
   and VB at 0; the gate line follows VB at DC) with VDD up, released at 0, without uic.
 - ``bench/bias_margin.sp``: the smallest Vds - Vdsat of the PMOS current sources at code 1111. It
   reads device parameters, so it runs on the schematic only:
-  ``signoff sim design/schematic.toml bias_margin --corner tt,slow,fast --schematic``.
+  ``signoff sim design/schematic.toml bias_margin --corner tt,slow,fast --samples 0 --schematic``.
 - ``bench/bias_vb.sp``: the block alone for ``signoff/ossel_bias.toml``, VB loaded by Rfeed into
   Cbyp as kit rppd and cap_cmim.
 
@@ -96,63 +130,85 @@ through 50 ohm and the IF into 50 ohm, so VB drives Rfeed, Cbyp and the four cel
 probe nets only, never device parameters. signoff maps hierarchical names in probes onto the
 extracted core but not in ``.ic`` and ``.nodeset``, so both benches name the generator's nets as the
 extraction does (``xdut.xcore.xbias_pg``) and run on the extracted core only; with ``--schematic``
-those names do not exist and the run fails. Every operating point runs with the
-transient fallback off (``optran 1 1 1 0 10u 0``; a step size of 0 turns it off and keeps Newton,
-gmin and source stepping). A failed operating point, or a mirror gate within 0.2 V of VDD, prints
-no figure. The start-up reference comes from a separate operating point that a ``.nodeset``
-steers to the running state.
+those names do not exist and the run fails. Every operating point runs with the transient fallback
+off (``optran 1 1 1 0 10u 0``; a step size of 0 turns it off and keeps Newton, gmin and source
+stepping). A failed operating point, or a mirror gate within 0.2 V of VDD, prints no figure. The
+start-up reference comes from a separate operating point that a ``.nodeset`` steers to the running
+state.
 
 Figures
 -------
 
-From ``signoff sim signoff/ossel_mixer.toml bias --corner tt,slow,fast --samples 0`` and the
-start-up row of ``signoff run signoff/ossel_mixer.toml``, both on the extracted core, the margin
-from the command above (schematic) and the offset from ``signoff run signoff/ossel_bias.toml``
-(the generator's own extracted layout):
+Code voltages, steps, slope and power from ``signoff sim signoff/ossel_mixer.toml bias --corner
+tt,slow,fast --samples 0``; start-up from ``signoff sim signoff/ossel_mixer.toml startup --corner
+tt,slow,fast --samples 0``, both on the extracted core; the margin from ``signoff sim
+design/schematic.toml bias_margin --corner tt,slow,fast --samples 0 --schematic``; the offset from
+``signoff run signoff/ossel_bias.toml`` (the generator's own extracted layout):
 
 ================================  ========  ========  ========
 figure                            tt        slow      fast
 ================================  ========  ========  ========
-power_uw                          17.3      13.1      22.5
-vb_0000 (V)                       0.442     0.556     0.325
-vb_default, code 1000 (V)         0.618     0.729     0.501
-vb_1111 (V)                       0.766     0.871     0.650
-step_min_mv                       20.9      19.6      21.2
-step_max_mv                       22.4      22.1      22.7
-range_mv                          324       315       326
-vb_supply_mv_per_v                121       145       102
-pmos_margin_mv (code 1111)        296       89        500
-settle_zero_us                    5.10      6.04      4.23
+power_uw                          22.1      16.0      29.6
+vb_0000 (V)                       0.445     0.535     0.349
+vb_default, code 1000 (V)         0.614     0.695     0.526
+vb_1111 (V)                       0.758     0.828     0.676
+step_min_mv                       20.2      18.5      21.3
+step_max_mv                       21.8      20.3      23.0
+range_mv                          313       293       327
+vb_supply_mv_per_v                95        111       82
+pmos_margin_mv (code 1111)        294       127       461
+settle_zero_us                    3.34      4.05      2.73
 settle_ramp_us                    0         0         0
-settle_us                         5.10      6.04      4.23
-vb_offset_mv (ossel_bias row)     -2.0      39.0      -19.3
+settle_us                         3.34      4.05      2.73
+vb_offset_mv (ossel_bias row)     -5.6      +5.3      +6.0
 ================================  ========  ========  ========
 
-The settling is VB's own time constant (about 1.1 us at tt) into its 1 pF, Rfeed, Cbyp and the
-gates. The best gate bias at 18 GHz with the LO on (doc/design_note.rst) is about 0.62 V at tt,
-0.69 V at slow and 0.52 V at fast, and the row vb_code_1000 of signoff/ossel_bias.toml holds code
-1000 within 40 mV (two codes) of it.
+The settling is VB's own time constant into its 1 pF, Rfeed, Cbyp and the gates; the source
+resistance at code 1000 is about 43 kohm (38 kohm of ladder and 1/gm of the replica). The best
+gate bias at 18 GHz with the LO on (doc/design_note.rst) is about 0.62 V at tt, 0.69 V at slow and
+0.52 V at fast, and the row vb_code_1000 of signoff/ossel_bias.toml holds code 1000 within 40 mV
+(two codes) of it; the design keeps it within 6 mV at all three corners.
 
-Crossings, ``signoff sim design/crossings.toml startup --corner
-slow_hot,fast_hot_low,slow_passives_fast,fast_passives_slow --samples 0`` on the extracted core
-(``make crossings``): settle_us 6.25, 4.30, 4.13 and 6.22 us.
+Crossings, ``signoff sim design/crossings.toml bias --corner
+slow_hot,fast_hot_low,slow_passives_fast,fast_passives_slow --samples 0`` and the same for
+``startup``, on the extracted core:
 
-Mismatch, ``signoff sim signoff/ossel_mixer.toml bias --corner slow,fast --samples 8``, run on the
-schematic before the core was drawn: step_min
-18.8 mV and step_max 23.2 mV at worst, vb_default within 0.710 to 0.732 V at slow and 0.483 to
-0.505 V at fast (sigma 7 mV).
+=========================  ========  ============  ==================  ==================
+figure                     slow_hot  fast_hot_low  slow_passives_fast  fast_passives_slow
+=========================  ========  ============  ==================  ==================
+power_uw                   17.3      22.1          19.4                24.5
+vb_0000 (V)                0.455     0.340         0.542               0.339
+vb_default, code 1000 (V)  0.622     0.505         0.703               0.515
+vb_1111 (V)                0.762     0.643         0.835               0.665
+step_min_mv                19.7      19.6          18.5                21.2
+step_max_mv                21.4      21.4          20.4                22.7
+range_mv                   307       303           293                 325
+vb_supply_mv_per_v         115       107           120                 80
+settle_us                  4.14      2.80          2.80                4.01
+=========================  ========  ============  ==================  ==================
+
+Mismatch of VB(1000), ``signoff sim signoff/ossel_bias.toml vb --corner slow,fast --schematic
+--samples 8``: sigma 7.4 mV at slow and 7.2 mV at fast (offsets from -9.0 to +15.8 mV); the first
+cut gave 7 mV.
+
+No half-started state was found on the schematic in scratch decks (not committed): a 2 ms supply
+ramp with time steps of up to 20 us and a DC sweep of VDD from 0 V both reach the operating point
+at tt, slow, fast and the four crossings.
 
 What is not met or not known
 ----------------------------
 
-- VB moves 100 to 145 mV per volt of VDD (no cascode), so 0.1 V of supply is 10 to 15 mV, up to
-  three quarters of a code.
-- At slow, code 1000 sits 39 mV above the best bias, 1 mV inside the row's limit, and 8 mismatch
-  samples spread it by 7 mV sigma. Shortening lbase by about 7 um would centre it between slow
-  and fast at about +/-29 mV (estimated from the tt slope, not run).
-- The PMOS drain-source margin at slow with code 1111 is 89 mV.
-- The replica is far deeper in weak inversion than the cells, so its temperature slope is steeper
-  than theirs.
+- VB moves 80 to 120 mV per volt of VDD (no cascode), so 0.1 V of supply is 8 to 12 mV, about
+  half a code. The figure stays printed; lowering it is not asked for.
+- Mismatch of the steps was not run by a committed bench; the bias bench has not been run with
+  ``--samples``.
+- The figures above come from benches run one by one, not from a whole sign-off run of
+  ``signoff/ossel_mixer.toml``; README.md and doc/datasheet_rows.rst still give the first cut's
+  figures until that run is made again.
 
 The planted fault tests/faults/no_startup_injector.patch removes xmst from the schematic and the
-layout; bias_startup then fails at tt (30 us) and slow (no start).
+layout; without it the loop starts only from the devices' leakage, and bias_startup fails at tt
+(30 us) and at slow (no start within 215 us); at fast the loop starts in 3.4 us (``signoff sim
+signoff/ossel_mixer.toml startup --corner tt,slow,fast --samples 0`` in a patched copy). In a
+scratch run of the schematic with the pair at L = 0.5 um, the loop without its injector started
+in 6.5 us at tt.

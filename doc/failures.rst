@@ -135,3 +135,16 @@ LO power as a corner parameter
    ``signoff sim ... mix18 --at plo=...`` was refused: the mix18 deck reaches ``plo`` only through
    mixer_ports.inc, and signoff requires the deck itself to use it. The LO drive sweep is a bench
    of its own (bench/lo_drive.sp) that steps the LO power with ``alterparam`` in one run.
+
+Start-up sense weaker than its sink
+   In the redesigned bias generator the sense device xmps first copied half the loop current (one
+   4 um finger). The always-on sink xmns then held snb at 0.69 V at tt, so the injector stayed half
+   on (its gate at 0.51 V at tt and 0.73 V at slow), VB sat about 10 mV high at tt and its supply
+   slope reached 362 mV/V at slow. xmps copies twice the loop current again (two 8 um fingers):
+   snb sits within 20 mV of VDD and the injector's gate within 0.2 mV of VSS.
+
+Diode bridge on an outer stripe
+   The bias layout script bridges a diode-connected device's drain stripes to its gate strap. In
+   the redesigned mirrors the drains are the outer stripes of each two-finger unit, where the
+   bridge met the strap only along the strap's edge beside its end, and KLayout found Metal1
+   narrower than 0.16 um at seven places (M1.a). The bridge now overlaps the strap's whole height.
