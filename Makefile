@@ -64,6 +64,7 @@ lo-drive: setup layout
 # the whole grids behind the lean fits of the model and trim benches
 fits: setup layout model
 	signoff sim design/fits.toml grid --corner tt,slow,fast --samples 0
+	signoff sim design/fits.toml sweep --corner tt,slow,fast --samples 0
 	signoff sim design/fits.toml trimgrid --corner slow,fast
 
 # mix18 and match at tt with capacitance only and with wire resistance extracted on the core

@@ -11,7 +11,7 @@ foreach rf 6 12 18 24 30
   alterparam frf = $&fr
   alterparam flo = $&fl
   reset
-  tran 0.5p 10n 0 1p
+  tran 0.5p 7n 0 1p
   write conversion_$rf
   destroy all
 end

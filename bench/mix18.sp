@@ -6,7 +6,7 @@
 .save v(if) v(rf) i(vrf) v(xdut.d4)
 
 .control
-tran 0.5p 10n 0 1p
+tran 0.5p 7n 0 1p
 write mix18
 .endc
 .end

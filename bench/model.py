@@ -3,10 +3,9 @@
 1. The 16 code voltages from operating points of the whole mixer (extracted core) set the bias axis:
    100 mV below code 0000 to 100 mV above code 1111, five equally spaced points.
 2. Transistor transients with VB forced at the core's VB net (RF at -33 dBm, LO at RF - 1 GHz and
-   4 dBm): at 18 GHz at all five points of the axis, the quartic of CL in VB through them; at 6,
-   12, 24 and 30 GHz at two points, the 18 GHz quartic moved in level and tilt through them
-   (doc/model_note.rst gives the whole grid that shows the shape holds). The model interpolates
-   in frequency.
+   4 dBm) at all five points of the axis at 6, 12, 18, 24 and 30 GHz, and the quartic of CL in VB
+   through the five points at each frequency, which the model interpolates in frequency. No leaner
+   grid holds (doc/model_note.rst, Lean fits).
 3. An 18 GHz sweep of RF power on transistors at code 1000 (the bias generator running): the cubic
    term and the transistor P1dB.
 4. Agreement (cl18_error_db): transistor transients at 18 GHz at three biases the fit never used,
@@ -24,9 +23,7 @@ from mixer_runs import RunError, show
 import ossel.model as om
 
 FIT_GHZ = 18
-SHIFTED_GHZ = (6, 12, 24, 30)
-# the two axis points of the level and tilt at the other frequencies, either side of the centre
-SHIFT_POINTS = (1, 3)
+OTHER_GHZ = (6, 12, 24, 30)
 SWEEP_DBM = (-30, -6, -3, 0, 3)
 # the transistor sweep's range: beyond it the cubic is not fitted (its loss peaks near +6 dBm)
 MODEL_SWEEP_DBM = tuple(range(-30, 4))
@@ -75,8 +72,8 @@ def main():
         # 18 GHz first: the agreement biases wait for its fit
         fit = [pool.submit(mr.point_loss, folder / f"fit_{FIT_GHZ}g_{k}", FIT_GHZ * 1e9, vb)
                for k, vb in enumerate(axis)]
-        shifted = {ghz: [pool.submit(mr.point_loss, folder / f"fit_{ghz}g_{k}", ghz * 1e9, axis[k])
-                         for k in SHIFT_POINTS] for ghz in SHIFTED_GHZ}
+        others = {ghz: [pool.submit(mr.point_loss, folder / f"fit_{ghz}g_{k}", ghz * 1e9, vb)
+                        for k, vb in enumerate(axis)] for ghz in OTHER_GHZ}
         sweep = [pool.submit(mr.point_loss, folder / f"sweep_{k}", FIT_GHZ * 1e9, None, 8, prf)
                  for k, prf in enumerate(SWEEP_DBM)]
 
@@ -87,18 +84,18 @@ def main():
         checks = [pool.submit(mr.point_loss, folder / f"check_{k}", FIT_GHZ * 1e9, vb)
                   for k, vb in enumerate(biases)]
         unfitted = pool.submit(mr.point_loss, folder / "check_unfitted", UNFITTED_GHZ * 1e9, best)
-        mr.wait_all([*fit, *sweep, *checks, unfitted, *(job for jobs in shifted.values() for job in jobs)])
+        mr.wait_all([*fit, *sweep, *checks, unfitted, *(job for jobs in others.values() for job in jobs)])
 
     coefficients = {FIT_GHZ * 1e9: base}
     for k, value in enumerate(cl18):
         show(f"cl_{FIT_GHZ}g_vb{k}_db", value)
     # the plan's first fit, a least-squares quadratic, for the record (doc/design_review.rst, M1)
     show(f"fit_residual_{FIT_GHZ}g_db", max(abs(r) for r in om.fit_quadratic(axis, cl18, vc)[3]))
-    for ghz, jobs in shifted.items():
+    for ghz, jobs in others.items():
         cl = [job.result() for job in jobs]
-        for k, value in zip(SHIFT_POINTS, cl):
+        for k, value in enumerate(cl):
             show(f"cl_{ghz}g_vb{k}_db", value)
-        coefficients[ghz * 1e9] = om.fit_shifted(base, [axis[k] for k in SHIFT_POINTS], cl, vc)
+        coefficients[ghz * 1e9] = om.fit_quartic(axis, cl, vc)
     for ghz in sorted(coefficients):
         for k, a in enumerate(coefficients[ghz]):
             show(f"a{k}_{ghz / 1e9:g}g", a)

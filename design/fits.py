@@ -1,10 +1,14 @@
 """The grids behind the lean fits of the model and trim benches (doc/model_note.rst, Lean fits).
 
 grid (each corner, no mismatch): transistor transients at all five points of the bias axis at 6, 12,
-18, 24 and 30 GHz, and an 18 GHz sweep of RF power from -30 to +3 dBm in eight steps. Printed: at
-each frequency but 18 GHz, the error of the 18 GHz quartic moved in level and tilt through two
-points, at the three points it did not use, for every pair of points; and the cubic and P1dB of
-the full sweep against those of the lean sweep.
+18, 24 and 30 GHz. Printed: at each frequency but 18 GHz, the error of the 18 GHz quartic moved in
+level and tilt through two points, at the three points it did not use, for every pair of points;
+the same for a correction through three and four points; and a frequency's own polynomial through
+three and four points.
+
+sweep (each corner): an 18 GHz sweep of RF power at code 1000 from -30 to +3 dBm at ten powers (the
+eight of the first model bench and the lean sweep's), and the cubic and the P1dB of all ten, of
+the first eight and of the lean five.
 
 trimgrid (each mismatch sample at slow and fast): the five 18 GHz points of the trim bench's fit,
 and the code that each lean fit picks against the quartic's pick, with what the lean pick costs on
@@ -24,7 +28,8 @@ from mixer_runs import RunError, show  # noqa: E402
 import ossel.model as om  # noqa: E402
 
 FREQUENCIES_GHZ = (6, 12, 18, 24, 30)
-FULL_SWEEP_DBM = (-30, -18, -12, -8, -5, -2, 0, 3)
+FULL_SWEEP_DBM = (-30, -18, -12, -8, -6, -5, -3, -2, 0, 3)
+FIRST_SWEEP_DBM = (-30, -18, -12, -8, -5, -2, 0, 3)
 LEAN_SWEEP_DBM = (-30, -6, -3, 0, 3)
 # lean fits of the trim bench's 18 GHz curve: the axis points each uses
 TRIM_FITS = {"p0234": (0, 2, 3, 4), "p0134": (0, 1, 3, 4), "p0124": (0, 1, 2, 4), "p024": (0, 2, 4)}
@@ -47,10 +52,8 @@ def grid():
     vc = float(axis[2])
     jobs = [(mr.point_loss, (folder / f"fit_{ghz}g_{k}", ghz * 1e9, vb))
             for ghz in FREQUENCIES_GHZ for k, vb in enumerate(axis)]
-    jobs += [(mr.point_loss, (folder / f"sweep_{k}", 18e9, None, 8, prf)) for k, prf in enumerate(FULL_SWEEP_DBM)]
     losses = mr.run_all(jobs)
     table = {ghz: losses[5 * i:5 * i + 5] for i, ghz in enumerate(FREQUENCIES_GHZ)}
-    sweep = losses[5 * len(FREQUENCIES_GHZ):]
     for ghz, cl in table.items():
         for k, value in enumerate(cl):
             show(f"cl_{ghz}g_vb{k}_db", value)
@@ -71,13 +74,34 @@ def grid():
                         show(f"shift13_{ghz}g_vb{k}_error_db", error)
         show(f"shift{first}{second}_worst_error_db", worst)
 
+    # the best subsets of three and four points, as the 18 GHz shape corrected or on their own
+    u = np.array(axis) - vc
+    for count in (3, 4):
+        for name, shaped in (("corrected", True), ("own", False)):
+            best = None
+            for points in itertools.combinations(range(5), count):
+                worst = 0.0
+                for ghz in FREQUENCIES_GHZ:
+                    if ghz == 18:
+                        continue
+                    target = np.array(table[ghz]) - (evaluate(base, u) if shaped else 0.0)
+                    fit = polynomial_through(axis, points, target[list(points)], vc)
+                    worst = max(worst, float(np.max(np.abs(evaluate(fit, u) - target))))
+                if best is None or worst < best[0]:
+                    best = (worst, points)
+            show(f"{name}{count}_worst_error_db", best[0])
+            print(f"{name}{count}: best points {best[1]}")
+
+
+def sweep():
+    folder = mr.run_folder()
+    jobs = [(mr.point_loss, (folder / f"sweep_{k}", 18e9, None, 8, prf)) for k, prf in enumerate(FULL_SWEEP_DBM)]
+    sweep = mr.run_all(jobs)
     for k, (prf, cl) in enumerate(zip(FULL_SWEEP_DBM, sweep)):
         show(f"sweep{k}_pin_dbm", prf)
         show(f"sweep{k}_cl_db", cl)
-    lean = [sweep[FULL_SWEEP_DBM.index(prf)] if prf in FULL_SWEEP_DBM else None for prf in LEAN_SWEEP_DBM]
-    if None in lean:
-        raise RunError(f"the lean sweep {LEAN_SWEEP_DBM} needs points that the full sweep does not run")
-    for name, powers, values in (("full", FULL_SWEEP_DBM, sweep), ("lean", LEAN_SWEEP_DBM, lean)):
+    for name, powers in (("full", FULL_SWEEP_DBM), ("first", FIRST_SWEEP_DBM), ("lean", LEAN_SWEEP_DBM)):
+        values = [sweep[FULL_SWEEP_DBM.index(prf)] for prf in powers]
         show(f"{name}_c3_per_v2", om.fit_cubic(powers, values))
         p1db = om.p1db_dbm(powers, values)
         if p1db is not None:
@@ -111,6 +135,6 @@ def trimgrid():
 
 if __name__ == "__main__":
     try:
-        {"grid": grid, "trimgrid": trimgrid}[sys.argv[1]]()
+        {"grid": grid, "sweep": sweep, "trimgrid": trimgrid}[sys.argv[1]]()
     except (RunError, ValueError, OSError, KeyError, IndexError) as error:
         sys.exit(f"fits: {error}")
