@@ -34,9 +34,6 @@ RF_DBM = -33.0
 LO_DBM = 4.0
 CODES = tuple(range(16))
 
-# transistor transients: the IF settles within 0.1 dB in 5 ns at every bias of the fitted axis
-# (period-by-period check at tt, 0.35 to 0.87 V), so 7 ns leaves two whole IF periods to compare
-POINT_STOP = "7n"
 RF_OPTIONS = ROOT / "bench" / "rf_options.inc"
 
 _ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|run simulation\(s\) aborted",
@@ -304,13 +301,22 @@ def rising_code_voltages(folder):
     return voltages
 
 
+def point_stop(frf):
+    """The stop time of a transistor transient: the last two IF periods must agree at every bias of the axis.
+
+    From 18 GHz up they agree within 0.07 dB at 6 ns; at 6 GHz near the low end of the axis they
+    still differ by 0.12 dB then, so the lower frequencies run 7 ns (doc/model_note.rst).
+    """
+    return "6n" if frf >= 18e9 else "7n"
+
+
 def point_deck(frf, vb=None, code=8, prf=RF_DBM, plo=LO_DBM):
     """A transient of the whole mixer at one RF frequency and drive; VB forced at the core's VB net when given."""
     body = [ports(code, frf, prf, plo), ".save v(if)"]
     if vb is not None:
         # the bias generator's output is overridden by a DC force at the core's VB net
         body.append(f"vforce xdut.xcore.vb 0 dc {vb:.6f}")
-    control = f"tran 0.5p {POINT_STOP} 0 1p\nwrite point"
+    control = f"tran 0.5p {point_stop(frf)} 0 1p\nwrite point"
     title = f"whole mixer, RF {frf / 1e9:g} GHz at {prf:g} dBm, " + (f"VB forced to {vb:.4f} V" if vb is not None
                                                                       else f"code {code}")
     return transistor_deck(title, "\n".join(body), control, rf=True)
