@@ -69,9 +69,11 @@ fits: setup layout model
 
 # mix18 and match at tt with capacitance only and with wire resistance extracted on the core
 rc-compare: setup layout model
+	@mkdir -p build/rc
 	for bench in mix18 match; do \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
-	  signoff sim design/rc.toml $$bench --corner tt --samples 0 || exit 1; \
+	  python3 .ci/cpu.py run build/rc/cpu_c_$$bench -- signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
+	  python3 .ci/cpu.py run build/rc/cpu_rc_$$bench -- signoff sim design/rc.toml $$bench --corner tt --samples 0 || exit 1; \
+	  echo "$$bench: CPU seconds with c $$(cat build/rc/cpu_c_$$bench), with rc $$(cat build/rc/cpu_rc_$$bench)"; \
 	done
 
 # the rf decks at tight and loose tolerances, at slow

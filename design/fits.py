@@ -1,10 +1,9 @@
 """The grids behind the lean fits of the model and trim benches (doc/model_note.rst, Lean fits).
 
 grid (each corner, no mismatch): transistor transients at all five points of the bias axis at 6, 12,
-18, 24 and 30 GHz. Printed: at each frequency but 18 GHz, the error of the 18 GHz quartic moved in
-level and tilt through two points, at the three points it did not use, for every pair of points;
-the same for a correction through three and four points; and a frequency's own polynomial through
-three and four points.
+18, 24 and 30 GHz. Printed: at each frequency but 18 GHz, the error at the points left out of the
+18 GHz quartic plus a polynomial through two (a level and a tilt), three or four points, and of a
+frequency's own polynomial through three or four, for the best choice of points.
 
 sweep (each corner): an 18 GHz sweep of RF power at code 1000 from -30 to +3 dBm at ten powers (the
 eight of the first model bench and the lean sweep's), and the cubic and the P1dB of all ten, of
@@ -58,26 +57,13 @@ def grid():
         for k, value in enumerate(cl):
             show(f"cl_{ghz}g_vb{k}_db", value)
 
+    # each other frequency as 18 GHz's quartic plus a polynomial through two to four of its points
+    # (two: a level and a tilt), or as its own polynomial through three or four; the worst error at
+    # the points left out, over the four frequencies, for the best choice of points
     base = om.fit_quartic(axis, table[18], vc)
-    for first, second in itertools.combinations(range(5), 2):
-        worst = 0.0
-        for ghz in FREQUENCIES_GHZ:
-            if ghz == 18:
-                continue
-            points = (first, second)
-            shifted = om.fit_shifted(base, [axis[k] for k in points], [table[ghz][k] for k in points], vc)
-            for k in range(5):
-                if k not in points:
-                    error = abs(evaluate(shifted, axis[k] - vc) - table[ghz][k])
-                    worst = max(worst, error)
-                    if points == (1, 3):
-                        show(f"shift13_{ghz}g_vb{k}_error_db", error)
-        show(f"shift{first}{second}_worst_error_db", worst)
-
-    # the best subsets of three and four points, as the 18 GHz shape corrected or on their own
     u = np.array(axis) - vc
-    for count in (3, 4):
-        for name, shaped in (("corrected", True), ("own", False)):
+    for name, shaped, counts in (("corrected", True, (2, 3, 4)), ("own", False, (3, 4))):
+        for count in counts:
             best = None
             for points in itertools.combinations(range(5), count):
                 worst = 0.0

@@ -22,7 +22,6 @@ __all__ = [
     "VLO_4DBM",
     "fit_quadratic",
     "fit_quartic",
-    "fit_shifted",
     "quartic_minimum",
     "fit_cubic",
     "p1db_dbm",
@@ -123,31 +122,6 @@ def fit_quartic(vb, cl_db, vc) -> Tuple[float, float, float, float, float]:
     u = v - vc
     design = np.vander(u, 5, increasing=True)
     return tuple(float(a) for a in np.linalg.solve(design, cl))
-
-
-def fit_shifted(base, vb, cl_db, vc) -> Tuple[float, float, float, float, float]:
-    """(a0, .., a4): the quartic ``base`` with a straight line in u = vb - vc added, through two points.
-
-    At the fit frequencies other than 18 GHz the loss keeps the 18 GHz curve's shape in VB and only
-    its level and tilt move, so two transients fix it.
-    """
-    a = _vector(base, "base coefficients")
-    if a.size != 5:
-        raise ValueError(f"the base must be a quartic (a0, .., a4), got {a.size} coefficients")
-    v = _vector(vb, "bias voltages")
-    cl = _vector(cl_db, "conversion losses")
-    vc = float(vc)
-    if not math.isfinite(vc):
-        raise ValueError(f"the centre vc must be finite, not {vc!r}")
-    if v.size != 2 or cl.size != 2:
-        raise ValueError(f"a level and a tilt need exactly 2 points, got {v.size} biases and {cl.size} losses")
-    if v[0] == v[1]:
-        raise ValueError(f"bias voltages repeat: {v.tolist()}; each point needs its own bias")
-    u = v - vc
-    rest = cl - np.polyval(a[::-1], u)
-    tilt = (rest[1] - rest[0]) / (u[1] - u[0])
-    level = rest[0] - tilt * u[0]
-    return (float(a[0] + level), float(a[1] + tilt), float(a[2]), float(a[3]), float(a[4]))
 
 
 def quartic_minimum(coefficients, vc, lo, hi, step=1e-4) -> Tuple[float, float]:

@@ -16,7 +16,6 @@ from ossel.model import (
     fit_cubic,
     fit_quadratic,
     fit_quartic,
-    fit_shifted,
     interpolate,
     model_card,
     p1db_dbm,
@@ -81,7 +80,7 @@ def test_fit_quartic_refuses_bad_input(vb, cl, message):
 # --- fit_quadratic
 
 
-# --- fit_shifted, quartic_minimum
+# --- quartic_minimum
 
 BASE = (8.4, 2.0, 100.0, 150.0, 400.0)
 
@@ -89,27 +88,6 @@ BASE = (8.4, 2.0, 100.0, 150.0, 400.0)
 def quartic(coefficients, vb, vc=VC):
     u = np.asarray(vb) - vc
     return sum(a * u ** k for k, a in enumerate(coefficients))
-
-
-def test_fit_shifted_adds_a_level_and_a_tilt_through_two_points():
-    vb = [0.47, 0.73]
-    # 1.5 dB higher and 4 dB/V steeper than the base: a swapped point or a sign error shows
-    cl = quartic(BASE, vb) + 1.5 + 4.0 * (np.array(vb) - VC)
-    shifted = fit_shifted(BASE, vb, cl, VC)
-    assert shifted == pytest.approx((9.9, 6.0, 100.0, 150.0, 400.0), rel=1e-9)
-    assert fit_shifted(BASE, vb[::-1], cl[::-1], VC) == pytest.approx(shifted, rel=1e-9)
-    assert quartic(shifted, vb) == pytest.approx(cl, rel=1e-12)
-
-
-@pytest.mark.parametrize("base, vb, cl, message", [
-    ((8.4, 2.0, 100.0), [0.47, 0.73], [9.0, 10.0], "quartic"),
-    (BASE, [0.47, 0.6, 0.73], [9.0, 8.0, 10.0], "exactly 2"),
-    (BASE, [0.47, 0.47], [9.0, 10.0], "repeat"),
-    (BASE, [0.47, float("nan")], [9.0, 10.0], "NaN"),
-])
-def test_fit_shifted_refuses_bad_input(base, vb, cl, message):
-    with pytest.raises(ValueError, match=message):
-        fit_shifted(base, vb, cl, VC)
 
 
 def test_quartic_minimum_finds_the_lowest_loss_whichever_side_it_lies():
