@@ -156,8 +156,8 @@ Behavioural model
 and ngspice. Its loss is a fit of CL(frf, VB), made in the same sign-off run from transistor
 transients of the whole mixer at each corner, with a third-order term fitted to a transistor sweep
 of RF power at 18 GHz. Its pins, equations and parameters are in ``model/README.rst``. The model
-agreement row holds the model to the transistors at a bias the fit did not use, and the
-compression row is the model's input P1dB.
+agreement row holds the model to the transistors at three biases the fit did not use (the best
+bias and two codes either side), and the compression row is the model's input P1dB.
 
 Layout
 ------
@@ -165,7 +165,7 @@ Layout
 .. figure:: ossel_core_layout.png
    :alt: the drawn core, ossel_core
 
-   The drawn core (ossel_core), 467 by 158 um, drawn from the GDS that ``make layout`` writes
+   The drawn core (ossel_core), 467 by 148 um, drawn from the GDS that ``make layout`` writes
    (``make layout-plot``).
 
 The gate line runs along the top with Cdcb at its left and the termination at its right. The four

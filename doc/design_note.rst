@@ -200,7 +200,8 @@ LO drive (R2, R9)
 -----------------
 
 ``signoff sim signoff/ossel_mixer.toml pump --corner tt`` with the LO alone at 4 dBm gives the drain
-swings below (peak volts).
+swings below (peak volts; the pump bench of the clean-clone CI run of commit f8f2acb, extracted
+core).
 
 .. list-table::
    :header-rows: 1
@@ -212,23 +213,23 @@ swings below (peak volts).
      - d4
      - LO match (dB)
    * - 5
-     - 0.25
+     - 0.26
      - 0.22
      - 0.20
      - 0.19
      - -7.2
    * - 17
-     - 0.42
+     - 0.43
      - 0.30
      - 0.16
      - 0.16
-     - -11.2
+     - -10.8
    * - 29
-     - 0.44
+     - 0.45
      - 0.32
      - 0.11
      - 0.07
-     - -15.1
+     - -14.7
 
 The first two cells take most of the LO above 17 GHz (0.72 and 0.64 mW of the 2.5 mW at 17 GHz),
 so the last two convert less. The conversion loss still meets its rows, but this is where the next
@@ -240,8 +241,7 @@ Crossings
 ``make crossings`` runs the mixer's and the bias generator's benches once at the crossings that the
 specification's ranges allow, outside CI, through design/crossings.toml (the sign-off
 configuration with four more corners, no mismatch samples). The figures below come from the
-extracted core (run on 2026-12-22, 19 min 25 s of wall time on 8 cores). Every row holds at all
-four.
+extracted core with the present bias generator (run on 2026-12-23). Every row holds at all four.
 
 .. list-table::
    :header-rows: 1
@@ -255,41 +255,40 @@ four.
      - Steps (mV)
      - Start-up (us)
    * - ss, 1.08 V, 85 C, passives wcs
-     - 9.01
-     - 1.17
-     - -9.28
+     - 8.99
+     - 1.18
+     - -9.31
      - 20.0
      - 1.11
-     - 20.4 to 22.0
-     - 6.25
+     - 19.7 to 21.4
+     - 4.14
    * - ff, 1.08 V, 85 C, passives bcs
-     - 9.32
-     - 0.71
-     - -10.79
-     - 19.7
-     - 0.96
-     - 19.5 to 21.1
-     - 4.30
+     - 9.20
+     - 0.89
+     - -10.60
+     - 20.1
+     - 0.99
+     - 19.6 to 21.4
+     - 2.80
    * - ss, 1.08 V, -20 C, passives bcs
-     - 9.39
-     - 1.05
-     - -9.96
-     - 21.5
-     - 1.20
-     - 19.4 to 22.1
-     - 4.13
+     - 8.55
+     - 1.12
+     - -10.19
+     - 20.9
+     - 1.17
+     - 18.5 to 20.4
+     - 2.80
    * - ff, 1.32 V, 85 C, passives wcs
-     - 9.22
-     - 1.11
-     - -9.21
-     - 19.8
-     - 0.97
-     - 21.0 to 22.3
-     - 6.22
+     - 9.18
+     - 1.23
+     - -9.11
+     - 20.1
+     - 0.99
+     - 21.2 to 22.7
+     - 4.01
 
-The least PMOS drain-source margin of the bias generator at code 1111 is 76 mV, at ss and -20 C
-with bcs passives (first cut, schematic; ``make schematic-runs`` repeats the figure at the three
-corners: 296, 89 and 500 mV at tt, slow and fast).
+The least PMOS drain-source margin of the bias generator at code 1111 is 127 mV at slow (``make
+schematic-runs``, schematic: 294, 127 and 461 mV at tt, slow and fast; doc/bias.rst).
 
 Loss against code (R3)
 ----------------------
@@ -418,9 +417,9 @@ Extracted core
 
 Every block is drawn, and every locked row runs on the flat extraction of the core
 (``signoff run signoff/ossel_mixer.toml``, README). Extraction is capacitance only, and it splits
-every multi-finger device into its fingers, so the core's netlist holds 525 devices and a 10 ns
-transient of the whole mixer takes about 76 s against 5 s on the schematic. The whole sign-off run
-of the mixer took 11 min 42 s of wall time on 8 cores.
+every multi-finger device into its fingers, so the core's netlist holds 237 devices, 184 of them
+MOS fingers (525 and 472 with the first bias generator, whose 352 fingers are now 64). The section
+on CPU time below gives what a transient and the whole run cost.
 
 *Sizes changed by extraction.* The end cell's gate padding is 4.9 um square (about 37 fF, was
 78 fF), because Cdcb's bottom plates now load G1 with 28.8 fF and a 3.9 um pad at G4 matches them.
@@ -447,19 +446,19 @@ extracted wiring and plates. G4 also carries the termination branch (Rterm into 
      - fast
    * - G1
      - 138
-     - 130.6
-     - 132.6
-     - 128.5
+     - 129.7
+     - 131.7
+     - 127.6
    * - G2, G3
      - 210
-     - 194.3
-     - 195.7
-     - 192.6
+     - 193.3
+     - 194.8
+     - 191.7
    * - G4
      - 138
-     - 137.5
-     - 140.9
-     - 134.5
+     - 136.6
+     - 140.0
+     - 133.6
    * - D1
      - 35
      - 34.4
@@ -476,10 +475,10 @@ extracted wiring and plates. G4 also carries the termination branch (Rterm into 
      - 128.5
      - 121.0
 
-Without the termination branch (4.6 fF at tt and 3.6 fF at slow, from Rterm and Cbyp at the
-corner), G4 is 132.9 fF at tt and 137.3 fF at slow, so every node is within its shunt. G4 at slow
-and the end drains leave under 1 fF, which is why the d1 and d4 pins sit beside their cells on
-short TopMetal2 wires.
+Without the termination branch (4.6 fF at tt and 3.6 fF at slow, from Rterm and Cbyp at the corner),
+G4 is 132.0 fF at tt and 136.4 fF at slow, so every node is within its shunt (run on 2026-12-23, on
+the present core). G4 at slow and the end drains leave under 2 fF, which is why the d1 and d4 pins
+sit beside their cells on short TopMetal2 wires.
 
 *IF filter.* The plan gives the IF filter at most 0.7 dB of loss at 1 GHz with its coils. The drawn
 filter loses 0.867 dB at tt and 0.878 dB at slow (``signoff run signoff/ossel_if_filter.toml``).
@@ -502,3 +501,194 @@ schematic, not built).
 1.25 dB of LO at 5 GHz at tt and 1.38 dB at fast (``signoff run signoff/ossel_drain_line.toml``),
 against the plan's 1 dB. The table at the top of this note used a coil with only the parallel
 resistance. The miss stays in signoff/pending.
+
+Simulation tolerances
+---------------------
+
+The sign-off configuration sets ``method=gear reltol=1e-4`` for every simulation. An RF transient
+deck that includes bench/rf_options.inc runs at reltol 3e-4 instead, which saves about 15 % of a
+transient's CPU time (77.7 s against 66.4 s for a 10 ns transient of the whole mixer at tt on the
+first core, run by hand): fewer Newton iterations and no rejected time points, with the step still
+held at 1 ps by the decks' ``tmax``. reltol 1e-3 saved no more (65.1 s). A deck takes the loose
+setting only where every figure of it that a row holds stays within 0.05 dB of the tight setting at
+slow, at that row's worst frequency. The bias, start-up, stress and noise decks keep the tight
+setting, and so does the conversion deck, whose IF leakage figures move by up to 13 dB.
+
+``make tolerances`` (``signoff sim design/tolerances.toml tolerances --corner slow --samples 0``,
+2026-12-23, on the present core) runs every RF deck at every frequency it lists at both settings.
+In dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Setting in the sign-off
+     - Figure (worst frequency at slow)
+     - Tight
+     - Loose
+   * - mix18 (as conversion at 18 GHz)
+     - 3e-4
+     - cl_db
+     - 7.952
+     - 7.939
+   * - match
+     - 3e-4
+     - s11_db (6 GHz)
+     - -8.909
+     - -8.912
+   * - match
+     - 3e-4
+     - iso_lo_rf_db (LO 23 GHz)
+     - 20.598
+     - 20.589
+   * - pump
+     - 3e-4
+     - lo_match_db (5 GHz)
+     - -6.536
+     - -6.534
+   * - point transients (model, trim, trimmed)
+     - 3e-4
+     - loss at code 0000, 1000, 1111 (18 GHz)
+     - 10.371, 7.953, 12.055
+     - 10.356, 7.939, 12.060
+   * - point transients
+     - 3e-4
+     - loss at +3 dBm, code 1000
+     - 11.653
+     - 11.652
+   * - conversion
+     - 1e-4
+     - cl_worst_db (12 GHz), flatness_db
+     - 8.385, 1.400
+     - 8.384, 1.387
+   * - conversion
+     - 1e-4
+     - cl_30g_db, if_in_lo_source_24g_db
+     - 8.015, -33.3
+     - 8.087, -46.7
+
+Away from the worst frequencies the match figures move more, up to 0.18 dB for the isolation at
+LO 29 GHz (23.4 dB, limit 15 dB) and 0.11 dB for the return loss at 18 GHz (-20.7 dB). Those
+frequencies are 3 dB or more inside their limits at every corner, so the rows are read at the
+settings' common worst points. The IF leakage figures of the conversion deck lie 33 to 47 dB below
+the IF port and are printed, not held by a row; they move by up to 13 dB between the settings,
+which is why that deck stays tight. Every planted fault reruns its row at these settings in each
+sign-off run. The point transients end at 6 ns from 18 GHz up and at 7 ns below it, and mix18 and
+conversion at 7 ns (doc/model_note.rst): in every grid and trim run the IF's last two periods agree
+within 0.07 dB at 6 ns from 18 GHz up, and the last two pairs of periods of a run at code 1000
+within 0.01 dB at 7 ns.
+
+Wire resistance at tt
+---------------------
+
+The sign-off extracts capacitance only. ``make rc-compare`` runs mix18 and match at tt on the core
+extracted with capacitance only (the sign-off configuration) and with wire resistance as well
+(design/rc.toml, ``parasitics = "rc"``), and times each ``signoff sim`` command, extraction
+included. Run on 2026-12-23 on the present core, the four commands side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - c
+     - rc
+   * - Core netlist: devices, resistors, capacitors
+     - 237, 28, 388
+     - 237, 2944, 951
+   * - mix18: conversion loss at 18 GHz
+     - 8.39 dB
+     - 11.95 dB
+   * - match: worst RF return loss
+     - -9.67 dB (6 GHz)
+     - -10.09 dB (6 GHz)
+   * - match: least LO-to-RF isolation
+     - 20.56 dB (LO 23 GHz)
+     - 15.24 dB (LO 26 GHz)
+   * - CPU time of mix18 (one 7 ns transient)
+     - 20.4 s
+     - 48.7 s
+   * - CPU time of match (nine 4 ns transients)
+     - 97.4 s
+     - 258.2 s
+
+With wire resistance the 18 GHz loss rises by 3.6 dB and the isolation falls by 5.3 dB, as on the
+first core: the drain bars and the shared source bus are unchanged by the new bias generator. A
+transient costs 2.4 to 2.7 times its capacitance-only time, so a sign-off with "rc" on this core
+would take about 220 to 245 CPU-minutes against the 93.6 of the capacitance-only CI run.
+
+CPU time
+--------
+
+ngspice spends about 90 % of an RF transient evaluating the devices (``rusage`` of a 10 ns run of
+the whole mixer on the first core: 70 of 77 s in loading), and the flat extraction puts every finger
+in as a device, so the cost follows the finger count. The bias generator held 352 of the first
+core's 472 MOS fingers, idle in every RF transient, and now holds 64 (doc/bias.rst): one 10 ns
+transient of the whole mixer at tt fell from 85.9 s to 33.4 s of CPU time
+(``signoff sim signoff/ossel_core.toml mix18 --corner tt``, extracted core, before and after).
+
+Beyond that, the tolerances above, mix18 and conversion at 7 ns instead of 10 ns and the point
+transients at 6 ns from 18 GHz up, and the trimmed bench running each frequency once (the match
+figures at the conversion frequencies come from the conversion runs) cut the time of a run. The
+fits keep their whole grids (doc/model_note.rst, lean fits). A command bench starts an ngspice
+process whenever fewer are running on the machine than it has cores, rather than a fixed three,
+and sets ``minutes`` for a two-core machine.
+
+.ci/run prints the cores, the wall time, the CPU time of each configuration (its whole process
+tree) and each bench's share: a command bench prints its own CPU time with its children's, and a
+deck bench's runs are single ngspice threads, timed from their deck to their log. The clean-clone
+CI run of commit d499d74 on 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration or bench
+     - Runs
+     - CPU-minutes
+   * - whole CI run (tests, layout, model, every configuration)
+     -
+     - 93.6
+   * - ossel_mixer, in all
+     -
+     - 90.5
+   * - model
+     - 3
+     - 30.0
+   * - trim
+     - 16
+     - 24.2
+   * - trimmed
+     - 3
+     - 13.0
+   * - conversion
+     - 3
+     - 6.2
+   * - match
+     - 3
+     - 5.0
+   * - mix18
+     - 11
+     - 3.6
+   * - stress
+     - 3
+     - 3.1
+   * - noise, pump
+     - 3 each
+     - 1.7 each
+   * - startup, and the fault no_startup_injector's startup runs
+     - 3 each
+     - 0.9 each
+   * - the fault ladder_top_short's trim runs
+     - 16
+     - 0.3
+   * - ossel_core, in all (DRC, LVS, extraction, mix18 at three corners, its fault)
+     -
+     - 1.3
+   * - each other drawn block, in all
+     -
+     - 0.2 to 0.3
+
+The whole run took 783 s of wall time on 8 cores. A model bench run takes about 10 CPU-minutes
+(34 transients), a trim run about 1.5 (five transients and some 130 runs of the model), a trimmed
+run about 4.3 (five fit transients, five conversion and four match frequencies). On a 2-core
+machine the same run would take about 50 minutes. The first drawn core's clean-clone CI took 358
+CPU-minutes and 2881 s.

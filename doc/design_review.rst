@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working by hand and
 nodal calculation on the kit's model cards. A second reading of the plan added two cases (S1 and
 S2). A second round read the first cut's netlists and waveforms (D1 to D3) and the plan for layout,
-model and trim (H1 to H4). M1 records a change of the plan's model fit made while building it.
+model and trim (H1 to H4). M1 records a change of the plan's model fit made while building it. A
+third round read the drawn core as an RF layout and the plan for leads, returns and CPU time (L1
+to L19); the rows below hold the cases that the present core closes.
 The table keeps each failing case, its severity, the fix and the run that
 covers it. Figures of R1 to R14 come from the first cut on the schematic at the typical corner
 unless the run says otherwise. Figures of D1 to D3, H1 and S1 come from ``signoff run
@@ -55,30 +57,32 @@ full tables.
      - serious
      - Ladder current derived to track the spread of the best bias.
      - bias bench prints every code's VB, the smallest and largest step and the range at every
-       corner. Steps stay within 19.4 to 22.6 mV at the three corners and the four crossings, and
-       code 1000 lies within two codes of the best bias at each corner (doc/bias.rst).
+       corner. With the present generator the steps stay within 18.5 to 23.0 mV at the three
+       corners and the four crossings, and code 1000 lies within 6 mV of the best bias at each
+       corner (doc/bias.rst).
    * - R6
      - The start-up bench can pass without a start-up circuit, or from a stuck generator.
      - serious
      - Worse of a 200 us ramp and the zero-current state, reference from a separate operating
        point, transient fallback off.
-     - startup bench at every corner (row bias_startup), 6.0 us at worst on the extracted core. The
-       planted fault no_startup_injector removes the injector from the schematic and the layout
-       and fails bias_startup: about 30 us at tt and no start at slow.
+     - startup bench at every corner (row bias_startup), 4.05 us at worst on the extracted core
+       (clean-clone CI run of commit f8f2acb). The planted fault no_startup_injector removes the
+       injector from the schematic and the layout and fails bias_startup: about 30 us at tt and no
+       start at slow.
    * - R7
      - A trim row fitted only over the code range cannot see a range shortfall.
      - serious
      - Fit 100 mV beyond both ends, no value near the fitted edge, 16 strictly rising codes.
-     - trim bench (row trim, slow and fast, eight samples each): worst error after trim 0.019 dB
-       (slow sample 5). The planted fault ladder_top_short shorts the top segment in the schematic
-       and the layout; codes 1000 to 1111 then repeat 0000 to 0111, and all 16 trim runs give no
-       value. Met.
+     - trim bench (row trim, slow and fast, eight samples each): worst error after trim 0.014 dB
+       (slow sample 7, clean-clone CI run of commit f8f2acb). The planted fault ladder_top_short
+       shorts the top segment in the schematic and the layout; codes 1000 to 1111 then repeat 0000
+       to 0111, and all 16 trim runs give no value. Met.
    * - R8
      - Coil loss and phase spread take 1.9 to 2.8 dB at 30 GHz and tilt flatness.
      - serious
      - Budget rebalanced to 7 dB of mixing.
      - cl_30g and flatness at every corner, and the passive line run in the design note. At tt
-       cl_30g is 8.3 dB and flatness 1.1 dB.
+       cl_30g is 8.4 dB and flatness 1.2 dB.
    * - R9
      - 4 dBm cannot pump cells sized to the capacitance budget alone.
      - serious
@@ -102,7 +106,7 @@ full tables.
      - serious
      - Terminations of R2, DC return of R3, a project row.
      - stress bench, project row device_voltage (1.32 V) at every corner. The largest pair is
-       gate to drain at 29 GHz: 1.08 V at tt, 1.19 V at slow, 1.20 V at the worst crossing.
+       gate to drain at 29 GHz: 1.08 V at tt, 1.16 V at slow, 1.17 V at the worst crossing.
    * - R13
      - Capacitors at cap bcs and thin margins on Cdcb, the d1 shunt, the IF rejection and S11.
      - minor
@@ -113,8 +117,8 @@ full tables.
      - 190 to 290 transients of up to a minute each approach the 30 minute aim.
      - minor
      - Short match transients, no repeated work, run time printed.
-     - .ci/run prints the wall time. A transient of the whole mixer takes about 5 s here, and the
-       whole ``signoff run`` with the planted fault took 1 min 45 s on 8 cores.
+     - .ci/run prints the wall time, and now the CPU-minutes of every configuration and bench
+       (L6, L16). The schematic's figures of this row were outgrown by the drawn core.
    * - S1
      - The assembled core is never drawn, checked or extracted, so a swapped code pin or the
        wiring between leaves would go unseen.
@@ -129,33 +133,34 @@ full tables.
        code 1000.
      - serious
      - Run the conversion and match benches at the code trim picks as well, and report the worse.
-     - trimmed bench at tt, slow and fast (codes 0111, 0110 and 1000), rows trimmed_*: worst loss
-       9.22 dB, flatness 1.39 dB, S11 -8.92 dB, isolation 20.1 dB. Met.
+     - trimmed bench at tt, slow and fast (code 0111 at each), rows trimmed_*: worst loss
+       9.20 dB, flatness 1.34 dB, S11 -9.03 dB, isolation 20.1 dB (clean-clone CI run of commit
+       f8f2acb). Met.
    * - D1
      - A start-up keeper holds the beta multiplier off against its own injector. It was added so
        that removing the injector fails the start-up row, which makes the design weaker so that a
        fault is caught.
      - serious
      - Keeper removed. The injector alone starts the loop.
-     - startup bench at tt, slow, fast (6.0 us worst) and at the four crossings (6.25 us worst,
-       ``make crossings``), all on the extracted core. Without the injector the loop
-       starts from leakage in about 30 us at tt and never at slow, so no_startup_injector still
-       fails bias_startup. No half-started state was found. Met.
+     - startup bench at tt, slow, fast (4.05 us worst) and at the four crossings (4.14 us worst,
+       ``make crossings``), all on the extracted core with the present generator. Without the
+       injector the loop starts from leakage in about 30 us at tt and never at slow, so
+       no_startup_injector still fails bias_startup. No half-started state was found. Met.
    * - D2
      - The bias and start-up benches load VB with 200 kohm and 5 pF, not with the gate line and
        the cells.
      - serious
      - Both benches instantiate the whole mixer with RF and LO at 0 V through 50 ohm.
-     - bias and startup benches on the extracted core: start-up 5.1 us at tt, 6.0 us at slow.
+     - bias and startup benches on the extracted core: start-up 3.34 us at tt, 4.05 us at slow.
        Met.
    * - D3
      - VB follows the supply by about 80 mV/V, so a part trimmed at 1.2 V and run at 1.08 V sits
        about half a code off.
      - minor
      - The sensitivity is printed for the datasheet. No cascode was added.
-     - bias bench figure ``vb_supply_mv_per_v`` at code 1000: 121 mV/V at tt, 145 at slow, 102 at
-       fast on the extracted core, so 0.1 V of supply moves VB by up to two thirds of a code.
-       Printed, not improved.
+     - bias bench figure ``vb_supply_mv_per_v`` at code 1000: 95 mV/V at tt, 111 at slow, 82 at
+       fast on the extracted core with the present generator, so 0.1 V of supply moves VB by up to
+       about half a code. Printed, not improved (L5).
    * - H1
      - Cdcb's Metal5 bottom plates on the RF port add 27 to 31 fF outside g1's shunt and take the
        worst S11 to about -7.4 dB.
@@ -163,17 +168,18 @@ full tables.
      - Every bottom plate on VSS or on a node whose shunt counts it: Cdcb's on G1 (with the end
        cell's gate padding cut and a matching pad at G4), the high-pass capacitors' on HPI and HPT,
        Cifo's on IFO.
-     - match bench on the extracted core: worst S11 -8.70 dB at slow. Extracted capacitance of
+     - match bench on the extracted core: worst S11 -8.91 dB at slow. Extracted capacitance of
        every line node against its shunt in the design note (``make nodes``): every node within
        its shunt. Met.
    * - H2
      - A compression term fitted 30 dB below compression leaves the model's P1dB an assumption.
      - serious
      - An 18 GHz sweep of RF power on transistors at each corner, the cubic fitted to it.
-     - model bench: eight transients from -30 to +3 dBm at each corner; transistor P1dB -4.44,
-       -5.25 and -3.20 dBm beside the model's -3.44, -3.81 and -2.63 dBm (tt, slow, fast). The
-       cubic reaches 1 dB later than the transistors (doc/model_note.rst). Built; the stretch row
-       compression is missed at tt and slow.
+     - model bench: five transients from -30 to +3 dBm at each corner (the grid of ten in
+       doc/model_note.rst shows five hold the cubic within 4 %); transistor P1dB -4.51, -5.06 and
+       -4.05 dBm beside the model's -3.39, -3.72 and -3.09 dBm (tt, slow, fast), clean-clone CI run
+       of commit f8f2acb. The cubic reaches 1 dB later than the transistors. Built; the stretch row
+       compression is missed at every corner.
    * - H3
      - No trimmed code at tt, and plain decks cannot take a code chosen at run time.
      - minor
@@ -197,5 +203,78 @@ full tables.
      - The quartic in VB through the five points of the axis, VB held to the axis in the model.
        This change of the plan was not put through an independent review; it is recorded here
        with its run.
-     - model bench (row model_agreement): 0.19, 0.04 and 0.12 dB at tt, slow and fast. The
-       quadratic's residuals stay printed (``fit_residual_*``) for the record. Met.
+     - model bench (row model_agreement), now at three unfitted biases (L14): 0.12, 0.11 and
+       0.11 dB at tt, slow and fast in the clean-clone CI run of commit f8f2acb. The quadratic's
+       largest residual at 18 GHz stays printed (``fit_residual_18g_db``, 0.68 to 0.75 dB). Met.
+   * - L4
+     - signoff's ``[spice] options`` reach every simulation, so a tolerance loosened there would
+       reach the start-up bench, whose fault is caught only by a 30 us leakage start at tt.
+     - serious
+     - The configuration keeps reltol 1e-4. Only the RF transient decks whose every figure held
+       within 0.05 dB of it at slow include bench/rf_options.inc (reltol 3e-4): mix18, match, pump
+       and the command benches' point transients. conversion keeps 1e-4, since its IF leakage
+       figures move by up to 13.4 dB between the settings.
+     - ``make tolerances`` at slow (design note, simulation tolerances): the worst row figure moves
+       by at most 0.015 dB (the point transient at code 0000). Both planted faults of the models
+       configuration, and the layout fault of the core, caught in the clean-clone CI run of commit
+       d499d74. Met.
+   * - L5
+     - Removing VB's supply slope would move VB(1000) less the best bias from +39 and -19 mV to
+       about +54 and -34 mV, outside the 40 mV window.
+     - serious
+     - The slope stays and is printed. The new bias generator centres code 1000 within 6 mV of the
+       best bias at every corner, which leaves the window 34 mV of margin.
+     - bias bench ``vb_supply_mv_per_v``: 95, 111 and 82 mV/V at tt, slow and fast; row
+       vb_code_1000 of ``signoff run signoff/ossel_bias.toml``: -5.6, +5.3 and +6.0 mV
+       (doc/bias.rst). Printed, not lowered.
+   * - L6
+     - 350 of the core's 525 extracted devices were the bias generator's idle fingers, a model
+       bench run took 34 CPU-minutes, and the whole CI 358 CPU-minutes on 8 cores, so it could not
+       land on 2.
+     - serious
+     - The bias generator with 64 fingers (was 352), 237 devices in the core; tolerances deck by
+       deck (L4); conversion and mix18 at 7 ns and the point transients at 6 ns from 18 GHz up,
+       each held by the settle check; the trimmed bench runs each frequency once; command benches
+       start a run while the machine has a core to spare and set ``minutes``; .ci/run prints the
+       cores, the wall time and the CPU-minutes of every configuration and bench. The grids that
+       would let the fits use fewer transients showed that none holds (L11, L15).
+     - One 10 ns transient of the whole mixer: 85.9 s before, 33.4 s of CPU with the new
+       generator. Clean-clone CI run of commit d499d74: 93.6 CPU-minutes, 783 s of wall time on
+       8 cores. Met: within 100 CPU-minutes.
+   * - L11
+     - The quartic that replaced the plan's quadratic (M1) had no review; its check sat at one bias.
+     - minor
+     - The fit is made in every CI run at every corner on the core as it is, and judged at three
+       biases that it never used. At the other fit frequencies no fit through fewer than five
+       points follows the grid: 18 GHz's quartic moved in level and tilt through the best pair of
+       points misses the others by up to 1.54 dB, corrected through three points by 0.75 dB, and a
+       frequency's own cubic by 1.70 dB (``make fits``, doc/model_note.rst).
+     - model bench, row model_agreement: 0.12, 0.11 and 0.11 dB at tt, slow and fast, each the
+       worst of three biases, in the clean-clone CI run of commit f8f2acb. Met.
+   * - L14
+     - A model card committed once would ease the specification's check and can hide a stale fit;
+       a check next to the best bias sits on the flat bottom.
+     - serious
+     - No card is committed. The agreement row takes the worst of three unfitted biases: the
+       fitted best bias and two codes either side of it.
+     - model bench at tt, slow and fast, each fitting its own card; the error at 21 GHz, which the
+       fit does not use, is printed and gates nothing (0.07, 0.10 and 0.04 dB at tt, slow and fast).
+   * - L15
+     - One card per corner would trim every seed on the nominal loss curve, a test of the DC codes
+       alone.
+     - serious
+     - The trim bench keeps its own 18 GHz fit on each sample, five transients, since no leaner
+       fit holds the pick: through four of the five points the pick moves by one or two codes on
+       4 to 16 of the 16 samples, and the cubic that holds it best misses the bottom point by
+       0.47 to 0.90 dB (``make fits``, trimgrid).
+     - trim bench at slow and fast, eight samples each: trim error at most 0.014 dB (slow sample
+       7), error before trim at most 0.18 dB, in the clean-clone CI run of commit f8f2acb. Met.
+   * - L16
+     - CPU aims set before wire resistance and with an escape through a pending row could let a
+       CI land on 8 cores that a 2-core session cannot land.
+     - serious
+     - Firm aims: at most 100 CPU-minutes with capacitance-only extraction, 200 with wire
+       resistance and leads, measured on every core that changes. No pending row covers them.
+     - .ci/run's printed CPU-minutes on the clean-clone run of commit d499d74: 93.6. Met with
+       capacitance-only extraction. With wire resistance the same run would take about 220 to 245
+       CPU-minutes (design note), above the 200 of its aim.

@@ -3,9 +3,11 @@ Model note
 
 The behavioural model (model/ossel_mixer.va, described in model/README.rst) is fitted in every
 sign-off run by the model bench (bench/model.py), at each corner, from transistor transients of the
-whole mixer on the flat extraction of the core. Every figure below comes from
-``signoff run signoff/ossel_mixer.toml`` on 2026-12-22 (in the working tree, and again in the clean-clone CI
-run, which printed the same figures), read from ``build/signoff/ossel_mixer/spec/model/CORNER/command.log``.
+whole mixer on the flat extraction of the core. No model card is committed. The figures in the
+tables below come from the clean-clone CI run of commit f8f2acb (``bash .ci/run``,
+2026-12-23), read from
+``build/signoff/ossel_mixer/spec/model/CORNER/command.log``. The grids of the section on lean fits
+come from ``make fits``.
 
 The fit
 -------
@@ -13,9 +15,10 @@ The fit
 The bias axis runs from 100 mV below code 0000 to 100 mV above code 1111, with the code voltages
 taken from operating points of the whole mixer at that corner. Five equally spaced points of the
 axis, VB forced at the core's VB net, RF at -33 dBm and LO at RF - 1 GHz and 4 dBm, at 6, 12, 18,
-24 and 30 GHz: 25 transients of 7 ns a corner. The loss at each frequency is the quartic in VB
-through its five points, and the model interpolates the coefficients linearly in frequency. VB is
-held to the axis, so the quartic is never extrapolated.
+24 and 30 GHz: 25 transients a corner, 7 ns long at 6 and 12 GHz and 6 ns from 18 GHz up. Each is
+read over its last IF period once the period before agrees within 0.1 dB. The loss at each
+frequency is the quartic in VB through its five points, and the model interpolates the coefficients
+linearly in frequency. VB is held to the axis, so the quartic is never extrapolated.
 
 .. list-table:: 18 GHz points of the fit (dB)
    :header-rows: 1
@@ -28,78 +31,193 @@ held to the axis, so the quartic is never extrapolated.
      - Point 3
      - Point 4
    * - tt
-     - 0.342 to 0.866
-     - 13.34
-     - 10.24
-     - 8.41
-     - 11.44
-     - 18.21
-   * - slow
-     - 0.456 to 0.971
-     - 12.53
-     - 9.15
-     - 8.09
-     - 12.80
-     - 19.76
-   * - fast
-     - 0.225 to 0.750
-     - 13.99
+     - 0.345 to 0.858
+     - 13.22
+     - 10.20
+     - 8.38
      - 11.17
-     - 9.05
-     - 10.69
-     - 16.77
+     - 17.70
+   * - slow
+     - 0.435 to 0.928
+     - 12.92
+     - 9.74
+     - 7.91
+     - 10.92
+     - 17.44
+   * - fast
+     - 0.249 to 0.776
+     - 13.53
+     - 10.58
+     - 8.93
+     - 11.68
+     - 18.04
 
-The loss rises about four times faster above the best bias than below it (at slow, 1.1 dB 129 mV
-below the best point and 4.7 dB 129 mV above it). The plan's fit, a least-squares quadratic in VB,
-cannot follow that: its largest residual is 0.50 to 1.43 dB over the five frequencies and three
-corners (``fit_residual_*`` in the same logs, printed for this record), its minimum lies 38 mV (slow)
-to 55 mV (tt) below the best bias that the bias generator's configuration finds on transistors
-(doc/bias.rst), and the trim on it picked codes one to two steps lower than on the quartic
-(by-hand runs of the trim and trimmed benches at slow and tt on the same extraction). The
-quartic goes through the points, so it has no residual there; the check below judges it between
-them.
+The loss rises faster above the best bias than below it. At slow it is 1.83 dB above the centre
+point's loss 123 mV below it and 3.01 dB above 123 mV above it, and 5.01 and 9.53 dB at 246 mV. The
+plan's first fit, a least-squares quadratic in VB, cannot follow that: at 18 GHz its largest
+residual is 0.68 to 0.75 dB (``fit_residual_18g_db``, printed for this record). The quartic goes
+through the points, so it has no residual there, and the checks below judge it between them.
 
-Agreement with the transistors
-------------------------------
+Lean fits
+---------
 
-One more transistor transient at 18 GHz at a bias half-way between the two fitted points that
-straddle code 1000's voltage, and the compiled model run in ngspice at the same bias, read by the
-same tone measurement (row model_agreement, at most 1 dB):
+A fit through fewer points would save transients in every CI run, so the whole grids were run once
+on the present core and every leaner fit was judged on them (``make fits``, 2026-12-23). None
+holds, and the benches keep the whole grids.
+
+*Other frequencies.* ``signoff sim design/fits.toml grid --corner tt,slow,fast --samples 0`` runs
+the 25 points at each corner and prints the error at the points that each leaner fit leaves out,
+the worst over 6, 12, 24 and 30 GHz:
+
+.. list-table:: Worst error at the left-out points, 6, 12, 24 and 30 GHz (dB)
+   :header-rows: 1
+
+   * - Fit at each of the other frequencies
+     - Points (best choice)
+     - tt
+     - slow
+     - fast
+   * - 18 GHz quartic moved in level and tilt
+     - 1, 3
+     - 1.54
+     - 1.46
+     - 1.54
+   * - 18 GHz quartic plus a quadratic
+     - 0, 2, 4
+     - 0.75
+     - 0.69
+     - 0.72
+   * - 18 GHz quartic plus a cubic
+     - 0, 1, 3, 4
+     - 0.92
+     - 0.90
+     - 0.89
+   * - own quadratic
+     - 0, 3, 4
+     - 1.38
+     - 1.05
+     - 1.27
+   * - own cubic
+     - 0, 1, 3, 4
+     - 1.63
+     - 1.70
+     - 1.53
+
+The loss curve changes shape with frequency (at tt its bottom point lies 0.84 dB lower at 6 GHz than
+at 18 GHz, and its highest point 13.0 dB above the bottom against 9.3 dB), so neither the 18 GHz
+shape nor a lower-order curve carries over. Each frequency keeps its own five points.
+
+*Power sweep.* ``signoff sim design/fits.toml sweep --corner tt,slow,fast --samples 0`` runs the
+18 GHz sweep at code 1000 at ten powers and fits the cubic and the transistor P1dB on all ten, on the
+eight of the first model bench (-30, -18, -12, -8, -5, -2, 0 and +3 dBm) and on the five that the
+bench now runs (-30, -6, -3, 0 and +3 dBm):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Bias (V)
+     - c3, 10 / 8 / 5 powers (1/V^2)
+     - P1dB transistors, 10 / 8 / 5 (dBm)
+     - P1dB model, 10 / 8 / 5 (dBm)
+   * - tt
+     - 3.27 / 3.18 / 3.15
+     - -4.39 / -4.44 / -4.51
+     - -3.53 / -3.41 / -3.37
+   * - slow
+     - 3.54 / 3.44 / 3.40
+     - -4.91 / -4.92 / -5.06
+     - -3.88 / -3.75 / -3.70
+   * - fast
+     - 3.05 / 2.98 / 2.95
+     - -3.97 / -4.05 / -4.05
+     - -3.23 / -3.13 / -3.09
+
+The five powers give c3 within 4 % and both P1dB within 0.17 dB of all ten, about what the first
+eight gave (0.13 dB). The bench runs the five.
+
+*Trim.* ``signoff sim design/fits.toml trimgrid --corner slow,fast`` runs the trim bench's five
+18 GHz points on each of the eight mismatch samples at slow and fast, and reads the code that each
+leaner fit picks from the fitted polynomial at the code voltages (not from model runs in ngspice):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fit
+     - Samples picking the quartic's code (of 16)
+     - Largest cost on the quartic (dB)
+     - Miss at the left-out point (dB)
+   * - quartic through points 0 to 4
+     - 16
+     - 0
+     - none
+   * - cubic through points 0, 1, 3, 4
+     - 12
+     - 0.036
+     - 0.47 to 0.90 (point 2)
+   * - cubic through points 0, 1, 2, 4
+     - 2
+     - 0.163
+     - 0.71 to 1.35 (point 3)
+   * - cubic through points 0, 2, 3, 4
+     - 0
+     - 0.219
+     - 0.71 to 1.35 (point 1)
+   * - quadratic through points 0, 2, 4
+     - 0
+     - 0.242
+     -
+
+The cubic that keeps the pick on most samples does so by missing the bottom of the curve by up to
+0.9 dB, where the trim reads it, so the trim bench keeps five transients a sample.
+
+Agreement with the transistors
+------------------------------
+
+The row model_agreement (at most 1 dB) takes the worst of three transistor transients at 18 GHz at
+biases that the fit never used: the best bias of the fitted quartic, and two codes (the mean step
+of the corner's code voltages) below and above it, so the check sits on both slopes as well as on
+the bottom. A bias within 5 mV of a fitted point would be moved off it. The compiled model runs in
+ngspice at the same biases and the same tone measurement reads both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Biases (V)
      - Transistors (dB)
      - Model (dB)
      - Error (dB)
+     - cl18_error_db (dB)
    * - tt
-     - 0.670
-     - 9.09
-     - 9.27
-     - 0.19
-   * - slow
-     - 0.778
-     - 9.74
-     - 9.78
-     - 0.04
-   * - fast
-     - 0.553
-     - 9.18
-     - 9.30
+     - 0.552 / 0.594 / 0.636
+     - 8.74 / 8.40 / 8.52
+     - 8.62 / 8.38 / 8.64
+     - 0.11 / 0.02 / 0.12
      - 0.12
+   * - slow
+     - 0.633 / 0.672 / 0.711
+     - 8.26 / 7.93 / 8.05
+     - 8.15 / 7.90 / 8.16
+     - 0.11 / 0.03 / 0.11
+     - 0.11
+   * - fast
+     - 0.459 / 0.502 / 0.546
+     - 9.27 / 8.95 / 9.08
+     - 9.16 / 8.92 / 9.18
+     - 0.11 / 0.03 / 0.10
+     - 0.11
 
-With the quadratic of the plan, the same check at tt gave 0.71 dB (model 9.80 dB), from a run of
-the bench by hand on the same extraction.
+One more pair at 21 GHz, a frequency that the fit never used, at the best bias, is printed
+(``cl21_error_db``). No row gates it: it shows how well the linear interpolation in frequency
+holds between two fit frequencies. It came to 0.07, 0.10 and 0.04 dB at tt, slow and fast.
 
 Compression
 -----------
 
-Eight transistor transients at 18 GHz, code 1000 (the bias generator running), RF from -30 to
-+3 dBm. The cubic c3 is fitted to the rise of loss at the points compressed by 0.1 to 3 dB, and the
-model is then run from -30 to +3 dBm in 1 dB steps; beyond the fitted range the cubic folds back
-(its loss peaks near +6 dBm) and is not used.
+Five transistor transients at 18 GHz, code 1000 (the bias generator running), RF at -30, -6, -3,
+0 and +3 dBm. The cubic c3 is fitted to the rise of loss at the points compressed by 0.1 to 3 dB,
+and the model is then run from -30 to +3 dBm in 1 dB steps; beyond the fitted range the cubic folds
+back (its loss peaks near +6 dBm) and is not used.
 
 .. list-table::
    :header-rows: 1
@@ -110,25 +228,25 @@ model is then run from -30 to +3 dBm in 1 dB steps; beyond the fitted range the 
      - P1dB, transistors (dBm)
      - P1dB, model (dBm)
    * - tt
-     - 8.43 / 10.65 / 11.92
-     - 3.18
-     - -4.44
-     - -3.44
+     - 8.40 / 10.61 / 11.88
+     - 3.15
+     - -4.51
+     - -3.39
    * - slow
-     - 8.32 / 10.73 / 11.99
-     - 3.48
-     - -5.25
-     - -3.81
+     - 7.94 / 10.34 / 11.65
+     - 3.40
+     - -5.06
+     - -3.72
    * - fast
-     - 8.99 / 10.83 / 12.05
-     - 2.64
-     - -3.20
-     - -2.63
+     - 8.96 / 11.03 / 12.25
+     - 2.95
+     - -4.05
+     - -3.09
 
 The transistors start to compress earlier and more gently than a cubic does: the fitted cubic
-meets the points at 1 to 3 dB of compression, but reaches 1 dB 0.6 to 1.4 dB of input power later
-than the transistors. The stretch row compression (model P1dB at least -3 dBm) is met at fast only;
-the transistors' own P1dB is lower still at tt and slow. Both stand in signoff/pending.
+meets the points at 1 to 3 dB of compression, but reaches 1 dB 0.96 to 1.34 dB of input power later
+than the transistors. The stretch row compression (model P1dB at least -3 dBm) is missed at every
+corner, and the transistors' own P1dB is lower still. Both stand in signoff/pending.
 
 Limits of the model
 -------------------

@@ -31,7 +31,7 @@ The coils are lumped models (Q = 10) outside the drawn core and connect between 
 ![The drawn core](doc/ossel_core_layout.png)
 
 The core (ossel_core) is drawn by one Magic script a block under layout/, built from the kit's
-device generators, and is 467 by 158 um. The gate line runs along the top with Cdcb at its left
+device generators, and is 467 by 148 um. The gate line runs along the top with Cdcb at its left
 and the termination (Rterm, Cbyp, Rfeed) at its right. The four cells stand in a row under the gap
 between them, with their gates strapped from above and their drains from below. The drain line
 runs along the bottom with the HPin capacitors at its left and the HPterm capacitors and Rlt at its
@@ -44,64 +44,72 @@ on HPI and HPT, Cifo's on IFO. `make layout` writes the .mag and GDS files into 
 ## Results
 
 The datasheet, doc/datasheet.rst, is the product's reference: every row with its limit, worst
-figure and where, the plots, the trim procedure and the model. Figures from
-`signoff run signoff/ossel_mixer.toml` (signoff 1.6c, run on 2026-12-22) on the flat extraction of the drawn core (Magic, capacitance only), with only the
-coil models outside. "Worst" is the worst corner, or the worst of eight fixed-seed mismatch
-samples at tt. Code 1000, except the trim rows and the rows at each corner's trimmed code (0111
-at tt, 0110 at slow, 1000 at fast). The figures come from the clean-clone CI run of the last commit but
-one, whose `signoff run signoff/ossel_mixer.toml` ended in SIGNOFF PASS (stretch rows gate nothing;
-the open items below are the project's own).
+figure and where, the plots, the trim procedure and the model. The figures below come from the
+clean-clone CI run (`bash .ci/run`) of commit f8f2acb on 2026-12-23, whose `signoff run
+signoff/ossel_mixer.toml` (signoff 1.6c) ended in SIGNOFF PASS on the flat extraction of the drawn
+core (Magic, capacitance only), with only the coil models outside. Stretch rows gate nothing, and
+the open items below are the project's own. "Worst" is the worst corner, or the worst of eight
+fixed-seed mismatch samples at tt. Code 1000, except the trim rows and the rows at each corner's
+trimmed code (0111 at tt, slow and fast).
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Conversion loss at 18 GHz (function_typical, function) | at most 12 dB | 8.42 dB | 8.98 dB | fast |
-| Conversion loss at 18 GHz with mismatch, 8 samples | at most 12 dB | | 8.47 dB | tt sample 8 |
-| Conversion loss at 6, 12, 18, 24, 30 GHz | at most 12 dB | 7.59 to 8.78 dB | 9.22 dB | 12 GHz, fast |
-| Flatness over those five points | at most 3 dB | 1.19 dB | 1.29 dB | slow |
-| RF return loss, 6 to 30 GHz, LO applied | -7 dB or better | -9.60 dB | -8.70 dB | slow |
-| LO-to-RF isolation, LO 5 to 29 GHz | at least 15 dB | 20.6 dB | 20.1 dB | fast |
-| Bias generator power | at most 120 uW at tt | 17.3 uW | | |
-| Bias start-up (worse of ramp and zero-current state) | at most 10 us | 5.10 us | 6.04 us | slow |
-| Peak voltage on any cell terminal pair, 7 dBm LO (project row) | at most 1.32 V | 1.09 V | 1.19 V | slow |
-| DSB noise figure at 18 GHz, estimate from 16 frozen LO phases (stretch) | at most 11 dB | 8.21 dB | 9.33 dB | fast |
-| LO return loss at 5, 17, 29 GHz (project stretch row) | -7 dB or better | -7.08 dB | -5.84 dB | slow, missed |
-| Trim error after trim, 18 GHz, from the model (slow and fast, 8 samples each) | at most 0.5 dB | | 0.019 dB | slow sample 5 |
-| Error before trim, at code 1000 (stretch, printed) | none | | 0.63 dB | slow sample 8 |
-| Model against transistors at 18 GHz, unfitted bias | at most 1 dB | 0.19 dB | 0.19 dB | tt |
-| Input 1 dB compression (stretch, from the model) | at least -3 dBm | -3.44 dBm | -3.81 dBm | slow, missed |
-| Conversion loss 6 to 30 GHz at the trimmed code (project rows) | at most 12 dB | 7.57 to 8.69 dB | 9.22 dB | 12 GHz, fast |
-| Flatness, S11 and isolation at the trimmed code (project rows) | 3 dB, -7 dB, 15 dB | 1.12, -9.75, 20.4 dB | 1.39, -8.92, 20.1 dB | slow, slow, fast |
+| Conversion loss at 18 GHz (function_typical, function) | at most 12 dB | 8.39 dB | 8.95 dB | fast |
+| Conversion loss at 18 GHz with mismatch, 8 samples | at most 12 dB | | 8.43 dB | tt sample 7 |
+| Conversion loss at 6, 12, 18, 24, 30 GHz | at most 12 dB | 7.56 to 8.74 dB | 9.28 dB | 12 GHz, fast |
+| Flatness over those five points | at most 3 dB | 1.19 dB | 1.40 dB | slow |
+| RF return loss, 6 to 30 GHz, LO applied | -7 dB or better | -9.67 dB | -8.91 dB | slow |
+| LO-to-RF isolation, LO 5 to 29 GHz | at least 15 dB | 20.6 dB | 20.3 dB | fast |
+| Bias generator power | at most 120 uW at tt | 22.1 uW | | |
+| Bias start-up (worse of ramp and zero-current state) | at most 10 us | 3.34 us | 4.05 us | slow |
+| Peak voltage on any cell terminal pair, 7 dBm LO (project row) | at most 1.32 V | 1.08 V | 1.16 V | slow |
+| DSB noise figure at 18 GHz, estimate from 16 frozen LO phases (stretch) | at most 11 dB | 8.23 dB | 9.18 dB | fast |
+| LO return loss at 5, 17, 29 GHz (project stretch row) | -7 dB or better | -7.16 dB | -6.53 dB | slow, missed |
+| Trim error after trim, 18 GHz, from the model (slow and fast, 8 samples each) | at most 0.5 dB | | 0.014 dB | slow sample 7 |
+| Error before trim, at code 1000 (stretch, printed) | none | | 0.18 dB | slow sample 7 |
+| Model against transistors at 18 GHz, worst of three unfitted biases | at most 1 dB | 0.12 dB | 0.12 dB | tt |
+| Input 1 dB compression (stretch, from the model) | at least -3 dBm | -3.39 dBm | -3.72 dBm | slow, missed |
+| Conversion loss 6 to 30 GHz at the trimmed code (project rows) | at most 12 dB | 7.57 to 8.67 dB | 9.20 dB | 12 GHz, fast |
+| Flatness, S11 and isolation at the trimmed code (project rows) | 3 dB, -7 dB, 15 dB | 1.11, -9.82, 20.3 dB | 1.34, -9.03, 20.1 dB | slow, slow, fast |
 
 The planted fault no_startup_injector, which removes the injector from the schematic and the
-layout, fails bias_startup in the same run (no start at slow). The planted fault ladder_top_short,
-which shorts the top segment of the bias ladder in the schematic and the layout, fails trim: the
-code voltages of 1000 to 1111 repeat those of 0000 to 0111, and none of the 16 trim runs gives a
-value.
+layout, fails bias_startup in the same run. The planted fault ladder_top_short, which shorts the
+top segment of the bias ladder in the schematic and the layout, fails trim: the code voltages of
+1000 to 1111 repeat those of 0000 to 0111, and none of the 16 trim runs gives a value.
 
 The model, trim and trimmed benches are command benches (bench/model.py, bench/trim.py,
 bench/trimmed.py). The model bench fits the Verilog-A model (model/ossel_mixer.va) at each corner
-from 34 transistor transients of the whole mixer on the extracted core; its fit and residuals are
-in doc/model_note.rst. The trim bench runs the production trim procedure (ossel/trim.py,
-doc/trim.rst) on that model for each mismatch sample. The trimmed bench runs the conversion and
-match decks at each corner's trimmed code.
+from 34 transistor transients of the whole mixer on the extracted core (25 for the fit, five for
+compression, four for the agreement checks); its fit, checks and the grids that show no leaner fit
+holds are in doc/model_note.rst. The trim bench runs the production trim procedure (ossel/trim.py,
+doc/trim.rst) on a model fitted to five transients of each mismatch sample. The trimmed bench runs
+the conversion and match decks at each corner's trimmed code.
+
+The clean-clone CI run of the next commit, d499d74, printed the same figures and took 93.6
+CPU-minutes and 783 s of wall time on 8 cores; .ci/run prints the CPU-minutes of every
+configuration and bench, and doc/design_note.rst (CPU time) gives them.
 
 The bias bench (`signoff sim signoff/ossel_mixer.toml bias --corner tt,slow,fast --samples 0`, on
-the extracted core) gives these figures of the generator with its real load:
+the extracted core, 2026-12-23) gives these figures of the generator with its real load:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| VB at code 1000 | 0.618 V | 0.729 V | 0.501 V |
-| VB at 0000 and 1111 | 0.442 and 0.766 V | 0.556 and 0.871 V | 0.325 and 0.650 V |
-| Smallest and largest step | 20.9 and 22.4 mV | 19.6 and 22.1 mV | 21.2 and 22.7 mV |
-| Supply sensitivity of VB at code 1000 | 121 mV/V | 145 mV/V | 102 mV/V |
-| Supply power | 17.3 uW | 13.1 uW | 22.5 uW |
+| VB at code 1000 | 0.614 V | 0.695 V | 0.526 V |
+| VB at 0000 and 1111 | 0.445 and 0.758 V | 0.535 and 0.828 V | 0.349 and 0.676 V |
+| Smallest and largest step | 20.2 and 21.8 mV | 18.5 and 20.3 mV | 21.3 and 23.0 mV |
+| Supply sensitivity of VB at code 1000 | 95 mV/V | 111 mV/V | 82 mV/V |
+| Supply power | 22.1 uW | 16.0 uW | 29.6 uW |
+
+The generator has 64 MOS fingers (doc/bias.rst). The flat extraction gives every finger its own
+device, and a generator idle in every RF transient with more fingers than the cells set most of the
+sign-off's CPU time before.
 
 ### Drawn blocks
 
 Each drawn block has its own configuration of kind analog in signoff/, which runs the kit's DRC,
 LVS against its schematic, extraction and one or more rows on that block alone, at tt, slow and
 fast. Every block and the core are DRC clean and match their schematics. Figures from
-`signoff run signoff/BLOCK.toml`, extracted:
+`signoff run signoff/BLOCK.toml` in the same clean-clone CI run, extracted:
 
 | Block | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -115,8 +123,8 @@ fast. Every block and the core are DRC clean and match their schematics. Figures
 | ossel_if_filter | IF loss at 1 GHz with its coils | at most 0.7 dB | 0.87 dB | 0.88 dB | 0.87 dB, open |
 | ossel_if_filter | LO rejection at 5 GHz (stretch) | at least 20 dB | 18.3 dB | 19.4 dB | 17.1 dB, missed |
 | ossel_if_filter | DC resistance to VSS (stretch) | at most 10 ohm | 9.1 ohm | 9.1 ohm | 9.1 ohm |
-| ossel_bias | VB at code 1000 less the best bias | -40 to 40 mV | -2.0 mV | 39.0 mV | -19.3 mV |
-| ossel_core | conversion loss at 18 GHz, whole mixer | at most 12 dB | 8.42 dB | 8.31 dB | 8.98 dB |
+| ossel_bias | VB at code 1000 less the best bias | -40 to 40 mV | -5.6 mV | 5.3 mV | 6.0 mV |
+| ossel_core | conversion loss at 18 GHz, whole mixer | at most 12 dB | 8.39 dB | 7.94 dB | 8.95 dB |
 
 The cell limits are 90 % of each shunt (the end gate's less the 30 fF that Cdcb's bottom plates put
 on G1), which leaves the rest for the core's wiring. The extracted capacitance of every line node
@@ -150,12 +158,15 @@ make test      # the measurement package's tests
 Both install the Python packages they need (numpy, scipy, pytest, klayout, matplotlib) first.
 `make layout` draws every block and the core, `make model` compiles the behavioural model with
 OpenVAF, `make signoff` runs the whole sign-off of the mixer, and `bash .ci/run` is what CI runs:
-the tests, the layout, the model, and `signoff run` on every configuration in signoff/ (51
-minutes on 8 cores, clean clone). After a whole sign-off run, `make lo-drive` (loss against LO power) and
-`make datasheet` redraw the datasheet's plots and tables. The runs
-behind doc/design_note.rst are `make design-runs`, `make code-sweep`, `make crossings`, `make nodes`
-(line-node capacitance of the extracted core) and `make schematic-runs` (figures that read devices
-inside the blocks, so they run on the schematic).
+the tests, the layout, the model, and `signoff run` on every configuration in signoff/, then the
+cores, the wall time and the CPU-minutes of every configuration and bench (783 s and
+93.6 CPU-minutes on 8 cores, clean clone). After a whole sign-off run, `make lo-drive` (loss
+against LO power) and `make datasheet` redraw the datasheet's plots and tables. The runs behind
+doc/design_note.rst are `make design-runs`, `make code-sweep`, `make crossings`, `make nodes`
+(line-node capacitance of the extracted core), `make schematic-runs` (figures that read devices
+inside the blocks, so they run on the schematic), `make tolerances` (the RF decks at both
+tolerance settings) and `make rc-compare` (mix18 and match with wire resistance extracted); the
+grids behind doc/model_note.rst are `make fits`.
 
 | Folder | Contents |
 |---|---|
@@ -186,13 +197,10 @@ The list that CI prints is signoff/pending. Every part of the specification is b
   attempts), and rejects only 17.1 dB of 5 GHz LO at fast against 20 dB. HPin loses 1.38 dB of
   5 GHz LO at fast against the plan's 1 dB. The LO return loss misses -7 dB at slow (5 GHz). None
   of these moves a row of the specification, which all hold.
-- The stretch row compression is missed at tt and slow: the model's P1dB is -3.44 and -3.81 dBm
-  against -3 dBm, and the transistors compress earlier still (doc/model_note.rst).
-- CI takes 51 minutes (3073 s, clean clone) against the specification's 30-minute aim: the extracted core makes
-  each transient of the whole mixer about 60 s, and the model, trim and trimmed benches add about
-  160 of them.
-
-The design is described in doc/datasheet.rst (the product's reference), doc/model_note.rst (the
-model's fit), doc/trim.rst (the trim procedure), doc/design_note.rst (cell sizing, line loss, coil model, LO drive, the
-extracted core), doc/bias.rst (the bias generator), doc/design_review.rst (the review's cases and
-their status) and doc/failures.rst (design failures met so far).
+- The stretch row compression is missed at every corner: the model's P1dB is -3.39, -3.72 and
+  -3.09 dBm at tt, slow and fast against -3 dBm, and the transistors compress earlier still
+  (doc/model_note.rst).
+- CI takes 783 s on 8 cores, within the specification's 30-minute aim, but 93.6
+  CPU-minutes would take about 50 minutes on a 2-core machine.
+- signoff's report gives each check's wall seconds but no CPU time of a bench, so .ci/cpu.py
+  measures it (listed with a reason starting 'tool:').
