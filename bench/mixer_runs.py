@@ -152,12 +152,16 @@ class _Slots:
         self.own = 0
 
     def start(self, command, **kw):
-        with self.lock:
-            while self.own > 0 and simulators_running() >= cores():
-                time.sleep(0.5)
-            process = subprocess.Popen(command, **kw)
-            self.own += 1
-        return process
+        while True:
+            with self.lock:
+                if self.own == 0 or simulators_running() < cores():
+                    self.own += 1
+                    try:
+                        return subprocess.Popen(command, **kw)
+                    except OSError:
+                        self.own -= 1
+                        raise
+            time.sleep(0.5)
 
     def done(self):
         with self.lock:

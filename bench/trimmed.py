@@ -33,8 +33,8 @@ def deck_parts(path):
     if control is None or loop is None:
         raise RunError(f"{path} has no .control block with a 'foreach rf' loop")
     saves = [line for line in text.splitlines() if line.startswith(".save")]
-    rf = re.search(r"^\.include rf_options\.inc\s*$", text, re.MULTILINE) is not None
-    return saves, control.group(1), [int(rf) for rf in loop.group(1).split()], rf
+    loose = re.search(r"^\.include rf_options\.inc\s*$", text, re.MULTILINE) is not None
+    return saves, control.group(1), [int(rf) for rf in loop.group(1).split()], loose
 
 
 def frequency_runs(folder, code):
