@@ -295,7 +295,9 @@ Loss against code (R3)
 
 ``make code-sweep`` runs the mix18 bench at every code at tt, slow and fast (``signoff sim
 signoff/ossel_mixer.toml mix18 --corner tt,slow,fast --samples 0 --at code=0,...,15``), RF 18 GHz
-with the LO on. Conversion loss in dB:
+with the LO on, on the extracted core with the present bias generator (run on 2026-12-23; the make
+target ends in an error because code 1111 at every corner and 1110 at fast miss the 12 dB row,
+which the sweep is meant to show). Conversion loss in dB:
 
 .. list-table::
    :header-rows: 1
@@ -305,74 +307,73 @@ with the LO on. Conversion loss in dB:
      - slow
      - fast
    * - 0000
-     - 11.06
-     - 9.96
-     - 11.90
-   * - 0001
-     - 10.50
-     - 9.40
-     - 11.38
-   * - 0010
-     - 9.98
-     - 8.90
      - 10.88
+     - 10.36
+     - 11.29
+   * - 0001
+     - 10.36
+     - 9.82
+     - 10.79
+   * - 0010
+     - 9.87
+     - 9.32
+     - 10.32
    * - 0011
-     - 9.50
-     - 8.49
-     - 10.40
+     - 9.43
+     - 8.88
+     - 9.90
    * - 0100
-     - 9.09
-     - 8.18
-     - 9.97
-   * - 0101
-     - 8.77
-     - 7.99
-     - 9.59
-   * - 0110
+     - 9.06
      - 8.52
-     - 7.93
-     - 9.28
+     - 9.55
+   * - 0101
+     - 8.76
+     - 8.23
+     - 9.27
+   * - 0110
+     - 8.53
+     - 8.02
+     - 9.06
    * - 0111
-     - 8.38
-     - 8.00
-     - 9.05
+     - 8.40
+     - 7.92
+     - 8.95
    * - 1000
      - 8.39
-     - 8.26
-     - 8.91
+     - 7.94
+     - 8.95
    * - 1001
      - 8.52
-     - 8.72
-     - 8.88
+     - 8.09
+     - 9.09
    * - 1010
-     - 8.84
-     - 9.39
-     - 8.98
+     - 8.80
+     - 8.40
+     - 9.38
    * - 1011
-     - 9.33
-     - 10.23
-     - 9.22
+     - 9.25
+     - 8.88
+     - 9.84
    * - 1100
-     - 10.02
-     - 11.18
-     - 9.63
+     - 9.87
+     - 9.51
+     - 10.47
    * - 1101
-     - 10.87
-     - 12.20
-     - 10.21
+     - 10.65
+     - 10.28
+     - 11.24
    * - 1110
-     - 11.84
-     - 13.25
-     - 10.94
+     - 11.53
+     - 11.15
+     - 12.13
    * - 1111
-     - 12.87
-     - 14.32
-     - 11.81
+     - 12.49
+     - 12.06
+     - 13.09
 
-The lowest loss falls at 0111 or 1000 at tt (8.38 dB), 0110 at slow (7.93 dB) and 1001 at fast
-(8.88 dB), so the best code lies within two codes of the default at every corner and the range
-keeps six codes or more on each side. The default code costs 0.34 dB at slow and under 0.05 dB at
-tt and fast. The minimum is shallow: one code either side of the best costs 0.1 to 0.3 dB.
+The lowest loss falls at 1000 at tt (8.39 dB) and at 0111 at slow (7.92 dB) and fast (8.95 dB), so
+the default code costs 0.02 dB at slow and less elsewhere, and the range keeps seven codes or more
+on each side. The minimum is shallow: one code either side of the best costs 0.01 to 0.13 dB.
 
 Codes away from the default
 ---------------------------
