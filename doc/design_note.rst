@@ -508,9 +508,9 @@ Simulation tolerances
 
 The sign-off configuration sets ``method=gear reltol=1e-4`` for every simulation. An RF transient
 deck that includes bench/rf_options.inc runs at reltol 3e-4 instead, which saves about 15 % of a
-transient's CPU time (77.7 s against 66.4 s for a 10 ns transient of the whole mixer at tt on the
+transient's CPU time (77.7 s against 66.3 s for a 10 ns transient of the whole mixer at tt on the
 first core, run by hand): fewer Newton iterations and no rejected time points, with the step still
-held at 1 ps by the decks' ``tmax``. reltol 1e-3 saved no more (65.1 s). A deck takes the loose
+held at 1 ps by the decks' ``tmax``. reltol 1e-3 saved little more (65.1 s). A deck takes the loose
 setting only where every figure of it that a row holds stays within 0.05 dB of the tight setting at
 slow, at that row's worst frequency. The bias, start-up, stress and noise decks keep the tight
 setting, and so does the conversion deck, whose IF leakage figures move by up to 13 dB.
@@ -570,8 +570,8 @@ In dB:
 
 Away from the worst frequencies the match figures move more, up to 0.18 dB for the isolation at
 LO 29 GHz (23.4 dB, limit 15 dB) and 0.11 dB for the return loss at 18 GHz (-20.7 dB). Those
-frequencies are 3 dB or more inside their limits at every corner, so the rows are read at the
-settings' common worst points. The IF leakage figures of the conversion deck lie 33 to 47 dB below
+figures lie 3 dB or more inside their limits at every corner in the sign-off's match bench, so none
+of them sets a row. The IF leakage figures of the conversion deck lie 33 to 47 dB below
 the IF port and are printed, not held by a row; they move by up to 13 dB between the settings,
 which is why that deck stays tight. Every planted fault reruns its row at these settings in each
 sign-off run. The point transients end at 6 ns from 18 GHz up and at 7 ns below it, and mix18 and

@@ -137,7 +137,9 @@ eight gave (0.13 dB). The bench runs the five.
 
 *Trim.* ``signoff sim design/fits.toml trimgrid --corner slow,fast`` runs the trim bench's five
 18 GHz points on each of the eight mismatch samples at slow and fast, and reads the code that each
-leaner fit picks from the fitted polynomial at the code voltages (not from model runs in ngspice):
+leaner fit picks from the fitted polynomial at the code voltages (not from model runs in ngspice).
+That run's transients stopped at 7 ns, before the 18 GHz point transients were cut to 6 ns, which
+moves a point by at most 0.012 dB:
 
 .. list-table::
    :header-rows: 1
