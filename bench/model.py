@@ -52,7 +52,9 @@ def check_biases(best, step, axis):
         vb = min(max(best + codes * step, float(axis[0])), float(axis[-1]))
         for point in axis:
             if abs(vb - point) < CHECK_CLEARANCE:
-                vb = point + CHECK_CLEARANCE if vb >= point else point - CHECK_CLEARANCE
+                # off the point towards the inside of the axis, where the model is not held
+                inward = vb >= point and point < float(axis[-1]) or point <= float(axis[0])
+                vb = point + CHECK_CLEARANCE if inward else point - CHECK_CLEARANCE
         biases.append(vb)
     return biases
 
