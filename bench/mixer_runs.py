@@ -380,11 +380,18 @@ def model_loss(folder, card, frf, vb, prf=RF_DBM):
 
 # ---- the model of this run, and the model as a source of IF power for the trim procedure ----
 
-def fitted_card(folder, voltages, frf=18e9):
-    """The model card of this run: the quartic of the 18 GHz loss in VB through five points of the axis.
+def trim_card(coefficients, vc, axis):
+    """A model card for the trim procedure: one 18 GHz quartic at every frequency, no compression.
 
-    The trim needs 18 GHz alone, so the card carries this fit at every frequency and is run at 18 GHz only.
+    The trim needs 18 GHz alone, so the card carries that fit at every frequency and is run at 18 GHz only.
     """
+    import ossel.model as om
+
+    return om.model_card("mixm", {f: coefficients for f in om.FIT_FREQUENCIES}, vc, 0.0, axis=(axis[0], axis[-1]))
+
+
+def fitted_card(folder, voltages, frf=18e9):
+    """The trim card of this run: the quartic of the 18 GHz loss in VB through five points of the axis."""
     axis = fit_axis(voltages)
     vc = float(axis[len(axis) // 2])
     for k, vb in enumerate(axis):
@@ -395,8 +402,7 @@ def fitted_card(folder, voltages, frf=18e9):
         show(f"cl_18g_vb{k}_db", value)
     import ossel.model as om
 
-    coefficients = om.fit_quartic(axis, losses, vc)
-    card = om.model_card("mixm", {f: coefficients for f in om.FIT_FREQUENCIES}, vc, 0.0, axis=(axis[0], axis[-1]))
+    card = trim_card(om.fit_quartic(axis, losses, vc), vc, axis)
     (folder / "ossel_mixer.model").write_text(card + "\n")
     return card, axis
 

@@ -13,14 +13,26 @@
    at the same biases; the worst of the three. One more pair at 21 GHz, a frequency the fit never
    used, at the best bias, is printed (cl21_error_db) and gates nothing.
 5. The model's own compression curve at 18 GHz, code 1000's voltage: p1db_in_dbm.
+6. The corner's trimmed code: the trim procedure (ossel.trim) on the 18 GHz quartic (no compression
+   term, as in the trim bench) run in ngspice at the code voltages of this corner, which has no
+   mismatch. bench/conversion.sp and bench/match.sp then run on transistors at that code, one RF
+   frequency a process, and bench/measure.py reads them, so this bench prints the figures of those
+   benches at the trimmed code (cl_6g_db .. iso_lo_rf_db), which project rows hold to the same
+   limits. Both decks drive the mixer alike, so a frequency that both list runs once, with the
+   nodes of both saved and the conversion deck's tolerances, and the match figures at 6, 12, 18, 24
+   and 30 GHz are read from the conversion runs.
 """
+import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import measure
 import mixer_runs as mr
 from mixer_runs import RunError, show
 
 import ossel.model as om
+import ossel.trim as ot
 
 FIT_GHZ = 18
 OTHER_GHZ = (6, 12, 24, 30)
@@ -31,6 +43,7 @@ CHECK_CODES = (-2, 0, 2)
 UNFITTED_GHZ = 21
 # a check bias this close to a fitted point is moved off it, V
 CHECK_CLEARANCE = 0.005
+DECKS = {"conversion": mr.ROOT / "bench" / "conversion.sp", "match": mr.ROOT / "bench" / "match.sp"}
 
 
 def show_sweep(prefix, p1db_name, powers, losses):
@@ -57,6 +70,59 @@ def check_biases(best, step, axis):
                 vb = point + CHECK_CLEARANCE if inward else point - CHECK_CLEARANCE
         biases.append(vb)
     return biases
+
+
+def deck_parts(path):
+    """The .save lines, the control block, the RF frequencies and the tolerances of a conversion or match deck.
+
+    The last is True where the deck includes bench/rf_options.inc.
+    """
+    text = path.read_text()
+    control = re.search(r"^\.control\n(.*?)^\.endc", text, re.MULTILINE | re.DOTALL)
+    loop = re.search(r"^foreach rf ([\d ]+)$", text, re.MULTILINE)
+    if control is None or loop is None:
+        raise RunError(f"{path} has no .control block with a 'foreach rf' loop")
+    saves = [line for line in text.splitlines() if line.startswith(".save")]
+    loose = re.search(r"^\.include rf_options\.inc\s*$", text, re.MULTILINE) is not None
+    return saves, control.group(1), [int(rf) for rf in loop.group(1).split()], loose
+
+
+def frequency_runs(folder, code):
+    """One transient a frequency of either deck, conversion's where both list it; every rawfile under its deck's name."""
+    parts = {name: deck_parts(path) for name, path in DECKS.items()}
+    saves = sorted({line for deck_saves, _, _, _ in parts.values() for line in deck_saves})
+    body = "\n".join([mr.ports(code, 18e9)] + saves)
+    jobs, rawfiles, done = [], [], {}
+    for name, (_, control, frequencies, rf_options) in parts.items():
+        for rf in frequencies:
+            if rf in done:
+                rawfiles.append((done[rf], f"{name}_{rf}"))
+                continue
+            one = re.sub(r"^foreach rf [\d ]+$", f"foreach rf {rf}", control, flags=re.MULTILINE)
+            deck = mr.transistor_deck(f"{name} deck at code {code:04b}, RF {rf} GHz", body, one, rf=rf_options)
+            where = folder / f"{name}_{rf}g"
+            jobs.append((mr.run, (where, deck, [f"{name}_{rf}"])))
+            done[rf] = where / f"{name}_{rf}"
+            rawfiles.append((done[rf], f"{name}_{rf}"))
+    return rawfiles, jobs
+
+
+def measure_decks(folder, rawfiles):
+    """bench/measure.py's conversion and match figures of the rawfiles, gathered in one folder as it reads them."""
+    gathered = folder / "measured"
+    gathered.mkdir(exist_ok=True)
+    for path, name in rawfiles:
+        target = gathered / name
+        if target.exists():
+            target.unlink()
+        os.link(path, target)
+    os.environ["SIGNOFF_DIR"] = str(gathered)
+    try:
+        sys.stdout.flush()
+        measure.conversion()
+        measure.match()
+    finally:
+        os.environ["SIGNOFF_DIR"] = str(folder)
 
 
 def main():
@@ -86,7 +152,11 @@ def main():
         checks = [pool.submit(mr.point_loss, folder / f"check_{k}", FIT_GHZ * 1e9, vb)
                   for k, vb in enumerate(biases)]
         unfitted = pool.submit(mr.point_loss, folder / "check_unfitted", UNFITTED_GHZ * 1e9, best)
-        mr.wait_all([*fit, *sweep, *checks, unfitted, *(job for jobs in others.values() for job in jobs)])
+
+        trimmed = ot.trim(mr.ModelSource(folder, mr.trim_card(base, vc, axis), voltages))
+        rawfiles, jobs = frequency_runs(folder, trimmed.code)
+        decks = [pool.submit(function, *args) for function, args in jobs]
+        mr.wait_all([*fit, *sweep, *checks, unfitted, *decks, *(job for jobs in others.values() for job in jobs)])
 
     coefficients = {FIT_GHZ * 1e9: base}
     for k, value in enumerate(cl18):
@@ -135,11 +205,16 @@ def main():
     model_sweep = mr.run_all(jobs)
     show_sweep("model_sweep", "p1db_in_dbm", MODEL_SWEEP_DBM, model_sweep)
 
+    for code, loss in sorted(trimmed.losses.items()):
+        show(f"code{code}_cl_db", loss)
+    show("code", trimmed.code)
+    measure_decks(folder, rawfiles)
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (RunError, ValueError, OSError, KeyError) as error:
+    except (RunError, measure.MeasureError, ValueError, OSError, KeyError) as error:
         sys.exit(f"model: {error}")
     finally:
         mr.show_cpu()

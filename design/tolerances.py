@@ -2,7 +2,7 @@
 
 Each RF transient deck of the sign-off runs both ways at this corner, every frequency it lists, on
 the same netlist: conversion (mix18 is its 18 GHz run with fewer nodes saved), match, pump, and the
-point transients of the model, trim and trimmed benches at the ends and the middle of the code range
+point transients of the model and trim benches at the ends and the middle of the code range
 and at the top of the power sweep. bench/measure.py and the trim procedure's measurement read
 both. Printed: every figure both ways, and the largest difference of a dB figure. A deck keeps the
 loose setting only where its figures hold, so the conversion deck, whose IF leakage figures move,

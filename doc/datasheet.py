@@ -11,7 +11,7 @@ leaves: spec/lo_drive/CORNER/post.log with cl_lo{P}dbm_db.
 It writes into doc/:
 
     datasheet_cl_frequency.png  conversion loss against RF frequency, code 1000 (conversion bench)
-    datasheet_cl_code.png       the model's loss at 18 GHz against trim code (trimmed bench)
+    datasheet_cl_code.png       the model's loss at 18 GHz against trim code (model bench)
     datasheet_match.png         RF reflection and LO-to-RF isolation, code 1000 (match bench)
     datasheet_cl_lo_power.png   conversion loss at 18 GHz against LO power (lo_drive bench)
     datasheet_compression.png   the model's compression at 18 GHz, transistor sweep (model bench)
@@ -48,7 +48,7 @@ PENDING = ROOT / "signoff" / "pending"
 RUN_FOLDER = ROOT / "build" / "signoff" / "ossel_mixer"
 LO_DRIVE_FOLDER = ROOT / "build" / "signoff" / "ossel_mixer_lo_drive.sim.lo_drive"
 
-# the points that the benches print (bench/conversion.sp, bench/match.sp, bench/trimmed.py)
+# the points that the benches print (bench/conversion.sp, bench/match.sp, and bench/model.py at the trimmed code)
 CONVERSION_GHZ = (6, 12, 18, 24, 30)
 MATCH_RF_GHZ = tuple(range(6, 31, 3))  # LO at RF - 1 GHz
 IF_GHZ = 1
@@ -491,10 +491,10 @@ def _code(log):
 
 
 def load_trimmed(run_folder, corners):
-    """{corner: Trimmed} from the trimmed bench."""
+    """{corner: Trimmed} from the model bench, which trims each corner and reruns the decks at that code."""
     out = {}
     for corner in corners:
-        log = _log(run_folder, "trimmed", corner, "command")
+        log = _log(run_folder, "model", corner, "command")
         vb = log.series(lambda k: f"code{k}_vb_v", len(CODES))
         if np.any(np.diff(vb) <= 0):
             raise DatasheetError(f"{log.source}: code voltages do not rise strictly: {list(vb)}")
@@ -731,7 +731,7 @@ def trim_rst(trimmed, samples, run_folder):
             second.append([s.where, f"{s.code:04b}", f"{s.code_vb:.3f}", f"{s.best_vb:.3f}",
                            number_text(s.error_db), number_text(s.pretrim_error_db), ""])
     out = [GENERATED.format(source=Path(run_folder).name), ""]
-    out += _list_table("Trimmed code of each corner, no mismatch (trimmed bench of |run|)",
+    out += _list_table("Trimmed code of each corner, no mismatch (model bench of |run|)",
                        ["Corner", "Code", "VB at the code (V)", "Model loss at 18 GHz, trimmed (dB)",
                         "At code 1000 (dB)"], first, [12, 10, 16, 22, 18])
     out.append("")

@@ -137,7 +137,7 @@ The code on TRIM3..TRIM0 sets the gate bias, about 21 mV a step. Production trim
 codes with an 18 GHz RF tone and picks the code of least conversion loss; the procedure, its
 set-up and what it refuses are in ``doc/trim.rst``. In the sign-off, the trim bench runs that
 procedure on the behavioural model at each code's voltage, taken from DC runs of the core on
-transistors for each mismatch sample at slow and fast, and the trimmed bench picks each corner's
+transistors for each mismatch sample at slow and fast, and the model bench picks each corner's
 code without mismatch and reruns the transistor conversion and match decks at that code (the
 ``trimmed_*`` rows above).
 
@@ -145,7 +145,7 @@ code without mismatch and reruns the transistor conversion and match decks at th
    :alt: model conversion loss at 18 GHz against trim code at tt, slow and fast
 
    The model's conversion loss at 18 GHz at each code's voltage, no mismatch, each corner's trimmed
-   code circled; trimmed bench of |run|.
+   code circled; model bench of |run|.
 
 .. include:: datasheet_trim.rst
 

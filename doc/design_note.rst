@@ -547,7 +547,7 @@ In dB:
      - lo_match_db (5 GHz)
      - -6.536
      - -6.534
-   * - point transients (model, trim, trimmed)
+   * - point transients (model and trim benches)
      - 3e-4
      - loss at code 0000, 1000, 1111 (18 GHz)
      - 10.371, 7.953, 12.055
@@ -628,8 +628,10 @@ transient of the whole mixer at tt fell from 85.9 s to 33.4 s of CPU time
 (``signoff sim signoff/ossel_core.toml mix18 --corner tt``, extracted core, before and after).
 
 Beyond that, the tolerances above, mix18 and conversion at 7 ns instead of 10 ns and the point
-transients at 6 ns from 18 GHz up, and the trimmed bench running each frequency once (the match
-figures at the conversion frequencies come from the conversion runs) cut the time of a run. The
+transients at 6 ns from 18 GHz up cut the time of a run. The runs at each corner's trimmed code
+now belong to the model bench, which trims on its own 18 GHz fit rather than fitting it a second
+time in a bench of their own, and run each frequency once (the match figures at the conversion
+frequencies come from the conversion runs). The
 fits keep their whole grids (doc/model_note.rst, lean fits). A command bench starts an ngspice
 process whenever fewer are running on the machine than it has cores, rather than a fixed three,
 and sets ``minutes`` for a two-core machine.

@@ -133,7 +133,7 @@ full tables.
        code 1000.
      - serious
      - Run the conversion and match benches at the code trim picks as well, and report the worse.
-     - trimmed bench at tt, slow and fast (code 0111 at each), rows trimmed_*: worst loss
+     - model bench at tt, slow and fast (code 0111 at each), rows trimmed_*: worst loss
        9.20 dB, flatness 1.34 dB, S11 -9.03 dB, isolation 20.1 dB (clean-clone CI run of commit
        f8f2acb). Met.
    * - D1
@@ -185,7 +185,7 @@ full tables.
      - minor
      - Each corner's trimmed code from its code voltages without mismatch, and a command bench that
        runs the conversion and match decks at that code.
-     - trimmed bench, as S2. Met.
+     - the model bench, which trims each corner on its own 18 GHz fit, as S2. Met.
    * - H4
      - The trim error compares the model as run with the minimum of its own fit, two different
        quantities.
@@ -233,11 +233,12 @@ full tables.
        land on 2.
      - serious
      - The bias generator with 64 fingers (was 352), 237 devices in the core; tolerances deck by
-       deck (L4); conversion and mix18 at 7 ns and the point transients at 6 ns from 18 GHz up,
-       each held by the settle check; the trimmed bench runs each frequency once; command benches
-       start a run while the machine has a core to spare and set ``minutes``; .ci/run prints the
-       cores, the wall time and the CPU-minutes of every configuration and bench. The grids that
-       would let the fits use fewer transients showed that none holds (L11, L15).
+       deck (L4); conversion and mix18 at 7 ns and the point transients at 6 ns from 18 GHz up, each
+       held by the settle check; the runs at the trimmed code join the model bench, on its own fit,
+       and run each frequency once; command benches start a run while the machine has a core to
+       spare and set ``minutes``; .ci/run prints the cores, the wall time and the CPU-minutes of
+       every configuration and bench. The grids that would let the fits use fewer transients showed
+       that none holds (L11, L15).
      - One 10 ns transient of the whole mixer: 85.9 s before, 33.4 s of CPU with the new
        generator. Clean-clone CI run of commit d499d74: 93.6 CPU-minutes, 783 s of wall time on
        8 cores. Met: within 100 CPU-minutes.

@@ -247,7 +247,6 @@ def copy_case(tmp_path):
 
 
 @pytest.mark.parametrize("damage, message", [
-    ("run/spec/trimmed/slow/command.log", "trimmed/slow/command.log is missing"),
     ("run/spec/model/tt/command.log", "model/tt/command.log is missing"),
     ("run/spec/trim/fast_sample_1/command.log", "trim/fast_sample_1/command.log is missing"),
     ("run/spec/conversion/fast/post.log", "conversion/fast/post.log is missing"),
@@ -265,8 +264,8 @@ def test_a_missing_log_writes_nothing(tmp_path, damage, message):
 
 
 @pytest.mark.parametrize("log, old, new, message", [
-    ("trimmed/fast/command.log", "code7_cl_db", "code7_cl", "figure code7_cl_db is missing"),
-    ("trimmed/tt/command.log", "code = 8", "code = 8.5", "code = 8.5 is not a trim code"),
+    ("model/fast/command.log", "code7_cl_db", "code7_cl", "figure code7_cl_db is missing"),
+    ("model/tt/command.log", "code = 8\n", "code = 8.5\n", "code = 8.5 is not a trim code"),
     ("model/slow/command.log", "model_sweep4_cl_db = ", "model_sweep4_cl_db = x", "not a number"),
     ("model/tt/command.log", "p1db_in_dbm", "p1db_other", "no p1db_in_dbm, though the model's loss rises"),
     ("match/tt/post.log", "iso_lo17g_db = ", "iso_lo17g_db = failed #", "iso_lo17g_db is not a number"),

@@ -14,9 +14,9 @@ tests know the answers. The folders mimic what `signoff run` and `make lo-drive`
     run/spec/conversion/CORNER/post.log      cl_{6,12,18,24,30}g_db = 8 + offset + 0.1 k
     run/spec/match/CORNER/post.log           s11_{6..30}g_db, iso_lo{5..29}g_db
     run/spec/model/CORNER/command.log        transistor sweep rising 2 dB (fast: 0.8 dB, so it has
-                                             no transistor P1dB), model sweep -30 to 10 dBm
-    run/spec/trimmed/CORNER/command.log      CL(code) = 8 + 0.02 (code - best)^2, best tt 8,
-                                             slow 6, fast 10
+                                             no transistor P1dB), model sweep -30 to 10 dBm; the
+                                             trimmed code: CL(code) = 8 + 0.02 (code - best)^2,
+                                             best tt 8, slow 6, fast 10
     run/spec/trim/{slow,fast}_sample_{1,2}/command.log
                                              slow sample 2 has its best bias at the axis edge (no
                                              error figure), fast sample 2 has falling code voltages
@@ -206,16 +206,15 @@ def main():
         figures += [x for k, (p, c) in enumerate(zip(model_pin, model_cl))
                     for x in ((f"model_sweep{k}_pin_dbm", p), (f"model_sweep{k}_cl_db", c))]
         figures.append(("p1db_in_dbm", p1db(model_pin, model_cl)))
-        write_log(spec / "model" / corner / "command.log", figures)
         values += [("model_agreement", corner, 0.1, "dB"), ("compression", corner, p1db(model_pin, model_cl), "dBm")]
 
         best = {"tt": 8, "slow": 6, "fast": 10}[corner]
         vb = [0.44 + 0.1 * offset + 0.021 * k for k in range(16)]
-        figures = [(f"code{k}_vb_v", v) for k, v in enumerate(vb)]
+        figures = [(f"code{k}_vb_v", v) for k, v in enumerate(vb)] + figures
         figures += [(f"code{k}_cl_db", 8 + offset + 0.02 * (k - best) ** 2) for k in range(16)]
         figures += [("code", best)] + [(f"cl_{f}g_db", 8 + offset) for f in (6, 12, 18, 24, 30)]
         figures += [("flatness_db", 0.3), ("cl_worst_db", 8 + offset)]
-        write_log(spec / "trimmed" / corner / "command.log", figures)
+        write_log(spec / "model" / corner / "command.log", figures)
         values.append(("band", corner, {"tt": -2.0, "slow": 39.0, "fast": -19.3}[corner], "mV"))
 
     for corner in ("slow", "fast"):

@@ -77,13 +77,14 @@ layout, fails bias_startup in the same run. The planted fault ladder_top_short, 
 top segment of the bias ladder in the schematic and the layout, fails trim: the code voltages of
 1000 to 1111 repeat those of 0000 to 0111, and none of the 16 trim runs gives a value.
 
-The model, trim and trimmed benches are command benches (bench/model.py, bench/trim.py,
-bench/trimmed.py). The model bench fits the Verilog-A model (model/ossel_mixer.va) at each corner
-from 34 transistor transients of the whole mixer on the extracted core (25 for the fit, five for
-compression, four for the agreement checks); its fit, checks and the grids that show no leaner fit
-holds are in doc/model_note.rst. The trim bench runs the production trim procedure (ossel/trim.py,
-doc/trim.rst) on a model fitted to five transients of each mismatch sample. The trimmed bench runs
-the conversion and match decks at each corner's trimmed code.
+The model and trim benches are command benches (bench/model.py, bench/trim.py). The model bench
+fits the Verilog-A model (model/ossel_mixer.va) at each corner from 34 transistor transients of
+the whole mixer on the extracted core (25 for the fit, five for compression, four for the
+agreement checks); its fit, checks and the grids that show no leaner fit holds are in
+doc/model_note.rst. With its 18 GHz fit it also trims the corner and runs the conversion and match
+decks at that code (the rows at the trimmed code). The trim bench runs the production trim
+procedure (ossel/trim.py, doc/trim.rst) on a model fitted to five transients of each mismatch
+sample.
 
 The clean-clone CI run of the next commit, d499d74, printed the same figures and took 93.6
 CPU-minutes and 783 s of wall time on 8 cores; .ci/run prints the CPU-minutes of every
@@ -172,7 +173,7 @@ grids behind doc/model_note.rst are `make fits`.
 |---|---|
 | circuit/ | one SPICE subcircuit a block; ossel_core and ossel_mixer are the levels above the leaves |
 | layout/ | one Magic script a block and the core, their shared drawing helpers (common.tcl), the EXTBlock step for rppd, the layout picture |
-| bench/ | ngspice testbenches, measure.py, which reads their rawfiles, and the command benches model.py, trim.py and trimmed.py with their runner (mixer_runs.py) |
+| bench/ | ngspice testbenches, measure.py, which reads their rawfiles, and the command benches model.py and trim.py with their runner (mixer_runs.py) |
 | ossel/ | rawfile reader, tone measurement over whole periods, worst and best picks, the production trim procedure (trim.py), the model's fits and card (model.py) |
 | model/ | the Verilog-A behavioural model for OpenVAF and its description |
 | signoff/ | the sign-off configurations (the mixer, each drawn block, the core), the locked limits and the list of open items |
