@@ -200,7 +200,7 @@ LO drive (R2, R9)
 -----------------
 
 ``signoff sim signoff/ossel_mixer.toml pump --corner tt`` with the LO alone at 4 dBm gives the drain
-swings below (peak volts; the pump bench of the clean-clone CI run of commit f8f2acb, extracted
+swings below (peak volts; the pump bench of the clean-clone CI run of commit 1768e8f, extracted
 core).
 
 .. list-table::
@@ -615,7 +615,7 @@ included. Run on 2026-12-23 on the present core, the four commands side by side:
 With wire resistance the 18 GHz loss rises by 3.6 dB and the isolation falls by 5.3 dB, as on the
 first core: the drain bars and the shared source bus are unchanged by the new bias generator. A
 transient costs 2.4 to 2.7 times its capacitance-only time, so a sign-off with "rc" on this core
-would take about 220 to 245 CPU-minutes against the 93.6 of the capacitance-only CI run.
+would take about 2.5 times the CPU time of the capacitance-only CI run, 220 to 265 CPU-minutes.
 
 CPU time
 --------
@@ -639,59 +639,85 @@ and sets ``minutes`` for a two-core machine.
 .ci/run prints the cores, the wall time, the CPU time of each configuration (its whole process
 tree) and each bench's share: a command bench prints its own CPU time with its children's, and a
 deck bench's runs are single ngspice threads, timed from their deck to their log. The clean-clone
-CI run of commit d499d74 on 8 cores:
+CI run of commit 1768e8f on 8 cores, beside the run of commit d499d74, before the runs at the
+trimmed code moved into the model bench:
 
 .. list-table::
    :header-rows: 1
 
    * - Configuration or bench
      - Runs
-     - CPU-minutes
+     - 1768e8f
+     - d499d74
    * - whole CI run (tests, layout, model, every configuration)
      -
+     - 106.4
      - 93.6
    * - ossel_mixer, in all
      -
+     - 102.6
      - 90.5
-   * - model
+   * - model (with the runs at the trimmed code in 1768e8f)
      - 3
+     - 44.0
      - 30.0
+   * - trimmed (d499d74 only)
+     - 3
+     -
+     - 13.0
    * - trim
      - 16
+     - 30.4
      - 24.2
-   * - trimmed
-     - 3
-     - 13.0
    * - conversion
      - 3
+     - 8.0
      - 6.2
    * - match
      - 3
+     - 6.4
      - 5.0
    * - mix18
      - 11
+     - 4.5
      - 3.6
    * - stress
      - 3
+     - 3.8
      - 3.1
-   * - noise, pump
-     - 3 each
-     - 1.7 each
+   * - noise
+     - 3
+     - 2.4
+     - 1.7
+   * - pump
+     - 3
+     - 1.9
+     - 1.7
    * - startup, and the fault no_startup_injector's startup runs
      - 3 each
-     - 0.9 each
+     - 1.2, 1.0
+     - 0.9, 0.9
    * - the fault ladder_top_short's trim runs
      - 16
      - 0.3
+     - 0.3
    * - ossel_core, in all (DRC, LVS, extraction, mix18 at three corners, its fault)
      -
+     - 1.7
      - 1.3
    * - each other drawn block, in all
      -
+     - 0.3
      - 0.2 to 0.3
 
-The whole run took 783 s of wall time on 8 cores. A model bench run takes about 10 CPU-minutes
-(34 transients), a trim run about 1.5 (five transients and some 130 runs of the model), a trimmed
-run about 4.3 (five fit transients, five conversion and four match frequencies). On a 2-core
-machine the same run would take about 50 minutes. The first drawn core's clean-clone CI took 358
-CPU-minutes and 2881 s.
+The runs of 1768e8f took 904 s of wall time, those of d499d74 783 s. The benches that did the same
+work in both (trim, conversion, match) took 26 to 29 % more CPU time in the later run: the host was
+slower, and a fixed reference (the 10 ns transient of the first core at reltol 3e-4, run by hand)
+took 79.7 s against 66.3 s earlier the same day. The five clean-clone runs of the day took 91.9
+(the sum of its configurations: that run's whole-run figure was lost to a fault of .ci/run), 93.6,
+89.4, 99.3 and 106.4 CPU-minutes. The aim of 100 CPU-minutes is therefore met
+or missed by the host of the day: the work fits it at the day's faster host (about 89 CPU-minutes
+for 1768e8f scaled by the reference), with no margin for a 20 % slower one. A model bench run takes
+about 15 CPU-minutes (43 transients), a trim run about 1.5 to 1.9 (five transients and some 130
+runs of the model). On a 2-core machine the run would take about 55 minutes. The first drawn
+core's clean-clone CI took 358 CPU-minutes and 2881 s.

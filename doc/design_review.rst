@@ -66,7 +66,7 @@ full tables.
      - Worse of a 200 us ramp and the zero-current state, reference from a separate operating
        point, transient fallback off.
      - startup bench at every corner (row bias_startup), 4.05 us at worst on the extracted core
-       (clean-clone CI run of commit f8f2acb). The planted fault no_startup_injector removes the
+       (clean-clone CI run of commit 1768e8f). The planted fault no_startup_injector removes the
        injector from the schematic and the layout and fails bias_startup: about 30 us at tt and no
        start at slow.
    * - R7
@@ -74,7 +74,7 @@ full tables.
      - serious
      - Fit 100 mV beyond both ends, no value near the fitted edge, 16 strictly rising codes.
      - trim bench (row trim, slow and fast, eight samples each): worst error after trim 0.014 dB
-       (slow sample 7, clean-clone CI run of commit f8f2acb). The planted fault ladder_top_short
+       (slow sample 7, clean-clone CI run of commit 1768e8f). The planted fault ladder_top_short
        shorts the top segment in the schematic and the layout; codes 1000 to 1111 then repeat 0000
        to 0111, and all 16 trim runs give no value. Met.
    * - R8
@@ -135,7 +135,7 @@ full tables.
      - Run the conversion and match benches at the code trim picks as well, and report the worse.
      - model bench at tt, slow and fast (code 0111 at each), rows trimmed_*: worst loss
        9.20 dB, flatness 1.34 dB, S11 -9.03 dB, isolation 20.1 dB (clean-clone CI run of commit
-       f8f2acb). Met.
+       1768e8f). Met.
    * - D1
      - A start-up keeper holds the beta multiplier off against its own injector. It was added so
        that removing the injector fails the start-up row, which makes the design weaker so that a
@@ -178,7 +178,7 @@ full tables.
      - model bench: five transients from -30 to +3 dBm at each corner (the grid of ten in
        doc/model_note.rst shows five hold the cubic within 4 %); transistor P1dB -4.51, -5.06 and
        -4.05 dBm beside the model's -3.39, -3.72 and -3.09 dBm (tt, slow, fast), clean-clone CI run
-       of commit f8f2acb. The cubic reaches 1 dB later than the transistors. Built; the stretch row
+       of commit 1768e8f. The cubic reaches 1 dB later than the transistors. Built; the stretch row
        compression is missed at every corner.
    * - H3
      - No trimmed code at tt, and plain decks cannot take a code chosen at run time.
@@ -204,7 +204,7 @@ full tables.
        This change of the plan was not put through an independent review; it is recorded here
        with its run.
      - model bench (row model_agreement), now at three unfitted biases (L14): 0.12, 0.11 and
-       0.11 dB at tt, slow and fast in the clean-clone CI run of commit f8f2acb. The quadratic's
+       0.11 dB at tt, slow and fast in the clean-clone CI run of commit 1768e8f. The quadratic's
        largest residual at 18 GHz stays printed (``fit_residual_18g_db``, 0.68 to 0.75 dB). Met.
    * - L4
      - signoff's ``[spice] options`` reach every simulation, so a tolerance loosened there would
@@ -217,7 +217,7 @@ full tables.
      - ``make tolerances`` at slow (design note, simulation tolerances): the worst row figure moves
        by at most 0.015 dB (the point transient at code 0000). Both planted faults of the models
        configuration, and the layout fault of the core, caught in the clean-clone CI run of commit
-       d499d74. Met.
+       1768e8f. Met.
    * - L5
      - Removing VB's supply slope would move VB(1000) less the best bias from +39 and -19 mV to
        about +54 and -34 mV, outside the 40 mV window.
@@ -240,8 +240,10 @@ full tables.
        every configuration and bench. The grids that would let the fits use fewer transients showed
        that none holds (L11, L15).
      - One 10 ns transient of the whole mixer: 85.9 s before, 33.4 s of CPU with the new
-       generator. Clean-clone CI run of commit d499d74: 93.6 CPU-minutes, 783 s of wall time on
-       8 cores. Met: within 100 CPU-minutes.
+       generator. Clean-clone CI run of commit 1768e8f: 106.4 CPU-minutes, 904 s of wall time on
+       8 cores, on a host that ran a fixed reference transient 20 % slower than earlier that day;
+       four earlier clean-clone runs took 89.4 to 99.3. Open: the aim of 100 CPU-minutes has no
+       margin for the host's own spread.
    * - L11
      - The quartic that replaced the plan's quadratic (M1) had no review; its check sat at one bias.
      - minor
@@ -251,7 +253,7 @@ full tables.
        points misses the others by up to 1.54 dB, corrected through three points by 0.75 dB, and a
        frequency's own cubic by 1.70 dB (``make fits``, doc/model_note.rst).
      - model bench, row model_agreement: 0.12, 0.11 and 0.11 dB at tt, slow and fast, each the
-       worst of three biases, in the clean-clone CI run of commit f8f2acb. Met.
+       worst of three biases, in the clean-clone CI run of commit 1768e8f. Met.
    * - L14
      - A model card committed once would ease the specification's check and can hide a stale fit;
        a check next to the best bias sits on the flat bottom.
@@ -269,13 +271,13 @@ full tables.
        4 to 16 of the 16 samples, and the cubic that holds it best misses the bottom point by
        0.47 to 0.90 dB (``make fits``, trimgrid).
      - trim bench at slow and fast, eight samples each: trim error at most 0.014 dB (slow sample
-       7), error before trim at most 0.18 dB, in the clean-clone CI run of commit f8f2acb. Met.
+       7), error before trim at most 0.18 dB, in the clean-clone CI run of commit 1768e8f. Met.
    * - L16
      - CPU aims set before wire resistance and with an escape through a pending row could let a
        CI land on 8 cores that a 2-core session cannot land.
      - serious
      - Firm aims: at most 100 CPU-minutes with capacitance-only extraction, 200 with wire
        resistance and leads, measured on every core that changes. No pending row covers them.
-     - .ci/run's printed CPU-minutes on the clean-clone run of commit d499d74: 93.6. Met with
-       capacitance-only extraction. With wire resistance the same run would take about 220 to 245
+     - .ci/run's printed CPU-minutes on the clean-clone run of commit 1768e8f: 106.4 (89.4 to 99.3
+       in four earlier runs). Open, as L6. With wire resistance the same run would take about 220 to 245
        CPU-minutes (design note), above the 200 of its aim.

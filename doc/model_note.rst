@@ -4,7 +4,7 @@ Model note
 The behavioural model (model/ossel_mixer.va, described in model/README.rst) is fitted in every
 sign-off run by the model bench (bench/model.py), at each corner, from transistor transients of the
 whole mixer on the flat extraction of the core. No model card is committed. The figures in the
-tables below come from the clean-clone CI run of commit f8f2acb (``bash .ci/run``,
+tables below come from the clean-clone CI run of commit 1768e8f (``bash .ci/run``,
 2026-12-23), read from
 ``build/signoff/ossel_mixer/spec/model/CORNER/command.log``. The grids of the section on lean fits
 come from ``make fits``.

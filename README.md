@@ -45,7 +45,7 @@ on HPI and HPT, Cifo's on IFO. `make layout` writes the .mag and GDS files into 
 
 The datasheet, doc/datasheet.rst, is the product's reference: every row with its limit, worst
 figure and where, the plots, the trim procedure and the model. The figures below come from the
-clean-clone CI run (`bash .ci/run`) of commit f8f2acb on 2026-12-23, whose `signoff run
+clean-clone CI run (`bash .ci/run`) of commit 1768e8f on 2026-12-23, whose `signoff run
 signoff/ossel_mixer.toml` (signoff 1.6c) ended in SIGNOFF PASS on the flat extraction of the drawn
 core (Magic, capacitance only), with only the coil models outside. Stretch rows gate nothing, and
 the open items below are the project's own. "Worst" is the worst corner, or the worst of eight
@@ -86,9 +86,11 @@ decks at that code (the rows at the trimmed code). The trim bench runs the produ
 procedure (ossel/trim.py, doc/trim.rst) on a model fitted to five transients of each mismatch
 sample.
 
-The clean-clone CI run of the next commit, d499d74, printed the same figures and took 93.6
-CPU-minutes and 783 s of wall time on 8 cores; .ci/run prints the CPU-minutes of every
-configuration and bench, and doc/design_note.rst (CPU time) gives them.
+The same CI run took 106.4 CPU-minutes and 904 s of wall time on 8 cores, on a host that ran a
+fixed reference transient 20 % slower than earlier the same day; four earlier clean-clone runs of
+the same benches (before the last merge of two benches, which saves work) took 89.4 to 99.3
+CPU-minutes. .ci/run prints the CPU-minutes of every configuration and bench, and
+doc/design_note.rst (CPU time) gives them.
 
 The bias bench (`signoff sim signoff/ossel_mixer.toml bias --corner tt,slow,fast --samples 0`, on
 the extracted core, 2026-12-23) gives these figures of the generator with its real load:
@@ -160,8 +162,8 @@ Both install the Python packages they need (numpy, scipy, pytest, klayout, matpl
 `make layout` draws every block and the core, `make model` compiles the behavioural model with
 OpenVAF, `make signoff` runs the whole sign-off of the mixer, and `bash .ci/run` is what CI runs:
 the tests, the layout, the model, and `signoff run` on every configuration in signoff/, then the
-cores, the wall time and the CPU-minutes of every configuration and bench (783 s and
-93.6 CPU-minutes on 8 cores, clean clone). After a whole sign-off run, `make lo-drive` (loss
+cores, the wall time and the CPU-minutes of every configuration and bench (904 s and
+106.4 CPU-minutes on 8 cores, clean clone). After a whole sign-off run, `make lo-drive` (loss
 against LO power) and `make datasheet` redraw the datasheet's plots and tables. The runs behind
 doc/design_note.rst are `make design-runs`, `make code-sweep`, `make crossings`, `make nodes`
 (line-node capacitance of the extracted core), `make schematic-runs` (figures that read devices
@@ -201,7 +203,9 @@ The list that CI prints is signoff/pending. Every part of the specification is b
 - The stretch row compression is missed at every corner: the model's P1dB is -3.39, -3.72 and
   -3.09 dBm at tt, slow and fast against -3 dBm, and the transistors compress earlier still
   (doc/model_note.rst).
-- CI takes 783 s on 8 cores, within the specification's 30-minute aim, but 93.6
-  CPU-minutes would take about 50 minutes on a 2-core machine.
+- CI takes 904 s on 8 cores, within the specification's 30-minute aim, but its 106.4
+  CPU-minutes would take about 55 minutes on a 2-core machine. The plan's aim of 100 CPU-minutes
+  was met by four clean-clone runs (89.4 to 99.3) and missed by the last (106.4), whose host was
+  20 % slower on a fixed reference transient.
 - signoff's report gives each check's wall seconds but no CPU time of a bench, so .ci/cpu.py
   measures it (listed with a reason starting 'tool:').
