@@ -154,30 +154,79 @@ foreach n {1 2 3 4} {
     }
     rect m7 [expr {min($x1, $w1)}] [expr {$y2 - 2.0}] [expr {max($x2, $w2)}] $y2
     rect m7 $w1 0 $w2 $y2
+    dict set drain_wire $n [list $w1 $w2]
     edge_pin D$n m7 $w1 0 $w2 2.0
 }
 
-# vss: a Metal2 bus under the cells, tied to each cell's left strap, the lines and the right blocks
-set bus_y1 [expr {$drain_height + 0.4}]
-set bus_y2 [expr {$bus_y1 + 1.2}]
-set bus_x2 [expr {$right_x - 3.0}]
-rect m2 $cell1_x $bus_y1 $bus_x2 $bus_y2
-foreach n {1 2 3 4} {
-    lassign [at xcell$n VSS 0] x1 y1 x2 y2
-    rect m2 $x1 $bus_y1 [expr {$x1 + 1.0}] [expr {$y1 + 1.0}]
+# vss: plates of Metal1 to Metal4 under and between the cells, along the left to the ports and
+# right to the terminations and the IF filter; none under the D1 and D4 wires or the cells' drain bars
+proc plate {x1 y1 x2 y2} {
+    foreach layer {m1 m2 m3 m4} {rect $layer $x1 $y1 $x2 $y2}
+    foreach via {via1 via2 via3} {
+        rect $via [expr {min($x1, $x2) + 0.3}] [expr {min($y1, $y2) + 0.3}] \
+            [expr {max($x1, $x2) - 0.3}] [expr {max($y1, $y2) - 0.3}]
+    }
 }
+set d1_edge [expr {[lindex [at xdrain D1] 2] + 0.8}]
+set d4_edge [expr {[lindex [at xdrain D4] 0] - 0.8}]
+set d1_wire [lindex [dict get $drain_wire 1] 1]
+set d4_wire [lindex [dict get $drain_wire 4] 0]
+set under_x1 [expr {max($d1_edge, $d1_wire) + 2.0}]
+set under_x2 [expr {min($d4_edge, $d4_wire) - 2.0}]
+set cells_top [expr {$cell_y + $end_height}]
+set plate_top [expr {$channel - 0.5}]
+
+# under the cells, in the drain line's gap
+plate $under_x1 0 $under_x2 $drain_height
+
+# between the cells, down to the plate under them, 2 um clear of the D1 and D4 wires below the cells
+set jog_top [expr {[lindex [at xcell1 D] 3] + 1.0}]
+foreach {a b} {1 2 2 3 3 4} {
+    lassign [dict get $origin xcell$a] leaf ax ay
+    set left [expr {$ax + [lindex [dict get $sizes $leaf] 0]}]
+    lassign [dict get $origin xcell$b] - right -
+    set low_left [expr {$a == 1 ? max($left, $d1_wire + 2.0) : $left}]
+    set low_right [expr {$b == 4 ? min($right, $d4_wire - 2.0) : $right}]
+    plate $low_left [expr {$drain_height - 1.0}] $low_right [expr {$jog_top + 1.0}]
+    plate $left $jog_top $right $cells_top
+}
+
+# left of the first cell to the RF and LO side, and over it to the first gap
+set left_x2 [lindex [dict get $origin xcell1] 1]
+plate 0 [expr {$drain_height + 1.0}] $left_x2 $plate_top
+lassign [dict get $origin xcell2] - c2x -
+plate [expr {$left_x2 - 1.0}] [expr {$cells_top + 1.5}] [expr {$c2x + 1.0}] $plate_top
+
+# right of the last cell to Rlt, Cbyp's substrate ties and the IF filter
+lassign [dict get $origin xcell4] leaf c4x -
+set right_x1 [expr {$c4x + [lindex [dict get $sizes $leaf] 0]}]
+lassign [at xdrain VSS] rlt_x1 - rlt_x2 -
+lassign [at xif VSS] if_x1 - - -
+plate $right_x1 [expr {$drain_height + 1.0}] $if_x1 $plate_top
+plate [expr {$rlt_x2 + 1.0}] 0 $if_x1 [expr {$drain_height + 1.5}]
+rect m1 $rlt_x1 0 [expr {$rlt_x2 + 1.5}] 2.0
+rect m2 $rlt_x1 0 [expr {$rlt_x2 + 1.5}] 2.0
 lassign [at xgate VSS] x1 y1 x2 y2
-rect m2 $x1 $bus_y1 $x2 $y2
-lassign [at xdrain VSS] x1 y1 x2 y2
-rect m2 $x1 $y1 [expr {$bus_x2}] $y2
-rect m2 [expr {$bus_x2 - 1.5}] 0 $bus_x2 $bus_y2
-edge_pin VSS m2 $x1 $y1 $x2 $y2
-lassign [at xif VSS] x1 y1 x2 y2
-rect m2 [expr {$bus_x2 - 1.5}] $y1 $x2 $y2
+set ties_x1 [expr {$x1 - 8.0}]
+set ties_x2 [expr {$gate_width - 0.2}]
+rect m1 $ties_x1 [expr {$plate_top - 1.0}] $ties_x2 [expr {$gate_y + 2.0}]
+rect m2 $ties_x1 [expr {$plate_top - 1.0}] $ties_x2 [expr {$gate_y + 2.0}]
+rect via1 [expr {$ties_x1 + 0.3}] [expr {$plate_top - 0.7}] [expr {$ties_x2 - 0.3}] [expr {$gate_y + 1.7}]
+
+# the bias generator's return, beside the IF filter
+set bus_x2 [expr {$right_x - 3.0}]
 lassign [at xbias VSS] x1 y1 x2 y2
 rect m2 [expr {$bus_x2 - 1.5}] [expr {$y1 - 3.0}] $x2 [expr {$y1 - 1.5}]
 rect m2 $x1 [expr {$y1 - 3.0}] $x2 $y2
-rect m2 [expr {$bus_x2 - 1.5}] $bus_y2 $bus_x2 [expr {$y1 - 1.5}]
+rect m2 [expr {$bus_x2 - 1.5}] [expr {$plate_top - 1.0}] $bus_x2 [expr {$y1 - 1.5}]
+
+# vss pins beside the cells' return, the ports and the grounded coils
+set mid [expr {([lindex [at xcell2 D] 2] + [lindex [at xcell3 D] 0]) / 2}]
+edge_pin VSS m2 [expr {$mid - 4.0}] 0 [expr {$mid + 4.0}] 2.0
+edge_pin VSS_left m2 0 [expr {$drain_height + 1.0}] 2.0 [expr {$drain_height + 5.0}]
+edge_pin VSS_hpi m2 $under_x1 0 [expr {$under_x1 + 4.0}] 2.0
+edge_pin VSS_rlt m2 $rlt_x1 0 $rlt_x2 2.0
+edge_pin VSS_if m2 [expr {$if_x1 - 4.0}] 0 $if_x1 2.0
 
 # vb: Metal3 from the generator's top edge, round the gate line, along the channel to the gate line's pin
 lassign [at xbias VB] x1 y1 x2 y2
@@ -211,6 +260,10 @@ foreach name {VDD TRIM3 TRIM2 TRIM1 TRIM0} layer {m2 m3 m3 m3 m3} {
     edge_pin $name $layer [expr {$core_width - 2.0}] $y1 $core_width $y2
 }
 
+# the extraction takes a net's last label as its port, so the VSS pin beside the cells goes last
+foreach name {VSS_left VSS_hpi VSS_rlt VSS_if} {
+    pin VSS {*}[dict get $pins $name]
+}
 foreach name {RF LO IF VDD VSS TRIM3 TRIM2 TRIM1 TRIM0 G1 G2 G3 G4 D1 D2 D3 D4 HPI HPT IFM IFO} {
     pin $name {*}[dict get $pins $name]
 }
