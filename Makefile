@@ -67,12 +67,12 @@ fits: setup layout model
 	signoff sim design/fits.toml sweep --corner tt,slow,fast --samples 0
 	signoff sim design/fits.toml trimgrid --corner slow,fast
 
-# mix18 and match at tt with capacitance only and with wire resistance extracted on the core
+# mix18 and match at tt with the core extracted for capacitance only and with wire resistance (the sign-off)
 rc-compare: setup layout model
 	@mkdir -p build/rc
 	for bench in mix18 match; do \
-	  python3 .ci/cpu.py run build/rc/cpu_c_$$bench -- signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
-	  python3 .ci/cpu.py run build/rc/cpu_rc_$$bench -- signoff sim design/rc.toml $$bench --corner tt --samples 0 || exit 1; \
+	  python3 .ci/cpu.py run build/rc/cpu_c_$$bench -- signoff sim design/capacitance.toml $$bench --corner tt --samples 0 || exit 1; \
+	  python3 .ci/cpu.py run build/rc/cpu_rc_$$bench -- signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	  echo "$$bench: CPU seconds with c $$(cat build/rc/cpu_c_$$bench), with rc $$(cat build/rc/cpu_rc_$$bench)"; \
 	done
 

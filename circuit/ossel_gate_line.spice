@@ -5,7 +5,7 @@ xcdcb2 RF G1 cap_cmim w=30u l=30u $ bottom plates on G1 (29 fF extracted), count
 xcdcb3 RF G1 cap_cmim w=30u l=30u
 
 * termination and bias feed
-xrterm G4 GT VSS rppd w=5u l=0.71u b=0 $ 50 ohm at 6 GHz at tt with both heads and the G4 padding counted; 46 to 54 ohm over corners
+xrterm G4 GT VSS rppd w=5u l=0.63u b=0 $ 50 ohm at 6 GHz at tt with both heads, their extracted contacts and the G4 padding counted; 46.6 to 53.6 ohm over corners
 xcbyp1 GT VSS cap_cmim w=30u l=30u $ five units, 6.75 pF: above 5 pF at cap bcs; bottom plates on VSS
 xcbyp2 GT VSS cap_cmim w=30u l=30u
 xcbyp3 GT VSS cap_cmim w=30u l=30u

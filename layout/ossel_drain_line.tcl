@@ -8,7 +8,7 @@ set outer 19.1
 set inner 17.35
 device ossel_drain_line_outer cap_cmim [list w $outer l $outer doports 0]
 device ossel_drain_line_inner cap_cmim [list w $inner l $inner doports 0]
-device ossel_drain_line_rlt rppd {w 5 l 0.69 bar 0 guard 0 doports 0}
+device ossel_drain_line_rlt rppd {w 5 l 0.61 bar 0 guard 0 doports 0}
 units microns
 
 # plate sizes: Metal5 0.6 um past the MIM, TopMetal1 0.2 um inside it

@@ -7,7 +7,7 @@ units microns
 set pad 3.9
 device ossel_gate_line_unit cap_cmim {w 30 l 30 doports 0}
 device ossel_gate_line_pad cap_cmim [list w $pad l $pad doports 0]
-device ossel_gate_line_rterm rppd {w 5 l 0.71 bar 0 guard 0 doports 0}
+device ossel_gate_line_rterm rppd {w 5 l 0.63 bar 0 guard 0 doports 0}
 device ossel_gate_line_rfeed rppd {w 0.5 l 20 bar 0 guard 0 doports 0}
 units microns
 
