@@ -195,15 +195,17 @@ foreach {a b} {1 2 2 3 3 4} {
 set left_x2 [lindex [dict get $origin xcell1] 1]
 plate 0 [expr {$drain_height + 1.0}] $left_x2 $plate_top
 lassign [dict get $origin xcell2] - c2x -
-plate [expr {$left_x2 - 1.0}] [expr {$cells_top + 1.5}] [expr {$c2x + 1.0}] $plate_top
+plate $left_x2 [expr {$cells_top + 1.5}] $c2x $plate_top
 
-# right of the last cell to Rlt, Cbyp's substrate ties and the IF filter
+# right of the last cell to Rlt, Cbyp's substrate ties and the IF filter; no plate wider than
+# 30 um, which would need slits
 lassign [dict get $origin xcell4] leaf c4x -
 set right_x1 [expr {$c4x + [lindex [dict get $sizes $leaf] 0]}]
 lassign [at xdrain VSS] rlt_x1 - rlt_x2 -
 lassign [at xif VSS] if_x1 - - -
 plate $right_x1 [expr {$drain_height + 1.0}] $if_x1 $plate_top
-plate [expr {$rlt_x2 + 1.0}] 0 $if_x1 [expr {$drain_height + 1.5}]
+set low_x2 [expr {$rlt_x2 + 25.0}]
+plate [expr {$rlt_x2 + 1.0}] 0 $low_x2 [expr {$drain_height + 1.5}]
 rect m1 $rlt_x1 0 [expr {$rlt_x2 + 1.5}] 2.0
 rect m2 $rlt_x1 0 [expr {$rlt_x2 + 1.5}] 2.0
 lassign [at xgate VSS] x1 y1 x2 y2
@@ -211,7 +213,7 @@ set ties_x1 [expr {$x1 - 8.0}]
 set ties_x2 [expr {$gate_width - 0.2}]
 rect m1 $ties_x1 [expr {$plate_top - 1.0}] $ties_x2 [expr {$gate_y + 2.0}]
 rect m2 $ties_x1 [expr {$plate_top - 1.0}] $ties_x2 [expr {$gate_y + 2.0}]
-rect via1 [expr {$ties_x1 + 0.3}] [expr {$plate_top - 0.7}] [expr {$ties_x2 - 0.3}] [expr {$gate_y + 1.7}]
+rect via1 [expr {$ties_x1 + 0.3}] [expr {$plate_top - 0.7}] [expr {$ties_x2 - 0.3}] [expr {$gate_y - 0.3}]
 
 # the bias generator's return, beside the IF filter
 set bus_x2 [expr {$right_x - 3.0}]
@@ -226,7 +228,7 @@ edge_pin VSS m2 [expr {$mid - 4.0}] 0 [expr {$mid + 4.0}] 2.0
 edge_pin VSS_left m2 0 [expr {$drain_height + 1.0}] 2.0 [expr {$drain_height + 5.0}]
 edge_pin VSS_hpi m2 $under_x1 0 [expr {$under_x1 + 4.0}] 2.0
 edge_pin VSS_rlt m2 $rlt_x1 0 $rlt_x2 2.0
-edge_pin VSS_if m2 [expr {$if_x1 - 4.0}] 0 $if_x1 2.0
+edge_pin VSS_if m2 [expr {$low_x2 - 4.0}] 0 $low_x2 2.0
 
 # vb: Metal3 from the generator's top edge, round the gate line, along the channel to the gate line's pin
 lassign [at xbias VB] x1 y1 x2 y2
