@@ -148,3 +148,19 @@ Diode bridge on an outer stripe
    the redesigned mirrors the drains are the outer stripes of each two-finger unit, where the
    bridge met the strap only along the strap's edge beside its end, and KLayout found Metal1
    narrower than 0.16 um at seven places (M1.a). The bridge now overlaps the strap's whole height.
+
+Termination high once contacts were extracted
+   With wire resistance extracted, the gate line's termination seen at G4 rose from 50.3 to
+   54.2 ohm at tt and 58.0 ohm at slow, out of its 45 to 55 ohm row: the rppd model leaves out its
+   own contacts once the extracted wires hold them (``postsim=1``), and the extracted heads, whose
+   diffusion and via cuts carry 15 to 17 ohm each, give more than the model did. Rterm is 0.63 um
+   long (was 0.71 um), which gives 50.1, 53.6 and 46.6 ohm at tt, slow and fast
+   (``signoff sim signoff/ossel_gate_line.toml termination``). Rlt, drawn the same way, is 0.61 um
+   (was 0.69 um).
+
+VSS plates that needed slits
+   The first VSS mesh joined the plate right of the last cell with a plate down to Rlt into a
+   42 um square, and KLayout asked for slits in Metal1 to Metal4 (Slt.c, wider than 30 um). Its
+   via arrays also overlapped the gate line's substrate-tie stacks and the inner cell's VSS strap,
+   which broke via spacing (V1.b, V2.b, V3.b). The plate down to Rlt is 24 um wide, no plate is
+   wider than 30 um in both directions, and the mesh's vias stop short of every leaf's.
