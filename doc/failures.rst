@@ -152,8 +152,8 @@ Diode bridge on an outer stripe
 Termination high once contacts were extracted
    With wire resistance extracted, the gate line's termination seen at G4 rose from 50.3 to
    54.2 ohm at tt and 58.0 ohm at slow, out of its 45 to 55 ohm row: the rppd model leaves out its
-   own contacts once the extracted wires hold them (``postsim=1``), and the extracted heads, whose
-   diffusion and via cuts carry 15 to 17 ohm each, give more than the model did. Rterm is 0.63 um
+   own contacts once the extracted wires hold them (``postsim=1``), and the extracted heads, with
+   15 ohm a poly contact and 9 ohm a via cut, give more than the model did. Rterm is 0.63 um
    long (was 0.71 um), which gives 50.1, 53.6 and 46.6 ohm at tt, slow and fast
    (``signoff sim signoff/ossel_gate_line.toml termination``). Rlt, drawn the same way, is 0.61 um
    (was 0.69 um).
