@@ -12,16 +12,32 @@ proc fresh {cell} {
 }
 fresh $block
 
-# a via inset in a box; paint metal first, since metal painted over a via breaks it
-proc cut {via x1 y1 x2 y2 inset} {
-    rect $via [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+# vias over a box, inset, in columns of cuts (paint metal first: metal painted over a via breaks
+# it); the columns stand apart so that the layout read back from GDS keeps a via region, and the
+# extraction a node, for each, and columns of more than three cuts keep 0.29 um apart, as large
+# via arrays must in one direction
+proc cut {via x1 y1 x2 y2 inset {pitch {}}} {
+    set n [string index $via end]
+    set w [dict get {1 0.2 2 0.2 3 0.2 4 0.2 5 0.62 6 1.9} $n]
+    if {$pitch == {}} {set pitch [dict get {1 0.42 2 0.42 3 0.42 4 0.42 5 0.86 6 1.96} $n]}
+    set x1 [expr {$x1 + $inset}]
+    set x2 [expr {$x2 - $inset}]
+    set y1 [expr {$y1 + $inset}]
+    set y2 [expr {$y2 - $inset}]
+    if {$n <= 4 && $y2 - $y1 >= 4 * 0.19 + 3 * 0.22 + 0.01} {set pitch 0.48}
+    set k [expr {int(($x2 - $x1 - $w) / $pitch + 1e-6)}]
+    set a [expr {($x1 + $x2 - $k * $pitch - $w) / 2.0}]
+    for {set i 0} {$i <= $k} {incr i} {
+        set x [expr {$a + $i * $pitch}]
+        rect $via $x $y1 [expr {$x + $w}] $y2
+    }
 }
 
 # metal column over one box, vias inset, bottom and top metal numbered 1 to 7
 proc column {x1 y1 x2 y2 bottom top} {
     for {set m $bottom} {$m <= $top} {incr m} {rect m$m $x1 $y1 $x2 $y2}
     for {set m $bottom} {$m < $top} {incr m} {
-        cut via$m $x1 $y1 $x2 $y2 [expr {$m == 5 ? 0.35 : 0.05}]
+        cut via$m $x1 $y1 $x2 $y2 [expr {$m == 5 ? 0.32 : 0.05}]
     }
 }
 
@@ -134,7 +150,8 @@ rect m6 [expr {-$gw + 0.8}] 1.3 [expr {$gw - 0.8}] $yg
 rect m6 -1.5 $yg 1.5 $ytop
 rect m5 -$xedge [expr {$yg - 1.0}] $xedge [expr {$yg + 1.0}]
 
-# vss edge straps: metal1 over the substrate tap, metal2 2 um wide with the pin clear of vias
+# vss edge straps: metal1 to metal4 columns 2 um wide over the substrate taps, via arrays
+# between them except under the metal2 pins, via4 up to the pads' bottom plate straps
 foreach s {-1 1} {
     set a [expr {$s * ($xtap - 0.1)}]
     set b [expr {$s * $xedge}]
@@ -143,14 +160,14 @@ foreach s {-1 1} {
     set t [expr {$s * ($xtap + 0.15)}]
     box values [expr {$t - 0.15}] -1.0 [expr {$t + 0.15}] 0.8
     sg13g2::subconn_draw
-    set m1a [expr {$t - 0.25}]
-    set m1b [expr {$t + 0.25}]
-    rect m1 $m1a $ybot $m1b $ytop
-    rect m2 $x1 $ybot $x2 $ytop
-    column $x1 [expr {$yg - 1.0}] $x2 [expr {$yg + 1.0}] 2 5
-    if {$drain_pad != {}} {column $x1 [expr {$yd - 1.0}] $x2 [expr {$yd + 1.0}] 2 5}
-    cut via1 $m1a $ybot $m1b -1.2 0.05
-    cut via1 $m1a 0.7 $m1b $ytop 0.05
+    for {set m 1} {$m <= 4} {incr m} {rect m$m $x1 $ybot $x2 $ytop}
+    foreach via {via1 via2 via3} {
+        cut $via $x1 $ybot $x2 -1.25 0.05
+        cut $via $x1 0.75 $x2 $ytop 0.05
+    }
+    rect m5 $x1 [expr {$yg - 1.0}] $x2 [expr {$yg + 1.0}]
+    cut via4 $x1 [expr {$yg - 1.0}] $x2 [expr {$yg + 1.0}] 0.05
+    if {$drain_pad != {}} {cut via4 $x1 [expr {$yd - 1.0}] $x2 [expr {$yd + 1.0}] 0.05}
 }
 
 # pins in the schematic's order: G on top, D at the bottom, VSS left and right
