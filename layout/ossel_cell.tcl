@@ -41,9 +41,8 @@ proc column {x1 y1 x2 y2 bottom top} {
     }
 }
 
-# move contact columns along their diffusion, from rows y1..y2 to rows from y3
-proc shift_contacts {xs y1 y2 y3} {
-    set y4 [expr {$y3 + $y2 - $y1}]
+# move contact columns along their diffusion, from rows y1..y2 to rows y3..y4
+proc shift_contacts {xs y1 y2 y3 y4} {
     foreach x $xs {
         box values [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
         erase m1
@@ -58,13 +57,13 @@ proc shift_contacts {xs y1 y2 y3} {
 set p 0.51
 set half [expr {$fingers / 2}]
 set xs [expr {$half * $p}]
-set xd [expr {($half - 1) * $p + 0.2}]
+set xb [expr {($half - 1) * $p + 0.13}]
 set xdiff [expr {($half + 1) * $p + 0.15}]
 set xtap [expr {$xdiff + 0.42}]
 set xedge [expr {$xtap + 1.9}]
 
-# device: contacts on 40 % of each finger, the drains' at the bottom and the sources' at the top,
-# so that no drain stripe faces a source stripe
+# device: three contacts at the bottom of each drain stripe and two at the top of each source
+# stripe, so that no drain stripe faces a source stripe
 fresh ${block}_mos
 sg13g2::sg13_lv_nmos_draw [dict merge [sg13g2::sg13_lv_nmos_defaults] [list w 2 l 0.13 nf $fingers \
     topc 1 botc 0 guard 0 conn_gates 1 doports 0 viasrc 0 viadrn 0 viagate 0 diffcov 40]]
@@ -73,15 +72,15 @@ set sources {}
 for {set k -$half} {$k <= $half} {incr k} {
     if {$k % 2} {lappend drains [expr {$k * $p}]} else {lappend sources [expr {$k * $p}]}
 }
-shift_contacts $drains -0.465 0.275 -1.025
-shift_contacts $sources -0.465 0.275 0.095
+shift_contacts $drains -0.465 0.275 -1.025 -0.185
+shift_contacts $sources -0.465 0.275 0.095 0.835
 save ${block}_mos
 
 # end dummy, gate contact at the bottom; its diffusion sits 0.19 um above its origin
 fresh ${block}_dummy
 sg13g2::sg13_lv_nmos_draw [dict merge [sg13g2::sg13_lv_nmos_defaults] {w 2 l 0.13 nf 1 \
     topc 0 botc 1 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0 diffcov 40}]
-shift_contacts [list [expr {-$p / 2}] [expr {$p / 2}]] -0.275 0.465 0.285
+shift_contacts [list [expr {-$p / 2}] [expr {$p / 2}]] -0.275 0.465 0.285 1.025
 save ${block}_dummy
 
 fresh ${block}_gate_pad
@@ -105,28 +104,36 @@ foreach x [concat $sources [expr {-($half + 1) * $p}] [expr {($half + 1) * $p}]]
     rect via1 [expr {$x - 0.1}] 0.17 [expr {$x + 0.1}] 0.76
 }
 
-# drains to their bar, and one narrow stack under it up to topmetal2
-set ybot -2.8
+# drains: metal1 teeth down past the poly ends to a metal1 and metal2 bar, via1 all along it
+set yb1 -1.35
+set yb0 [expr {$yb1 - 0.72}]
+foreach x $drains {rect m1 [expr {$x - 0.13}] $yb1 [expr {$x + 0.13}] -1.025}
+rect m1 -$xb $yb0 $xb $yb1
+rect m2 -$xb $yb0 $xb $yb1
+cut via1 -$xb $yb0 $xb $yb1 0.05
+
+# drain stack under the middle of the bar: a metal2 to metal5 block, and topmetal1 and topmetal2
+# as wide as their via arrays need
+set bw [lindex $drain_stack 0]
+set tw [lindex $drain_stack 1]
+set ybot [expr {$yb1 - 2.1}]
+column [expr {-$bw / 2}] $ybot [expr {$bw / 2}] $yb1 2 5
+rect m6 [expr {-$tw / 2}] $ybot [expr {$tw / 2}] $yb1
+rect m7 [expr {-$tw / 2}] $ybot [expr {$tw / 2}] $yb1
+cut via5 [expr {-$bw / 2}] $ybot [expr {$bw / 2}] $yb1 0.32
+cut via6 [expr {-$tw / 2}] $ybot [expr {$tw / 2}] $yb1 0.05
+
+# drain padding under the stack, top plate joined on topmetal1 as wide as the plate, bottom plate
+# to vss; the d pin's topmetal2 runs down over it
 if {$drain_pad != {}} {
     set dh [expr {[lindex $drain_pad 1] / 2.0 + 0.6}]
-    set yd [expr {-2.6 - $dh}]
-    set ybot [expr {$yd - $dh}]
-}
-rect m2 -$xd -1.0 $xd -0.31
-rect m2 -0.4 -2.2 0.4 -1.0
-foreach m {m3 m4 m5} {rect $m -0.4 -2.2 0.4 -1.4}
-rect m6 -1.0 -2.8 1.0 -0.8
-rect m7 -1.0 $ybot 1.0 -0.8
-foreach x $drains {rect via1 [expr {$x - 0.1}] -0.95 [expr {$x + 0.1}] -0.36}
-foreach via {via2 via3 via4} {cut $via -0.4 -2.2 0.4 -1.4 0.05}
-cut via5 -0.4 -2.2 0.4 -1.4 0.09
-cut via6 -1.0 -2.8 1.0 -0.8 0.05
-
-# drain padding under the stack, top plate joined on topmetal1, bottom plate to vss
-if {$drain_pad != {}} {
+    set yd [expr {$ybot - 0.3 - $dh}]
     place ${block}_drain_pad 0 $yd
-    rect m6 -1.0 $yd 1.0 -2.8
+    set a [expr {[lindex $drain_pad 0] / 2.0 - 0.2}]
+    rect m6 -$a $yd $a $ybot
+    rect m7 -1.0 [expr {$yd - $dh}] 1.0 $ybot
     rect m5 -$xedge [expr {$yd - 1.0}] $xedge [expr {$yd + 1.0}]
+    set ybot [expr {$yd - $dh}]
 }
 
 # dummy gates out to the vss straps

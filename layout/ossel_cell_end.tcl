@@ -3,4 +3,5 @@ set block ossel_cell_end
 set fingers 16
 set gate_pad {4.9 4.9}
 set drain_pad {}
+set drain_stack {4.5 4.0}
 source [file join [file dirname [info script]] ossel_cell.tcl]
