@@ -62,8 +62,8 @@ set xdiff [expr {($half + 1) * $p + 0.15}]
 set xtap [expr {$xdiff + 0.42}]
 set xedge [expr {$xtap + 1.9}]
 
-# device: three contacts at the bottom of each drain stripe and two at the top of each source
-# stripe, so that no drain stripe faces a source stripe
+# device: three contacts at each end of the fingers, the drains' at the bottom and the sources'
+# at the top, so that no drain stripe faces a source stripe; three contacts on each gate head
 fresh ${block}_mos
 sg13g2::sg13_lv_nmos_draw [dict merge [sg13g2::sg13_lv_nmos_defaults] [list w 2 l 0.13 nf $fingers \
     topc 1 botc 0 guard 0 conn_gates 1 doports 0 viasrc 0 viadrn 0 viagate 0 diffcov 40]]
@@ -73,14 +73,19 @@ for {set k -$half} {$k <= $half} {incr k} {
     if {$k % 2} {lappend drains [expr {$k * $p}]} else {lappend sources [expr {$k * $p}]}
 }
 shift_contacts $drains -0.465 0.275 -1.025 -0.185
-shift_contacts $sources -0.465 0.275 0.095 0.835
+shift_contacts $sources -0.465 0.275 -0.005 0.835
+for {set k -$half} {$k < $half} {incr k} {
+    set x [expr {($k + 0.5) * $p}]
+    rect poly [expr {$x - 0.15}] 1.2 [expr {$x + 0.15}] 1.955
+    rect pc [expr {$x - 0.08}] 1.045 [expr {$x + 0.08}] 1.885
+}
 save ${block}_mos
 
 # end dummy, gate contact at the bottom; its diffusion sits 0.19 um above its origin
 fresh ${block}_dummy
 sg13g2::sg13_lv_nmos_draw [dict merge [sg13g2::sg13_lv_nmos_defaults] {w 2 l 0.13 nf 1 \
     topc 0 botc 1 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0 diffcov 40}]
-shift_contacts [list [expr {-$p / 2}] [expr {$p / 2}]] -0.275 0.465 0.285 1.025
+shift_contacts [list [expr {-$p / 2}] [expr {$p / 2}]] -0.275 0.465 0.185 1.025
 save ${block}_dummy
 
 fresh ${block}_gate_pad
@@ -98,10 +103,20 @@ place ${block}_mos 0 0
 place ${block}_dummy [expr {-($half + 0.5) * $p}] -0.19
 place ${block}_dummy [expr {($half + 0.5) * $p}] -0.19
 
-# sources to the vss bar
-rect m2 -$xedge 0.12 $xedge 0.81
-foreach x [concat $sources [expr {-($half + 1) * $p}] [expr {($half + 1) * $p}]] {
-    rect via1 [expr {$x - 0.1}] 0.17 [expr {$x + 0.1}] 0.76
+# sources to the vss bar on metal2 and metal3: metal1 widened over the gates for two columns of
+# via1 on each source, and run from the last sources over the end dummies to the vss straps
+rect m2 -$xedge -0.005 $xedge 0.835
+rect m3 -$xedge -0.005 $xedge 0.835
+cut via2 [expr {-$xtap + 0.1}] -0.005 [expr {$xtap - 0.1}] 0.835 0.05
+foreach x [lrange $sources 1 end-1] {
+    rect m1 [expr {$x - 0.31}] -0.005 [expr {$x + 0.31}] 0.835
+    cut via1 [expr {$x - 0.305}] 0.045 [expr {$x + 0.305}] 0.785 0 0.41
+}
+foreach s {-1 1} {
+    set a [expr {$s * ($xs - 0.305)}]
+    set b [expr {$s * (($half + 1) * $p + 0.205)}]
+    rect m1 [expr {$s * ($xs - 0.31)}] -0.005 [expr {$s * $xedge}] 0.835
+    cut via1 [expr {min($a, $b)}] 0.045 [expr {max($a, $b)}] 0.785 0 0.41
 }
 
 # drains: metal1 teeth down past the poly ends to a metal1 and metal2 bar, via1 all along it
@@ -143,14 +158,14 @@ foreach s {-1 1} {
     rect m1 [expr {min($a, $b)}] -1.395 [expr {max($a, $b)}] -1.235
 }
 
-# gate strap up to topmetal1
-rect m1 -$xs 1.045 $xs 3.05
-column -$xs 1.3 $xs 3.05 1 6
+# gate strap over the gate contacts, up to topmetal1
+set yc 3.2
+column -$xs 1.045 $xs $yc 1 6
 
 # gate padding beside the device, bottom plate to vss
 set gw [expr {[lindex $gate_pad 0] / 2.0 + 0.6}]
 set gh [expr {[lindex $gate_pad 1] / 2.0 + 0.6}]
-set yg [expr {3.05 + 0.4 + $gh}]
+set yg [expr {$yc + 0.4 + $gh}]
 set ytop [expr {$yg + $gh + 0.4}]
 place ${block}_gate_pad 0 $yg
 rect m6 [expr {-$gw + 0.8}] 1.3 [expr {$gw - 0.8}] $yg

@@ -1,7 +1,7 @@
 set block ossel_cell_end
 # device and padding as in circuit/ossel_cell_end.spice, where each size has its reason
 set fingers 16
-set gate_pad {4.9 4.9}
+set gate_pad {4.65 4.65}
 set drain_pad {}
 set drain_stack {4.5 4.0}
 source [file join [file dirname [info script]] ossel_cell.tcl]

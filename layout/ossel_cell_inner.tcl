@@ -1,7 +1,7 @@
 set block ossel_cell_inner
 # device and padding as in circuit/ossel_cell_inner.spice, where each size has its reason
 set fingers 40
-set gate_pad {5.95 5.95}
-set drain_pad {5.2 5.2}
+set gate_pad {5.45 5.45}
+set drain_pad {5.15 5.2}
 set drain_stack {19.64 19.64}
 source [file join [file dirname [info script]] ossel_cell.tcl]
