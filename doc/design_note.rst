@@ -579,6 +579,136 @@ conversion at 7 ns (doc/model_note.rst): in every grid and trim run the IF's las
 within 0.07 dB at 6 ns from 18 GHz up, and the last two pairs of periods of a run at code 1000
 within 0.01 dB at 7 ns.
 
+Cell wiring resistance
+----------------------
+
+The cell configurations extract wire resistance (``parasitics = "rc"``). A node's resistance below
+is read from the extracted netlist (``signoff extract``) with the terminals of all the node's
+fingers tied together, to the cell's own pin; for the sources, to every node of both VSS edge
+straps tied together. The first cut gave 12.4 ohm (end) and 11.3 ohm (inner) on the drain, 1.77
+and 0.78 ohm on the gate and about 2 ohm on the sources. Its drain went up one stack 0.8 um wide
+(four cuts a via level, one TopVia1, one TopVia2) from the middle of a 0.69 um Metal2 bar, through
+one via1 and two contacts a drain stripe.
+
+*What wiring costs.* Added to the first-cut end cell, with the cap bench at slow:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added
+     - Capacitance only
+     - With resistance
+   * - a second stack, Metal2 to TopMetal2, as drawn
+     - 0.63 fF
+     - 0.53 fF (0.53 at tt, 0.55 at fast)
+   * - the same without its TopMetal1 and TopMetal2 pads
+     - 0.21 fF
+     - 0.18 fF
+   * - 1 um of drain bar (0.5 um at each end, over the device)
+     - 0.20 fF
+     - 0.17 fF
+   * - 2 um of drain bar
+     - 0.53 fF
+     - 0.45 fF
+   * - 1 um of 0.69 um Metal2 below the device
+     - 0.03 fF
+     - 0.03 fF
+
+Most of a stack's cost is the fringe of its 2 x 2 um TopMetal pads, and most of the bar's is its
+side facing the source bar 0.43 um away. The bench reads the drain through the wire resistance
+while the channel conducts (the gate at vb, the drain at 0 V), so the reading falls as the
+resistance rises: on the final end cell's netlist extracted with capacitance only, a resistor at
+the D pin gives 32.44 fF at 0 ohm, 32.02 at 0.8, 31.17 at 2.45, 30.12 at 4.6 and 26.72 fF at
+12.4 ohm (slow), about 0.5 fF for each ohm removed. That is why the first cut read 25.5 fF with
+resistance and 30.7 fF without.
+
+*What is drawn.* Each diffusion stripe carries three contacts at one end (drains at the bottom,
+sources at the top, so that no drain stripe faces a source stripe), and each gate head three. The
+drain stripes run down past the poly ends as Metal1 teeth into a Metal1 and Metal2 bar 0.72 um tall
+below the device, two rows of via1 along it, and from the bar's middle one stack: a Metal2 to Metal5
+block 2.1 um tall, TopMetal1 and TopMetal2 over it, 4.5 and 4.0 um wide on the end cell and the
+whole bar (19.64 um) on the inner cell. The source bar is Metal2 and Metal3, the source Metal1 is
+widened over the gates for two columns of via1, and it runs on from the last sources over the
+dummies into the straps. The gate strap is 2.15 um tall, for two rows of TopVia1. Each VSS edge
+strap is a Metal1 to Metal4 column 2 um wide over the full height. The layout is read back from GDS
+before extraction, and via cuts 0.22 um apart become one via region with one node: every via array
+is drawn as columns of cuts that stand further apart, so that the extraction sees the vias spread
+along the bar instead of one lumped via in its middle.
+
+*End drain, attempts.* The contacts alone give 0.71 ohm (17 ohm a cut, three a stripe, eight
+stripes), and the bench's reading rises about 0.5 fF for each ohm removed before any wiring is
+added; 0.8 ohm does not fit within 31.5 fF. With the rest of the final end cell unchanged, only the
+stack varied:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stack (Metal2 to Metal5 block, TopMetal width)
+     - Drain
+     - slow
+     - tt
+     - fast
+   * - 2.1 um, 2.1 um (one TopVia2)
+     - 4.60 ohm
+     - 29.44 fF
+     - 29.24 fF
+     - 29.25 fF
+   * - 4.1 um, 4.0 um (two TopVia2)
+     - 2.52 ohm
+     - 31.18 fF
+     - 30.96 fF
+     - 30.82 fF
+   * - 4.5 um, 4.0 um (drawn)
+     - 2.45 ohm
+     - 31.30 fF
+     - 31.07 fF
+     - 30.93 fF
+   * - 4.9 um, 4.0 um
+     - 2.33 ohm
+     - 31.50 fF, over
+     - 31.28 fF
+     - 31.13 fF
+   * - 6.0 um, 6.0 um (three TopVia2)
+     - 2.01 ohm
+     - 32.23 fF, over
+     - 32.00 fF
+     - 31.82 fF
+
+On earlier drafts, dropping the Metal1 bar (two via1 on each tooth instead) saved about 0.5 fF
+for 0.2 to 0.3 ohm more, a Metal3 bar over the drain bar cost about 1 fF an ohm, as the stack
+does, and a Metal2 skirt around the stack saved nothing.
+
+*Final figures* (``signoff run`` of both cell configurations on commit d0ebb28, SIGNOFF PASS):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Drain
+     - Gate
+     - Sources
+     - gate_node slow, tt, fast
+     - drain_node slow, tt, fast
+   * - end
+     - 2.45 ohm
+     - 0.89 ohm
+     - 0.86 ohm
+     - 93.8, 90.7, 87.3 fF
+     - 31.3, 31.1, 30.9 fF
+   * - inner
+     - 0.73 ohm
+     - 0.38 ohm
+     - 0.46 ohm
+     - 188.9, 184.7, 179.9 fF
+     - 128.3, 123.8, 119.5 fF
+
+The aims were 0.8 ohm on the drain, 1.2 ohm on the gate and 0.4 ohm on the sources. The sources
+are held by their contacts and via1: 7.9 ohm a source stripe (three contacts, four via1), over
+nine stripes 0.88 ohm at the end cell and over 21 stripes 0.38 ohm at the inner cell, before any
+bar. Measured to the one VSS port the sources give 0.90 ohm (end) and 0.61 ohm (inner). The end
+cell is 14.12 x 13.3 um and the inner cell 26.36 x 20.75 um (were 12.75 and 20.4 um tall); the
+VSS straps are the 2 um at each side edge, and the pins keep their layers and edges.
+
 Wire resistance at tt
 ---------------------
 
