@@ -3,5 +3,6 @@ set block ossel_cell_end
 set fingers 16
 set gate_pad {4.65 4.65}
 set drain_pad {}
+# drain stack: metal2 to metal5 block and topmetal widths; a 4.9 um block goes over the drain row
 set drain_stack {4.5 4.0}
 source [file join [file dirname [info script]] ossel_cell.tcl]
