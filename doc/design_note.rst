@@ -706,7 +706,7 @@ The aims were 0.8 ohm on the drain, 1.2 ohm on the gate and 0.4 ohm on the sourc
 are held by their contacts and via1: 7.9 ohm a source stripe (three contacts, four via1), over
 nine stripes 0.88 ohm at the end cell and over 21 stripes 0.38 ohm at the inner cell, before any
 bar. Measured to the one VSS port the sources give 0.90 ohm (end) and 0.61 ohm (inner). The end
-cell is 14.12 x 13.3 um and the inner cell 26.36 x 20.75 um (were 12.75 and 20.4 um tall); the
+cell is 14.12 x 13.3 um and the inner cell 26.36 x 20.8 um (were 12.75 and 20.4 um tall); the
 VSS straps are the 2 um at each side edge, and the pins keep their layers and edges.
 
 Wire resistance at tt
