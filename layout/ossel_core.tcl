@@ -191,16 +191,27 @@ foreach {a b} {1 2 2 3 3 4} {
     plate $left $jog_top $right $cells_top
 }
 
+# over an end cell, Metal1 and Metal2 alone under its gate strap
+proc over {x1 x2 n} {
+    global cells_top plate_top
+    plate $x1 [expr {$cells_top + 1.5}] $x2 $plate_top
+    lassign [at xcell$n G] gx1 - gx2 -
+    box values [expr {$gx1 - 1.0}] [expr {$cells_top + 1.5}] [expr {$gx2 + 1.0}] $plate_top
+    foreach layer {via3 via2 m4 m3} {erase $layer}
+}
+
 # left of the first cell to the RF and LO side, and over it to the first gap
 set left_x2 [lindex [dict get $origin xcell1] 1]
 plate 0 [expr {$drain_height + 1.0}] $left_x2 $plate_top
 lassign [dict get $origin xcell2] - c2x -
-plate $left_x2 [expr {$cells_top + 1.5}] $c2x $plate_top
+over $left_x2 $c2x 1
 
-# right of the last cell to Rlt, Cbyp's substrate ties and the IF filter; no plate wider than
+# right of the last cell and over it, to Rlt, Cbyp's substrate ties and the IF filter; no plate wider than
 # 30 um, which would need slits
 lassign [dict get $origin xcell4] leaf c4x -
 set right_x1 [expr {$c4x + [lindex [dict get $sizes $leaf] 0]}]
+lassign [dict get $origin xcell3] leaf c3x -
+over [expr {$c3x + [lindex [dict get $sizes $leaf] 0]}] $right_x1 4
 lassign [at xdrain VSS] rlt_x1 - rlt_x2 -
 lassign [at xif VSS] if_x1 - - -
 plate $right_x1 [expr {$drain_height + 1.0}] $if_x1 $plate_top
