@@ -38,8 +38,15 @@ runs along the bottom with the HPin capacitors at its left and the HPterm capaci
 right. The IF filter and the bias generator sit at the right. Every coil terminal is a pin on the
 top edge (G1 to G4) or the bottom edge (D1 to D4, HPI, HPT, IFM, IFO). Every MIM bottom plate
 (Metal5) sits on VSS or on a node whose shunt counts it: Cdcb's on G1, the high-pass capacitors'
-on HPI and HPT, Cifo's on IFO. `make layout` writes the .mag and GDS files into build/layout, and
-`make layout-plot` draws the picture above from the GDS.
+on HPI and HPT, Cifo's on IFO. The cells' sources, the terminations and the IF filter return to
+VSS through a mesh of Metal1 to Metal4 plates under the cells (in the drain line's gap), between
+and over them, and along the left and right to the ports, Rlt, Cbyp's substrate ties and the IF
+filter. The mesh stays out from under the cells' drain bars and the D1 and D4 wires. VSS pins lie
+on the bottom edge between the D2 and D3 wires, beside the HPI pin, at Rlt and beside the IF
+filter, and on the left edge beside RF and LO. The extraction with wire resistance takes one label
+of a net as its port, the last drawn, so the VSS pin between the D2 and D3 wires is drawn last and
+every figure sees the mesh from there. `make layout` writes the .mag and GDS files into
+build/layout, and `make layout-plot` draws the picture above from the GDS.
 
 ## Results
 
