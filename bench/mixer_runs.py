@@ -129,10 +129,14 @@ def cores():
 
 def simulators_running():
     """ngspice processes now running on the machine, this bench's and every other's."""
+    # a process may end while it is read, so each one is read on its own; Path.glob over /proc
+    # lets such an error through
     count = 0
-    for status in Path("/proc").glob("[0-9]*/comm"):
+    for name in os.listdir("/proc"):
+        if not name.isdigit():
+            continue
         try:
-            if status.read_text().strip() == "ngspice":
+            if (Path("/proc") / name / "comm").read_text().strip() == "ngspice":
                 count += 1
         except OSError:
             pass

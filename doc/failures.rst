@@ -164,3 +164,9 @@ VSS plates that needed slits
    via arrays also overlapped the gate line's substrate-tie stacks and the inner cell's VSS strap,
    which broke via spacing (V1.b, V2.b, V3.b). The plate down to Rlt is 24 um wide, no plate is
    wider than 30 um in both directions, and the mesh's vias stop short of every leaf's.
+
+Model bench lost to a process that ended
+   A model bench run at fast stopped with "No such process: '/proc/19566/comm'". The bench counts
+   the ngspice processes on the machine before it starts one, and Path.glob over /proc raised when
+   a process ended while its folder was being listed. /proc is now listed once and each process is
+   read on its own, so one that ends in between is skipped.
