@@ -36,8 +36,10 @@ CODES = tuple(range(16))
 
 RF_OPTIONS = ROOT / "bench" / "rf_options.inc"
 
-_ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|run simulation\(s\) aborted",
+_ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|run simulation\(s\) aborted",
                          re.IGNORECASE)
+_SINGULAR_LINE = re.compile(r"singular matrix", re.IGNORECASE)
+_STEPPING_DONE = re.compile(r"^Note: (dynamic gmin|true gmin|source) stepping completed", re.IGNORECASE)
 _FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
@@ -197,13 +199,25 @@ def run(folder, deck, rawfiles=(), osdi=False):
     (folder / "run.log").write_text(log)
     if proc.returncode != 0:
         raise RunError(f"ngspice exited with {proc.returncode} in {folder} (see run.log)")
-    for line in log.splitlines():
-        if _ERROR_LINE.search(line):
-            raise RunError(f"ngspice reported '{line.strip()}' in {folder}")
+    check_log(log, folder)
     for name in rawfiles:
         if not (folder / name).is_file():
             raise RunError(f"{folder} wrote no rawfile {name}")
     return log
+
+
+def check_log(log, folder):
+    """Raise RunError on an ngspice error, or on a singular matrix that no later stepping solved."""
+    singular = None
+    for line in log.splitlines():
+        if _ERROR_LINE.search(line):
+            raise RunError(f"ngspice reported '{line.strip()}' in {folder}")
+        if _SINGULAR_LINE.search(line):
+            singular = line.strip()
+        elif _STEPPING_DONE.search(line.strip()):
+            singular = None
+    if singular:
+        raise RunError(f"ngspice reported '{singular}' in {folder}, and no stepping solved it")
 
 
 def run_all(jobs):

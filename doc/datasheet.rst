@@ -90,7 +90,7 @@ Operating conditions
 - LO 4 dBm at RF - 1 GHz from 50 ohm; RF 6 to 30 GHz from 50 ohm at -33 dBm for the small-signal
   figures; IF 1 GHz into 50 ohm.
 - Coils outside the core as lumped models with Q = 10; every row runs on the flat extraction of
-  the drawn core (Magic, capacitance only) with only the coil models outside.
+  the drawn core (Magic, with wire resistance and capacitance) with only the coil models outside.
 - Trim code 1000 unless a row or plot names another code.
 
 Specification
@@ -172,7 +172,10 @@ The gate line runs along the top with Cdcb at its left and the termination at it
 cells stand in a row below it, and the drain line runs along the bottom with the HPin capacitors at
 its left and the HPterm capacitors at its right. The IF filter and the bias generator sit at the
 right. Every coil terminal is a pin on the top edge (G1 to G4) or the bottom edge (D1 to D4, HPI,
-HPT, IFM, IFO).
+HPT, IFM, IFO). A mesh of Metal1 to Metal4 plates under, between and beside the cells returns the
+sources, the terminations and the IF filter to VSS pins on the bottom edge (between the D2 and D3
+wires, beside HPI, at Rlt and beside the IF filter) and on the left edge beside RF and LO. Every
+VSS pin must be joined to the chip's ground.
 
 Regenerating
 ------------

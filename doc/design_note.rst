@@ -417,17 +417,21 @@ Extracted core
 --------------
 
 Every block is drawn, and every locked row runs on the flat extraction of the core
-(``signoff run signoff/ossel_mixer.toml``, README). Extraction is capacitance only, and it splits
-every multi-finger device into its fingers, so the core's netlist holds 237 devices, 184 of them
-MOS fingers (525 and 472 with the first bias generator, whose 352 fingers are now 64). The section
-on CPU time below gives what a transient and the whole run cost.
+(``signoff run signoff/ossel_mixer.toml``, README). Every configuration extracts wire resistance as
+well as capacitance (``parasitics = "rc"``, below), and the extraction splits every multi-finger
+device into its fingers, so the core's netlist holds 237 devices, 184 of them MOS fingers (525 and
+472 with the first bias generator, whose 352 fingers are now 64), and about 7,700 resistors. The
+section on CPU time below gives what a transient and the whole run cost.
 
-*Sizes changed by extraction.* The end cell's gate padding is 4.9 um square (about 37 fF, was
-78 fF), because Cdcb's bottom plates now load G1 with 28.8 fF and a 3.9 um pad at G4 matches them.
-The end cell has no drain padding: its device and wiring reach 30.5 fF of the 35 fF shunt. The
-inner cell's paddings are 6 um (gate) and 5.5 um (drain). The inner high-pass capacitors are
-17.35 um (0.454 pF), because 2.2 fF of extracted D1-to-HPI coupling took the impedance into the
-section to 298.7 ohm at slow with 17.5 um. Rterm is 0.71 um long (was 0.69 um).
+*Sizes changed by extraction.* The end cell's gate padding is 4.65 um square (about 32 fF, was
+78 fF in the first cut), because Cdcb's bottom plates load G1 with 28.8 fF and a 3.9 um pad at G4
+matches them, and the low-resistance wiring of the cells takes the rest (cell wiring resistance,
+below). The end cell has no drain padding: its device and wiring reach 31.3 fF of its 31.5 fF row
+at slow. The inner cell's paddings are 5.45 um (gate) and 5.15 by 5.2 um (drain). The inner
+high-pass capacitors are 17.35 um (0.454 pF), because 2.2 fF of extracted D1-to-HPI coupling took
+the impedance into the section to 298.7 ohm at slow with 17.5 um. Rterm is 0.63 um long and Rlt 0.61 um, since the
+resistance extraction adds their contacts (doc/failures.rst, termination high once contacts were
+extracted).
 
 *Line nodes against their shunts.* ``make nodes`` runs bench/core_nodes.sp on the extracted core
 (``signoff sim design/nodes.toml core_nodes --corner tt,slow,fast``). Each line node is driven by
@@ -709,43 +713,82 @@ bar. Measured to the one VSS port the sources give 0.90 ohm (end) and 0.61 ohm (
 cell is 14.12 x 13.3 um and the inner cell 26.36 x 20.8 um (were 12.75 and 20.4 um tall); the
 VSS straps are the 2 um at each side edge, and the pins keep their layers and edges.
 
-Wire resistance at tt
----------------------
+Wire resistance of the core
+---------------------------
 
-The sign-off extracts capacitance only. ``make rc-compare`` runs mix18 and match at tt on the core
-extracted with capacitance only (the sign-off configuration) and with wire resistance as well
-(design/rc.toml, ``parasitics = "rc"``), and times each ``signoff sim`` command, extraction
-included. Run on 2026-12-23 on the present core, the four commands side by side:
+Every configuration extracts wire resistance (``parasitics = "rc"``), and every sign-off
+simulation but .noise solves with KLU (``[spice] options``). The first core lost 3.6 dB at 18 GHz
+and 5.3 dB of isolation to its wires, about 3 dB of it in the return to its one VSS pin: all the
+cells' sources reached it through a 1.2 um Metal2 bus, 10.1 ohm, and each drain through one narrow
+via stack, 11.4 to 12.6 ohm.
+
+*The return.* A mesh of Metal1 to Metal4 plates, with via arrays between the layers, joins the
+cells' VSS edge straps (Metal1 to Metal4 columns, cell wiring resistance above). One plate fills
+the drain line's gap under the cells, one stands in each gap between cells, and a strip runs over
+each end cell to join the plates at its sides (Metal1 and Metal2 alone under its gate strap). A
+plate left of the first cell reaches the left edge beside RF and LO, and one right of the last
+cell reaches Rlt, Cbyp's substrate ties and the IF filter. The plates stay 2 um clear of the D1
+and D4 wires and out from under the cells' drain bars, and none is wider than 30 um in both
+directions (metal slits). VSS pins lie on the bottom edge between the D2 and D3 wires, beside HPI,
+at Rlt and beside the IF filter, and on the left edge beside RF and LO. Magic's resistance
+extraction makes one label of a net its port, the last drawn, so the pin between the D2 and D3
+wires is drawn last: every figure sees the other pins as points of the mesh, which overstates the
+paths to them.
+
+*Resistance rows.* The resistance bench (bench/resistance.py, ossel/wires.py) reads the extracted
+core and solves its resistor network: each drain and gate node from all its fingers' terminals,
+tied, to its pin, each cell's sources to the VSS port with the other cells' sources left open,
+and the resistance that the cells' return shares with Cbyp's bottom plates (the voltage on the
+plates for a unit current from all the cells' sources to the port). The netlist is the same at
+every corner. In ohm, from the run named in the README:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - c
-     - rc
-   * - Core netlist: devices, resistors, capacitors
-     - 237, 28, 388
-     - 237, 2944, 951
-   * - mix18: conversion loss at 18 GHz
-     - 8.39 dB
-     - 11.95 dB
-   * - match: worst RF return loss
-     - -9.67 dB (6 GHz)
-     - -10.09 dB (6 GHz)
-   * - match: least LO-to-RF isolation
-     - 20.56 dB (LO 23 GHz)
-     - 15.24 dB (LO 26 GHz)
-   * - CPU time of mix18 (one 7 ns transient)
-     - 20.4 s
-     - 48.7 s
-   * - CPU time of match (nine 4 ns transients)
-     - 97.4 s
-     - 258.2 s
+   * - Path
+     - Limit
+     - 1
+     - 2
+     - 3
+     - 4
+   * - drain
+     - 1
+     - 2.59, missed
+     - 0.85
+     - 0.85
+     - 2.59, missed
+   * - gate
+     - 2
+     - 1.56
+     - 1.01
+     - 1.01
+     - 1.62
+   * - sources
+     - 1
+     - 0.89
+     - 0.50
+     - 0.51
+     - 0.91
+   * - shared with Cbyp
+     - 1
+     - 0.065
+     -
+     -
+     -
 
-With wire resistance the 18 GHz loss rises by 3.6 dB and the isolation falls by 5.3 dB, as on the
-first core: the drain bars and the shared source bus are unchanged by the new bias generator. A
-transient costs 2.4 to 2.7 times its capacitance-only time, so a sign-off with "rc" on this core
-would take about 2.5 times the CPU time of the capacitance-only CI run, 220 to 265 CPU-minutes.
+The end drains stay at 2.59 ohm (cell wiring resistance above: five recorded attempts, and the
+next wider stack goes over the cell's drain row). What that costs was measured by scaling the
+resistors of chosen nets in the extracted netlist of mix18 at tt (run by hand on the run's own
+deck, 2026-12-23): as drawn 8.937 dB; the D1 and D4 resistors at 0.39, about 1 ohm on each end
+drain, 8.916 dB; at 1/1000, 8.903 dB; every VSS resistor at 1/1000, 8.788 dB; every drain, gate and
+VSS resistor at 1/1000, 8.559 dB. So the end drains cost 0.02 dB against their row, the whole
+return 0.15 dB and the remaining wire resistance of the cells' nodes about 0.4 dB.
+
+``make rc-compare`` runs mix18 and match at tt on this core extracted with capacitance only
+(design/capacitance.toml) and with wire resistance (the sign-off), and times each ``signoff sim``
+command, extraction included:
+
+RC_COMPARE_TABLE
 
 CPU time
 --------

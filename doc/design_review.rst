@@ -6,7 +6,7 @@ nodal calculation on the kit's model cards. A second reading of the plan added t
 S2). A second round read the first cut's netlists and waveforms (D1 to D3) and the plan for layout,
 model and trim (H1 to H4). M1 records a change of the plan's model fit made while building it. A
 third round read the drawn core as an RF layout and the plan for leads, returns and CPU time (L1
-to L19); the rows below hold the cases that the present core closes.
+to L21); the rows below hold the cases that the present core closes.
 The table keeps each failing case, its severity, the fix and the run that
 covers it. Figures of R1 to R14 come from the first cut on the schematic at the typical corner
 unless the run says otherwise. Figures of D1 to D3, H1 and S1 come from ``signoff run
@@ -206,6 +206,60 @@ full tables.
      - model bench (row model_agreement), now at three unfitted biases (L14): 0.12, 0.11 and
        0.11 dB at tt, slow and fast in the clean-clone CI run of commit 1768e8f. The quadratic's
        largest residual at 18 GHz stays printed (``fit_residual_18g_db``, 0.68 to 0.75 dB). Met.
+   * - L3
+     - The cells' sources, Cbyp and Rlt returned through a 1.2 um Metal2 bus 150 to 250 um long to
+       one VSS pin, about 10 ohm shared by every cell and carrying 2 to 5 mA of rectified LO, which
+       a capacitance-only extraction did not see.
+     - serious
+     - A VSS mesh of Metal1 to Metal4 plates under, between and over the cells, out to the ports,
+       the terminations and the IF filter, with VSS pins beside RF, LO, HPI, Rlt and the IF filter;
+       the cells' VSS straps are Metal1 to Metal4 columns.
+     - resistance bench, rows source1_path to source4_path and shared_return: 0.89, 0.50, 0.51 and
+       0.91 ohm, and 0.065 ohm shared with Cbyp (was 10.1 ohm for all four tied), in the
+       clean-clone CI run of commit CI_COMMIT. Met.
+   * - L12
+     - With wire resistance extracted the 18 GHz loss was 11.99, 12.13 and 12.30 dB at tt, slow
+       and fast, and cl_12g, cl_24g and cl_30g failed at tt; each drain had 11.4 to 12.6 ohm of
+       common path to its pin, each gate 1.5 to 2.6 ohm.
+     - serious
+     - Every configuration extracts wire resistance. The cells' drains run through Metal1 teeth
+       into a Metal1 and Metal2 bar below the device with via1 all along it and one wide stack to
+       TopMetal2 (the inner cells' as long as the bar), three contacts a stripe and a head, and
+       via arrays drawn as columns that the extraction keeps apart (design note, cell wiring
+       resistance).
+     - every row on the "rc" extraction: conversion loss at most CL_WORST, flatness at most
+       FLAT_WORST; resistance rows drain2_path and drain3_path 0.85 ohm, gate1_path to gate4_path
+       1.01 to 1.62 ohm, in the clean-clone CI run of commit CI_COMMIT. The end drains miss their
+       1 ohm row (L17).
+   * - L13
+     - The shared source resistance lifted the sources with the rectified and LO currents, and
+       LO-to-RF isolation at tt fell from 20.6 dB to 15.3 dB.
+     - serious
+     - The VSS mesh of L3.
+     - match bench on the "rc" extraction at every corner: least isolation ISO_WORST, in the
+       clean-clone CI run of commit CI_COMMIT. Met.
+   * - L17
+     - The end drain (30.7 of 31.5 fF) needs about ten times the via area to reach 1 ohm, and a
+       mesh under its bar or the D1 and D4 wires would spend the same margin.
+     - serious
+     - A stack and a micron of bar were measured first (0.53 and 0.17 fF at slow with resistance
+       extracted); the mesh keeps 2 um clear of the D1 and D4 wires and out from under the drain
+       bars. Five stacks were drawn on the end cell: 2.01 ohm fits only at 32.23 fF, and the drawn
+       stack gives 2.45 ohm in the cell at 31.30 fF, 2.59 ohm to the core's pin. The diffusion
+       contacts alone take 0.71 ohm.
+     - ``signoff run signoff/ossel_cell_end.toml`` (drain row 31.3 fF at slow) and rows
+       drain1_path and drain4_path (2.59 ohm), open in signoff/pending with their loss: at 1 ohm
+       the 18 GHz loss at tt would be 0.02 dB lower (design note, wire resistance of the core).
+   * - L18
+     - Tying every source and every VSS pin together reads four 3.5 ohm returns as 0.9 ohm, and a
+       drain-stack fault costs only a fraction of a dB, so no row would catch it.
+     - serious
+     - The resistance bench reads the extracted netlist and prints a row a drain, a gate and a
+       cell's own source path (the other cells open), and the return shared with Cbyp; its reader
+       is tested on a known ladder, both orders and garbled netlists (tests/test_wires.py). The
+       planted fault drain_stack_narrow draws the inner cells' stack at its first width.
+     - drain_stack_narrow fails drain2_path (5.61 ohm) in the clean-clone CI run of commit
+       CI_COMMIT. Met.
    * - L4
      - signoff's ``[spice] options`` reach every simulation, so a tolerance loosened there would
        reach the start-up bench, whose fault is caught only by a 30 us leakage start at tt.

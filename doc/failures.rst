@@ -170,3 +170,13 @@ Model bench lost to a process that ended
    the ngspice processes on the machine before it starts one, and Path.glob over /proc raised when
    a process ended while its folder was being listed. /proc is now listed once and each process is
    read on its own, so one that ends in between is skipped.
+
+Trim runs lost to a solved singular matrix
+   The first clean-clone run with wire resistance lost two of the 16 trim samples at slow: ngspice
+   warned of a singular matrix while it searched an operating point (the code voltages of sample
+   6, and the initial point of a transient of sample 8), then solved it by gmin or source stepping,
+   and the command benches failed on any such warning. The extraction numbers and orders the
+   netlist's pieces differently from one run to the next, so the warnings came and went with the
+   run. A singular matrix now fails a run only when no later stepping in its log completes
+   (bench/mixer_runs.py, tests/test_run_log.py); errors, aborted runs and time steps too small
+   still fail it.

@@ -175,15 +175,16 @@ against LO power) and `make datasheet` redraw the datasheet's plots and tables. 
 doc/design_note.rst are `make design-runs`, `make code-sweep`, `make crossings`, `make nodes`
 (line-node capacitance of the extracted core), `make schematic-runs` (figures that read devices
 inside the blocks, so they run on the schematic), `make tolerances` (the RF decks at both
-tolerance settings) and `make rc-compare` (mix18 and match with wire resistance extracted); the
+tolerance settings) and `make rc-compare` (mix18 and match with the core extracted for capacitance
+only, against the sign-off's extraction with wire resistance); the
 grids behind doc/model_note.rst are `make fits`.
 
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block; ossel_core and ossel_mixer are the levels above the leaves |
 | layout/ | one Magic script a block and the core, their shared drawing helpers (common.tcl), the EXTBlock step for rppd, the layout picture |
-| bench/ | ngspice testbenches, measure.py, which reads their rawfiles, and the command benches model.py and trim.py with their runner (mixer_runs.py) |
-| ossel/ | rawfile reader, tone measurement over whole periods, worst and best picks, the production trim procedure (trim.py), the model's fits and card (model.py) |
+| bench/ | ngspice testbenches, measure.py, which reads their rawfiles, and the command benches model.py, trim.py and resistance.py with their runner (mixer_runs.py) |
+| ossel/ | rawfile reader, tone measurement over whole periods, worst and best picks, the production trim procedure (trim.py), the model's fits and card (model.py), the extracted netlist's resistor network (wires.py) |
 | model/ | the Verilog-A behavioural model for OpenVAF and its description |
 | signoff/ | the sign-off configurations (the mixer, each drawn block, the core), the locked limits and the list of open items |
 | design/ | the design runs behind the design note |
