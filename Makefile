@@ -53,6 +53,7 @@ layout-plot: build/layout/ossel_core.gds
 
 nodes: setup layout
 	signoff sim design/nodes.toml core_nodes --corner tt,slow,fast --samples 0
+	signoff sim design/nodes_capacitance.toml core_nodes --corner tt,slow,fast --samples 0
 
 schematic-runs: setup
 	signoff sim design/schematic.toml pump_cells --corner tt,slow,fast --samples 0 --schematic

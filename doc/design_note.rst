@@ -433,13 +433,16 @@ the impedance into the section to 298.7 ohm at slow with 17.5 um. Rterm is 0.63 
 resistance extraction adds their contacts (doc/failures.rst, termination high once contacts were
 extracted).
 
-*Line nodes against their shunts.* ``make nodes`` runs bench/core_nodes.sp on the extracted core
-(``signoff sim design/nodes.toml core_nodes --corner tt,slow,fast``). Each line node is driven by
-a small signal at 18 GHz with the other line nodes held at their bias, the gates at 0.62 V and the
-drains at 0 V, and the far plates of Cdcb and the high-pass capacitors following their node, so that
-only their plate loads count. The capacitance includes the devices, the padding and all the
-extracted wiring and plates. G4 also carries the termination branch (Rterm into Cbyp), about
-4.6 fF at 18 GHz. In fF:
+*Line nodes against their shunts.* ``make nodes`` runs bench/core_nodes.sp on the extracted core.
+Each line node is driven by a small signal at 18 GHz with the other line nodes held at their bias,
+the gates at 0.62 V and the drains at 0 V, and the far plates of Cdcb and the high-pass capacitors
+following their node, so that only their plate loads count. The capacitance includes the devices,
+the padding and all the extracted wiring and plates. G4 also carries the termination branch (Rterm
+into Cbyp), about 4.6 fF at 18 GHz. With wire resistance extracted the followers drive those
+plates through the wires, so G1, D1 and D4 read wrongly there (105, 32 and 42 fF at tt), and the
+table gives the core extracted for capacitance only (``signoff sim design/nodes_capacitance.toml
+core_nodes``) beside the sign-off's extraction for the nodes without a series capacitor
+(``signoff sim design/nodes.toml core_nodes``), run on 2026-12-23 on the present core. In fF:
 
 .. list-table::
    :header-rows: 1
@@ -449,41 +452,50 @@ extracted wiring and plates. G4 also carries the termination branch (Rterm into 
      - tt
      - slow
      - fast
+     - With wire resistance, tt, slow, fast
    * - G1
      - 138
-     - 129.7
-     - 131.7
-     - 127.6
+     - 131.9
+     - 133.6
+     - 130.2
+     -
    * - G2, G3
      - 210
-     - 193.3
-     - 194.8
-     - 191.7
+     - 194.4
+     - 194.9
+     - 193.7
+     - 194.2, 194.8, 193.5
    * - G4
      - 138
-     - 136.6
-     - 140.0
-     - 133.6
+     - 139.1
+     - 141.9
+     - 136.7
+     -
    * - D1
      - 35
-     - 34.4
-     - 34.0
-     - 34.7
+     - 36.0
+     - 35.7
+     - 36.4
+     -
    * - D4
      - 35
-     - 34.4
-     - 34.1
-     - 34.8
+     - 36.1
+     - 35.7
+     - 36.4
+     -
    * - D2, D3
      - 143
-     - 124.7
-     - 128.5
-     - 121.0
+     - 128.6
+     - 131.8
+     - 125.5
+     - 125.6, 130.2, 121.1
 
-Without the termination branch (4.6 fF at tt and 3.6 fF at slow, from Rterm and Cbyp at the corner),
-G4 is 132.0 fF at tt and 136.4 fF at slow, so every node is within its shunt (run on 2026-12-23, on
-the present core). G4 at slow and the end drains leave under 2 fF, which is why the d1 and d4 pins
-sit beside their cells on short TopMetal2 wires.
+No node is within 90 % of its shunt at the core, where the cell rows hold 90 % for the cell
+alone and the plates and wires of the lines take the rest. G4 (without its termination branch
+about 135 fF at tt and 138 fF at slow) and the end drains stand at or up to 1.4 fF over their
+shunts when read without the wires' resistance; with it, the end cell's own drain reads 31.3 fF at
+slow (cell wiring resistance, above). The end drains' share is the cells' low-resistance wiring,
+0.7 fF more than the first cut's.
 
 *IF filter.* The plan gives the IF filter at most 0.7 dB of loss at 1 GHz with its coils. The drawn
 filter loses 0.867 dB at tt and 0.878 dB at slow (``signoff run signoff/ossel_if_filter.toml``).
