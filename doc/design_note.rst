@@ -494,8 +494,8 @@ No node is within 90 % of its shunt at the core, where the cell rows hold 90 % f
 alone and the plates and wires of the lines take the rest. G4 (without its termination branch
 about 135 fF at tt and 138 fF at slow) and the end drains stand at or up to 1.4 fF over their
 shunts when read without the wires' resistance; with it, the end cell's own drain reads 31.3 fF at
-slow (cell wiring resistance, above). The end drains' share is the cells' low-resistance wiring,
-0.7 fF more than the first cut's.
+slow (cell wiring resistance, above). Read the same way, the end drains took 34.0 to 34.8 fF with
+the cells' first wiring, so the low-resistance wiring adds 1.2 to 1.7 fF to them.
 
 *IF filter.* The plan gives the IF filter at most 0.7 dB of loss at 1 GHz with its coils. The drawn
 filter loses 0.867 dB at tt and 0.878 dB at slow (``signoff run signoff/ossel_if_filter.toml``).
