@@ -52,37 +52,51 @@ build/layout, and `make layout-plot` draws the picture above from the GDS.
 
 The datasheet, doc/datasheet.rst, is the product's reference: every row with its limit, worst
 figure and where, the plots, the trim procedure and the model. The figures below come from the
-clean-clone CI run (`bash .ci/run`) of commit 1768e8f on 2026-12-23, whose `signoff run
-signoff/ossel_mixer.toml` (signoff 1.6c) ended in SIGNOFF PASS on the flat extraction of the drawn
-core (Magic, capacitance only), with only the coil models outside. Stretch rows gate nothing, and
-the open items below are the project's own. "Worst" is the worst corner, or the worst of eight
-fixed-seed mismatch samples at tt. Code 1000, except the trim rows and the rows at each corner's
-trimmed code (0111 at tt, slow and fast).
+clean-clone CI run (`bash .ci/run`) of commit 3936b81 on 2026-12-23, whose `signoff run
+signoff/ossel_mixer.toml` (signoff 1.6c) ended in SIGNOFF OPEN on the flat extraction of the drawn
+core (Magic, wire resistance and capacitance), with only the coil models outside: every row of the
+specification holds, and the rows left open are the end drains' wire resistance (below). Stretch
+rows gate nothing, and the open items below are the project's own. "Worst" is the worst corner, or
+the worst of eight fixed-seed mismatch samples at tt. Code 1000, except the trim rows and the rows
+at each corner's trimmed code (0111 at tt, slow and fast).
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Conversion loss at 18 GHz (function_typical, function) | at most 12 dB | 8.39 dB | 8.95 dB | fast |
-| Conversion loss at 18 GHz with mismatch, 8 samples | at most 12 dB | | 8.43 dB | tt sample 7 |
-| Conversion loss at 6, 12, 18, 24, 30 GHz | at most 12 dB | 7.56 to 8.74 dB | 9.28 dB | 12 GHz, fast |
-| Flatness over those five points | at most 3 dB | 1.19 dB | 1.40 dB | slow |
-| RF return loss, 6 to 30 GHz, LO applied | -7 dB or better | -9.67 dB | -8.91 dB | slow |
-| LO-to-RF isolation, LO 5 to 29 GHz | at least 15 dB | 20.6 dB | 20.3 dB | fast |
+| Conversion loss at 18 GHz (function_typical, function) | at most 12 dB | 8.94 dB | 9.50 dB | fast |
+| Conversion loss at 18 GHz with mismatch, 8 samples | at most 12 dB | | 9.02 dB | tt sample 4 |
+| Conversion loss at 6, 12, 18, 24, 30 GHz | at most 12 dB | 8.06 to 9.29 dB | 9.83 dB | 12 GHz, fast |
+| Flatness over those five points | at most 3 dB | 1.23 dB | 1.42 dB | slow |
+| RF return loss, 6 to 30 GHz, LO applied | -7 dB or better | -9.98 dB | -9.32 dB | slow |
+| LO-to-RF isolation, LO 5 to 29 GHz | at least 15 dB | 20.7 dB | 20.5 dB | fast |
 | Bias generator power | at most 120 uW at tt | 22.1 uW | | |
-| Bias start-up (worse of ramp and zero-current state) | at most 10 us | 3.34 us | 4.05 us | slow |
+| Bias start-up (worse of ramp and zero-current state) | at most 10 us | 3.37 us | 4.10 us | slow |
 | Peak voltage on any cell terminal pair, 7 dBm LO (project row) | at most 1.32 V | 1.08 V | 1.16 V | slow |
-| DSB noise figure at 18 GHz, estimate from 16 frozen LO phases (stretch) | at most 11 dB | 8.23 dB | 9.18 dB | fast |
-| LO return loss at 5, 17, 29 GHz (project stretch row) | -7 dB or better | -7.16 dB | -6.53 dB | slow, missed |
-| Trim error after trim, 18 GHz, from the model (slow and fast, 8 samples each) | at most 0.5 dB | | 0.014 dB | slow sample 7 |
-| Error before trim, at code 1000 (stretch, printed) | none | | 0.18 dB | slow sample 7 |
+| DSB noise figure at 18 GHz, estimate from 16 frozen LO phases (stretch) | at most 11 dB | 8.65 dB | 9.62 dB | fast |
+| LO return loss at 5, 17, 29 GHz (project stretch row) | -7 dB or better | -7.46 dB | -6.84 dB | slow, missed |
+| Trim error after trim, 18 GHz, from the model (slow and fast, 8 samples each) | at most 0.5 dB | | 0.015 dB | fast sample 3 |
+| Error before trim, at code 1000 (stretch, printed) | none | | 0.26 dB | slow sample 4 |
 | Model against transistors at 18 GHz, worst of three unfitted biases | at most 1 dB | 0.12 dB | 0.12 dB | tt |
-| Input 1 dB compression (stretch, from the model) | at least -3 dBm | -3.39 dBm | -3.72 dBm | slow, missed |
-| Conversion loss 6 to 30 GHz at the trimmed code (project rows) | at most 12 dB | 7.57 to 8.67 dB | 9.20 dB | 12 GHz, fast |
-| Flatness, S11 and isolation at the trimmed code (project rows) | 3 dB, -7 dB, 15 dB | 1.11, -9.82, 20.3 dB | 1.34, -9.03, 20.1 dB | slow, slow, fast |
+| Input 1 dB compression (stretch, from the model) | at least -3 dBm | -3.28 dBm | -3.60 dBm | slow, missed at tt and slow |
+| Conversion loss 6 to 30 GHz at the trimmed code (project rows) | at most 12 dB | 8.02 to 9.19 dB | 9.72 dB | 12 GHz, fast |
+| Flatness, S11 and isolation at the trimmed code (project rows) | 3 dB, -7 dB, 15 dB | 1.17, -10.13, 20.5 dB | 1.39, -9.45, 20.3 dB | slow, slow, fast |
+| Drain wire resistance D2, D3 (project rows) | at most 1 ohm | 0.85 ohm | | |
+| Drain wire resistance D1, D4 (project rows) | at most 1 ohm | 2.59 ohm | | open |
+| Gate wire resistance G1 to G4 (project rows) | at most 2 ohm | 1.01 to 1.62 ohm | | |
+| Source wire resistance of each cell, others open (project rows) | at most 1 ohm | 0.50 to 0.91 ohm | | |
+| Return resistance shared by the cells and Cbyp (project row) | at most 1 ohm | 0.065 ohm | | |
+
+The resistance rows come from the resistance bench (bench/resistance.py), which solves the
+extracted core's resistor network; it is one netlist at every corner. The end drains' 2.59 ohm
+against 1 ohm stays open after five recorded attempts: the next wider drain stack goes over the
+end cell's 31.5 fF drain row, and at 1 ohm the 18 GHz loss would be 0.02 dB lower
+(doc/design_note.rst, cell wiring resistance and wire resistance of the core).
 
 The planted fault no_startup_injector, which removes the injector from the schematic and the
 layout, fails bias_startup in the same run. The planted fault ladder_top_short, which shorts the
 top segment of the bias ladder in the schematic and the layout, fails trim: the code voltages of
-1000 to 1111 repeat those of 0000 to 0111, and none of the 16 trim runs gives a value.
+1000 to 1111 repeat those of 0000 to 0111, and none of the 16 trim runs gives a value. The planted
+fault drain_stack_narrow, which draws the inner cells' drain stack at its first width (0.8 um),
+fails drain2_path (5.61 ohm).
 
 The model and trim benches are command benches (bench/model.py, bench/trim.py). The model bench
 fits the Verilog-A model (model/ossel_mixer.va) at each corner from 34 transistor transients of
@@ -93,21 +107,22 @@ decks at that code (the rows at the trimmed code). The trim bench runs the produ
 procedure (ossel/trim.py, doc/trim.rst) on a model fitted to five transients of each mismatch
 sample.
 
-The same CI run took 106.4 CPU-minutes and 904 s of wall time on 8 cores, on a host that ran a
-fixed reference transient 20 % slower than earlier the same day; four earlier clean-clone runs of
-the same benches (before the last merge of two benches, which saves work) took 89.4 to 99.3
-CPU-minutes. .ci/run prints the CPU-minutes of every configuration and bench, and
-doc/design_note.rst (CPU time) gives them.
+The same CI run took 230.2 CPU-minutes and 2231 s of wall time on 8 cores; the run of the
+commit before it, alone on the machine, took 252.9 CPU-minutes. That is over the aim of 200
+CPU-minutes with wire resistance: one 7 ns transient of the whole mixer now takes about 70 s
+against 25 s on the first core with wire resistance, because the VSS mesh joins the 125 VSS
+terminals of the devices into one dense resistor network (doc/design_note.rst, CPU time). .ci/run
+prints the CPU-minutes of every configuration and bench.
 
 The bias bench (`signoff sim signoff/ossel_mixer.toml bias --corner tt,slow,fast --samples 0`, on
 the extracted core, 2026-12-23) gives these figures of the generator with its real load:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| VB at code 1000 | 0.614 V | 0.695 V | 0.526 V |
-| VB at 0000 and 1111 | 0.445 and 0.758 V | 0.535 and 0.828 V | 0.349 and 0.676 V |
-| Smallest and largest step | 20.2 and 21.8 mV | 18.5 and 20.3 mV | 21.3 and 23.0 mV |
-| Supply sensitivity of VB at code 1000 | 95 mV/V | 111 mV/V | 82 mV/V |
+| VB at code 1000 | 0.616 V | 0.696 V | 0.528 V |
+| VB at 0000 and 1111 | 0.446 and 0.758 V | 0.537 and 0.829 V | 0.350 and 0.677 V |
+| Smallest and largest step | 19.9 and 22.4 mV | 18.2 and 20.6 mV | 20.9 and 23.5 mV |
+| Supply sensitivity of VB at code 1000 | 96 mV/V | 112 mV/V | 82 mV/V |
 | Supply power | 22.1 uW | 16.0 uW | 29.6 uW |
 
 The generator has 64 MOS fingers (doc/bias.rst). The flat extraction gives every finger its own
@@ -123,18 +138,18 @@ fast. Every block and the core are DRC clean and match their schematics. Figures
 
 | Block | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| ossel_cell_end | gate node at its bias | at most 94.2 fF | 90.1 fF | 93.5 fF | 86.3 fF |
-| ossel_cell_end | drain node | at most 31.5 fF | 30.5 fF | 30.7 fF | 30.2 fF |
-| ossel_cell_inner | gate node at its bias | at most 189 fF | 183.6 fF | 188.7 fF | 177.9 fF |
-| ossel_cell_inner | drain node | at most 128.7 fF | 123.1 fF | 128.4 fF | 117.8 fF |
-| ossel_gate_line | termination seen at G4, 6 GHz | 45 to 55 ohm | 50.3 ohm | 54.2 ohm | 46.3 ohm |
+| ossel_cell_end | gate node at its bias | at most 94.2 fF | 90.7 fF | 93.8 fF | 87.3 fF |
+| ossel_cell_end | drain node | at most 31.5 fF | 31.1 fF | 31.3 fF | 30.9 fF |
+| ossel_cell_inner | gate node at its bias | at most 189 fF | 184.7 fF | 188.8 fF | 179.9 fF |
+| ossel_cell_inner | drain node | at most 128.7 fF | 123.8 fF | 128.3 fF | 119.5 fF |
+| ossel_gate_line | termination seen at G4, 6 GHz | 45 to 55 ohm | 50.1 ohm | 53.6 ohm | 46.6 ohm |
 | ossel_drain_line | impedance into HPin and into HPterm at 1 GHz | at least 300 ohm | 335 ohm | 304 ohm | 373 ohm |
-| ossel_drain_line | HPin LO loss at 5 GHz (stretch) | at most 1 dB | 1.25 dB | 1.14 dB | 1.38 dB, missed |
-| ossel_if_filter | IF loss at 1 GHz with its coils | at most 0.7 dB | 0.87 dB | 0.88 dB | 0.87 dB, open |
-| ossel_if_filter | LO rejection at 5 GHz (stretch) | at least 20 dB | 18.3 dB | 19.4 dB | 17.1 dB, missed |
+| ossel_drain_line | HPin LO loss at 5 GHz (stretch) | at most 1 dB | 1.42 dB | 1.29 dB | 1.57 dB, missed |
+| ossel_if_filter | IF loss at 1 GHz with its coils | at most 0.7 dB | 0.94 dB | 0.96 dB | 0.94 dB, open |
+| ossel_if_filter | LO rejection at 5 GHz (stretch) | at least 20 dB | 18.4 dB | 19.5 dB | 17.2 dB, missed |
 | ossel_if_filter | DC resistance to VSS (stretch) | at most 10 ohm | 9.1 ohm | 9.1 ohm | 9.1 ohm |
-| ossel_bias | VB at code 1000 less the best bias | -40 to 40 mV | -5.6 mV | 5.3 mV | 6.0 mV |
-| ossel_core | conversion loss at 18 GHz, whole mixer | at most 12 dB | 8.39 dB | 7.94 dB | 8.95 dB |
+| ossel_bias | VB at code 1000 less the best bias | -40 to 40 mV | -4.1 mV | 6.5 mV | 7.8 mV |
+| ossel_core | conversion loss at 18 GHz, whole mixer | at most 12 dB | 8.94 dB | 8.50 dB | 9.50 dB |
 
 The cell limits are 90 % of each shunt (the end gate's less the 30 fF that Cdcb's bottom plates put
 on G1), which leaves the rest for the core's wiring. The extracted capacitance of every line node
@@ -169,8 +184,8 @@ Both install the Python packages they need (numpy, scipy, pytest, klayout, matpl
 `make layout` draws every block and the core, `make model` compiles the behavioural model with
 OpenVAF, `make signoff` runs the whole sign-off of the mixer, and `bash .ci/run` is what CI runs:
 the tests, the layout, the model, and `signoff run` on every configuration in signoff/, then the
-cores, the wall time and the CPU-minutes of every configuration and bench (904 s and
-106.4 CPU-minutes on 8 cores, clean clone). After a whole sign-off run, `make lo-drive` (loss
+cores, the wall time and the CPU-minutes of every configuration and bench (2231 s and
+230.2 CPU-minutes on 8 cores, clean clone). After a whole sign-off run, `make lo-drive` (loss
 against LO power) and `make datasheet` redraw the datasheet's plots and tables. The runs behind
 doc/design_note.rst are `make design-runs`, `make code-sweep`, `make crossings`, `make nodes`
 (line-node capacitance of the extracted core), `make schematic-runs` (figures that read devices
@@ -204,16 +219,15 @@ draws the datasheet's plots.
 
 The list that CI prints is signoff/pending. Every part of the specification is built. In short:
 
-- The IF filter loses 0.87 to 0.88 dB at 1 GHz against the plan's 0.7 dB (three recorded
-  attempts), and rejects only 17.1 dB of 5 GHz LO at fast against 20 dB. HPin loses 1.38 dB of
+- The end drains D1 and D4 have 2.59 ohm of wire resistance to their pins against the project's
+  1 ohm rows (five recorded attempts on the end cell's drain stack; 0.02 dB of loss at 18 GHz).
+- The IF filter loses 0.94 to 0.96 dB at 1 GHz against the plan's 0.7 dB (three recorded
+  attempts), and rejects only 17.2 dB of 5 GHz LO at fast against 20 dB. HPin loses 1.57 dB of
   5 GHz LO at fast against the plan's 1 dB. The LO return loss misses -7 dB at slow (5 GHz). None
   of these moves a row of the specification, which all hold.
-- The stretch row compression is missed at every corner: the model's P1dB is -3.39, -3.72 and
-  -3.09 dBm at tt, slow and fast against -3 dBm, and the transistors compress earlier still
-  (doc/model_note.rst).
-- CI takes 904 s on 8 cores, within the specification's 30-minute aim, but its 106.4
-  CPU-minutes would take about 55 minutes on a 2-core machine. The plan's aim of 100 CPU-minutes
-  was met by four clean-clone runs (89.4 to 99.3) and missed by the last (106.4), whose host was
-  20 % slower on a fixed reference transient.
+- The stretch row compression is missed at tt and slow: the model's P1dB is -3.28, -3.60 and
+  -2.97 dBm at tt, slow and fast against -3 dBm (doc/model_note.rst).
+- CI takes 2231 s and 230.2 CPU-minutes on 8 cores with wire resistance, over the 30-minute aim
+  and the 200 CPU-minute aim; on a 2-core machine it would take about two hours.
 - signoff's report gives each check's wall seconds but no CPU time of a bench, so .ci/cpu.py
   measures it (listed with a reason starting 'tool:').
