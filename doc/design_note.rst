@@ -823,86 +823,90 @@ and sets ``minutes`` for a two-core machine.
 
 .ci/run prints the cores, the wall time, the CPU time of each configuration (its whole process
 tree) and each bench's share: a command bench prints its own CPU time with its children's, and a
-deck bench's runs are single ngspice threads, timed from their deck to their log. The clean-clone
-CI run of commit 1768e8f on 8 cores, beside the run of commit d499d74, before the runs at the
-trimmed code moved into the model bench:
+deck bench's runs are single ngspice threads, timed from their deck to their log. Two clean-clone
+CI runs on 8 cores with wire resistance extracted, beside the last run with capacitance only
+(commit 1768e8f), in CPU-minutes:
 
 .. list-table::
    :header-rows: 1
 
    * - Configuration or bench
      - Runs
-     - 1768e8f
-     - d499d74
+     - 3936b81
+     - 51bd830
+     - 1768e8f (capacitance only)
    * - whole CI run (tests, layout, model, every configuration)
      -
+     - 230.2
+     - 252.9
      - 106.4
-     - 93.6
    * - ossel_mixer, in all
      -
+     - 223.6
+     - 243.9
      - 102.6
-     - 90.5
-   * - model (with the runs at the trimmed code in 1768e8f)
+   * - model
      - 3
+     - 99.4
+     - 104.8
      - 44.0
-     - 30.0
-   * - trimmed (d499d74 only)
-     - 3
-     -
-     - 13.0
    * - trim
      - 16
+     - 53.7
+     - 59.5
      - 30.4
-     - 24.2
    * - conversion
      - 3
+     - 15.4
+     - 19.0
      - 8.0
-     - 6.2
-   * - match
-     - 3
-     - 6.4
-     - 5.0
-   * - mix18
-     - 11
-     - 4.5
-     - 3.6
-   * - stress
-     - 3
-     - 3.8
-     - 3.1
    * - noise
      - 3
+     - 15.9
+     - 12.3
      - 2.4
-     - 1.7
+   * - match
+     - 3
+     - 12.5
+     - 15.7
+     - 6.4
+   * - stress
+     - 3
+     - 11.2
+     - 9.0
+     - 3.8
+   * - mix18
+     - 11
+     - 9.4
+     - 10.7
+     - 4.5
    * - pump
      - 3
+     - 6.0
+     - 4.9
      - 1.9
-     - 1.7
-   * - startup, and the fault no_startup_injector's startup runs
-     - 3 each
-     - 1.2, 1.0
-     - 0.9, 0.9
-   * - the fault ladder_top_short's trim runs
-     - 16
-     - 0.3
-     - 0.3
    * - ossel_core, in all (DRC, LVS, extraction, mix18 at three corners, its fault)
      -
+     - 4.3
+     - 5.9
      - 1.7
-     - 1.3
-   * - each other drawn block, in all
-     -
-     - 0.3
-     - 0.2 to 0.3
 
-The runs of 1768e8f took 904 s of wall time, those of d499d74 783 s. The benches that did the same
-work in both (trim, conversion, match) took 26 to 29 % more CPU time in the later run: the host was
-slower, and a fixed reference (the 10 ns transient of the first core at reltol 3e-4, run by hand)
-took 79.7 s against 66.3 s earlier the same day. The five clean-clone runs of the day took 91.9
-(the sum of its configurations: that run's whole-run figure was lost to a fault of .ci/run), 93.6,
-89.4, 99.3 and 106.4 CPU-minutes. The aim of 100 CPU-minutes is therefore met
-or missed by the host of the day: the work fits it at the day's faster host (about 89 CPU-minutes
-for 1768e8f scaled by the reference), with no margin for a 20 % slower one. A model bench run takes
-about 15 CPU-minutes (43 transients), a trim run about 1.5 to 1.9 (five transients and some 130
-runs of the model). On a 2-core machine the run would take about 55 minutes. The first drawn
+The run of 51bd830 was alone on the machine; it lost two trim samples to a solved singular matrix
+(doc/failures.rst) and failed. The run of 3936b81 passed, took 2231 s of wall time and shared the
+machine for its last 20 minutes with ``make lo-drive`` (three ngspice processes). Both are over
+the aim of 200 CPU-minutes with wire resistance, and on a 2-core machine the run would take about
+two hours, at the 120-minute limit of a CI run.
+
+What stands in the way is the VSS network. One 7 ns transient of mix18 at tt, run by hand from the
+sign-off's own deck with one thread, takes about 70 s (load 29 s, factoring 20 s, 17,890
+non-zeros after fill-in), against 25 s on the first core with wire resistance and 18.5 s with
+capacitance only. The extraction keeps 215 VSS nodes, 125 of them device terminals (60 the cells'
+source stripes), joined by 4,614 of the netlist's 7,687 resistors: the mesh makes every terminal
+a near neighbour of every other once the network is reduced. Three runs side by side on the same
+deck: as extracted 75.5 s (factoring 25.1 s), with every VSS piece merged into one node 46.3 s
+(factoring 8.4 s). A mesh of Metal2 and Metal3 alone cut the VSS resistors to 1,714 but not the
+time (78.3 s, factoring 24.8 s), and it left source4_path at 1.005 ohm. The model and trim benches,
+about 70 % of the run, are already as lean as their grids allow (doc/model_note.rst), so the
+remaining levers are fewer VSS terminals (the cells' source stripes and dummies) or a return drawn
+so that the extraction keeps fewer of its nodes, and neither has been tried. The first drawn
 core's clean-clone CI took 358 CPU-minutes and 2881 s.

@@ -204,7 +204,7 @@ full tables.
        This change of the plan was not put through an independent review; it is recorded here
        with its run.
      - model bench (row model_agreement), now at three unfitted biases (L14): 0.12, 0.11 and
-       0.11 dB at tt, slow and fast in the clean-clone CI run of commit 1768e8f. The quadratic's
+       0.11 dB at tt, slow and fast in the clean-clone CI run of commit 3936b81. The quadratic's
        largest residual at 18 GHz stays printed (``fit_residual_18g_db``, 0.68 to 0.75 dB). Met.
    * - L3
      - The cells' sources, Cbyp and Rlt returned through a 1.2 um Metal2 bus 150 to 250 um long to
@@ -216,7 +216,7 @@ full tables.
        the cells' VSS straps are Metal1 to Metal4 columns.
      - resistance bench, rows source1_path to source4_path and shared_return: 0.89, 0.50, 0.51 and
        0.91 ohm, and 0.065 ohm shared with Cbyp (was 10.1 ohm for all four tied), in the
-       clean-clone CI run of commit CI_COMMIT. Met.
+       clean-clone CI run of commit 3936b81. Met.
    * - L12
      - With wire resistance extracted the 18 GHz loss was 11.99, 12.13 and 12.30 dB at tt, slow
        and fast, and cl_12g, cl_24g and cl_30g failed at tt; each drain had 11.4 to 12.6 ohm of
@@ -227,17 +227,17 @@ full tables.
        TopMetal2 (the inner cells' as long as the bar), three contacts a stripe and a head, and
        via arrays drawn as columns that the extraction keeps apart (design note, cell wiring
        resistance).
-     - every row on the "rc" extraction: conversion loss at most CL_WORST, flatness at most
-       FLAT_WORST; resistance rows drain2_path and drain3_path 0.85 ohm, gate1_path to gate4_path
-       1.01 to 1.62 ohm, in the clean-clone CI run of commit CI_COMMIT. The end drains miss their
+     - every row on the "rc" extraction: conversion loss at most 9.83 dB (12 GHz, fast),
+       flatness at most 1.42 dB; resistance rows drain2_path and drain3_path 0.85 ohm, gate1_path to gate4_path
+       1.01 to 1.62 ohm, in the clean-clone CI run of commit 3936b81. The end drains miss their
        1 ohm row (L17).
    * - L13
      - The shared source resistance lifted the sources with the rectified and LO currents, and
        LO-to-RF isolation at tt fell from 20.6 dB to 15.3 dB.
      - serious
      - The VSS mesh of L3.
-     - match bench on the "rc" extraction at every corner: least isolation ISO_WORST, in the
-       clean-clone CI run of commit CI_COMMIT. Met.
+     - match bench on the "rc" extraction at every corner: least isolation 20.5 dB at fast
+       (20.7 dB at tt), in the clean-clone CI run of commit 3936b81. Met.
    * - L17
      - The end drain (30.7 of 31.5 fF) needs about ten times the via area to reach 1 ohm, and a
        mesh under its bar or the D1 and D4 wires would spend the same margin.
@@ -259,7 +259,7 @@ full tables.
        is tested on a known ladder, both orders and garbled netlists (tests/test_wires.py). The
        planted fault drain_stack_narrow draws the inner cells' stack at its first width.
      - drain_stack_narrow fails drain2_path (5.61 ohm) in the clean-clone CI run of commit
-       CI_COMMIT. Met.
+       3936b81. Met.
    * - L4
      - signoff's ``[spice] options`` reach every simulation, so a tolerance loosened there would
        reach the start-up bench, whose fault is caught only by a 30 us leakage start at tt.
@@ -269,9 +269,8 @@ full tables.
        and the command benches' point transients. conversion keeps 1e-4, since its IF leakage
        figures move by up to 13.4 dB between the settings.
      - ``make tolerances`` at slow (design note, simulation tolerances): the worst row figure moves
-       by at most 0.015 dB (the point transient at code 0000). Both planted faults of the models
-       configuration, and the layout fault of the core, caught in the clean-clone CI run of commit
-       1768e8f. Met.
+       by at most TOL_WORST. Every planted fault of the models configuration, and the layout fault
+       of the core, caught in the clean-clone CI run of commit 3936b81. Met.
    * - L5
      - Removing VB's supply slope would move VB(1000) less the best bias from +39 and -19 mV to
        about +54 and -34 mV, outside the 40 mV window.
@@ -294,8 +293,8 @@ full tables.
        every configuration and bench. The grids that would let the fits use fewer transients showed
        that none holds (L11, L15).
      - One 10 ns transient of the whole mixer: 85.9 s before, 33.4 s of CPU with the new
-       generator. Clean-clone CI run of commit 1768e8f: 106.4 CPU-minutes, 904 s of wall time on
-       8 cores, on a host that ran a fixed reference transient 20 % slower than earlier that day;
+       generator (capacitance only). Clean-clone CI run of commit 1768e8f: 106.4 CPU-minutes, 904 s
+       of wall time on 8 cores, on a host that ran a fixed reference transient 20 % slower than earlier that day;
        four earlier clean-clone runs took 89.4 to 99.3. Open: the aim of 100 CPU-minutes has no
        margin for the host's own spread.
    * - L11
@@ -307,7 +306,8 @@ full tables.
        points misses the others by up to 1.54 dB, corrected through three points by 0.75 dB, and a
        frequency's own cubic by 1.70 dB (``make fits``, doc/model_note.rst).
      - model bench, row model_agreement: 0.12, 0.11 and 0.11 dB at tt, slow and fast, each the
-       worst of three biases, in the clean-clone CI run of commit 1768e8f. Met.
+       worst of three biases, in the clean-clone CI run of commit 3936b81 (wire resistance
+       extracted). Met.
    * - L14
      - A model card committed once would ease the specification's check and can hide a stale fit;
        a check next to the best bias sits on the flat bottom.
@@ -324,14 +324,16 @@ full tables.
        fit holds the pick: through four of the five points the pick moves by one or two codes on
        4 to 16 of the 16 samples, and the cubic that holds it best misses the bottom point by
        0.47 to 0.90 dB (``make fits``, trimgrid).
-     - trim bench at slow and fast, eight samples each: trim error at most 0.014 dB (slow sample
-       7), error before trim at most 0.18 dB, in the clean-clone CI run of commit 1768e8f. Met.
+     - trim bench at slow and fast, eight samples each: trim error at most 0.015 dB (fast sample
+       3), error before trim at most 0.26 dB, in the clean-clone CI run of commit 3936b81 (wire
+       resistance extracted). Met.
    * - L16
      - CPU aims set before wire resistance and with an escape through a pending row could let a
        CI land on 8 cores that a 2-core session cannot land.
      - serious
      - Firm aims: at most 100 CPU-minutes with capacitance-only extraction, 200 with wire
        resistance and leads, measured on every core that changes. No pending row covers them.
-     - .ci/run's printed CPU-minutes on the clean-clone run of commit 1768e8f: 106.4 (89.4 to 99.3
-       in four earlier runs). Open, as L6. With wire resistance the same run would take about 220 to 245
-       CPU-minutes (design note), above the 200 of its aim.
+     - .ci/run's printed CPU-minutes with wire resistance: 230.2 on the clean-clone run of commit
+       3936b81 and 252.9 on that of 51bd830 (106.4 with capacitance only on 1768e8f). Open: the
+       VSS mesh's dense resistor network doubles a transient's factoring time (design note, CPU
+       time).
