@@ -532,8 +532,8 @@ slow, at that row's worst frequency. The bias, start-up, stress and noise decks 
 setting, and so does the conversion deck, whose IF leakage figures move by up to 13 dB.
 
 ``make tolerances`` (``signoff sim design/tolerances.toml tolerances --corner slow --samples 0``,
-2026-12-23, on the present core) runs every RF deck at every frequency it lists at both settings.
-In dB:
+2026-12-23, on the present core with wire resistance extracted) runs every RF deck at every
+frequency it lists at both settings. In dB:
 
 .. list-table::
    :header-rows: 1
@@ -546,54 +546,55 @@ In dB:
    * - mix18 (as conversion at 18 GHz)
      - 3e-4
      - cl_db
-     - 7.952
-     - 7.939
+     - 8.506
+     - 8.502
    * - match
      - 3e-4
      - s11_db (6 GHz)
-     - -8.909
-     - -8.912
+     - -9.323
+     - -9.323
    * - match
      - 3e-4
      - iso_lo_rf_db (LO 23 GHz)
-     - 20.598
-     - 20.589
+     - 20.749
+     - 20.739
    * - pump
      - 3e-4
      - lo_match_db (5 GHz)
-     - -6.536
-     - -6.534
+     - -6.836
+     - -6.836
    * - point transients (model and trim benches)
      - 3e-4
      - loss at code 0000, 1000, 1111 (18 GHz)
-     - 10.371, 7.953, 12.055
-     - 10.356, 7.939, 12.060
+     - 10.780, 8.508, 12.828
+     - 10.754, 8.502, 12.823
    * - point transients
      - 3e-4
      - loss at +3 dBm, code 1000
-     - 11.653
-     - 11.652
+     - 12.109
+     - 12.108
    * - conversion
      - 1e-4
      - cl_worst_db (12 GHz), flatness_db
-     - 8.385, 1.400
-     - 8.384, 1.387
+     - 8.935, 1.424
+     - 8.939, 1.428
    * - conversion
      - 1e-4
      - cl_30g_db, if_in_lo_source_24g_db
-     - 8.015, -33.3
-     - 8.087, -46.7
+     - 8.847, -35.8
+     - 8.939, -44.7
 
-Away from the worst frequencies the match figures move more, up to 0.18 dB for the isolation at
-LO 29 GHz (23.4 dB, limit 15 dB) and 0.11 dB for the return loss at 18 GHz (-20.7 dB). Those
-figures lie 3 dB or more inside their limits at every corner in the sign-off's match bench, so none
-of them sets a row. The IF leakage figures of the conversion deck lie 33 to 47 dB below
-the IF port and are printed, not held by a row; they move by up to 13 dB between the settings,
-which is why that deck stays tight. Every planted fault reruns its row at these settings in each
+Every figure of a loose deck that a row holds stays within 0.026 dB of the tight setting (the point
+transient at code 0000). Away from the worst frequencies the match figures move more, up to
+0.17 dB for the isolation at LO 29 GHz (23.6 dB, limit 15 dB) and 0.09 dB for the return loss at
+27 GHz (-10.5 dB). Those figures lie 3 dB or more inside their limits at every corner in the
+sign-off's match bench, so none of them sets a row. The conversion deck stays tight: its 30 GHz
+loss moves by 0.09 dB and its IF leakage figures, 35 to 45 dB below the IF port and printed, not
+held by a row, by up to 9 dB. Every planted fault reruns its row at these settings in each
 sign-off run. The point transients end at 6 ns from 18 GHz up and at 7 ns below it, and mix18 and
 conversion at 7 ns (doc/model_note.rst): in every grid and trim run the IF's last two periods agree
 within 0.07 dB at 6 ns from 18 GHz up, and the last two pairs of periods of a run at code 1000
-within 0.01 dB at 7 ns.
+within 0.01 dB at 7 ns (runs on the capacitance-only core; not run again here).
 
 Cell wiring resistance
 ----------------------
@@ -798,9 +799,31 @@ return 0.15 dB and the remaining wire resistance of the cells' nodes about 0.4 d
 
 ``make rc-compare`` runs mix18 and match at tt on this core extracted with capacitance only
 (design/capacitance.toml) and with wire resistance (the sign-off), and times each ``signoff sim``
-command, extraction included:
+command. The figures below come from ``signoff sim design/capacitance.toml mix18`` and ``match`` at
+tt on 2026-12-23 and from the clean-clone CI run of commit 3936b81; they ran beside other runs, so
+their times are left out (CPU time, below, gives a transient's cost run alone):
 
-RC_COMPARE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - c
+     - rc
+   * - Core netlist: resistors
+     - 28
+     - 7,687
+   * - mix18: conversion loss at 18 GHz
+     - 8.45 dB
+     - 8.94 dB
+   * - match: worst RF return loss
+     - -10.29 dB (6 GHz)
+     - -9.98 dB (6 GHz)
+   * - match: least LO-to-RF isolation
+     - 20.50 dB (LO 23 GHz)
+     - 20.68 dB (LO 23 GHz)
+
+With the mesh and the cells' new wiring, wire resistance costs 0.49 dB at 18 GHz and no isolation,
+where it cost 3.6 dB and 5.3 dB on the first core.
 
 CPU time
 --------

@@ -269,8 +269,9 @@ full tables.
        and the command benches' point transients. conversion keeps 1e-4, since its IF leakage
        figures move by up to 13.4 dB between the settings.
      - ``make tolerances`` at slow (design note, simulation tolerances): the worst row figure moves
-       by at most TOL_WORST. Every planted fault of the models configuration, and the layout fault
-       of the core, caught in the clean-clone CI run of commit 3936b81. Met.
+       by at most 0.026 dB (the point transient at code 0000), on the core with wire resistance.
+       Every planted fault of the models configuration, and the layout fault of the core, caught
+       in the clean-clone CI run of commit 3936b81. Met.
    * - L5
      - Removing VB's supply slope would move VB(1000) less the best bias from +39 and -19 mV to
        about +54 and -34 mV, outside the 40 mV window.
