@@ -241,7 +241,8 @@ Crossings
 ``make crossings`` runs the mixer's and the bias generator's benches once at the crossings that the
 specification's ranges allow, outside CI, through design/crossings.toml (the sign-off
 configuration with four more corners, no mismatch samples). The figures below come from the
-extracted core with the present bias generator (run on 2026-12-23). Every row holds at all four.
+extracted core with wire resistance (run on 2026-12-23, on the present core). Every row holds at
+all four.
 
 .. list-table::
    :header-rows: 1
@@ -255,37 +256,37 @@ extracted core with the present bias generator (run on 2026-12-23). Every row ho
      - Steps (mV)
      - Start-up (us)
    * - ss, 1.08 V, 85 C, passives wcs
-     - 8.99
-     - 1.18
-     - -9.31
-     - 20.0
+     - 9.51
+     - 1.24
+     - -9.71
+     - 20.2
      - 1.11
-     - 19.7 to 21.4
-     - 4.14
+     - 19.4 to 21.8
+     - 4.15
    * - ff, 1.08 V, 85 C, passives bcs
-     - 9.20
-     - 0.89
-     - -10.60
-     - 20.1
-     - 0.99
-     - 19.6 to 21.4
-     - 2.80
+     - 9.72
+     - 0.96
+     - -10.78
+     - 20.3
+     - 0.98
+     - 19.2 to 21.9
+     - 2.83
    * - ss, 1.08 V, -20 C, passives bcs
-     - 8.55
-     - 1.12
-     - -10.19
-     - 20.9
+     - 9.30
+     - 1.31
+     - -10.40
+     - 21.0
      - 1.17
-     - 18.5 to 20.4
-     - 2.80
+     - 18.2 to 20.8
+     - 2.79
    * - ff, 1.32 V, 85 C, passives wcs
-     - 9.18
-     - 1.23
-     - -9.11
-     - 20.1
+     - 9.71
+     - 1.28
+     - -9.51
+     - 20.3
      - 0.99
-     - 21.2 to 22.7
-     - 4.01
+     - 20.9 to 23.1
+     - 4.04
 
 The least PMOS drain-source margin of the bias generator at code 1111 is 127 mV at slow (``make
 schematic-runs``, schematic: 294, 127 and 461 mV at tt, slow and fast; doc/bias.rst).
