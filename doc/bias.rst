@@ -143,31 +143,33 @@ Code voltages, steps, slope and power from ``signoff sim signoff/ossel_mixer.tom
 tt,slow,fast --samples 0``; start-up from ``signoff sim signoff/ossel_mixer.toml startup --corner
 tt,slow,fast --samples 0``, both on the extracted core; the margin from ``signoff sim
 design/schematic.toml bias_margin --corner tt,slow,fast --samples 0 --schematic``; the offset from
-``signoff run signoff/ossel_bias.toml`` (the generator's own extracted layout):
+``signoff run signoff/ossel_bias.toml`` (the generator's own extracted layout). Every run extracts
+wire resistance; the figures come from runs on 2026-12-23 on the present core, start-up and offset
+from the clean-clone CI run of commit 3936b81, the margin from the schematic before that:
 
 ================================  ========  ========  ========
 figure                            tt        slow      fast
 ================================  ========  ========  ========
 power_uw                          22.1      16.0      29.6
-vb_0000 (V)                       0.445     0.535     0.349
-vb_default, code 1000 (V)         0.614     0.695     0.526
-vb_1111 (V)                       0.758     0.828     0.676
-step_min_mv                       20.2      18.5      21.3
-step_max_mv                       21.8      20.3      23.0
-range_mv                          313       293       327
-vb_supply_mv_per_v                95        111       82
+vb_0000 (V)                       0.446     0.537     0.350
+vb_default, code 1000 (V)         0.616     0.696     0.528
+vb_1111 (V)                       0.758     0.829     0.677
+step_min_mv                       19.9      18.2      20.9
+step_max_mv                       22.4      20.6      23.5
+range_mv                          312       292       327
+vb_supply_mv_per_v                96        112       82
 pmos_margin_mv (code 1111)        294       127       461
-settle_zero_us                    3.34      4.05      2.73
+settle_zero_us                    3.37      4.10      2.75
 settle_ramp_us                    0         0         0
-settle_us                         3.34      4.05      2.73
-vb_offset_mv (ossel_bias row)     -5.6      +5.3      +6.0
+settle_us                         3.37      4.10      2.75
+vb_offset_mv (ossel_bias row)     -4.1      +6.5      +7.8
 ================================  ========  ========  ========
 
 The settling is VB's own time constant into its 1 pF, Rfeed, Cbyp and the gates; the source
 resistance at code 1000 is about 43 kohm (38 kohm of ladder and 1/gm of the replica). The best
 gate bias at 18 GHz with the LO on (doc/design_note.rst) is about 0.62 V at tt, 0.69 V at slow and
 0.52 V at fast, and the row vb_code_1000 of signoff/ossel_bias.toml holds code 1000 within 40 mV
-(two codes) of it; the design keeps it within 6 mV at all three corners.
+(two codes) of it; the design keeps it within 8 mV at all three corners.
 
 Crossings, ``signoff sim design/crossings.toml bias --corner
 slow_hot,fast_hot_low,slow_passives_fast,fast_passives_slow --samples 0`` and the same for
@@ -177,14 +179,14 @@ slow_hot,fast_hot_low,slow_passives_fast,fast_passives_slow --samples 0`` and th
 figure                     slow_hot  fast_hot_low  slow_passives_fast  fast_passives_slow
 =========================  ========  ============  ==================  ==================
 power_uw                   17.3      22.1          19.4                24.5
-vb_0000 (V)                0.455     0.340         0.542               0.339
-vb_default, code 1000 (V)  0.622     0.505         0.703               0.515
-vb_1111 (V)                0.762     0.643         0.835               0.665
-step_min_mv                19.7      19.6          18.5                21.2
-step_max_mv                21.4      21.4          20.4                22.7
-range_mv                   307       303           293                 325
-vb_supply_mv_per_v         115       107           120                 80
-settle_us                  4.14      2.80          2.80                4.01
+vb_0000 (V)                0.456     0.342         0.544               0.340
+vb_default, code 1000 (V)  0.623     0.506         0.704               0.517
+vb_1111 (V)                0.763     0.644         0.836               0.666
+step_min_mv                19.4      19.2          18.2                20.9
+step_max_mv                21.8      21.9          20.8                23.1
+range_mv                   307       302           292                 325
+vb_supply_mv_per_v         116       107           121                 80
+settle_us                  4.15      2.83          2.79                4.04
 =========================  ========  ============  ==================  ==================
 
 Mismatch of VB(1000), ``signoff sim signoff/ossel_bias.toml vb --corner slow,fast --schematic
@@ -198,13 +200,12 @@ at tt, slow, fast and the four crossings.
 What is not met or not known
 ----------------------------
 
-- VB moves 80 to 120 mV per volt of VDD (no cascode), so 0.1 V of supply is 8 to 12 mV, about
+- VB moves 80 to 121 mV per volt of VDD (no cascode), so 0.1 V of supply is 8 to 12 mV, about
   half a code. The figure stays printed; lowering it is not asked for.
 - Mismatch of the steps was not run by a committed bench; the bias bench has not been run with
   ``--samples``.
-- The figures above come from benches run one by one, not from a whole sign-off run of
-  ``signoff/ossel_mixer.toml``; README.md and doc/datasheet_rows.rst still give the first cut's
-  figures until that run is made again.
+- The figures above come from benches run one by one beside the whole sign-off run; the
+  mismatch sigma of VB(1000) was not run again on the present core.
 
 The planted fault tests/faults/no_startup_injector.patch removes xmst from the schematic and the
 layout; without it the loop starts only from the devices' leakage, and bias_startup fails at tt
