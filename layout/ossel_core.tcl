@@ -65,8 +65,9 @@ load ossel_core -silent
 units microns
 set origin {}
 
-# floorplan: the gate line along the top, the cells in a row under its gap, the drain line along the
-# bottom with its gap under the cells, the bias generator and IF filter to the right
+# floorplan: the gate line along the top and the drain line along the bottom, each with its gap
+# under the cells; each cell on its line node with its coil pins straight above (gate) and below
+# (drain); the IF filter and the bias generator to the right
 lassign [dict get $sizes ossel_gate_line] gate_width gate_height
 lassign [dict get $sizes ossel_drain_line] drain_width drain_height
 lassign [dict get $sizes ossel_cell_end] end_width end_height
@@ -74,208 +75,243 @@ lassign [dict get $sizes ossel_cell_inner] inner_width inner_height
 lassign [dict get $sizes ossel_bias] bias_width bias_height
 lassign [dict get $sizes ossel_if_filter] filter_width filter_height
 
-set cell_y [expr {$drain_height + 2.2}]
-set channel [expr {$cell_y + max($end_height, $inner_height)}]
-set gate_y [expr {$channel + 3.0}]
+# cell pitch from the coils' footprints (doc/design_note.rst, coil footprints): a line coil's two
+# pins are as far apart as the coil is wide, and an inner node's two pins sit 8 um either side of
+# its cell; the gate line's gap sets the ends, so cells 2 and 3 keep the rest (at least 96 um)
+set pair 8.0
+set p12 71.5
+set p34 79.0
+set p23 96.0
 
-# drain line placed so that d1 lands under the first cell next to G1
-lassign [lindex [dict get $portmap ossel_gate_line G1] 0] g1x1 - g1x2 -
-lassign [lindex [dict get $portmap ossel_drain_line D1] 0] d1x1 - d1x2 -
-lassign [lindex [dict get $portmap ossel_drain_line D4] 0] d4x1 - d4x2 -
-lassign [lindex [dict get $portmap ossel_cell_end D] 0] edx1 - edx2 -
-set cell1_x [expr {$g1x2 + 1.0}]
-set drain_x [expr {$cell1_x + ($edx1 + $edx2) / 2 - ($d1x1 + $d1x2) / 2}]
-set cell4_x [expr {$drain_x + ($d4x1 + $d4x2) / 2 - ($edx1 + $edx2) / 2}]
-set spacing [expr {($cell4_x - $cell1_x - $end_width - 2 * $inner_width) / 3}]
-set cell2_x [expr {$cell1_x + $end_width + $spacing}]
-set cell3_x [expr {$cell2_x + $inner_width + $spacing}]
+set cell_y [expr {$drain_height + 2.7}]
+set inner_top [expr {$cell_y + $inner_height}]
+set end_top [expr {$cell_y + $end_height}]
+set gate_y [expr {$inner_top + 2.5}]
+set top [expr {$gate_y + $gate_height}]
 
 put xgate ossel_gate_line 0 $gate_y
+lassign [at xgate G1] g1x1 - g1x2 -
+lassign [at xgate G4] g4x1 - g4x2 -
+set c(1) [expr {$g1x2 + 1.0 + $end_width / 2}]
+set c(4) [expr {$g4x1 - 1.0 - $end_width / 2}]
+set c(2) [expr {$c(1) + $p12}]
+set c(3) [expr {$c(4) - $p34}]
+if {$c(3) - $c(2) < $p23 - 0.1} {error "cells 2 and 3 are [expr {$c(3) - $c(2)}] um apart, less than $p23"}
+
+# drain line: the input section's right edge 4 um left of cell 1's drain lead
+lassign [lindex [dict get $portmap ossel_drain_line D1] 0] - - d1x2 -
+set drain_x [expr {$c(1) - 4.0 - ($d1x2 + 0.8)}]
 put xdrain ossel_drain_line $drain_x 0
-put xcell1 ossel_cell_end $cell1_x $cell_y
-put xcell2 ossel_cell_inner $cell2_x $cell_y
-put xcell3 ossel_cell_inner $cell3_x $cell_y
-put xcell4 ossel_cell_end $cell4_x $cell_y
-
-set right_x [expr {max($gate_width, $drain_x + $drain_width) + 6.0}]
-put xif ossel_if_filter $right_x 0
-set bias_y [expr {$filter_height + 6.0}]
-put xbias ossel_bias $right_x $bias_y
-set core_width [expr {$right_x + max($bias_width, $filter_width)}]
-set core_height [expr {max($gate_y + $gate_height, $bias_y + $bias_height) + 6.0}]
-
-# gates: each cell's strap straight up to its pin on the top edge, on TopMetal1
-set top $core_height
-foreach n {1 2 3 4} {
-    lassign [at xcell$n G] x1 y1 x2 y2
-    dict set gate_x $n [list $x1 $x2]
+foreach n {1 2 3 4} leaf {ossel_cell_end ossel_cell_inner ossel_cell_inner ossel_cell_end} {
+    set half [expr {[lindex [dict get $sizes $leaf] 0] / 2}]
+    put xcell$n $leaf [expr {$c($n) - $half}] $cell_y
+    set edge($n) [list [expr {$c($n) - $half}] [expr {$c($n) + $half}]]
 }
-lassign [at xgate G4] g4x1 g4y1 g4x2 g4y2
-lassign [dict get $gate_x 4] c4x1 c4x2
-set g4_wire [list [expr {$g4x1 - 5.0}] [expr {$g4x1 - 2.0}]]
-foreach n {1 2 3} {
-    lassign [dict get $gate_x $n] x1 x2
-    rect m6 $x1 [lindex [at xcell$n G] 1] $x2 $top
-    edge_pin G$n m6 $x1 [expr {$top - 2.0}] $x2 $top
+lassign [at xdrain D4] d4x1 - d4x2 -
+if {$d4x1 < $c(4) + $pair + 3.0} {error "the termination section is [expr {$d4x1 - $c(4)}] um from cell 4"}
+
+set if_x [expr {$gate_width + 6.0}]
+put xif ossel_if_filter $if_x 0
+set bias_x [expr {$if_x + $filter_width + 6.0}]
+put xbias ossel_bias $bias_x 0
+set core_width [expr {$bias_x + $bias_width}]
+if {$bias_height > $top} {error "the bias generator is taller than the line"}
+
+# leads: each segment of a wire from a cell (or a port's block) to its pin, for layout/leads.py
+set leads [open ossel_core_leads.txt w]
+puts $leads "# lead metal length_um width_um, written by layout/ossel_core.tcl (make layout)"
+proc lead {name metal length width} {
+    puts $::leads [format "%s %s %.3f %.3f" $name $metal $length $width]
 }
-lassign $g4_wire w1 w2
-rect m6 $c4x1 [lindex [at xcell4 G] 1] $c4x2 [expr {$channel + 2.0}]
-rect m6 $w1 $channel $c4x2 [expr {$channel + 2.0}]
-rect m6 $g4x1 $channel $g4x2 $g4y2
-rect m6 $w1 $channel $w2 $top
-edge_pin G4 m6 $w1 [expr {$top - 2.0}] $w2 $top
 
-# g1: the gate line's pin across to the first cell's strap
-lassign [at xgate G1] x1 y1 x2 y2
-lassign [dict get $gate_x 1] c1x1 c1x2
-rect m6 $x1 $y1 $c1x2 $y2
-
-# drains: TopMetal1 pads of the drain line up to the cells' TopMetal2 straps, every drain down to
-# its pin on the bottom edge through the drain line's gap
+# gates on TopMetal1: an end cell's lead straight up from its gate pin to the top edge; an inner
+# cell's gate joined by a bar along its top to two leads, one for each coil
 foreach n {1 4} {
-    lassign [at xdrain D$n] x1 y1 x2 y2
-    lassign [at xcell$n D] c1 cy1 c2 cy2
-    rect m6 $x1 $y1 $x2 $cy1
-    rect m7 $x1 $y2 $x2 $cy1
-    rect via6 [expr {$x1 + 0.5}] [expr {$y2 + 0.5}] [expr {$x2 - 0.5}] [expr {$cy1 - 0.5}]
+    rect m6 [expr {$c($n) - 2.0}] [expr {$end_top - 1.0}] [expr {$c($n) + 2.0}] $top
+    edge_pin G$n m6 [expr {$c($n) - 2.0}] [expr {$top - 2.0}] [expr {$c($n) + 2.0}] $top
+    lead g$n m6 [expr {$top - $end_top}] 4.0
 }
-set jog 6.0
-foreach n {1 2 3 4} {
-    lassign [at xcell$n D] x1 y1 x2 y2
-    if {$n == 1} {
-        set w1 [expr {$x2 + $jog - 2.0}]
-        set w2 [expr {$x2 + $jog}]
-    } elseif {$n == 4} {
-        set w1 [expr {$x1 - $jog}]
-        set w2 [expr {$x1 - $jog + 2.0}]
-    } else {
-        set w1 $x1
-        set w2 $x2
-    }
-    rect m7 [expr {min($x1, $w1)}] [expr {$y2 - 2.0}] [expr {max($x2, $w2)}] $y2
-    rect m7 $w1 0 $w2 $y2
-    dict set drain_wire $n [list $w1 $w2]
-    edge_pin D$n m7 $w1 0 $w2 2.0
-}
-
-# vss: plates of Metal1 to Metal4 under and between the cells, along the left to the ports and
-# right to the terminations and the IF filter; none under the D1 and D4 wires or the cells' drain bars
-proc plate {x1 y1 x2 y2} {
-    foreach layer {m1 m2 m3 m4} {rect $layer $x1 $y1 $x2 $y2}
-    foreach via {via1 via2 via3} {
-        rect $via [expr {min($x1, $x2) + 0.3}] [expr {min($y1, $y2) + 0.3}] \
-            [expr {max($x1, $x2) - 0.3}] [expr {max($y1, $y2) - 0.3}]
+foreach n {2 3} {
+    set xl [expr {$c($n) - $pair}]
+    set xr [expr {$c($n) + $pair}]
+    rect m6 [expr {$xl - 2.0}] [expr {$inner_top - 1.0}] [expr {$xr + 2.0}] [expr {$inner_top + 2.0}]
+    foreach x [list $xl $xr] side {a b} {
+        rect m6 [expr {$x - 2.0}] [expr {$inner_top - 1.0}] [expr {$x + 2.0}] $top
+        dict set pins G$n$side [list m6 [expr {$x - 2.0}] [expr {$top - 2.0}] [expr {$x + 2.0}] $top]
+        lead g$n$side m6 $pair 3.0
+        lead g$n$side m6 [expr {$top - $inner_top}] 4.0
     }
 }
-set d1_edge [expr {[lindex [at xdrain D1] 2] + 0.8}]
-set d4_edge [expr {[lindex [at xdrain D4] 0] - 0.8}]
-set d1_wire [lindex [dict get $drain_wire 1] 1]
-set d4_wire [lindex [dict get $drain_wire 4] 0]
-set under_x1 [expr {max($d1_edge, $d1_wire) + 2.0}]
-set under_x2 [expr {min($d4_edge, $d4_wire) - 2.0}]
-set cells_top [expr {$cell_y + $end_height}]
-set plate_top [expr {$channel - 0.5}]
 
-# under the cells, in the drain line's gap
-plate $under_x1 0 $under_x2 $drain_height
+# g1: Cdcb's plate stack down beside cell 1 and across to its gate, so that Cdcb and the RF entry join
+# G1 at the cell; g4: the termination's G4 head the same way at cell 4
+set jy [expr {$end_top - 1.0}]
+rect m6 $g1x1 $jy $g1x2 [expr {$gate_y + 1.0}]
+rect m6 $g1x1 $jy [expr {$c(1) + 2.0}] [expr {$jy + 4.0}]
+rect m6 $g4x1 $jy $g4x2 [expr {$gate_y + 1.0}]
+rect m6 [expr {$c(4) - 2.0}] $jy $g4x2 [expr {$jy + 4.0}]
 
-# between the cells, down to the plate under them, 2 um clear of the D1 and D4 wires below the cells
-set jog_top [expr {[lindex [at xcell1 D] 3] + 1.0}]
-foreach {a b} {1 2 2 3 3 4} {
-    lassign [dict get $origin xcell$a] leaf ax ay
-    set left [expr {$ax + [lindex [dict get $sizes $leaf] 0]}]
-    lassign [dict get $origin xcell$b] - right -
-    set low_left [expr {$a == 1 ? max($left, $d1_wire + 2.0) : $left}]
-    set low_right [expr {$b == 4 ? min($right, $d4_wire - 2.0) : $right}]
-    plate $low_left [expr {$drain_height - 1.0}] $low_right [expr {$jog_top + 1.0}]
-    plate $left $jog_top $right $cells_top
+# drains on TopMetal2: cell 1's lead straight down from its drain pin to the bottom edge; the other
+# cells' drains joined by a bar along their bottom to two leads (cell 4: ld34's and Lif1's)
+set bar_y [expr {$cell_y - 3.0}]
+rect m7 [expr {$c(1) - 2.0}] 0 [expr {$c(1) + 2.0}] [expr {$cell_y + 1.0}]
+edge_pin D1 m7 [expr {$c(1) - 2.0}] 0 [expr {$c(1) + 2.0}] 2.0
+lead d1 m7 $cell_y 4.0
+foreach n {2 3 4} {
+    set xl [expr {$c($n) - $pair}]
+    set xr [expr {$c($n) + $pair}]
+    rect m7 [expr {$xl - 2.0}] $bar_y [expr {$xr + 2.0}] [expr {$cell_y + 1.0}]
+    set sides [expr {$n == 4 ? [list {} i] : [list a b]}]
+    foreach x [list $xl $xr] side $sides {
+        rect m7 [expr {$x - 2.0}] 0 [expr {$x + 2.0}] $bar_y
+        dict set pins D$n$side [list m7 [expr {$x - 2.0}] 0 [expr {$x + 2.0}] 2.0]
+        lead d$n$side m7 $pair 4.0
+        lead d$n$side m7 $bar_y 4.0
+    }
 }
 
-# over an end cell, Metal1 and Metal2 alone under its gate strap
-proc over {x1 x2 n} {
-    global cells_top plate_top
-    plate $x1 [expr {$cells_top + 1.5}] $x2 $plate_top
-    lassign [at xcell$n G] gx1 - gx2 -
-    box values [expr {$gx1 - 1.0}] [expr {$cells_top + 1.5}] [expr {$gx2 + 1.0}] $plate_top
-    foreach layer {via3 via2 m4 m3} {erase $layer}
+# d1 and d4: the high-pass capacitors' top plates joined to the drain leads at the cells, through TopVia2
+lassign [at xdrain D1] x1 y1 x2 y2
+rect m6 $x1 $y1 [expr {$c(1) + 2.0}] [expr {$y2 + 2.0}]
+rect via6 [expr {$c(1) - 1.5}] [expr {$y1 + 0.5}] [expr {$c(1) + 1.5}] [expr {$y2 + 1.5}]
+rect m6 [expr {$c(4) + $pair - 2.0}] $y1 $d4x2 [expr {$y2 + 2.0}]
+rect via6 [expr {$c(4) + $pair - 1.5}] [expr {$y1 + 0.5}] [expr {$c(4) + $pair + 1.5}] [expr {$y2 + 1.5}]
+
+# vss: Metal1 to Metal4 strips no taller than 20 um (wider metal would need slits), bridged every
+# 25 um, between and beside the cells, under the lines' gaps and out to the ports' and coils' pins;
+# none under a gate or drain lead, a drain bar, or Cdcb's and the high-pass capacitors' plates
+proc vias {x1 y1 x2 y2 layers} {
+    foreach a [lrange $layers 0 end-1] b [lrange $layers 1 end] {
+        set via via[string range $a 1 end]
+        rect $via [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
+    }
 }
+proc bridge {x1 y1 x2 y2 {layers {m1 m2 m3 m4}}} {
+    foreach layer $layers {rect $layer $x1 $y1 $x2 $y2}
+    if {abs($x2 - $x1) > 1.0 && abs($y2 - $y1) > 1.0} {vias $x1 $y1 $x2 $y2 $layers}
+}
+proc mesh {x1 y1 x2 y2 {layers {m1 m2 m3 m4}}} {
+    set n [expr {int(ceil(($y2 - $y1 + 1.5) / 21.5))}]
+    set h [expr {($y2 - $y1 - ($n - 1) * 1.5) / $n}]
+    for {set i 0} {$i < $n} {incr i} {
+        set a [expr {$y1 + $i * ($h + 1.5)}]
+        bridge $x1 $a $x2 [expr {$a + $h}] $layers
+        if {$i > 0} {
+            for {set x [expr {$x1 + 1.0}]} {$x + 6.0 <= $x2} {set x [expr {$x + 25.0}]} {
+                foreach layer $layers {rect $layer $x [expr {$a - 1.5}] [expr {$x + 6.0}] $a}
+            }
+        }
+    }
+}
+set mesh_top [expr {$gate_y - 1.0}]
+lassign $edge(1) e1l e1r
+lassign $edge(2) e2l e2r
+lassign $edge(3) e3l e3r
+lassign $edge(4) e4l e4r
+# the gap rows beside the end cells, clear of the d1/d4 joins below and the g1/g4 joins above
+set side_y1 [expr {$cell_y + 3.0}]
+set side_y2 [expr {$jy - 2.0}]
 
-# left of the first cell to the RF and LO side, and over it to the first gap
-set left_x2 [lindex [dict get $origin xcell1] 1]
-plate 0 [expr {$drain_height + 1.0}] $left_x2 $plate_top
-lassign [dict get $origin xcell2] - c2x -
-over $left_x2 $c2x 1
+# between the cells, from the bottom edge to the gate line
+mesh $e1r 0 $e2l $mesh_top
+mesh $e2r 0 $e3l $mesh_top
+mesh $e3r 0 [expr {$c(4) - $pair - 4.0}] $mesh_top
+bridge [expr {$c(4) - $pair - 4.0}] $side_y1 $e4l $mesh_top
 
-# right of the last cell and over it, to Rlt, Cbyp's substrate ties and the IF filter; no plate wider than
-# 30 um, which would need slits
-lassign [dict get $origin xcell4] leaf c4x -
-set right_x1 [expr {$c4x + [lindex [dict get $sizes $leaf] 0]}]
-lassign [dict get $origin xcell3] leaf c3x -
-over [expr {$c3x + [lindex [dict get $sizes $leaf] 0]}] $right_x1 4
+# left: above the input section and beside it to the RF and LO side, under no part of Cdcb
+set lo_x [expr {$drain_x - 3.0}]
+mesh 0 [expr {$drain_height + 1.5}] [expr {$g1x1 - 2.0}] $mesh_top
+mesh 0 0 [expr {$lo_x - 2.0}] $drain_height
+foreach x {1.0 26.0} {bridge $x $drain_height [expr {$x + 6.0}] [expr {$drain_height + 1.5}]}
+bridge [expr {$g1x1 - 2.0}] $side_y1 $e1l $side_y2
+
+# right: beside cell 4 and over the termination section to Rlt, Cbyp's substrate ties and the IF
+# filter; Metal1 and Metal2 alone up to the ties, Metal3 and Metal4 kept under the bias line
+set right_x1 [expr {$d4x2 + 2.0}]
+set vb_y [expr {$mesh_top - 2.5}]
+bridge $e4r $side_y1 $right_x1 $side_y2
 lassign [at xdrain VSS] rlt_x1 - rlt_x2 -
-lassign [at xif VSS] if_x1 - - -
-plate $right_x1 [expr {$drain_height + 1.0}] $if_x1 $plate_top
-set low_x2 [expr {$rlt_x2 + 25.0}]
-plate [expr {$rlt_x2 + 1.0}] 0 $low_x2 [expr {$drain_height + 1.5}]
-rect m1 $rlt_x1 0 [expr {$rlt_x2 + 1.5}] 2.0
-rect m2 $rlt_x1 0 [expr {$rlt_x2 + 1.5}] 2.0
-lassign [at xgate VSS] x1 y1 x2 y2
+set drain_end [expr {$drain_x + $drain_width}]
+mesh $right_x1 [expr {$drain_height + 1.5}] [expr {$drain_end + 1.5}] [expr {$vb_y - 1.5}]
+mesh [expr {$drain_end + 1.5}] 0 $if_x [expr {$vb_y - 1.5}]
+rect m1 $rlt_x1 0 [expr {$drain_end + 2.0}] 2.0
+rect m2 $rlt_x1 0 [expr {$drain_end + 2.0}] 2.0
+lassign [at xgate VSS] x1 - - -
 set ties_x1 [expr {$x1 - 8.0}]
-set ties_x2 [expr {$gate_width - 0.2}]
-rect m1 $ties_x1 [expr {$plate_top - 1.0}] $ties_x2 [expr {$gate_y + 2.0}]
-rect m2 $ties_x1 [expr {$plate_top - 1.0}] $ties_x2 [expr {$gate_y + 2.0}]
-rect via1 [expr {$ties_x1 + 0.3}] [expr {$plate_top - 0.7}] [expr {$ties_x2 - 0.3}] [expr {$gate_y - 0.3}]
+mesh $ties_x1 [expr {$vb_y - 1.5}] [expr {$gate_width - 1.0}] [expr {$gate_y + 1.5}] {m1 m2}
 
-# the bias generator's return, beside the IF filter
-set bus_x2 [expr {$right_x - 3.0}]
+# the bias generator's return: Metal1 and Metal2 along the bottom edge under the IF filter
 lassign [at xbias VSS] x1 y1 x2 y2
-rect m2 [expr {$bus_x2 - 1.5}] [expr {$y1 - 3.0}] $x2 [expr {$y1 - 1.5}]
-rect m2 $x1 [expr {$y1 - 3.0}] $x2 $y2
-rect m2 [expr {$bus_x2 - 1.5}] [expr {$plate_top - 1.0}] $bus_x2 [expr {$y1 - 1.5}]
+rect m1 [expr {$if_x - 2.0}] 0.3 $x2 1.8
+rect m2 [expr {$if_x - 2.0}] 0.3 $x2 1.8
+rect m2 $x1 0 $x2 $y2
 
-# vss pins beside the cells' return, the ports and the grounded coils
-set mid [expr {([lindex [at xcell2 D] 2] + [lindex [at xcell3 D] 0]) / 2}]
+# vss pins beside the cells' leads, the ports and the grounded coils
+set mid [expr {($c(2) + $c(3)) / 2}]
 edge_pin VSS m2 [expr {$mid - 4.0}] 0 [expr {$mid + 4.0}] 2.0
-edge_pin VSS_left m2 0 [expr {$drain_height + 1.0}] 2.0 [expr {$drain_height + 5.0}]
-edge_pin VSS_hpi m2 $under_x1 0 [expr {$under_x1 + 4.0}] 2.0
-edge_pin VSS_rlt m2 $rlt_x1 0 $rlt_x2 2.0
-edge_pin VSS_if m2 [expr {$low_x2 - 4.0}] 0 $low_x2 2.0
+dict set pins VSS_left [list m2 0 [expr {$mesh_top - 6.0}] 2.0 [expr {$mesh_top - 2.0}]]
+dict set pins VSS_lo [list m2 [expr {$lo_x - 12.0}] 0 [expr {$lo_x - 8.0}] 2.0]
+dict set pins VSS_hpi [list m2 [expr {$e1r + 1.0}] 0 [expr {$e1r + 5.0}] 2.0]
+set m34 [expr {($c(3) + $c(4)) / 2}]
+dict set pins VSS_34 [list m2 [expr {$m34 - 2.0}] 0 [expr {$m34 + 2.0}] 2.0]
+dict set pins VSS_rlt [list m2 $rlt_x1 0 $rlt_x2 2.0]
+dict set pins VSS_if [list m2 [expr {$if_x - 6.0}] 0 [expr {$if_x - 2.0}] 2.0]
+dict set pins VSS_bias [list m2 $x1 0 $x2 2.0]
 
-# vb: Metal3 from the generator's top edge, round the gate line, along the channel to the gate line's pin
-lassign [at xbias VB] x1 y1 x2 y2
-set vb_y [expr {$core_height - 2.5}]
-set vb_x [expr {$gate_width + 2.0}]
-rect m3 [expr {$x1 - 0.85}] $y1 [expr {$x2 + 0.85}] $vb_y
-rect m3 $vb_x [expr {$vb_y - 2.0}] [expr {$x2 + 0.85}] $vb_y
+# vb: Metal3 from the gate line's pin down under it, along to the IF filter, up past it and along
+# the top edge to the generator's pin
 lassign [at xgate VB] gx1 gy1 gx2 gy2
-rect m3 $vb_x [expr {$channel + 0.2}] [expr {$vb_x + 2.0}] $vb_y
-rect m3 $gx1 [expr {$channel + 0.2}] [expr {$vb_x + 2.0}] [expr {$channel + 2.2}]
-rect m3 $gx1 [expr {$channel + 0.2}] $gx2 $gy2
+lassign [at xbias VB] bx1 by1 bx2 by2
+set vb_x [expr {$if_x - 4.0}]
+set vb_top [expr {$top - 0.2}]
+rect m3 $gx1 [expr {$vb_y - 1.0}] $gx2 $gy2
+rect m3 $gx1 [expr {$vb_y - 1.0}] [expr {$vb_x + 2.0}] [expr {$vb_y + 1.0}]
+rect m3 $vb_x [expr {$vb_y - 1.0}] [expr {$vb_x + 2.0}] $vb_top
+rect m3 $vb_x [expr {$vb_top - 2.0}] [expr {$bx2 + 0.85}] $vb_top
+rect m3 [expr {$bx1 - 0.85}] $by1 [expr {$bx2 + 0.85}] $vb_top
 
-# line ports: RF on the left edge, LO brought to it, high-pass and IF coil terminals on the bottom
+# ports: RF at Cdcb on the left edge; LO from the input section's pin down to the bottom edge; the
+# coil pins of the high-pass and IF sections on the bottom edge; IF from the filter down beside it
 edge_pin RF m6 {*}[at xgate RF]
+lead rf m6 0.8 2.0
 lassign [at xdrain LO] x1 y1 x2 y2
-rect m6 0 $y1 $x2 $y2
-edge_pin LO m6 0 $y1 2.0 $y2
+rect m6 $lo_x $y1 $x2 $y2
+rect m6 $lo_x 0 $drain_x $y2
+edge_pin LO m6 $lo_x 0 $drain_x 2.0
+lead lo m6 [expr {$y2 - 1.0}] 3.0
+lead lo m6 [expr {$x2 - $lo_x}] 2.0
 edge_pin HPI m6 {*}[at xdrain HPI]
+lead hpi m6 2.2 2.0
 edge_pin HPT m6 {*}[at xdrain HPT]
+lead hpt m6 2.2 2.0
 edge_pin IFM m6 {*}[at xif IFM]
+lead ifm m6 2.0 3.0
 edge_pin IFO m6 {*}[at xif IFO]
-
-# if port and the generator's supply and code pins on the right edge
+lead ifo m6 3.0 3.0
 lassign [at xif IF] x1 y1 x2 y2
-set middle [expr {($y1 + $y2) / 2}]
-rect m6 $x1 [expr {$middle - 1.0}] $core_width [expr {$middle + 1.0}]
-edge_pin IF m6 [expr {$core_width - 2.0}] [expr {$middle - 1.0}] $core_width [expr {$middle + 1.0}]
+set if_wire [expr {$x2 + 0.5}]
+rect m6 $x1 $y1 [expr {$if_wire + 3.0}] $y2
+rect m6 $if_wire 0 [expr {$if_wire + 3.0}] $y2
+edge_pin IF m6 $if_wire 0 [expr {$if_wire + 3.0}] 2.0
+lead if m6 [expr {$if_wire + 3.0 - $x1}] 2.0
+lead if m6 $y2 3.0
+close $leads
+
+# the generator's supply and code pins on the right edge
 foreach name {VDD TRIM3 TRIM2 TRIM1 TRIM0} layer {m2 m3 m3 m3 m3} {
-    lassign [at xbias $name] x1 y1 x2 y2
-    rect $layer $x1 $y1 $core_width $y2
-    edge_pin $name $layer [expr {$core_width - 2.0}] $y1 $core_width $y2
+    dict set pins $name [linsert [at xbias $name] 0 $layer]
 }
 
-# the extraction takes a net's last label as its port, so the VSS pin beside the cells goes last
-foreach name {VSS_left VSS_hpi VSS_rlt VSS_if} {
+# the extraction takes a net's last label as its port: the second pin of each node first, the VSS
+# pin between cells 2 and 3 last
+foreach name {VSS_left VSS_lo VSS_hpi VSS_34 VSS_rlt VSS_if VSS_bias} {
     pin VSS {*}[dict get $pins $name]
+}
+foreach name {G2a G3a D2a D3a D4i} {
+    pin [string range $name 0 1] {*}[dict get $pins $name]
+}
+foreach name {G2b G3b D2b D3b D4} {
+    dict set pins [string range $name 0 1] [dict get $pins $name]
 }
 foreach name {RF LO IF VDD VSS TRIM3 TRIM2 TRIM1 TRIM0 G1 G2 G3 G4 D1 D2 D3 D4 HPI HPT IFM IFO} {
     pin $name {*}[dict get $pins $name]

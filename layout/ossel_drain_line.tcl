@@ -1,7 +1,8 @@
 set block ossel_drain_line
 source [file join [file dirname [info script]] common.tcl]
 load ossel_drain_line -silent
-set gap 140
+# gap between the input and termination high-pass sections: the four cells at the coils' pin pitch (doc/design_note.rst, coil footprints)
+set gap 262.6
 units microns
 
 set outer 19.1

@@ -1,7 +1,8 @@
 set block ossel_gate_line
 source [file join [file dirname [info script]] common.tcl]
 load ossel_gate_line -silent
-set gap 140
+# gap between Cdcb and the termination row: the four cells at the coils' pin pitch (doc/design_note.rst, coil footprints)
+set gap 262.7
 units microns
 
 set pad 3.9
@@ -22,15 +23,15 @@ rect m5 94.8 0 99.0 3.4
 stack 96.4 0.4 98.6 2.6 5 6
 rect m6 95.68 0 99.0 2.92
 
-# termination group: Cbyp in a 3 by 2 grid, its bottom-left place holds Rterm, Rfeed and the G4 padding
+# termination row: Rterm, Rfeed and the G4 padding in the first place, Cbyp's five units in a row
+# beside it, top plates joined on TopMetal1 (GT), bottom plates on one Metal5 plate (VSS)
 set x0 [expr {99.0 + $gap}]
-foreach {c r} {1 0 2 0 0 1 1 1 2 1} {
-    place ossel_gate_line_unit [expr {$x0 + 15.6 + 31.8 * $c}] [expr {15.6 + 31.8 * $r}]
+foreach c {1 2 3 4 5} {
+    place ossel_gate_line_unit [expr {$x0 + 15.6 + 31.8 * $c}] 15.6
 }
-rect m5 [expr {$x0 + 31.8}] 0 [expr {$x0 + 94.8}] 63.0
-rect m5 [expr {$x0}] 31.8 [expr {$x0 + 31.8}] 63.0
-rect m6 [expr {$x0 + 32.6}] 0.8 [expr {$x0 + 94.0}] 62.2
-rect m6 [expr {$x0 + 0.8}] 32.6 [expr {$x0 + 32.6}] 62.2
+set x1 [expr {$x0 + 31.8 * 6}]
+rect m5 [expr {$x0 + 31.8}] 0 [expr {$x1 - 0.6}] 31.2
+rect m6 [expr {$x0 + 32.6}] 0.8 [expr {$x1 - 1.4}] 30.4
 
 # rterm, G4 head down to the pin, GT head up to Cbyp
 place ossel_gate_line_rterm [expr {$x0 + 3.0}] 6.0
@@ -41,7 +42,8 @@ rect m6 [expr {$x0}] 0 [expr {$x0 + 5.62}] 4.92
 rect m1 [expr {$x0 + 0.52}] 6.44 [expr {$x0 + 5.48}] 9.1
 rect m2 [expr {$x0 + 0.57}] 6.4 [expr {$x0 + 5.43}] 9.1
 stack [expr {$x0 + 0.7}] 7.4 [expr {$x0 + 5.3}] 9.0 1 6
-rect m6 [expr {$x0}] 7.08 [expr {$x0 + 8.0}] 33.0
+rect m6 [expr {$x0}] 7.08 [expr {$x0 + 8.0}] 30.4
+rect m6 [expr {$x0}] 26.4 [expr {$x0 + 32.6}] 30.4
 
 # g4 padding, bottom plate joined to Cbyp's on Metal5
 set px [expr {$x0 + 7.0 + $pad / 2}]
@@ -59,9 +61,9 @@ stack [expr {$x0 + 13.6}] 9.5 [expr {$x0 + 15.4}] 9.9 2 3
 rect m3 [expr {$x0 + 13.5}] 0 [expr {$x0 + 15.5}] 10.0
 
 # vss: substrate ties under Cbyp's bottom row, stacked up to the Metal5 plates
-rect m1 [expr {$x0 + 32.0}] 0 [expr {$x0 + 94.6}] 2.0
-rect m2 [expr {$x0 + 32.0}] 0 [expr {$x0 + 94.6}] 2.0
-for {set x [expr {$x0 + 33.0}]} {$x < $x0 + 93.0} {set x [expr {$x + 6.0}]} {
+rect m1 [expr {$x0 + 32.0}] 0 [expr {$x1 - 0.8}] 2.0
+rect m2 [expr {$x0 + 32.0}] 0 [expr {$x1 - 0.8}] 2.0
+for {set x [expr {$x0 + 33.0}]} {$x < $x1 - 3.0} {set x [expr {$x + 6.0}]} {
     box values $x 0.4 [expr {$x + 2.0}] 0.7
     sg13g2::subconn_draw
     stack $x 1.1 [expr {$x + 2.0}] 1.7 1 5
