@@ -126,17 +126,23 @@ proc lead {name metal length width} {
 
 # gates on TopMetal1: an end cell's lead straight up from its gate pin to the top edge; an inner
 # cell's gate joined by a bar along its top to two leads, one for each coil
+# (a neck as wide as the cell's gate pin keeps the wider metal 1.64 um clear of its padding's plate)
+set neck 0.45
+foreach n {1 2 3 4} {
+    set t [expr {$n == 1 || $n == 4 ? $end_top : $inner_top}]
+    rect m6 [expr {$c($n) - 1.5}] [expr {$t - 0.4}] [expr {$c($n) + 1.5}] [expr {$t + $neck + 0.5}]
+}
 foreach n {1 4} {
-    rect m6 [expr {$c($n) - 2.0}] [expr {$end_top - 1.0}] [expr {$c($n) + 2.0}] $top
+    rect m6 [expr {$c($n) - 2.0}] [expr {$end_top + $neck}] [expr {$c($n) + 2.0}] $top
     edge_pin G$n m6 [expr {$c($n) - 2.0}] [expr {$top - 2.0}] [expr {$c($n) + 2.0}] $top
     lead g$n m6 [expr {$top - $end_top}] 4.0
 }
 foreach n {2 3} {
     set xl [expr {$c($n) - $pair}]
     set xr [expr {$c($n) + $pair}]
-    rect m6 [expr {$xl - 2.0}] [expr {$inner_top - 1.0}] [expr {$xr + 2.0}] [expr {$inner_top + 2.0}]
+    rect m6 [expr {$xl - 2.0}] [expr {$inner_top + $neck}] [expr {$xr + 2.0}] [expr {$inner_top + $neck + 3.0}]
     foreach x [list $xl $xr] side {a b} {
-        rect m6 [expr {$x - 2.0}] [expr {$inner_top - 1.0}] [expr {$x + 2.0}] $top
+        rect m6 [expr {$x - 2.0}] [expr {$inner_top + $neck}] [expr {$x + 2.0}] $top
         dict set pins G$n$side [list m6 [expr {$x - 2.0}] [expr {$top - 2.0}] [expr {$x + 2.0}] $top]
         lead g$n$side m6 $pair 3.0
         lead g$n$side m6 [expr {$top - $inner_top}] 4.0
@@ -145,7 +151,7 @@ foreach n {2 3} {
 
 # g1: Cdcb's plate stack down beside cell 1 and across to its gate, so that Cdcb and the RF entry join
 # G1 at the cell; g4: the termination's G4 head the same way at cell 4
-set jy [expr {$end_top - 1.0}]
+set jy [expr {$end_top + $neck}]
 rect m6 $g1x1 $jy $g1x2 [expr {$gate_y + 1.0}]
 rect m6 $g1x1 $jy [expr {$c(1) + 2.0}] [expr {$jy + 4.0}]
 rect m6 $g4x1 $jy $g4x2 [expr {$gate_y + 1.0}]
@@ -172,7 +178,7 @@ foreach n {2 3 4} {
 
 # d1 and d4: the high-pass capacitors' top plates joined to the drain leads at the cells, through TopVia2
 lassign [at xdrain D1] x1 y1 x2 y2
-rect m6 $x1 $y1 [expr {$c(1) + 2.0}] [expr {$y2 + 2.0}]
+rect m6 $x1 $y1 [expr {$c(1) + 2.0}] [expr {$cell_y + 1.0}]
 rect via6 [expr {$c(1) - 1.5}] [expr {$y1 + 0.5}] [expr {$c(1) + 1.5}] [expr {$y2 + 1.5}]
 rect m6 [expr {$c(4) + $pair - 2.0}] $y1 $d4x2 [expr {$y2 + 2.0}]
 rect via6 [expr {$c(4) + $pair - 1.5}] [expr {$y1 + 0.5}] [expr {$c(4) + $pair + 1.5}] [expr {$y2 + 1.5}]
@@ -226,19 +232,21 @@ foreach x {1.0 26.0} {bridge $x $drain_height [expr {$x + 6.0}] [expr {$drain_he
 bridge [expr {$g1x1 - 2.0}] $side_y1 $e1l $side_y2
 
 # right: beside cell 4 and over the termination section to Rlt, Cbyp's substrate ties and the IF
-# filter; Metal1 and Metal2 alone up to the ties, Metal3 and Metal4 kept under the bias line
+# filter; Metal1 and Metal2 alone up to the ties (their own vias join them), Metal3 and Metal4 kept
+# under the bias line
 set right_x1 [expr {$d4x2 + 2.0}]
 set vb_y [expr {$mesh_top - 2.5}]
 bridge $e4r $side_y1 $right_x1 $side_y2
 lassign [at xdrain VSS] rlt_x1 - rlt_x2 -
 set drain_end [expr {$drain_x + $drain_width}]
-mesh $right_x1 [expr {$drain_height + 1.5}] [expr {$drain_end + 1.5}] [expr {$vb_y - 1.5}]
-mesh [expr {$drain_end + 1.5}] 0 $if_x [expr {$vb_y - 1.5}]
+mesh $right_x1 [expr {$drain_height + 1.5}] [expr {$drain_end + 1.5}] [expr {$vb_y - 1.8}]
+mesh [expr {$drain_end + 1.5}] 0 $if_x [expr {$vb_y - 1.8}]
 rect m1 $rlt_x1 0 [expr {$drain_end + 2.0}] 2.0
 rect m2 $rlt_x1 0 [expr {$drain_end + 2.0}] 2.0
 lassign [at xgate VSS] x1 - - -
 set ties_x1 [expr {$x1 - 8.0}]
-mesh $ties_x1 [expr {$vb_y - 1.5}] [expr {$gate_width - 1.0}] [expr {$gate_y + 1.5}] {m1 m2}
+rect m1 $ties_x1 [expr {$vb_y - 1.8}] [expr {$gate_width - 1.0}] [expr {$gate_y + 1.5}]
+rect m2 $ties_x1 [expr {$vb_y - 1.8}] [expr {$gate_width - 1.0}] [expr {$gate_y + 1.5}]
 
 # the bias generator's return: Metal1 and Metal2 along the bottom edge under the IF filter
 lassign [at xbias VSS] x1 y1 x2 y2
@@ -276,7 +284,7 @@ edge_pin RF m6 {*}[at xgate RF]
 lead rf m6 0.8 2.0
 lassign [at xdrain LO] x1 y1 x2 y2
 rect m6 $lo_x $y1 $x2 $y2
-rect m6 $lo_x 0 $drain_x $y2
+rect m6 $lo_x 0 [expr {$drain_x + 0.8}] $y2
 edge_pin LO m6 $lo_x 0 $drain_x 2.0
 lead lo m6 [expr {$y2 - 1.0}] 3.0
 lead lo m6 [expr {$x2 - $lo_x}] 2.0
@@ -289,7 +297,7 @@ lead ifm m6 2.0 3.0
 edge_pin IFO m6 {*}[at xif IFO]
 lead ifo m6 3.0 3.0
 lassign [at xif IF] x1 y1 x2 y2
-set if_wire [expr {$x2 + 0.5}]
+set if_wire [expr {$x2 - 0.8}]
 rect m6 $x1 $y1 [expr {$if_wire + 3.0}] $y2
 rect m6 $if_wire 0 [expr {$if_wire + 3.0}] $y2
 edge_pin IF m6 $if_wire 0 [expr {$if_wire + 3.0}] 2.0
