@@ -203,7 +203,7 @@ proc mesh {x1 y1 x2 y2 {layers {m1 m2 m3 m4}}} {
         set a [expr {$y1 + $i * ($h + 1.5)}]
         bridge $x1 $a $x2 [expr {$a + $h}] $layers
         if {$i > 0} {
-            for {set x [expr {$x1 + 1.0}]} {$x + 6.0 <= $x2} {set x [expr {$x + 25.0}]} {
+            for {set x [expr {$x1 + 1.0}]} {$x + 6.0 <= $x2} {set x [expr {$x + 12.5}]} {
                 foreach layer $layers {rect $layer $x [expr {$a - 1.5}] [expr {$x + 6.0}] $a}
             }
         }
@@ -223,6 +223,10 @@ mesh $e1r 0 $e2l $mesh_top
 mesh $e2r 0 $e3l $mesh_top
 mesh $e3r 0 [expr {$c(4) - $pair - 4.0}] $mesh_top
 bridge [expr {$c(4) - $pair - 4.0}] $side_y1 $e4l $mesh_top
+# under the inner cells, below their drain bars, so that the end cells' return passes them
+foreach n {2 3} {
+    bridge [lindex $edge($n) 0] 0 [lindex $edge($n) 1] [expr {$bar_y - 2.0}]
+}
 
 # left: above the input section and beside it to the RF and LO side, under no part of Cdcb
 set lo_x [expr {$drain_x - 3.0}]
