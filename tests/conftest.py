@@ -1,3 +1,4 @@
+import os
 import pathlib
 import shutil
 import subprocess
@@ -27,3 +28,16 @@ def run_ngspice(folder: pathlib.Path, deck_text: str, name: str = "deck.cir", ra
     if proc.returncode != 0:
         pytest.fail(f"ngspice failed ({proc.returncode}):\n{proc.stdout}\n{proc.stderr}")
     return proc
+
+
+def lead_project(root: pathlib.Path, stale: bool = False) -> pathlib.Path:
+    """A project folder whose build/layout holds a core GDS and a lead file, the lead file newer unless stale."""
+    layout = root / "build" / "layout"
+    layout.mkdir(parents=True, exist_ok=True)
+    gds, leads = layout / "ossel_core.gds", layout / "ossel_leads.spice"
+    gds.write_bytes(b"not a real GDS")
+    leads.write_text("* a lead file\n")
+    os.utime(gds, ns=(2_000_000_000_000_000_000, 2_000_000_000_000_000_000))
+    at = 1_000_000_000_000_000_000 if stale else 3_000_000_000_000_000_000
+    os.utime(leads, ns=(at, at))
+    return root

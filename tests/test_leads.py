@@ -1,10 +1,12 @@
+import os
 import re
 import subprocess
 import sys
 
 import pytest
 
-from conftest import CASES, ROOT, run_ngspice
+from conftest import CASES, ROOT, lead_project, run_ngspice
+from ossel.leads import LeadFileError, check_lead_file
 
 sys.path.insert(0, str(ROOT / "layout"))
 import leads  # noqa: E402
@@ -171,3 +173,34 @@ def test_usage():
     proc = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, timeout=60)
     assert proc.returncode != 0
     assert "usage" in proc.stderr
+
+
+# the freshness of the lead file
+
+def test_fresh_lead_file_passes(tmp_path):
+    project = lead_project(tmp_path)
+    assert check_lead_file(project) == project / "build" / "layout" / "ossel_leads.spice"
+
+
+def test_same_time_passes(tmp_path):
+    project = lead_project(tmp_path)
+    layout = project / "build" / "layout"
+    at = (layout / "ossel_core.gds").stat().st_mtime_ns
+    os.utime(layout / "ossel_leads.spice", ns=(at, at))
+    check_lead_file(project)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("stale", "is older than"),
+    ("no lead file", "lead file"),
+    ("no gds", "ossel_core.gds is missing"),
+])
+def test_lead_file_refused(tmp_path, case, message):
+    project = lead_project(tmp_path, stale=case == "stale")
+    layout = project / "build" / "layout"
+    if case == "no lead file":
+        (layout / "ossel_leads.spice").unlink()
+    if case == "no gds":
+        (layout / "ossel_core.gds").unlink()
+    with pytest.raises(LeadFileError, match=message):
+        check_lead_file(project)
