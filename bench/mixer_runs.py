@@ -24,6 +24,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 import ossel  # noqa: E402
 import ossel.trim as ot  # noqa: E402
+from ossel.leads import LEAD_INCLUDE, LeadFileError, check_lead_file  # noqa: E402
 
 KIT_NGSPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 MODEL_OSDI = ROOT / "build" / "model" / "ossel_mixer.osdi"
@@ -77,13 +78,22 @@ def show_cpu():
 
 
 def mixer_top():
-    """The mixer's top level (coils around the core) without the schematic core, which the netlist replaces."""
+    """The mixer's top level (leads and coils around the core) without the schematic core, which the netlist replaces.
+
+    A missing lead file, or one older than the core's GDS, raises RunError.
+    """
+    try:
+        leads = check_lead_file(ROOT)
+    except LeadFileError as error:
+        raise RunError(str(error)) from None
     lines = []
     for line in (ROOT / "circuit" / "ossel_mixer.spice").read_text().splitlines():
         if line.strip().lower() == ".include ossel_core.spice":
             continue
         if line.strip().lower() == ".include ossel_coil.spice":
             line = f".include {ROOT / 'circuit' / 'ossel_coil.spice'}"
+        if line.strip().lower() == LEAD_INCLUDE:
+            line = f".include {leads}"
         lines.append(line)
     return "\n".join(lines)
 

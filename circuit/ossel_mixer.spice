@@ -1,25 +1,31 @@
 .include ossel_core.spice
 .include ossel_coil.spice
+* the leads of the drawn core, written by `make layout`
+.include ../build/layout/ossel_leads.spice
 
 .subckt ossel_mixer RF LO IF VDD VSS TRIM3 TRIM2 TRIM1 TRIM0 frf=18g flo=17g
-xcore RF LO IF VDD VSS TRIM3 TRIM2 TRIM1 TRIM0 G1 G2 G3 G4 D1 D2 D3 D4 HPI HPT IFM IFO ossel_core
+xcore RFK LOK IFK VDD VSS TRIM3 TRIM2 TRIM1 TRIM0 G1 G2 G3 G4 D1 D2 D3 D4 HPI HPT IFM IFO ossel_core
+* each lead between its core pin and its coil or port
+xleads G1 G1C G2 G2A G2B G3 G3A G3B G4 G4C D1 D1C D2 D2A D2B D3 D3A D3B D4 D4C D4I RFK RF LOK LO IFK IF
++ HPI HPIC HPT HPTC IFM IFMC IFO IFOC ossel_leads
 
-* gate line, 0.5 dB chebyshev at 50 ohm and 40 GHz
-xlg12 G1 G2 ossel_coil l=0.250n f={frf}
-xlg23 G2 G3 ossel_coil l=0.267n f={frf}
-xlg34 G3 G4 ossel_coil l=0.250n f={frf}
+* gate line, 0.5 dB chebyshev at 50 ohm and 40 GHz; each coil less the leads in series with it
+xlg12 G1C G2A ossel_coil l={0.250n-l_g1-l_g2a} f={frf}
+xlg23 G2B G3A ossel_coil l={0.267n-l_g2b-l_g3a} f={frf}
+xlg34 G3B G4C ossel_coil l={0.250n-l_g3b-l_g4} f={frf}
 
 * drain line, butterworth at 50 ohm and 40 GHz
-xld12 D1 D2 ossel_coil l=0.248n f={flo}
-xld23 D2 D3 ossel_coil l=0.398n f={flo}
-xld34 D3 D4 ossel_coil l=0.248n f={flo}
+xld12 D1C D2A ossel_coil l={0.248n-l_d1-l_d2a} f={flo}
+xld23 D2B D3A ossel_coil l={0.398n-l_d2b-l_d3a} f={flo}
+xld34 D3B D4C ossel_coil l={0.248n-l_d3b-l_d4} f={flo}
 
 * shunt coils of HPin and HPterm
-xlhpi HPI VSS ossel_coil l=1.83n f={flo}
-xlhpt HPT VSS ossel_coil l=1.83n f={flo}
+xlhpi HPIC VSS ossel_coil l={1.83n-l_hpi} f={flo}
+xlhpt HPTC VSS ossel_coil l={1.83n-l_hpt} f={flo}
 
-* if t-network, Lifdc returns the rectified LO current to VSS
-xlif1 D4 IFM ossel_coil l=5n
-xlifdc IFM VSS ossel_coil l=9.5n
-xlif2 IFM IFO ossel_coil l=2n
+* if t-network, Lifdc returns the rectified LO current to VSS; the IFM lead joins all three coils
+* to Cif, so no coil is shortened by it
+xlif1 D4I IFMC ossel_coil l={5n-l_d4i}
+xlifdc IFMC VSS ossel_coil l=9.5n
+xlif2 IFMC IFOC ossel_coil l={2n-l_ifo}
 .ends ossel_mixer

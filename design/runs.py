@@ -15,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 import ossel  # noqa: E402
+from ossel.leads import LEAD_INCLUDE, check_lead_file  # noqa: E402
 
 BUILD = ROOT / "build" / "design"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -72,6 +73,7 @@ def mixer_deck(title, body_params, analysis, saves, bias=0.62, replace=None, coi
     core = "".join(line for line in (ROOT / "circuit" / "ossel_core.spice").read_text().splitlines(True)
                    if not line.startswith(".include"))
     mixer = mixer.replace(".include ossel_core.spice\n", core)
+    mixer = mixer.replace(LEAD_INCLUDE + "\n", f".include {check_lead_file(ROOT)}\n")
     coil = coil or (ROOT / "circuit" / "ossel_coil.spice").read_text()
     ports = (ROOT / "bench" / "mixer_ports.inc").read_text()
     return "\n".join([f"* {title}", header(), leaves(replace), fixed_bias(bias), coil, mixer,

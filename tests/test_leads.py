@@ -1,15 +1,18 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 
 import pytest
 
 from conftest import CASES, ROOT, lead_project, run_ngspice
-from ossel.leads import LeadFileError, check_lead_file
+from ossel.leads import LEAD_INCLUDE, LeadFileError, check_lead_file
 
 sys.path.insert(0, str(ROOT / "layout"))
+sys.path.insert(0, str(ROOT / "bench"))
 import leads  # noqa: E402
+import mixer_runs as mr  # noqa: E402
 
 SAMPLE = CASES / "leads" / "sample.txt"
 SCRIPT = ROOT / "layout" / "leads.py"
@@ -204,3 +207,39 @@ def test_lead_file_refused(tmp_path, case, message):
         (layout / "ossel_core.gds").unlink()
     with pytest.raises(LeadFileError, match=message):
         check_lead_file(project)
+
+
+# the mixer's netlist and the command benches' copy of it
+
+def test_mixer_places_the_leads():
+    mixer = (ROOT / "circuit" / "ossel_mixer.spice").read_text()
+    assert LEAD_INCLUDE in mixer.splitlines()
+    joined = mixer.replace("\n+", " ")
+    placed = re.search(r"^xleads (.*) ossel_leads$", joined, re.M)
+    assert placed and placed[1].split() == PORTS
+    assert re.search(r"^xcore RFK LOK IFK VDD VSS TRIM3 TRIM2 TRIM1 TRIM0 G1 G2 G3 G4 D1 D2 D3 D4 HPI HPT IFM IFO "
+                     r"ossel_core$", joined, re.M)
+    used = set(re.findall(r"\bl_(\w+)", mixer))
+    assert used <= set(leads.LEADS)
+
+
+def copy_project(tmp_path, stale=False):
+    project = lead_project(tmp_path / "project", stale=stale)
+    (project / "circuit").mkdir()
+    shutil.copy(ROOT / "circuit" / "ossel_mixer.spice", project / "circuit")
+    return project
+
+
+def test_mixer_top_includes_the_lead_file_by_its_path(tmp_path, monkeypatch):
+    project = copy_project(tmp_path)
+    monkeypatch.setattr(mr, "ROOT", project)
+    top = mr.mixer_top().splitlines()
+    assert f".include {project / 'build' / 'layout' / 'ossel_leads.spice'}" in top
+    assert LEAD_INCLUDE not in top
+    assert not any(line.strip().lower() == ".include ossel_core.spice" for line in top)
+
+
+def test_mixer_top_refuses_a_stale_lead_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(mr, "ROOT", copy_project(tmp_path, stale=True))
+    with pytest.raises(mr.RunError, match="older than"):
+        mr.mixer_top()
