@@ -6,6 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import ossel  # noqa: E402
+from ossel.leads import LeadFileError, check_lead_file  # noqa: E402
 
 IF_FREQUENCY = 1e9
 RF_DBM = -33.0
@@ -25,6 +26,14 @@ def run_folder():
     if not folder.is_dir():
         raise MeasureError(f"SIGNOFF_DIR {folder} is not a folder")
     return folder
+
+
+def check_leads():
+    """signoff runs a post in the root of the project whose lead file the deck included: that file must be fresh."""
+    try:
+        check_lead_file(Path.cwd())
+    except LeadFileError as error:
+        raise MeasureError(str(error)) from None
 
 
 def load(name):
@@ -188,6 +197,8 @@ if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
         sys.exit(f"usage: measure.py {{{','.join(BENCHES)}}}")
     try:
+        run_folder()
+        check_leads()
         BENCHES[sys.argv[1]]()
     except (MeasureError, ossel.RawFileError, ossel.ToneError, KeyError) as error:
         sys.exit(f"measure.py {sys.argv[1]}: {error}")

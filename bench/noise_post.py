@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import ossel  # noqa: E402
-from measure import MeasureError, run_folder, settled_tone, show  # noqa: E402
+from measure import MeasureError, check_leads, run_folder, settled_tone, show  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
@@ -91,6 +91,7 @@ def noise_figure_db(gain, densities):
 
 def main():
     folder = run_folder()
+    check_leads()
     transient = ossel.read_plot(folder / "noise_tran")
     gain = conversion_gain(transient)
     densities = frozen_noise(folder, transient)

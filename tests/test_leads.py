@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -243,3 +244,48 @@ def test_mixer_top_refuses_a_stale_lead_file(tmp_path, monkeypatch):
     monkeypatch.setattr(mr, "ROOT", copy_project(tmp_path, stale=True))
     with pytest.raises(mr.RunError, match="older than"):
         mr.mixer_top()
+
+
+# the posts of the deck benches
+
+def run_post(command, project, run_folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(run_folder))
+    return subprocess.run([sys.executable, *command], cwd=project, env=env, capture_output=True, text=True,
+                          timeout=60)
+
+
+@pytest.mark.parametrize("command", [
+    [str(ROOT / "bench" / "leads_fresh.py")],
+    [str(ROOT / "bench" / "measure.py"), "mix18"],
+    [str(ROOT / "bench" / "measure.py"), "stress"],
+])
+def test_posts_refuse_a_stale_lead_file(tmp_path, command):
+    run_folder = tmp_path / "run"
+    run_folder.mkdir()
+    proc = run_post(command, lead_project(tmp_path / "project", stale=True), run_folder)
+    assert proc.returncode != 0
+    assert "older than" in proc.stderr
+    assert " = " not in proc.stdout
+
+
+def test_lead_post_passes_a_fresh_lead_file(tmp_path):
+    proc = run_post([str(ROOT / "bench" / "leads_fresh.py")], lead_project(tmp_path), tmp_path)
+    assert proc.returncode == 0, proc.stderr
+    assert proc.stdout == ""
+
+
+def test_deck_benches_have_a_lead_check():
+    # every deck bench that loads the mixer has a post that checks the lead file
+    checking = ("bench/leads_fresh.py", "bench/measure.py", "bench/noise_post.py")
+    configs = [ROOT / "signoff" / "ossel_mixer.toml", *sorted((ROOT / "design").glob("*.toml"))]
+    seen = 0
+    for config in configs:
+        for bench in tomllib.loads(config.read_text()).get("bench", []):
+            if "deck" not in bench:
+                continue
+            deck = (ROOT / bench["deck"]).read_text()
+            if "ossel_mixer.spice" not in deck:
+                continue
+            seen += 1
+            assert any(script in bench.get("post", "") for script in checking), f"{config.name}: {bench['name']}"
+    assert seen >= 13

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, lead_project
 from ossel.rawfile import Plot, write_raw
 
 POST = ROOT / "bench" / "noise_post.py"
@@ -49,9 +49,11 @@ def write_run(folder, gain=0.1, densities=None, skip=(), stale=None, frequency=1
         write_raw(folder / f"noise_{k}", Plot.from_arrays("Noise Spectral Density Curves", columns))
 
 
-def run_post(folder):
+def run_post(folder, stale_leads=False):
+    # signoff runs the post in the project's root; here a made-up one with a lead file
+    project = lead_project(folder / "project", stale=stale_leads)
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    proc = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=env, capture_output=True, text=True,
+    proc = subprocess.run([sys.executable, str(POST)], cwd=project, env=env, capture_output=True, text=True,
                           timeout=60)
     figures = {}
     for line in proc.stdout.splitlines():
@@ -109,6 +111,16 @@ def test_faults_fail(tmp_path, fault):
     proc, figures = run_post(tmp_path)
     assert proc.returncode != 0
     assert "nf_dsb_db" not in figures
+
+
+def test_stale_lead_file_fails(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    write_run(folder)
+    proc, figures = run_post(folder, stale_leads=True)
+    assert proc.returncode != 0
+    assert "older than" in proc.stderr
+    assert not figures
 
 
 def test_no_run_folder_fails():
