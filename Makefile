@@ -20,7 +20,7 @@ mix18: setup layout model
 signoff: setup layout model
 	signoff run $(CONFIG)
 
-design-runs: setup
+design-runs: setup layout
 	$(PYTHON) design/runs.py
 
 clean:
@@ -39,7 +39,20 @@ crossings: setup layout
 # layout: one Magic script a cell, run in build/layout so that the core finds the leaves' .mag
 layout: setup $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-build/layout/ossel_core.gds: $(LEAVES:%=build/layout/%.gds)
+# the core's script also writes its lead list, which leads.py turns into the lead file that
+# ossel_mixer includes; it runs after extblock.py, the last writer of the GDS, so that the lead
+# file is newer than the GDS; a failure removes the GDS, so that the next make redraws the core
+LEAD_LIST := build/layout/ossel_core_leads.txt
+LEAD_FILE := build/layout/ossel_leads.spice
+
+build/layout/ossel_core.gds: layout/ossel_core.tcl layout/extblock.py layout/leads.py $(LEAVES:%=build/layout/%.gds)
+	@mkdir -p build/layout
+	@rm -f $@ build/layout/ossel_core.mag $(LEAD_LIST) $(LEAD_FILE)
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ossel_core.tcl > ossel_core.log 2>&1 < /dev/null
+	@test -s $@ || { echo "layout: ossel_core wrote no GDS, see build/layout/ossel_core.log" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
+	@test -f $(LEAD_LIST) || { rm -f $@; echo "layout: ossel_core wrote no lead list $(LEAD_LIST), see build/layout/ossel_core.log" >&2; exit 1; }
+	$(PYTHON) layout/leads.py $(LEAD_LIST) $(LEAD_FILE) || { rm -f $@; exit 1; }
 
 build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p build/layout
@@ -55,7 +68,7 @@ nodes: setup layout
 	signoff sim design/nodes.toml core_nodes --corner tt,slow,fast --samples 0
 	signoff sim design/nodes_capacitance.toml core_nodes --corner tt,slow,fast --samples 0
 
-schematic-runs: setup
+schematic-runs: setup layout
 	signoff sim design/schematic.toml pump_cells --corner tt,slow,fast --samples 0 --schematic
 	signoff sim design/schematic.toml bias_margin --corner tt,slow,fast --samples 0 --schematic
 
