@@ -157,18 +157,25 @@ rect m6 $g1x1 $jy [expr {$c(1) + 2.0}] [expr {$jy + 4.0}]
 rect m6 $g4x1 $jy $g4x2 [expr {$gate_y + 1.0}]
 rect m6 [expr {$c(4) - 2.0}] $jy $g4x2 [expr {$jy + 4.0}]
 
-# drains on TopMetal2: cell 1's lead straight down from its drain pin to the bottom edge; the other
-# cells' drains joined by a bar along their bottom to two leads (cell 4: ld34's and Lif1's)
+# drains on TopMetal2: an end cell's lead straight down from its drain pin to the bottom edge, 2 um
+# wide to keep the end drains within their 35 fF, cell 4's with a branch to Lif1's pin beside it
+# (Lif1 is an IF choke, so its lead may share ld34's); an inner cell's drain joined by a bar along its
+# bottom to two leads, one for each coil
 set bar_y [expr {$cell_y - 3.0}]
-rect m7 [expr {$c(1) - 2.0}] 0 [expr {$c(1) + 2.0}] [expr {$cell_y + 1.0}]
-edge_pin D1 m7 [expr {$c(1) - 2.0}] 0 [expr {$c(1) + 2.0}] 2.0
-lead d1 m7 $cell_y 4.0
-foreach n {2 3 4} {
+foreach n {1 4} {
+    rect m7 [expr {$c($n) - 1.0}] 0 [expr {$c($n) + 1.0}] [expr {$cell_y + 1.0}]
+    dict set pins D$n [list m7 [expr {$c($n) - 1.0}] 0 [expr {$c($n) + 1.0}] 2.0]
+    lead d$n m7 $cell_y 2.0
+}
+rect m7 $c(4) 0 [expr {$c(4) + $pair}] 2.0
+dict set pins D4i [list m7 [expr {$c(4) + $pair - 2.0}] 0 [expr {$c(4) + $pair}] 2.0]
+lead d4i m7 $cell_y 2.0
+lead d4i m7 [expr {$pair - 1.0}] 2.0
+foreach n {2 3} {
     set xl [expr {$c($n) - $pair}]
     set xr [expr {$c($n) + $pair}]
     rect m7 [expr {$xl - 2.0}] $bar_y [expr {$xr + 2.0}] [expr {$cell_y + 1.0}]
-    set sides [expr {$n == 4 ? [list {} i] : [list a b]}]
-    foreach x [list $xl $xr] side $sides {
+    foreach x [list $xl $xr] side {a b} {
         rect m7 [expr {$x - 2.0}] 0 [expr {$x + 2.0}] $bar_y
         dict set pins D$n$side [list m7 [expr {$x - 2.0}] 0 [expr {$x + 2.0}] 2.0]
         lead d$n$side m7 $pair 4.0
@@ -176,12 +183,16 @@ foreach n {2 3 4} {
     }
 }
 
-# d1 and d4: the high-pass capacitors' top plates joined to the drain leads at the cells, through TopVia2
+# d1 and d4: the high-pass capacitors' top plates joined to the drain leads 2.7 um below the cells,
+# through TopVia2
 lassign [at xdrain D1] x1 y1 x2 y2
-rect m6 $x1 $y1 [expr {$c(1) + 2.0}] [expr {$cell_y + 1.0}]
-rect via6 [expr {$c(1) - 1.5}] [expr {$y1 + 0.5}] [expr {$c(1) + 1.5}] [expr {$y2 + 1.5}]
-rect m6 [expr {$c(4) + $pair - 2.0}] $y1 $d4x2 [expr {$y2 + 2.0}]
-rect via6 [expr {$c(4) + $pair - 1.5}] [expr {$y1 + 0.5}] [expr {$c(4) + $pair + 1.5}] [expr {$y2 + 1.5}]
+set jy1 [expr {$y1 - 1.0}]
+foreach x [list $c(1) $c(4)] {
+    rect m7 [expr {$x - 1.5}] $jy1 [expr {$x + 1.5}] $y2
+    rect via6 [expr {$x - 1.0}] [expr {$jy1 + 0.5}] [expr {$x + 1.0}] [expr {$y2 - 0.5}]
+}
+rect m6 $x1 $jy1 [expr {$c(1) + 1.5}] $y2
+rect m6 [expr {$c(4) - 1.5}] $jy1 $d4x2 $y2
 
 # vss: Metal1 to Metal4 strips no taller than 20 um (wider metal would need slits), bridged every
 # 25 um, between and beside the cells, under the lines' gaps and out to the ports' and coils' pins;
@@ -221,8 +232,7 @@ set side_y2 [expr {$jy - 2.0}]
 # between the cells, from the bottom edge to the gate line
 mesh $e1r 0 $e2l $mesh_top
 mesh $e2r 0 $e3l $mesh_top
-mesh $e3r 0 [expr {$c(4) - $pair - 4.0}] $mesh_top
-bridge [expr {$c(4) - $pair - 4.0}] $side_y1 $e4l $mesh_top
+mesh $e3r 0 $e4l $mesh_top
 # under the inner cells, below their drain bars, so that the end cells' return passes them
 foreach n {2 3} {
     bridge [lindex $edge($n) 0] 0 [lindex $edge($n) 1] [expr {$bar_y - 2.0}]
