@@ -16,9 +16,9 @@ xlg23 G2B G3A ossel_coil l=0.2209n f={frf} $ 0.267 nH less 23.07 + 23.07 pH of d
 xlg34 G3B G4C ossel_coil l=0.2008n f={frf} $ 0.250 nH less 23.07 + 26.11 pH of drawn leads (l_g3b, l_g4)
 
 * drain line, butterworth at 50 ohm and 40 GHz
-xld12 D1C D2A ossel_coil l=0.2245n f={flo} $ 0.248 nH less 11.43 + 12.03 pH of drawn leads (l_d1, l_d2a)
+xld12 D1C D2A ossel_coil l=0.2231n f={flo} $ 0.248 nH less 12.84 + 12.03 pH of drawn leads (l_d1, l_d2a)
 xld23 D2B D3A ossel_coil l=0.3739n f={flo} $ 0.398 nH less 12.03 + 12.03 pH of drawn leads (l_d2b, l_d3a)
-xld34 D3B D4C ossel_coil l=0.2239n f={flo} $ 0.248 nH less 12.03 + 12.03 pH of drawn leads (l_d3b, l_d4)
+xld34 D3B D4C ossel_coil l=0.2231n f={flo} $ 0.248 nH less 12.03 + 12.84 pH of drawn leads (l_d3b, l_d4)
 
 * shunt coils of HPin and HPterm
 xlhpi HPIC VSS ossel_coil l=1.8295n f={flo} $ 1.83 nH less 0.53 pH of drawn leads (l_hpi)
@@ -26,7 +26,7 @@ xlhpt HPTC VSS ossel_coil l=1.8295n f={flo} $ 1.83 nH less 0.53 pH of drawn lead
 
 * if t-network, Lifdc returns the rectified LO current to VSS; the IFM lead joins all three coils
 * to Cif, so no coil is shortened by it
-xlif1 D4I IFMC ossel_coil l=4.988n $ 5 nH less 12.03 pH of drawn leads (l_d4i)
+xlif1 D4I IFMC ossel_coil l=4.9847n $ 5 nH less 15.32 pH of drawn leads (l_d4i)
 xlifdc IFMC VSS ossel_coil l=9.5n
 xlif2 IFMC IFOC ossel_coil l=1.9993n $ 2 nH less 0.74 pH of drawn leads (l_ifo)
 .ends ossel_mixer

@@ -1,5 +1,7 @@
 import math
+import re
 import sys
+from pathlib import Path
 
 MU0 = 4e-7 * math.pi
 # TopMetal2: 3.0 um thick, 0.011 ohm/sq (the kit's typical interconnect figures, doc/design_note.rst)
@@ -12,10 +14,22 @@ WIDTH_UM = 8.0
 SPACE_UM = 2.0
 Q_MIN = 10.0
 Q_GHZ = (6.0, 18.0, 30.0)
-# name, L in nH, turns, trace width in um; lg23 and lg34 are drawn wider, so that they span the
-# 80 and 71 um pitches that ld23 and ld34 set (layout/ossel_core.tcl)
-COILS = (("lg12", 0.250, 2, 8.0), ("lg23", 0.267, 2, 12.0), ("lg34", 0.250, 2, 10.0),
-         ("ld12", 0.248, 2, 8.0), ("ld23", 0.398, 2, 8.0), ("ld34", 0.248, 2, 8.0))
+ROOT = Path(__file__).resolve().parent.parent
+# each line coil's pin pitch on the drawn core: cell pitches 71.5, 96 and 79 um less the 8 um
+# that an inner node's pins sit either side of its cell (layout/ossel_core.tcl)
+PITCH_UM = {"xlg12": 63.5, "xlg23": 80.0, "xlg34": 71.0, "xld12": 63.5, "xld23": 80.0, "xld34": 71.0}
+
+
+def coil_values():
+    """The line coils outside the core, in nH, as circuit/ossel_mixer.spice places them."""
+    found = {}
+    for line in (ROOT / "circuit" / "ossel_mixer.spice").read_text().splitlines():
+        match = re.match(r"^(xl[gd]\d\d) .* ossel_coil l=([\d.]+)n\b", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    if set(found) != set(PITCH_UM):
+        raise SystemExit(f"circuit/ossel_mixer.spice has line coils {sorted(found)}, not {sorted(PITCH_UM)}")
+    return found
 
 
 def inductance_nh(d_out_um, turns=TURNS, width=WIDTH_UM, space=SPACE_UM):
@@ -47,17 +61,29 @@ def footprint_um(nh, turns=TURNS, width=WIDTH_UM):
     return side
 
 
+def widest(nh, pitch):
+    """The widest trace, in 0.5 um steps from WIDTH_UM, whose coil still fits the pitch."""
+    width = WIDTH_UM
+    if footprint_um(nh, TURNS, width) > pitch:
+        return width
+    while footprint_um(nh, TURNS, width + 0.5) <= pitch:
+        width += 0.5
+    return width
+
+
 def main():
-    print(f"square spirals on TopMetal2, turns {SPACE_UM:g} um apart")
-    print("coil  L/nH   turns  width/um  side/um  " + "  ".join(f"Q@{ghz:g}GHz" for ghz in Q_GHZ))
+    print(f"square spirals on TopMetal2, {TURNS} turns {SPACE_UM:g} um apart, each as wide as its pin pitch allows")
+    print("coil   L/nH    pitch/um  width/um  side/um  " + "  ".join(f"Q@{ghz:g}GHz" for ghz in Q_GHZ))
     low = False
-    for name, nh, turns, width in COILS:
-        side = footprint_um(nh, turns, width)
-        qs = [quality(side, ghz, turns, width) for ghz in Q_GHZ]
-        low |= min(qs) < Q_MIN
-        print(f"{name:5s} {nh:.3f}  {turns:5g}  {width:8.1f}  {side:7.1f}   " + "  ".join(f"{q:8.1f}" for q in qs))
+    for name, nh in coil_values().items():
+        width = widest(nh, PITCH_UM[name])
+        side = footprint_um(nh, TURNS, width)
+        qs = [quality(side, ghz, TURNS, width) for ghz in Q_GHZ]
+        low |= min(qs) < Q_MIN or side > PITCH_UM[name]
+        print(f"{name:6s} {nh:.4f}  {PITCH_UM[name]:8.1f}  {width:8.1f}  {side:7.1f}   "
+              + "  ".join(f"{q:8.1f}" for q in qs))
     if low:
-        sys.exit(f"a coil has Q below {Q_MIN:g}")
+        sys.exit(f"a coil has Q below {Q_MIN:g} or is wider than its pitch")
 
 
 if __name__ == "__main__":
