@@ -26,7 +26,7 @@ xlhpt HPTC VSS ossel_coil l=1.8295n f={flo} $ 1.83 nH less 0.53 pH of drawn lead
 
 * if t-network, Lifdc returns the rectified LO current to VSS; the IFM lead joins all three coils
 * to Cif, so no coil is shortened by it
-xlif1 D4I IFMC ossel_coil l=4.9847n $ 5 nH less 15.32 pH of drawn leads (l_d4i)
+xlif1 D4I IFMC ossel_coil l=4.9861n $ 5 nH less 13.95 pH of drawn leads (l_d4i)
 xlifdc IFMC VSS ossel_coil l=9.5n
 xlif2 IFMC IFOC ossel_coil l=1.9993n $ 2 nH less 0.74 pH of drawn leads (l_ifo)
 .ends ossel_mixer

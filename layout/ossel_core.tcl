@@ -108,7 +108,7 @@ foreach n {1 2 3 4} leaf {ossel_cell_end ossel_cell_inner ossel_cell_inner ossel
     set edge($n) [list [expr {$c($n) - $half}] [expr {$c($n) + $half}]]
 }
 lassign [at xdrain D4] d4x1 - d4x2 -
-if {$d4x1 < $c(4) + $pair + 3.0} {error "the termination section is [expr {$d4x1 - $c(4)}] um from cell 4"}
+if {$d4x1 < $c(4) + 6.5} {error "the termination section is [expr {$d4x1 - $c(4)}] um from cell 4"}
 
 set if_x [expr {$gate_width + 6.0}]
 put xif ossel_if_filter $if_x 0
@@ -167,10 +167,10 @@ foreach n {1 4} {
     dict set pins D$n [list m7 [expr {$c($n) - 1.0}] 0 [expr {$c($n) + 1.0}] 2.0]
     lead d$n m7 $cell_y 2.0
 }
-rect m7 $c(4) 0 [expr {$c(4) + $pair}] 2.0
-dict set pins D4i [list m7 [expr {$c(4) + $pair - 2.0}] 0 [expr {$c(4) + $pair}] 2.0]
+rect m7 $c(4) 0 [expr {$c(4) + 5.0}] 2.0
+dict set pins D4i [list m7 [expr {$c(4) + 3.0}] 0 [expr {$c(4) + 5.0}] 2.0]
 lead d4i m7 $cell_y 2.0
-lead d4i m7 [expr {$pair - 1.0}] 2.0
+lead d4i m7 4.0 2.0
 foreach n {2 3} {
     set xl [expr {$c($n) - $pair}]
     set xr [expr {$c($n) + $pair}]
@@ -248,7 +248,7 @@ bridge [expr {$g1x1 - 2.0}] $side_y1 $e1l $side_y2
 # right: beside cell 4 and over the termination section to Rlt, Cbyp's substrate ties and the IF
 # filter; Metal1 and Metal2 alone up to the ties (their own vias join them), Metal3 and Metal4 kept
 # under the bias line
-set right_x1 [expr {$d4x2 + 2.0}]
+set right_x1 [expr {max($d4x2, $g4x2) + 2.0}]
 set vb_y [expr {$mesh_top - 2.5}]
 bridge $e4r $side_y1 $right_x1 $side_y2
 lassign [at xdrain VSS] rlt_x1 - rlt_x2 -

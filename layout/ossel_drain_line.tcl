@@ -2,7 +2,7 @@ set block ossel_drain_line
 source [file join [file dirname [info script]] common.tcl]
 load ossel_drain_line -silent
 # gap between the input and termination high-pass sections: the four cells at the coils' pin pitch (doc/design_note.rst, coil footprints)
-set gap 262.6
+set gap 257.6
 units microns
 
 set outer 19.1
