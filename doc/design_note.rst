@@ -443,7 +443,9 @@ into Cbyp), about 4.6 fF at 18 GHz. With wire resistance extracted the followers
 plates through the wires, so G1, D1 and D4 read wrongly there (105, 32 and 42 fF at tt), and the
 table gives the core extracted for capacitance only (``signoff sim design/nodes_capacitance.toml
 core_nodes``) beside the sign-off's extraction for the nodes without a series capacitor
-(``signoff sim design/nodes.toml core_nodes``), run on 2026-12-23 on the present core. In fF:
+(``signoff sim design/nodes.toml core_nodes``), run on 2026-12-23 on the present core (the
+capacitance-only column after the termination section moved beside cell 4, the last change that
+touches a line node). In fF:
 
 .. list-table::
    :header-rows: 1
@@ -456,47 +458,58 @@ core_nodes``) beside the sign-off's extraction for the nodes without a series ca
      - With wire resistance, tt, slow, fast
    * - G1
      - 138
-     - 131.9
-     - 133.6
-     - 130.2
+     - 129.3
+     - 131.0
+     - 127.6
      -
    * - G2, G3
      - 210
-     - 194.4
-     - 194.9
-     - 193.7
-     - 194.2, 194.8, 193.5
+     - 192.0
+     - 192.5
+     - 191.3
+     - 191.9, 192.5, 191.2
    * - G4
      - 138
-     - 139.1
-     - 141.9
-     - 136.7
+     - 130.7
+     - 133.5
+     - 128.3
      -
    * - D1
      - 35
-     - 36.0
-     - 35.7
-     - 36.4
+     - 35.9
+     - 35.6
+     - 36.3
      -
    * - D4
      - 35
-     - 36.1
-     - 35.7
-     - 36.4
+     - 36.6
+     - 36.3
+     - 37.0
      -
    * - D2, D3
      - 143
-     - 128.6
-     - 131.8
-     - 125.5
-     - 125.6, 130.2, 121.1
+     - 131.6
+     - 134.8
+     - 128.5
+     - 128.8, 133.3, 124.3
 
-No node is within 90 % of its shunt at the core, where the cell rows hold 90 % for the cell
-alone and the plates and wires of the lines take the rest. G4 (without its termination branch
-about 135 fF at tt and 138 fF at slow) and the end drains stand at or up to 1.4 fF over their
-shunts when read without the wires' resistance; with it, the end cell's own drain reads 31.3 fF at
-slow (cell wiring resistance, above). Read the same way, the end drains took 34.0 to 34.8 fF with
-the cells' first wiring, so the low-resistance wiring adds 1.2 to 1.7 fF to them.
+Every gate node and the inner drains are within their shunts. G1 and G4 gained 2 to 8 fF of room
+when their strap to a far pin went (139.1 to 141.9 fF at G4 on the first core). The end drains
+stand 0.6 to 2.0 fF over their 35 fF: the end cell alone takes 31.3 fF at slow (cell wiring
+resistance, below), and its lead, the join to the high-pass capacitor and that capacitor's plate
+take the rest. Three attempts on the drain leads, each read with ``make nodes``:
+
+1. A bar along each end cell's drain with two 4 um leads (as on the inner cells, the second one
+   Lif1's at D4): D1 36.2 to 36.9 fF, D4 39.5 to 40.2 fF.
+2. One 2 um lead straight down from each end cell, the HPin and HPterm joins 3 um tall and 2.7 um
+   below the cells, Lif1's pin on a branch at the bottom edge: D1 35.6 to 36.3 fF, D4 37.0 to
+   37.7 fF.
+3. The HPterm section moved from 12 to 7 um beside cell 4, as HPin is beside cell 1: D4 36.3 to
+   37.0 fF (the table).
+
+The first core read 35.7 to 36.4 fF at both end drains. The miss stays in signoff/pending
+(line_nodes) with its best figure; a narrower end-cell drain stack would take off a few tenths of a
+fF at the price of the end drains' resistance rows, which are already open.
 
 *IF filter.* The plan gives the IF filter at most 0.7 dB of loss at 1 GHz with its coils. The drawn
 filter loses 0.867 dB at tt and 0.878 dB at slow (``signoff run signoff/ossel_if_filter.toml``).
@@ -519,6 +532,225 @@ schematic, not built).
 1.25 dB of LO at 5 GHz at tt and 1.38 dB at fast (``signoff run signoff/ossel_drain_line.toml``),
 against the plan's 1 dB. The table at the top of this note used a coil with only the parallel
 resistance. The miss stays in signoff/pending.
+
+RF leads
+--------
+
+At 6 to 30 GHz a wire is a circuit element, and Magic extracts none of its inductance. The first
+drawn core put each cell 109 to 117 um below its gate pins on a 3 um TopMetal1 strap, about 0.1 nH
+in series with the 138 to 210 fF gate shunt, and its G3 and G4 pins were 31 um apart, closer than a
+coil is wide. The core is now drawn as an RF layout:
+
+- Each cell sits on its line node, its gate pins on the top edge straight above it and its drain
+  pins on the bottom edge straight below it. An inner node has two pins, one for each coil, each on
+  its own lead from a bar along the cell, so that every lead is in series with a coil and the cell
+  is at the node itself. G1 and G4 have one pin each (Cdcb and the RF entry join G1 at cell 1, the
+  termination joins G4 at cell 4, each through a TopMetal1 L from its block's pin to the cell's gate
+  pin). D1 has one pin, and the HPin capacitors' top plate joins its lead 2.7 um below cell 1; D4
+  has Ld34's pin and, 3 um beside it, Lif1's, whose short branch leaves the same lead at the bottom
+  edge (Lif1 is a 5 nH IF choke), and the HPterm capacitors join 2.7 um below cell 4.
+- The line coils outside the core are the ladder's inductances less the leads in series with them
+  (circuit/ossel_mixer.spice gives each value and the leads it takes off), so a core drawn with
+  other leads detunes the line. Lifdc is left at 9.5 nH: the IFM lead joins all three IF coils to
+  Cif and is in series with none of them alone.
+- The gate leads are 34 to 41 um long (the gate line's MIM row is 31 um tall), the drain leads 20 to
+  23 um: more than the 20 um aimed at, which the blocks beside the cells set, and taken out of the
+  coils as above.
+
+*Coil footprints.* design/coils.py takes each line coil as placed by circuit/ossel_mixer.spice and
+sizes a two-turn square spiral on TopMetal2 (turns 2 um apart) by the current-sheet expression for
+a square spiral (Mohan, Hershenson, Boyd and Lee, "Simple accurate expressions for planar spiral
+inductances", 1999), L = mu0 n^2 d_avg c1 / 2 [ln(c2 / rho) + c3 rho + c4 rho^2] with c1 to c4 =
+1.27, 2.07, 0.18, 0.13, and its Q from the trace's resistance with the current in one skin depth on
+each face (TopMetal2 3 um thick, 0.011 ohm/sq). Each trace is as wide as the pin pitch lets it be,
+so that the coil's two terminals reach its two pins without leads of their own. The cell pitch,
+71.5, 96 and 79 um, follows from the widest of each gate and drain pair (``python3 design/coils.py``,
+tests/test_coils.py):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coil
+     - L outside the core, nH
+     - Pin pitch, um
+     - Trace, um
+     - Side, um
+     - Q at 6, 18, 30 GHz
+   * - Lg12
+     - 0.2008
+     - 63.5
+     - 9.5
+     - 62.5
+     - 11.3, 24.1, 33.0
+   * - Lg23
+     - 0.2209
+     - 80.0
+     - 14.0
+     - 80.0
+     - 15.1, 32.3, 44.2
+   * - Lg34
+     - 0.2008
+     - 71.0
+     - 12.0
+     - 70.5
+     - 13.1, 28.1, 38.5
+   * - Ld12
+     - 0.2231
+     - 63.5
+     - 9.0
+     - 63.5
+     - 11.2, 24.1, 32.9
+   * - Ld23
+     - 0.3739
+     - 80.0
+     - 8.5
+     - 79.5
+     - 12.9, 27.5, 37.7
+   * - Ld34
+     - 0.2231
+     - 71.0
+     - 11.0
+     - 70.5
+     - 12.9, 27.6, 37.8
+
+The estimate leaves out the coil's capacitance and its coupling to its neighbours and to the
+leads. The shunt coils (HPI, HPT, 1.83 nH) and the IF coils are larger than the core's height and
+sit below it, each beside a VSS pin.
+
+*The lead file.* The core's script writes each lead's straight segments (metal, length, width) to a
+list, and layout/leads.py turns it into build/layout/ossel_leads.spice during ``make layout``: one
+inductor a lead, the sum of its segments' partial self-inductance as straight bars (Grover),
+L = 0.2 l [ln(2 l / (w + t)) + 0.5 + (w + t) / (3 l)] nH with l, w and t in mm (TopMetal1 2.0 um
+thick, TopMetal2 3.0 um). It leaves out the return path, which the VSS strips keep short, the
+coupling between leads, and the bends. ossel_mixer includes the file and places every lead between
+the core's pin and its coil or port, so every bench, the model, trim and trimmed benches included,
+sees them. A missing lead file stops signoff itself (the include fails); one older than the core's
+GDS stops every bench (ossel/leads.py, called by the command benches before they simulate and by
+each deck bench's post, tests/test_leads.py). The leads of the drawn core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lead
+     - Wire
+     - Metal
+     - Segments, length x width, um
+     - L, pH
+   * - g1
+     - G1 pin to cell 1
+     - TopMetal1
+     - 41.2 x 4
+     - 26.1
+   * - g2a
+     - G2 pin a to cell 2 (Lg12)
+     - TopMetal1
+     - 8 x 3 + 33.7 x 4
+     - 23.1
+   * - g2b
+     - G2 pin b to cell 2 (Lg23)
+     - TopMetal1
+     - 8 x 3 + 33.7 x 4
+     - 23.1
+   * - g3a
+     - G3 pin a to cell 3 (Lg23)
+     - TopMetal1
+     - 8 x 3 + 33.7 x 4
+     - 23.1
+   * - g3b
+     - G3 pin b to cell 3 (Lg34)
+     - TopMetal1
+     - 8 x 3 + 33.7 x 4
+     - 23.1
+   * - g4
+     - G4 pin to cell 4
+     - TopMetal1
+     - 41.2 x 4
+     - 26.1
+   * - d1
+     - D1 pin to cell 1
+     - TopMetal2
+     - 23 x 2
+     - 12.8
+   * - d2a
+     - D2 pin a to cell 2 (Ld12)
+     - TopMetal2
+     - 8 x 4 + 20 x 4
+     - 12.0
+   * - d2b
+     - D2 pin b to cell 2 (Ld23)
+     - TopMetal2
+     - 8 x 4 + 20 x 4
+     - 12.0
+   * - d3a
+     - D3 pin a to cell 3 (Ld23)
+     - TopMetal2
+     - 8 x 4 + 20 x 4
+     - 12.0
+   * - d3b
+     - D3 pin b to cell 3 (Ld34)
+     - TopMetal2
+     - 8 x 4 + 20 x 4
+     - 12.0
+   * - d4
+     - D4 pin to cell 4 (Ld34)
+     - TopMetal2
+     - 23 x 2
+     - 12.8
+   * - d4i
+     - D4 pin of Lif1 to cell 4
+     - TopMetal2
+     - 23 x 2 + 4 x 2
+     - 13.9
+   * - rf
+     - RF pin to Cdcb
+     - TopMetal1
+     - 0.8 x 2
+     - 0.2
+   * - lo
+     - LO pin to HPin
+     - TopMetal1
+     - 10.15 x 3 + 5 x 2
+     - 5.9
+   * - if
+     - IF pin to Cifo
+     - TopMetal1
+     - 4.2 x 2 + 16.6 x 3
+     - 9.6
+   * - hpi
+     - HPI pin to HPin
+     - TopMetal1
+     - 2.2 x 2
+     - 0.5
+   * - hpt
+     - HPT pin to HPterm
+     - TopMetal1
+     - 2.2 x 2
+     - 0.5
+   * - ifm
+     - IFM pin to Cif
+     - TopMetal1
+     - 2 x 3
+     - 0.4
+   * - ifo
+     - IFO pin to Cifo
+     - TopMetal1
+     - 3 x 3
+     - 0.7
+
+*Not modelled.* The extraction is flat, so a wire inside the core cannot take an inductor. These
+carry RF or LO and are drawn short instead: Rterm's GT head to Cbyp's top plates (a TopMetal1
+column 8 um wide beside Rterm, Cbyp against it), Rlt's head to HPterm's outer top plate (a 3 um
+TopMetal1 stub), the G1 and G4 Ls from Cdcb and the termination to the cells (about 10 um), the
+HPin and HPterm joins 2.7 um below cells 1 and 4, the inner cells' bars along their gates and
+drains (counted in the leads), and every return to a VSS pin through the strips. Their resistance
+and capacitance are extracted.
+
+*Leads against the first core.* A copy of the whole mixer on the first core at tt, with series
+inductors at each of G1 to G4, gave cl_30g 8.19 dB, flatness 1.00 dB and S11 -10.43 dB with
+0.05 nH each, and cl_30g 14.55 dB, flatness 7.60 dB and S11 -1.67 dB (30 GHz) with 0.10 nH each.
+The planted fault gate_leads_long (tests/faults/gate_leads_long.patch) draws the gate line 80 um
+higher, so that the cells sit about 110 um below their gate pins again (gate leads of 0.10 nH, with
+Cdcb and the termination joined 90 um above cells 1 and 4), and must fail rf_return_loss.
 
 Simulation tolerances
 ---------------------

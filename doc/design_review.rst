@@ -206,6 +206,59 @@ full tables.
      - model bench (row model_agreement), now at three unfitted biases (L14): 0.12, 0.11 and
        0.11 dB at tt, slow and fast in the clean-clone CI run of commit 3936b81. The quadratic's
        largest residual at 18 GHz stays printed (``fit_residual_18g_db``, 0.68 to 0.75 dB). Met.
+   * - L1
+     - The cells sat 109 to 117 um below their gate pins on 3 um TopMetal1 straps, about 0.1 nH in
+       series with each gate shunt, which no bench saw; with 0.10 nH at each of G1 to G4 the whole
+       mixer at tt gave cl_30g 14.5 dB, flatness 7.6 dB and S11 -1.7 dB at 30 GHz.
+     - serious
+     - Each cell on its line node, its gate pins straight above it and its drain pins straight
+       below, two pins and two leads at each inner node so that every lead is in series with a
+       coil; every lead in build/layout/ossel_leads.spice (make layout, layout/leads.py), placed by
+       ossel_mixer in every bench; the coils outside the core sized less the drawn leads (design
+       note, RF leads). Extraction has no inductance: pending row lead_inductance (tool:).
+     - every row on the core with its leads in the clean-clone CI run of CIRUN (RF figures
+       CIL1); planted fault gate_leads_long (cells 110 um below their gate pins) caught by
+       rf_return_loss in that run.
+   * - L2
+     - Cbyp hung on 150 um of TopMetal1 (0.14 nH) from Rterm, and Rlt on a long wire from HPterm,
+       leads that nothing counted.
+     - serious
+     - The termination row draws Cbyp's five units beside Rterm, joined by an 8 um TopMetal1
+       column; Rlt sits against HPterm's outer capacitor on a 3 um stub. Both are inside the core
+       and listed as not modelled in the design note.
+     - match and pump benches on the redrawn core in the clean-clone CI run of CIRUN: CIL2.
+   * - L7
+     - The G3 and G4 pins were 31 um apart and G1 to G3 46 and 52 um, while a 0.25 nH coil at
+       Q = 10 is 60 to 100 um across.
+     - serious
+     - The cells 71.5, 96 and 79 um apart, so that each line coil's pins are as far apart as a
+       two-turn TopMetal2 spiral of its value is wide (design/coils.py, current-sheet estimate,
+       Q above 10 from 6 GHz).
+     - design note, RF leads (coil footprints) and tests/test_coils.py, which hold every line
+       coil within its pin pitch at Q of 10 or more. Met.
+   * - L8
+     - At G1, Cdcb and the RF entry joined at the coil end of the strap, so a lead had to sit where
+       the wire really runs.
+     - minor
+     - One inductor a lead, each device at the end where it joins: Cdcb and the RF entry at cell 1,
+       the termination at cell 4, the high-pass capacitors 2.7 um below cells 1 and 4.
+     - the lead list written by the core's script and the netlist of ossel_mixer; layout DRC and
+       LVS of the core in the clean-clone CI run of CIRUN. Met.
+   * - L9
+     - The command benches rewrite the mixer's includes, so a relative include of a build file
+       breaks the model, trim and trimmed benches, and a stale lead file could pass unseen.
+     - minor
+     - The lead file is an output of the core's make rule, written after the GDS; mixer_top
+       rewrites its include to an absolute path; ossel/leads.py stops every bench on a missing
+       lead file or one older than the core's GDS (command benches before they simulate, deck
+       benches in their post).
+     - tests/test_leads.py (missing, stale and fresh files, the rewritten include, every deck
+       bench that loads the mixer has a checking post). Met.
+   * - L10
+     - 30 points a period read a device-voltage peak up to 7 mV low.
+     - minor
+     - The stress bench keeps its own step (bench/stress.sp), not the RF decks' tolerances.
+     - stress bench, row device_voltage, in the clean-clone CI run of CIRUN: CIL10. Met.
    * - L3
      - The cells' sources, Cbyp and Rlt returned through a 1.2 um Metal2 bus 150 to 250 um long to
        one VSS pin, about 10 ohm shared by every cell and carrying 2 to 5 mA of rectified LO, which

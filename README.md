@@ -24,29 +24,42 @@ generator with a replica device and a 4-bit rppd ladder sets the gate bias, trim
                                                Rlt          VSS
 ```
 
-The coils are lumped models (Q = 10) outside the drawn core and connect between core pins.
+The coils are lumped models (Q = 10) outside the drawn core. Each joins two coil pins of the core
+through the leads drawn inside it, and its value is the ladder's inductance less those leads
+(circuit/ossel_mixer.spice, doc/design_note.rst, RF leads).
 
 ## Layout
 
 ![The drawn core](doc/ossel_core_layout.png)
 
 The core (ossel_core) is drawn by one Magic script a block under layout/, built from the kit's
-device generators, and is 467 by 148 um. The gate line runs along the top with Cdcb at its left
-and the termination (Rterm, Cbyp, Rfeed) at its right. The four cells stand in a row under the gap
-between them, with their gates strapped from above and their drains from below. The drain line
-runs along the bottom with the HPin capacitors at its left and the HPterm capacitors and Rlt at its
-right. The IF filter and the bias generator sit at the right. Every coil terminal is a pin on the
-top edge (G1 to G4) or the bottom edge (D1 to D4, HPI, HPT, IFM, IFO). Every MIM bottom plate
-(Metal5) sits on VSS or on a node whose shunt counts it: Cdcb's on G1, the high-pass capacitors'
-on HPI and HPT, Cifo's on IFO. The cells' sources, the terminations and the IF filter return to
-VSS through a mesh of Metal1 to Metal4 plates under the cells (in the drain line's gap), between
-and over them, and along the left and right to the ports, Rlt, Cbyp's substrate ties and the IF
-filter. The mesh stays out from under the cells' drain bars and the D1 and D4 wires. VSS pins lie
-on the bottom edge between the D2 and D3 wires, beside the HPI pin, at Rlt and beside the IF
-filter, and on the left edge beside RF and LO. The extraction with wire resistance takes one label
-of a net as its port, the last drawn, so the VSS pin between the D2 and D3 wires is drawn last and
-every figure sees the mesh from there. `make layout` writes the .mag and GDS files into
-build/layout, and `make layout-plot` draws the picture above from the GDS.
+device generators, and is 786 by 77.5 um. Each cell sits on its line node: its gate pins are on the
+top edge straight above it and its drain pins on the bottom edge straight below it. An inner node
+(G2, G3, D2, D3) has two pins 16 um apart, one for each of its coils, joined by a bar along the cell,
+so that each lead is in series with its own coil and nothing stands between the cell and the node.
+The cells are 71.5, 96 and 79 um apart, so that the pins of each line coil are as far apart as a
+two-turn coil of that value at Q = 10 is wide (design/coils.py). The gate line runs along the top
+with Cdcb at its left, joined to G1 at cell 1, and the termination row (Rterm, Rfeed, Cbyp's five
+units) at its right, joined to G4 at cell 4. The drain line runs along the bottom with the HPin
+capacitors beside cell 1 and the HPterm capacitors and Rlt beside cell 4, each joined to its drain
+just below its cell. RF enters Cdcb at the left edge, LO leaves the HPin section 15 um from the
+bottom-edge LO pin, and the IF filter and the bias generator sit at the right. Every MIM bottom
+plate (Metal5) sits on VSS or on a node whose shunt counts it: Cdcb's on G1, the high-pass
+capacitors' on HPI and HPT, Cifo's on IFO. The cells' sources, the terminations and the IF filter
+return to VSS through Metal1 to Metal4 strips (at most 20 um tall, which needs no slits) between
+and beside the cells, under the inner cells' drain leads, under the drain line's gap and out to the
+ports, Rlt, Cbyp's substrate ties and the IF filter, never under a gate lead, a drain bar or the
+end drains' leads. VSS pins lie on the bottom edge between cells 2 and 3, beside the LO and HPI
+pins, between cells 3 and 4, at Rlt, beside the IF filter and at the bias generator, and on the
+left edge below RF. The extraction with wire resistance takes the last label of a net as its port,
+so the VSS pin between cells 2 and 3 and the second pin of each inner node are drawn last.
+
+Magic extracts no inductance. `make layout` also writes build/layout/ossel_leads.spice (generated
+by layout/leads.py from the lead list that the core's script writes, never committed): one
+inductor a lead, from its drawn length, width and metal by the straight-bar formula, between the
+core's pin and its coil or port. ossel_mixer places it, so every bench, the model, trim and
+trimmed benches included, sees the leads; a missing lead file, or one older than the core's GDS,
+stops every bench. `make layout-plot` draws the picture above from the GDS.
 
 ## Results
 
@@ -168,7 +181,8 @@ generator's layout and must fail LVS of the core.
 | VSS | ground | 0 V | sources of the cells, terminations, DC return, substrate |
 | TRIM3 to TRIM0 | input | static CMOS levels from VDD | binary, a higher code gives a higher gate bias, 1000 is the default |
 
-The core (ossel_core) adds a pin at every coil terminal: G1 to G4, D1 to D4, HPI, HPT, IFM and IFO.
+The core (ossel_core) adds a pin at every coil terminal: G1 to G4, D1 to D4, HPI, HPT, IFM and IFO,
+with two pins on each of G2, G3, D2, D3 (one for each coil) and on D4 (Ld34's and Lif1's).
 
 ## Use
 
