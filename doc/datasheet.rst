@@ -9,7 +9,8 @@ line that carries the RF and a Butterworth drain line that carries the LO. The L
 the drain line through high-pass sections that present at least 300 ohm at 1 GHz, and an LC
 T-network takes the IF from the far end of the drain line. A beta-multiplier bias generator with a
 4-bit rppd ladder sets the gate bias VB, trimmed by the code pins. The coils are lumped models
-(Q = 10) outside the drawn core.
+(Q = 10) outside the drawn core, each the ladder's inductance less the core's leads in series with
+it.
 
 Every figure on this page is a simulation; no part has been measured. Each table and plot names
 the run that made it. The plots and tables are written by ``doc/datasheet.py``; the text around
@@ -52,8 +53,10 @@ Ports and pins
      - binary, a higher code gives a higher gate bias, 1000 is the default
 
 The core (ossel_core) adds a pin at every coil terminal: G1 to G4 on the gate line, D1 to D4 on
-the drain line, HPI and HPT at the high-pass sections, and IFM and IFO in the IF network. The coils
-connect between these pins outside the core.
+the drain line, HPI and HPT at the high-pass sections, and IFM and IFO in the IF network. G2, G3,
+D2 and D3 have two pins each, one for each of their coils, and D4 has one for Ld34 and one for
+Lif1. Each coil joins its two pins outside the core; every lead inside the core between a pin and
+its cell or block counts as an inductor in every figure (design note, RF leads).
 
 Operating conditions
 --------------------
@@ -90,7 +93,8 @@ Operating conditions
 - LO 4 dBm at RF - 1 GHz from 50 ohm; RF 6 to 30 GHz from 50 ohm at -33 dBm for the small-signal
   figures; IF 1 GHz into 50 ohm.
 - Coils outside the core as lumped models with Q = 10; every row runs on the flat extraction of
-  the drawn core (Magic, with wire resistance and capacitance) with only the coil models outside.
+  the drawn core (Magic, with wire resistance and capacitance) with only the coil models and the
+  leads' inductance (build/layout/ossel_leads.spice, from the drawn lengths) outside.
 - Trim code 1000 unless a row or plot names another code.
 
 Specification
@@ -165,17 +169,18 @@ Layout
 .. figure:: ossel_core_layout.png
    :alt: the drawn core, ossel_core
 
-   The drawn core (ossel_core), 467 by 148 um, drawn from the GDS that ``make layout`` writes
+   The drawn core (ossel_core), 786 by 77.5 um, drawn from the GDS that ``make layout`` writes
    (``make layout-plot``).
 
-The gate line runs along the top with Cdcb at its left and the termination at its right. The four
-cells stand in a row below it, and the drain line runs along the bottom with the HPin capacitors at
-its left and the HPterm capacitors at its right. The IF filter and the bias generator sit at the
-right. Every coil terminal is a pin on the top edge (G1 to G4) or the bottom edge (D1 to D4, HPI,
-HPT, IFM, IFO). A mesh of Metal1 to Metal4 plates under, between and beside the cells returns the
-sources, the terminations and the IF filter to VSS pins on the bottom edge (between the D2 and D3
-wires, beside HPI, at Rlt and beside the IF filter) and on the left edge beside RF and LO. Every
-VSS pin must be joined to the chip's ground.
+The gate line runs along the top with Cdcb at its left and the termination row at its right, the
+drain line along the bottom with the HPin capacitors beside cell 1 and the HPterm capacitors and
+Rlt beside cell 4. Each cell sits on its line node, 71.5, 96 and 79 um apart, with its gate pins on
+the top edge straight above it and its drain pins on the bottom edge straight below it, so that each
+line coil's two pins are as far apart as the coil is wide. The IF filter and the bias generator sit
+at the right. Metal1 to Metal4 strips between, beside and under the cells return the sources, the
+terminations and the IF filter to VSS pins on the bottom edge (between cells 2 and 3, beside LO and
+HPI, between cells 3 and 4, at Rlt, beside the IF filter and at the bias generator) and on the left
+edge below RF. Every VSS pin must be joined to the chip's ground.
 
 Regenerating
 ------------

@@ -968,18 +968,23 @@ and 5.3 dB of isolation to its wires, about 3 dB of it in the return to its one 
 cells' sources reached it through a 1.2 um Metal2 bus, 10.1 ohm, and each drain through one narrow
 via stack, 11.4 to 12.6 ohm.
 
-*The return.* A mesh of Metal1 to Metal4 plates, with via arrays between the layers, joins the
-cells' VSS edge straps (Metal1 to Metal4 columns, cell wiring resistance above). One plate fills
-the drain line's gap under the cells, one stands in each gap between cells, and a strip runs over
-each end cell to join the plates at its sides (Metal1 and Metal2 alone under its gate strap). A
-plate left of the first cell reaches the left edge beside RF and LO, and one right of the last
-cell reaches Rlt, Cbyp's substrate ties and the IF filter. The plates stay 2 um clear of the D1
-and D4 wires and out from under the cells' drain bars, and none is wider than 30 um in both
-directions (metal slits). VSS pins lie on the bottom edge between the D2 and D3 wires, beside HPI,
-at Rlt and beside the IF filter, and on the left edge beside RF and LO. Magic's resistance
-extraction makes one label of a net its port, the last drawn, so the pin between the D2 and D3
-wires is drawn last: every figure sees the other pins as points of the mesh, which overstates the
-paths to them.
+*The return.* Metal1 to Metal4 strips, with via arrays between the layers, join the cells' VSS
+edge straps (Metal1 to Metal4 columns, cell wiring resistance above). Each strip is at most 20 um
+tall, so that no metal is wider than 30 um both ways (which would need slits), and the strips of
+one area are bridged every 12.5 um. They fill each gap between cells from the bottom edge to the
+gate line, run under the inner cells below their drain bars (so that the end cells' return passes
+them), fill the space left of cell 1 above and beside the HPin section out to the left edge, and
+right of cell 4 over the HPterm section to Rlt, Cbyp's substrate ties (Metal1 and Metal2 alone
+there, under the bias line) and the IF filter; Metal1 and Metal2 along the bottom edge under the
+IF filter join the bias generator's return. They stay out from under every gate lead, drain bar
+and end-drain lead, and 2 um clear of Cdcb's and the high-pass capacitors' joins. VSS pins lie on
+the bottom edge between cells 2 and 3, beside LO and HPI, between cells 3 and 4, at Rlt, beside the
+IF filter and at the bias generator, and on the left edge below RF. Magic's resistance extraction
+makes one label of a net its port, the last drawn, so the pin between cells 2 and 3 is drawn last:
+every figure sees the other pins as points of the strips, which overstates the paths to them. With
+the strips bridged every 25 um and no strip under the inner cells, the end cells' source paths
+read 1.44 ohm; under the inner cells, 0.98 and 1.01 ohm; with the bridges every 12.5 um and the
+strip beside cell 4 out to its edge, the figures below.
 
 *Resistance rows.* The resistance bench (bench/resistance.py, ossel/wires.py) reads the extracted
 core and solves its resistor network: each drain and gate node from all its fingers' terminals,

@@ -197,10 +197,16 @@ rect m6 [expr {$c(4) - 1.5}] $jy1 $d4x2 $y2
 # vss: Metal1 to Metal4 strips no taller than 20 um (wider metal would need slits), bridged every
 # 25 um, between and beside the cells, under the lines' gaps and out to the ports' and coils' pins;
 # none under a gate or drain lead, a drain bar, or Cdcb's and the high-pass capacitors' plates
+# vias between the strips' layers in columns 2 um wide every 6 um: the source paths read as with vias
+# all over (0.936 against 0.939 ohm at cell 1), and the extraction keeps 3,477 VSS resistors, not 4,577
 proc vias {x1 y1 x2 y2 layers} {
     foreach a [lrange $layers 0 end-1] b [lrange $layers 1 end] {
         set via via[string range $a 1 end]
-        rect $via [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
+        set ya [expr {min($y1, $y2) + 0.3}]
+        set yb [expr {max($y1, $y2) - 0.3}]
+        for {set x [expr {min($x1, $x2) + 0.3}]} {$x + 2.0 <= max($x1, $x2) - 0.3 + 1e-6} {set x [expr {$x + 6.0}]} {
+            rect $via $x $ya [expr {$x + 2.0}] $yb
+        }
     }
 }
 proc bridge {x1 y1 x2 y2 {layers {m1 m2 m3 m4}}} {
@@ -300,7 +306,7 @@ lassign [at xdrain LO] x1 y1 x2 y2
 rect m6 $lo_x $y1 $x2 $y2
 rect m6 $lo_x 0 [expr {$drain_x + 0.8}] $y2
 edge_pin LO m6 $lo_x 0 $drain_x 2.0
-lead lo m6 [expr {$y2 - 1.0}] 3.0
+lead lo m6 [expr {$y2 - 1.0}] [expr {$drain_x + 0.8 - $lo_x}]
 lead lo m6 [expr {$x2 - $lo_x}] 2.0
 edge_pin HPI m6 {*}[at xdrain HPI]
 lead hpi m6 2.2 2.0
