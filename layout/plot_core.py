@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-WIDTH = 900
+WIDTH = 1400
 
 
 def plot(gds, png):
@@ -14,7 +14,7 @@ def plot(gds, png):
     view.load_layer_props(str(LAYER_PROPERTIES))
     view.max_hier()
     box = view.cellview(0).layout().top_cell().dbbox()
-    height = max(200, int(WIDTH * box.height() / box.width()))
+    height = max(120, int(WIDTH * (box.height() + 4) / (box.width() + 4)))
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_box(box.enlarged(2, 2))
