@@ -226,7 +226,8 @@ proc mesh {x1 y1 x2 y2 {layers {m1 m2 m3 m4}}} {
         }
     }
 }
-set mesh_top [expr {$gate_y - 1.0}]
+# the strips reach 1.5 um above the inner cells, 1 um short of the gate line
+set mesh_top [expr {$inner_top + 1.5}]
 lassign $edge(1) e1l e1r
 lassign $edge(2) e2l e2r
 lassign $edge(3) e3l e3r

@@ -233,8 +233,12 @@ draws the datasheet's plots.
 
 The list that CI prints is signoff/pending. Every part of the specification is built. In short:
 
-- The end drains D1 and D4 have 2.59 ohm of wire resistance to their pins against the project's
+- The end drains D1 and D4 have 2.56 ohm of wire resistance to their pins against the project's
   1 ohm rows (five recorded attempts on the end cell's drain stack; 0.02 dB of loss at 18 GHz).
+- The end drains D1 and D4 read up to 36.3 and 37.0 fF against their 35 fF shunts (make nodes,
+  three recorded attempts on their leads); every other line node is within its shunt.
+- Magic extracts no inductance, so the lead file that `make layout` writes stands in for it in every
+  bench (listed with a reason starting 'tool:'); the wires inside the core are not modelled.
 - The IF filter loses 0.94 to 0.96 dB at 1 GHz against the plan's 0.7 dB (three recorded
   attempts), and rejects only 17.2 dB of 5 GHz LO at fast against 20 dB. HPin loses 1.57 dB of
   5 GHz LO at fast against the plan's 1 dB. The LO return loss misses -7 dB at slow (5 GHz). None
