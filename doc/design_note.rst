@@ -749,8 +749,16 @@ and capacitance are extracted.
 inductors at each of G1 to G4, gave cl_30g 8.19 dB, flatness 1.00 dB and S11 -10.43 dB with
 0.05 nH each, and cl_30g 14.55 dB, flatness 7.60 dB and S11 -1.67 dB (30 GHz) with 0.10 nH each.
 The planted fault gate_leads_long (tests/faults/gate_leads_long.patch) draws the gate line 80 um
-higher, so that the cells sit about 110 um below their gate pins again (gate leads of 0.10 nH, with
-Cdcb and the termination joined 90 um above cells 1 and 4), and must fail rf_return_loss.
+higher, so that the cells sit 114 to 121 um below their gate pins again (gate leads of 0.097 to
+0.102 nH, with Cdcb and the termination joined 90 um above cells 1 and 4), and is meant to fail
+rf_return_loss. It does not: on a copy with the patch (``signoff sim signoff/ossel_mixer.toml match
+--samples 0``) the worst RF reflection is -7.24, -7.28 and -8.34 dB at tt, slow and fast (30 GHz),
+against -10.10 dB at tt on the core as drawn. Each lead is in series with its coil, so a lead 80 um
+longer only makes the gate coils 60 % larger, which lowers the line's cut-off without unmatching it
+below 27 GHz; on the first core the same strap stood between the node and its shunt. The joins
+that the fault stretches to 90 um, from Cdcb and the termination down to cells 1 and 4, are wires
+inside the core, which the lead file cannot carry. The fault stays listed, as a miss, in
+signoff/pending.
 
 Simulation tolerances
 ---------------------

@@ -217,8 +217,10 @@ full tables.
        ossel_mixer in every bench; the coils outside the core sized less the drawn leads (design
        note, RF leads). Extraction has no inductance: pending row lead_inductance (tool:).
      - every row on the core with its leads in the clean-clone CI run of CIRUN (RF figures
-       CIL1); planted fault gate_leads_long (cells 110 um below their gate pins) caught by
-       rf_return_loss in that run.
+       CIL1). The planted fault gate_leads_long (cells 114 to 121 um below their gate pins) is not
+       caught: rf_return_loss holds at -7.24 dB at tt on the faulted core, because each lead is in
+       series with its coil, and the joins it stretches inside the core carry no inductance
+       (design note, RF leads). Open: the fault stays in signoff/pending as a miss.
    * - L2
      - Cbyp hung on 150 um of TopMetal1 (0.14 nH) from Rterm, and Rlt on a long wire from HPterm,
        leads that nothing counted.
