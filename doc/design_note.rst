@@ -773,8 +773,8 @@ slow, at that row's worst frequency. The bias, start-up, stress and noise decks 
 setting, and so does the conversion deck, whose IF leakage figures move by up to 13 dB.
 
 ``make tolerances`` (``signoff sim design/tolerances.toml tolerances --corner slow --samples 0``,
-2026-12-23, on the present core with wire resistance extracted) runs every RF deck at every
-frequency it lists at both settings. In dB:
+2026-12-23, on the present core with its leads and wire resistance extracted) runs every RF deck
+at every frequency it lists at both settings. In dB:
 
 .. list-table::
    :header-rows: 1
@@ -787,51 +787,51 @@ frequency it lists at both settings. In dB:
    * - mix18 (as conversion at 18 GHz)
      - 3e-4
      - cl_db
-     - 8.506
-     - 8.502
+     - 8.266
+     - 8.267
    * - match
      - 3e-4
      - s11_db (6 GHz)
-     - -9.323
-     - -9.323
+     - -9.411
+     - -9.411
    * - match
      - 3e-4
      - iso_lo_rf_db (LO 23 GHz)
-     - 20.749
-     - 20.739
+     - 20.630
+     - 20.618
    * - pump
      - 3e-4
      - lo_match_db (5 GHz)
-     - -6.836
-     - -6.836
+     - -7.024
+     - -7.024
    * - point transients (model and trim benches)
      - 3e-4
      - loss at code 0000, 1000, 1111 (18 GHz)
-     - 10.780, 8.508, 12.828
-     - 10.754, 8.502, 12.823
+     - 10.549, 8.265, 12.478
+     - 10.534, 8.267, 12.479
    * - point transients
      - 3e-4
      - loss at +3 dBm, code 1000
-     - 12.109
-     - 12.108
+     - 11.950
+     - 11.948
    * - conversion
      - 1e-4
      - cl_worst_db (12 GHz), flatness_db
-     - 8.935, 1.424
-     - 8.939, 1.428
+     - 8.728, 1.305
+     - 8.728, 1.305
    * - conversion
      - 1e-4
      - cl_30g_db, if_in_lo_source_24g_db
-     - 8.847, -35.8
-     - 8.939, -44.7
+     - 8.382, -31.0
+     - 8.453, -49.4
 
-Every figure of a loose deck that a row holds stays within 0.026 dB of the tight setting (the point
+Every figure of a loose deck that a row holds stays within 0.015 dB of the tight setting (the point
 transient at code 0000). Away from the worst frequencies the match figures move more, up to
-0.17 dB for the isolation at LO 29 GHz (23.6 dB, limit 15 dB) and 0.09 dB for the return loss at
-27 GHz (-10.5 dB). Those figures lie 3 dB or more inside their limits at every corner in the
+0.19 dB for the isolation at LO 29 GHz (22.8 dB, limit 15 dB) and 0.09 dB for the return loss at
+27 GHz (-10.6 dB). Those figures lie 3 dB or more inside their limits at every corner in the
 sign-off's match bench, so none of them sets a row. The conversion deck stays tight: its 30 GHz
-loss moves by 0.09 dB and its IF leakage figures, 35 to 45 dB below the IF port and printed, not
-held by a row, by up to 9 dB. Every planted fault reruns its row at these settings in each
+loss moves by 0.07 dB and its IF leakage figures, 31 to 50 dB below the IF port and printed, not
+held by a row, by up to 18 dB. Every planted fault reruns its row at these settings in each
 sign-off run. The point transients end at 6 ns from 18 GHz up and at 7 ns below it, and mix18 and
 conversion at 7 ns (doc/model_note.rst): in every grid and trim run the IF's last two periods agree
 within 0.07 dB at 6 ns from 18 GHz up, and the last two pairs of periods of a run at code 1000
