@@ -29,6 +29,11 @@ rif if 0 50
 
 xdut rf lo if vddi 0 trim3 trim2 trim1 trim0 ossel_mixer
 
+* the operating points and the 20 us transient solve with Sparse: on the redrawn core KLU failed
+* three of the code sweep's operating points and took over 30 minutes on the transient, where Sparse
+* takes 14 s for the whole deck (doc/failures.rst)
+.options sparse
+
 .save v(xdut.xcore.vb) i(vmeas) v(xdut.xcore.xbias_pg)
 
 .control

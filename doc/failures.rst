@@ -180,3 +180,13 @@ Trim runs lost to a solved singular matrix
    run. A singular matrix now fails a run only when no later stepping in its log completes
    (bench/mixer_runs.py, tests/test_run_log.py); errors, aborted runs and time steps too small
    still fail it.
+
+Bias deck stalled under KLU on the redrawn core
+   On the core redrawn with each cell on its line node, the bias bench at tt ran past signoff's
+   30-minute limit in the clean-clone CI run of f6190d0, and failed three of its 16 code operating
+   points (gmin and source stepping both failed); ``make crossings`` lost its bias bench the same
+   way at all four crossings. The same deck with the leads shorted failed the same way, and with
+   the first core's netlist it ran 10 ns of its start transient in 20 s but took 7,419 Newton
+   iterations for 177 time points. With Sparse in place of KLU, 10 ns took 0.6 s and 119
+   iterations, and the whole deck 14 s with every code. The bias deck now sets ``.options sparse``
+   after the sign-off's options, as the noise deck does; the RF decks keep KLU.
