@@ -241,8 +241,9 @@ Crossings
 ``make crossings`` runs the mixer's and the bias generator's benches once at the crossings that the
 specification's ranges allow, outside CI, through design/crossings.toml (the sign-off
 configuration with four more corners, no mismatch samples). The figures below come from the
-extracted core with wire resistance (run on 2026-12-23, on the present core). Every row holds at
-all four.
+extracted core with its leads and wire resistance (run on 2026-12-23 on the present core; the bias
+and start-up benches run again after the bias deck moved to Sparse, doc/failures.rst). Every row
+holds at all four.
 
 .. list-table::
    :header-rows: 1
@@ -256,37 +257,37 @@ all four.
      - Steps (mV)
      - Start-up (us)
    * - ss, 1.08 V, 85 C, passives wcs
-     - 9.51
-     - 1.24
-     - -9.71
-     - 20.2
-     - 1.11
-     - 19.4 to 21.8
-     - 4.15
-   * - ff, 1.08 V, 85 C, passives bcs
-     - 9.72
-     - 0.96
-     - -10.78
-     - 20.3
-     - 0.98
-     - 19.2 to 21.9
-     - 2.83
-   * - ss, 1.08 V, -20 C, passives bcs
      - 9.30
-     - 1.31
-     - -10.40
-     - 21.0
+     - 1.12
+     - -9.82
+     - 19.9
+     - 1.10
+     - 19.5 to 21.8
+     - 4.14
+   * - ff, 1.08 V, 85 C, passives bcs
+     - 9.52
+     - 0.83
+     - -10.93
+     - 20.1
+     - 0.98
+     - 19.3 to 21.8
+     - 2.80
+   * - ss, 1.08 V, -20 C, passives bcs
+     - 8.91
+     - 1.00
+     - -10.52
+     - 20.9
      - 1.17
-     - 18.2 to 20.8
+     - 18.2 to 20.7
      - 2.79
    * - ff, 1.32 V, 85 C, passives wcs
-     - 9.71
-     - 1.28
-     - -9.51
-     - 20.3
+     - 9.50
+     - 1.16
+     - -9.61
+     - 20.0
      - 0.99
      - 20.9 to 23.1
-     - 4.04
+     - 4.06
 
 The least PMOS drain-source margin of the bias generator at code 1111 is 127 mV at slow (``make
 schematic-runs``, schematic: 294, 127 and 461 mV at tt, slow and fast; doc/bias.rst).
