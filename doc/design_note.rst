@@ -1013,25 +1013,25 @@ every corner. In ohm, from the run named in the README:
      - 4
    * - drain
      - 1
-     - 2.59, missed
-     - 0.85
-     - 0.85
-     - 2.59, missed
+     - 2.56, missed
+     - 0.80
+     - 0.80
+     - 2.56, missed
    * - gate
      - 2
-     - 1.56
-     - 1.01
-     - 1.01
-     - 1.62
+     - 1.06
+     - 0.56
+     - 0.56
+     - 1.06
    * - sources
      - 1
-     - 0.89
+     - 0.94
      - 0.50
      - 0.51
-     - 0.91
+     - 0.98
    * - shared with Cbyp
      - 1
-     - 0.065
+     - 0.077
      -
      -
      -
@@ -1044,11 +1044,12 @@ drain, 8.916 dB; at 1/1000, 8.903 dB; every VSS resistor at 1/1000, 8.788 dB; ev
 VSS resistor at 1/1000, 8.559 dB. So the end drains cost 0.02 dB against their row, the whole
 return 0.15 dB and the remaining wire resistance of the cells' nodes about 0.4 dB.
 
-``make rc-compare`` runs mix18 and match at tt on this core extracted with capacitance only
+``make rc-compare`` runs mix18 and match at tt on the core extracted with capacitance only
 (design/capacitance.toml) and with wire resistance (the sign-off), and times each ``signoff sim``
 command. The figures below come from ``signoff sim design/capacitance.toml mix18`` and ``match`` at
-tt on 2026-12-23 and from the clean-clone CI run of commit 3936b81; they ran beside other runs, so
-their times are left out (CPU time, below, gives a transient's cost run alone):
+tt on 2026-12-23 and from the clean-clone CI run of commit 3936b81, on the core before its RF leads
+were redrawn (not run again on the present core); they ran beside other runs, so their times are
+left out (CPU time, below, gives a transient's cost run alone):
 
 .. list-table::
    :header-rows: 1

@@ -52,8 +52,10 @@ Reference operating point landing on the off state
 LO absorbed by the first cells
    At the bias that gives the lowest loss the cells conduct at zero drain voltage, so the first
    two take most of the LO above 17 GHz and the last drains swing 0.07 to 0.16 V. The LO return
-   loss misses -7 dB at slow. Conversion loss still meets every row with 3 dB of margin. Not fixed
-   yet; the open item lo_return_loss keeps it.
+   loss missed -7 dB at slow (-6.84 dB on the core before its RF leads were redrawn). Conversion
+   loss still met every row with 3 dB of margin. Not fixed as such: on the redrawn core, with its
+   leads in the line, the stretch row holds at -7.02 dB at slow (clean-clone CI run named in the
+   README), 0.02 dB inside its limit, and the open item lo_return_loss was dropped.
 
 Stale load on VB
    The bias and start-up benches hung 200 kohm and 5 pF on VB, while the gate line feeds VB

@@ -65,41 +65,42 @@ stops every bench. `make layout-plot` draws the picture above from the GDS.
 
 The datasheet, doc/datasheet.rst, is the product's reference: every row with its limit, worst
 figure and where, the plots, the trim procedure and the model. The figures below come from the
-clean-clone CI run (`bash .ci/run`) of commit 3936b81 on 2026-12-23, whose `signoff run
+clean-clone CI run (`bash .ci/run`) of commit RUNC on 2026-12-23, whose `signoff run
 signoff/ossel_mixer.toml` (signoff 1.6c) ended in SIGNOFF OPEN on the flat extraction of the drawn
-core (Magic, wire resistance and capacitance), with only the coil models outside: every row of the
-specification holds, and the rows left open are the end drains' wire resistance (below). Stretch
-rows gate nothing, and the open items below are the project's own. "Worst" is the worst corner, or
-the worst of eight fixed-seed mismatch samples at tt. Code 1000, except the trim rows and the rows
-at each corner's trimmed code (0111 at tt, slow and fast).
+core (Magic, wire resistance and capacitance), with the coil models and the leads' inductance
+outside: every row of the specification holds, and what stands open is the end drains' wire
+resistance and the planted fault gate_leads_long, which no row catches (below). Stretch rows gate
+nothing, and the open items below are the project's own. "Worst" is the worst corner, or the worst
+of eight fixed-seed mismatch samples at tt. Code 1000, except the trim rows and the rows at each
+corner's trimmed code (0111 at tt, slow and fast).
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Conversion loss at 18 GHz (function_typical, function) | at most 12 dB | 8.94 dB | 9.50 dB | fast |
-| Conversion loss at 18 GHz with mismatch, 8 samples | at most 12 dB | | 9.02 dB | tt sample 4 |
-| Conversion loss at 6, 12, 18, 24, 30 GHz | at most 12 dB | 8.06 to 9.29 dB | 9.83 dB | 12 GHz, fast |
-| Flatness over those five points | at most 3 dB | 1.23 dB | 1.42 dB | slow |
-| RF return loss, 6 to 30 GHz, LO applied | -7 dB or better | -9.98 dB | -9.32 dB | slow |
-| LO-to-RF isolation, LO 5 to 29 GHz | at least 15 dB | 20.7 dB | 20.5 dB | fast |
+| Conversion loss at 18 GHz (function_typical, function) | at most 12 dB | 8.71 dB | 9.26 dB | fast |
+| Conversion loss at 18 GHz with mismatch, 8 samples | at most 12 dB | | 8.78 dB | tt sample 7 |
+| Conversion loss at 6, 12, 18, 24, 30 GHz | at most 12 dB | 7.98 to 9.08 dB | 9.62 dB | 12 GHz, fast |
+| Flatness over those five points | at most 3 dB | 1.10 dB | 1.30 dB | slow |
+| RF return loss, 6 to 30 GHz, LO applied | -7 dB or better | -10.09 dB | -9.41 dB | slow |
+| LO-to-RF isolation, LO 5 to 29 GHz | at least 15 dB | 20.6 dB | 20.4 dB | fast |
 | Bias generator power | at most 120 uW at tt | 22.1 uW | | |
-| Bias start-up (worse of ramp and zero-current state) | at most 10 us | 3.37 us | 4.10 us | slow |
+| Bias start-up (worse of ramp and zero-current state) | at most 10 us | 3.36 us | 4.08 us | slow |
 | Peak voltage on any cell terminal pair, 7 dBm LO (project row) | at most 1.32 V | 1.08 V | 1.16 V | slow |
-| DSB noise figure at 18 GHz, estimate from 16 frozen LO phases (stretch) | at most 11 dB | 8.65 dB | 9.62 dB | fast |
-| LO return loss at 5, 17, 29 GHz (project stretch row) | -7 dB or better | -7.46 dB | -6.84 dB | slow, missed |
-| Trim error after trim, 18 GHz, from the model (slow and fast, 8 samples each) | at most 0.5 dB | | 0.015 dB | fast sample 3 |
-| Error before trim, at code 1000 (stretch, printed) | none | | 0.26 dB | slow sample 4 |
-| Model against transistors at 18 GHz, worst of three unfitted biases | at most 1 dB | 0.12 dB | 0.12 dB | tt |
-| Input 1 dB compression (stretch, from the model) | at least -3 dBm | -3.28 dBm | -3.60 dBm | slow, missed at tt and slow |
-| Conversion loss 6 to 30 GHz at the trimmed code (project rows) | at most 12 dB | 8.02 to 9.19 dB | 9.72 dB | 12 GHz, fast |
-| Flatness, S11 and isolation at the trimmed code (project rows) | 3 dB, -7 dB, 15 dB | 1.17, -10.13, 20.5 dB | 1.39, -9.45, 20.3 dB | slow, slow, fast |
-| Drain wire resistance D2, D3 (project rows) | at most 1 ohm | 0.85 ohm | | |
-| Drain wire resistance D1, D4 (project rows) | at most 1 ohm | 2.59 ohm | | open |
-| Gate wire resistance G1 to G4 (project rows) | at most 2 ohm | 1.01 to 1.62 ohm | | |
-| Source wire resistance of each cell, others open (project rows) | at most 1 ohm | 0.50 to 0.91 ohm | | |
-| Return resistance shared by the cells and Cbyp (project row) | at most 1 ohm | 0.065 ohm | | |
+| DSB noise figure at 18 GHz, estimate from 16 frozen LO phases (stretch) | at most 11 dB | 8.39 dB | 9.35 dB | fast |
+| LO return loss at 5, 17, 29 GHz (project stretch row) | -7 dB or better | -7.64 dB | -7.02 dB | slow |
+| Trim error after trim, 18 GHz, from the model (slow and fast, 8 samples each) | at most 0.5 dB | | 0.016 dB | slow sample 4 |
+| Error before trim, at code 1000 (stretch, printed) | none | | 0.23 dB | largest of the 16 samples |
+| Model against transistors at 18 GHz, worst of three unfitted biases | at most 1 dB | 0.11 dB | 0.11 dB | slow |
+| Input 1 dB compression (stretch, from the model) | at least -3 dBm | -3.37 dBm | -3.69 dBm | slow, missed at every corner |
+| Conversion loss 6 to 30 GHz at the trimmed code (project rows) | at most 12 dB | 7.94 to 8.99 dB | 9.52 dB | 12 GHz, fast |
+| Flatness, S11 and isolation at the trimmed code (project rows) | 3 dB, -7 dB, 15 dB | 1.05, -10.25, 20.2 dB | 1.28, -9.54, 20.0 dB | slow, slow, fast |
+| Drain wire resistance D2, D3 (project rows) | at most 1 ohm | 0.80 ohm | | |
+| Drain wire resistance D1, D4 (project rows) | at most 1 ohm | 2.56 ohm | | open |
+| Gate wire resistance G1 to G4 (project rows) | at most 2 ohm | 0.56 to 1.06 ohm | | |
+| Source wire resistance of each cell, others open (project rows) | at most 1 ohm | 0.50 to 0.98 ohm | | |
+| Return resistance shared by the cells and Cbyp (project row) | at most 1 ohm | 0.077 ohm | | |
 
 The resistance rows come from the resistance bench (bench/resistance.py), which solves the
-extracted core's resistor network; it is one netlist at every corner. The end drains' 2.59 ohm
+extracted core's resistor network; it is one netlist at every corner. The end drains' 2.56 ohm
 against 1 ohm stays open after five recorded attempts: the next wider drain stack goes over the
 end cell's 31.5 fF drain row, and at 1 ohm the 18 GHz loss would be 0.02 dB lower
 (doc/design_note.rst, cell wiring resistance and wire resistance of the core).
@@ -109,7 +110,10 @@ layout, fails bias_startup in the same run. The planted fault ladder_top_short, 
 top segment of the bias ladder in the schematic and the layout, fails trim: the code voltages of
 1000 to 1111 repeat those of 0000 to 0111, and none of the 16 trim runs gives a value. The planted
 fault drain_stack_narrow, which draws the inner cells' drain stack at its first width (0.8 um),
-fails drain2_path (5.61 ohm).
+fails drain2_path. The planted fault gate_leads_long, which draws the gate line 80 um higher so that
+the cells sit 114 to 121 um below their gate pins, is not caught: rf_return_loss holds at FAULTS11
+dB, because each longer lead only lengthens its coil (doc/design_note.rst, RF leads). It stays in
+signoff/pending as a miss.
 
 The model and trim benches are command benches (bench/model.py, bench/trim.py). The model bench
 fits the Verilog-A model (model/ossel_mixer.va) at each corner from 34 transistor transients of
@@ -120,12 +124,11 @@ decks at that code (the rows at the trimmed code). The trim bench runs the produ
 procedure (ossel/trim.py, doc/trim.rst) on a model fitted to five transients of each mismatch
 sample.
 
-The same CI run took 230.2 CPU-minutes and 2231 s of wall time on 8 cores; the run of the
-commit before it, alone on the machine, took 252.9 CPU-minutes. That is over the aim of 200
-CPU-minutes with wire resistance: one 7 ns transient of the whole mixer now takes about 70 s
-against 25 s on the first core with wire resistance, because the VSS mesh joins the 125 VSS
-terminals of the devices into one dense resistor network (doc/design_note.rst, CPU time). .ci/run
-prints the CPU-minutes of every configuration and bench.
+The same CI run took CPUMIN CPU-minutes and WALLS s of wall time on 8 cores. That is over the aim
+of 200 CPU-minutes with wire resistance: one 7 ns transient of the whole mixer takes about a
+minute, because the extraction joins the VSS terminals of the devices into a dense resistor
+network (doc/design_note.rst, CPU time), and the new planted fault adds a match run at every
+corner. .ci/run prints the CPU-minutes of every configuration and bench.
 
 The bias bench (`signoff sim signoff/ossel_mixer.toml bias --corner tt,slow,fast --samples 0`, on
 the extracted core, 2026-12-23) gives these figures of the generator with its real load:
@@ -162,7 +165,7 @@ fast. Every block and the core are DRC clean and match their schematics. Figures
 | ossel_if_filter | LO rejection at 5 GHz (stretch) | at least 20 dB | 18.4 dB | 19.5 dB | 17.2 dB, missed |
 | ossel_if_filter | DC resistance to VSS (stretch) | at most 10 ohm | 9.1 ohm | 9.1 ohm | 9.1 ohm |
 | ossel_bias | VB at code 1000 less the best bias | -40 to 40 mV | -4.1 mV | 6.5 mV | 7.8 mV |
-| ossel_core | conversion loss at 18 GHz, whole mixer | at most 12 dB | 8.94 dB | 8.50 dB | 9.50 dB |
+| ossel_core | conversion loss at 18 GHz, whole mixer | at most 12 dB | 8.71 dB | 8.27 dB | 9.26 dB |
 
 The cell limits are 90 % of each shunt (the end gate's less the 30 fF that Cdcb's bottom plates put
 on G1), which leaves the rest for the core's wiring. The extracted capacitance of every line node
@@ -198,8 +201,8 @@ Both install the Python packages they need (numpy, scipy, pytest, klayout, matpl
 `make layout` draws every block and the core, `make model` compiles the behavioural model with
 OpenVAF, `make signoff` runs the whole sign-off of the mixer, and `bash .ci/run` is what CI runs:
 the tests, the layout, the model, and `signoff run` on every configuration in signoff/, then the
-cores, the wall time and the CPU-minutes of every configuration and bench (2231 s and
-230.2 CPU-minutes on 8 cores, clean clone). After a whole sign-off run, `make lo-drive` (loss
+cores, the wall time and the CPU-minutes of every configuration and bench (WALLS s and
+CPUMIN CPU-minutes on 8 cores, clean clone). After a whole sign-off run, `make lo-drive` (loss
 against LO power) and `make datasheet` redraw the datasheet's plots and tables. The runs behind
 doc/design_note.rst are `make design-runs`, `make code-sweep`, `make crossings`, `make nodes`
 (line-node capacitance of the extracted core), `make schematic-runs` (figures that read devices
@@ -241,11 +244,12 @@ The list that CI prints is signoff/pending. Every part of the specification is b
   bench (listed with a reason starting 'tool:'); the wires inside the core are not modelled.
 - The IF filter loses 0.94 to 0.96 dB at 1 GHz against the plan's 0.7 dB (three recorded
   attempts), and rejects only 17.2 dB of 5 GHz LO at fast against 20 dB. HPin loses 1.57 dB of
-  5 GHz LO at fast against the plan's 1 dB. The LO return loss misses -7 dB at slow (5 GHz). None
-  of these moves a row of the specification, which all hold.
-- The stretch row compression is missed at tt and slow: the model's P1dB is -3.28, -3.60 and
-  -2.97 dBm at tt, slow and fast against -3 dBm (doc/model_note.rst).
-- CI takes 2231 s and 230.2 CPU-minutes on 8 cores with wire resistance, over the 30-minute aim
+  5 GHz LO at fast against the plan's 1 dB. None of these moves a row of the specification, which all hold.
+- The stretch row compression is missed at every corner: the model's P1dB is -3.37, -3.69 and
+  -3.06 dBm at tt, slow and fast against -3 dBm (doc/model_note.rst).
+- The planted fault gate_leads_long (the cells 114 to 121 um below their gate pins) is not caught
+  by rf_return_loss, which it was meant to fail (doc/design_note.rst, RF leads).
+- CI takes WALLS s and CPUMIN CPU-minutes on 8 cores with wire resistance, over the 30-minute aim
   and the 200 CPU-minute aim; on a 2-core machine it would take about two hours.
 - signoff's report gives each check's wall seconds but no CPU time of a bench, so .ci/cpu.py
   measures it (listed with a reason starting 'tool:').
