@@ -422,8 +422,9 @@ Every block is drawn, and every locked row runs on the flat extraction of the co
 (``signoff run signoff/ossel_mixer.toml``, README). Every configuration extracts wire resistance as
 well as capacitance (``parasitics = "rc"``, below), and the extraction splits every multi-finger
 device into its fingers, so the core's netlist holds 237 devices, 184 of them MOS fingers (525 and
-472 with the first bias generator, whose 352 fingers are now 64), and about 7,700 resistors. The
-section on CPU time below gives what a transient and the whole run cost.
+472 with the first bias generator, whose 352 fingers are now 64), and 6,647 resistors, 3,477 of
+them on VSS (the clean-clone CI run named in the README). The section on CPU time below gives what
+a transient and the whole run cost.
 
 *Sizes changed by extraction.* The end cell's gate padding is 4.65 um square (about 32 fF, was
 78 fF in the first cut), because Cdcb's bottom plates load G1 with 28.8 fF and a 3.9 um pad at G4
