@@ -144,24 +144,25 @@ tt,slow,fast --samples 0``; start-up from ``signoff sim signoff/ossel_mixer.toml
 tt,slow,fast --samples 0``, both on the extracted core; the margin from ``signoff sim
 design/schematic.toml bias_margin --corner tt,slow,fast --samples 0 --schematic``; the offset from
 ``signoff run signoff/ossel_bias.toml`` (the generator's own extracted layout). Every run extracts
-wire resistance; the figures come from runs on 2026-12-23 on the present core, start-up and offset
-from the clean-clone CI run of commit 3936b81, the margin from the schematic before that:
+wire resistance; the figures come from runs on 2026-12-23 on the present core (redrawn with its RF
+leads, the bias deck on Sparse, doc/failures.rst), start-up and offset from the clean-clone CI run
+named in the README, the margin from the schematic before that:
 
 ================================  ========  ========  ========
 figure                            tt        slow      fast
 ================================  ========  ========  ========
 power_uw                          22.1      16.0      29.6
-vb_0000 (V)                       0.446     0.537     0.350
-vb_default, code 1000 (V)         0.616     0.696     0.528
+vb_0000 (V)                       0.446     0.536     0.350
+vb_default, code 1000 (V)         0.616     0.696     0.527
 vb_1111 (V)                       0.758     0.829     0.677
-step_min_mv                       19.9      18.2      20.9
-step_max_mv                       22.4      20.6      23.5
+step_min_mv                       20.0      18.3      21.0
+step_max_mv                       22.1      20.5      23.5
 range_mv                          312       292       327
 vb_supply_mv_per_v                96        112       82
 pmos_margin_mv (code 1111)        294       127       461
-settle_zero_us                    3.37      4.10      2.75
+settle_zero_us                    3.36      4.08      2.74
 settle_ramp_us                    0         0         0
-settle_us                         3.37      4.10      2.75
+settle_us                         3.36      4.08      2.74
 vb_offset_mv (ossel_bias row)     -4.1      +6.5      +7.8
 ================================  ========  ========  ========
 

@@ -131,13 +131,14 @@ network (doc/design_note.rst, CPU time), and the new planted fault adds a match 
 corner. .ci/run prints the CPU-minutes of every configuration and bench.
 
 The bias bench (`signoff sim signoff/ossel_mixer.toml bias --corner tt,slow,fast --samples 0`, on
-the extracted core, 2026-12-23) gives these figures of the generator with its real load:
+the redrawn core with its leads, 2026-12-23, Sparse solver) gives these figures of the generator
+with its real load:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| VB at code 1000 | 0.616 V | 0.696 V | 0.528 V |
-| VB at 0000 and 1111 | 0.446 and 0.758 V | 0.537 and 0.829 V | 0.350 and 0.677 V |
-| Smallest and largest step | 19.9 and 22.4 mV | 18.2 and 20.6 mV | 20.9 and 23.5 mV |
+| VB at code 1000 | 0.616 V | 0.696 V | 0.527 V |
+| VB at 0000 and 1111 | 0.446 and 0.758 V | 0.536 and 0.829 V | 0.350 and 0.677 V |
+| Smallest and largest step | 20.0 and 22.1 mV | 18.3 and 20.5 mV | 21.0 and 23.5 mV |
 | Supply sensitivity of VB at code 1000 | 96 mV/V | 112 mV/V | 82 mV/V |
 | Supply power | 22.1 uW | 16.0 uW | 29.6 uW |
 
