@@ -174,20 +174,20 @@ gate bias at 18 GHz with the LO on (doc/design_note.rst) is about 0.62 V at tt, 
 
 Crossings, ``signoff sim design/crossings.toml bias --corner
 slow_hot,fast_hot_low,slow_passives_fast,fast_passives_slow --samples 0`` and the same for
-``startup``, on the extracted core:
+``startup``, on the extracted core redrawn with its RF leads (2026-12-23, the bias deck on Sparse):
 
 =========================  ========  ============  ==================  ==================
 figure                     slow_hot  fast_hot_low  slow_passives_fast  fast_passives_slow
 =========================  ========  ============  ==================  ==================
 power_uw                   17.3      22.1          19.4                24.5
 vb_0000 (V)                0.456     0.342         0.544               0.340
-vb_default, code 1000 (V)  0.623     0.506         0.704               0.517
+vb_default, code 1000 (V)  0.623     0.506         0.704               0.516
 vb_1111 (V)                0.763     0.644         0.836               0.666
-step_min_mv                19.4      19.2          18.2                20.9
-step_max_mv                21.8      21.9          20.8                23.1
+step_min_mv                19.5      19.3          18.2                20.9
+step_max_mv                21.8      21.8          20.7                23.1
 range_mv                   307       302           292                 325
 vb_supply_mv_per_v         116       107           121                 80
-settle_us                  4.15      2.83          2.79                4.04
+settle_us                  4.14      2.80          2.79                4.06
 =========================  ========  ============  ==================  ==================
 
 Mismatch of VB(1000), ``signoff sim signoff/ossel_bias.toml vb --corner slow,fast --schematic
