@@ -753,9 +753,9 @@ inductors at each of G1 to G4, gave cl_30g 8.19 dB, flatness 1.00 dB and S11 -10
 The planted fault gate_leads_long (tests/faults/gate_leads_long.patch) draws the gate line 80 um
 higher, so that the cells sit 114 to 121 um below their gate pins again (gate leads of 0.097 to
 0.102 nH, with Cdcb and the termination joined 90 um above cells 1 and 4), and is meant to fail
-rf_return_loss. It does not: on a copy with the patch (``signoff sim signoff/ossel_mixer.toml match
---samples 0``) the worst RF reflection is -7.24, -7.28 and -8.34 dB at tt, slow and fast (30 GHz),
-against -10.10 dB at tt on the core as drawn. Each lead is in series with its coil, so a lead 80 um
+rf_return_loss. It does not: in the clean-clone CI run of df88217 the faulted core's worst RF
+reflection is -7.83, -7.28 and -8.34 dB at tt, slow and fast (30 GHz), against -10.09, -9.41 and
+-10.77 dB on the core as drawn. Each lead is in series with its coil, so a lead 80 um
 longer only makes the gate coils 60 % larger, which lowers the line's cut-off without unmatching it
 below 27 GHz; on the first core the same strap stood between the node and its shunt. The joins
 that the fault stretches to 90 um, from Cdcb and the termination down to cells 1 and 4, are wires
@@ -1095,90 +1095,94 @@ and sets ``minutes`` for a two-core machine.
 
 .ci/run prints the cores, the wall time, the CPU time of each configuration (its whole process
 tree) and each bench's share: a command bench prints its own CPU time with its children's, and a
-deck bench's runs are single ngspice threads, timed from their deck to their log. Two clean-clone
-CI runs on 8 cores with wire resistance extracted, beside the last run with capacitance only
-(commit 1768e8f), in CPU-minutes:
+deck bench's runs are single ngspice threads, timed from their deck to their log. The clean-clone
+CI run of the redrawn core with its leads, beside the last run before the leads (3936b81) and the
+last run with capacitance only (1768e8f), in CPU-minutes:
 
 .. list-table::
    :header-rows: 1
 
    * - Configuration or bench
      - Runs
+     - df88217
      - 3936b81
-     - 51bd830
      - 1768e8f (capacitance only)
    * - whole CI run (tests, layout, model, every configuration)
      -
+     - 286.8
      - 230.2
-     - 252.9
      - 106.4
    * - ossel_mixer, in all
      -
+     - 282.1
      - 223.6
-     - 243.9
      - 102.6
    * - model
      - 3
+     - 129.1
      - 99.4
-     - 104.8
      - 44.0
    * - trim
      - 16
+     - 63.6
      - 53.7
-     - 59.5
      - 30.4
    * - conversion
      - 3
+     - 16.5
      - 15.4
-     - 19.0
      - 8.0
    * - noise
      - 3
+     - 20.3
      - 15.9
-     - 12.3
      - 2.4
    * - match
      - 3
+     - 12.6
      - 12.5
-     - 15.7
      - 6.4
    * - stress
      - 3
+     - 13.0
      - 11.2
-     - 9.0
      - 3.8
    * - mix18
      - 11
+     - 1.9
      - 9.4
-     - 10.7
      - 4.5
    * - pump
      - 3
+     - 5.8
      - 6.0
-     - 4.9
      - 1.9
+   * - faults/gate_leads_long (match at three corners)
+     - 3
+     - 15.3
+     -
+     -
    * - ossel_core, in all (DRC, LVS, extraction, mix18 at three corners, its fault)
      -
+     - 2.7
      - 4.3
-     - 5.9
      - 1.7
 
-The run of 51bd830 was alone on the machine; it lost two trim samples to a solved singular matrix
-(doc/failures.rst) and failed. The run of 3936b81 passed, took 2231 s of wall time and shared the
-machine for its last 20 minutes with ``make lo-drive`` (three ngspice processes). Both are over
-the aim of 200 CPU-minutes with wire resistance, and on a 2-core machine the run would take about
-two hours, at the 120-minute limit of a CI run.
+The run of df88217 took 2971 s of wall time on 8 cores; ``make lo-drive`` (three ngspice processes)
+and two crossing benches shared the machine for part of it. It is over the aim of 200 CPU-minutes
+with wire resistance and leads, and on a 2-core machine it would take about two hours, at the
+120-minute limit of a CI run. The planted fault gate_leads_long adds its match run at every corner.
 
-What stands in the way is the VSS network. One 7 ns transient of mix18 at tt, run by hand from the
-sign-off's own deck with one thread, takes about 70 s (load 29 s, factoring 20 s, 17,890
-non-zeros after fill-in), against 25 s on the first core with wire resistance and 18.5 s with
-capacitance only. The extraction keeps 215 VSS nodes, 125 of them device terminals (60 the cells'
-source stripes), joined by 4,614 of the netlist's 7,687 resistors: the mesh makes every terminal
-a near neighbour of every other once the network is reduced. Three runs side by side on the same
-deck: as extracted 75.5 s (factoring 25.1 s), with every VSS piece merged into one node 46.3 s
-(factoring 8.4 s). A mesh of Metal2 and Metal3 alone cut the VSS resistors to 1,714 but not the
-time (78.3 s, factoring 24.8 s), and it left source4_path at 1.005 ohm. The model and trim benches,
-about 70 % of the run, are already as lean as their grids allow (doc/model_note.rst), so the
-remaining levers are fewer VSS terminals (the cells' source stripes and dummies) or a return drawn
-so that the extraction keeps fewer of its nodes, and neither has been tried. The first drawn
+What stands in the way is still the VSS network. On the redrawn core the extraction keeps 3,477
+VSS resistors (4,614 before; the strips' vias in 2 um columns every 6 um took off 1,100 and about
+6 % of a transient with the same source paths), and one 7 ns transient of mix18 at tt takes about
+a minute of CPU beside other runs. On the first mesh, run by hand alone: 75.5 s as extracted
+(factoring 25.1 s, 17,890 non-zeros after fill-in) against 46.3 s with every VSS piece merged
+into one node (factoring 8.4 s), 25 s on the first core with wire resistance and 18.5 s with
+capacitance only; a mesh of Metal2 and Metal3 alone cut the VSS resistors to 1,714 but not the
+time. Most of the VSS resistors sit in a few dense blocks, about 27 internal nodes each joined to
+about 108 terminals, the trace of the extraction reducing a large tile with many contacts. The
+model and trim benches, about 60 % of the run, are as lean as their grids allow
+(doc/model_note.rst), so the remaining levers are fewer VSS terminals (the cells' source stripes
+and dummies) or a return drawn so that the extraction keeps fewer of its nodes. The first drawn
 core's clean-clone CI took 358 CPU-minutes and 2881 s.

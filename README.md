@@ -65,7 +65,7 @@ stops every bench. `make layout-plot` draws the picture above from the GDS.
 
 The datasheet, doc/datasheet.rst, is the product's reference: every row with its limit, worst
 figure and where, the plots, the trim procedure and the model. The figures below come from the
-clean-clone CI run (`bash .ci/run`) of commit RUNC on 2026-12-23, whose `signoff run
+clean-clone CI run (`bash .ci/run`) of commit df88217 on 2026-12-23, whose `signoff run
 signoff/ossel_mixer.toml` (signoff 1.6c) ended in SIGNOFF OPEN on the flat extraction of the drawn
 core (Magic, wire resistance and capacitance), with the coil models and the leads' inductance
 outside: every row of the specification holds, and what stands open is the end drains' wire
@@ -111,7 +111,7 @@ top segment of the bias ladder in the schematic and the layout, fails trim: the 
 1000 to 1111 repeat those of 0000 to 0111, and none of the 16 trim runs gives a value. The planted
 fault drain_stack_narrow, which draws the inner cells' drain stack at its first width (0.8 um),
 fails drain2_path. The planted fault gate_leads_long, which draws the gate line 80 um higher so that
-the cells sit 114 to 121 um below their gate pins, is not caught: rf_return_loss holds at FAULTS11
+the cells sit 114 to 121 um below their gate pins, is not caught: rf_return_loss holds at -7.28
 dB, because each longer lead only lengthens its coil (doc/design_note.rst, RF leads). It stays in
 signoff/pending as a miss.
 
@@ -124,7 +124,7 @@ decks at that code (the rows at the trimmed code). The trim bench runs the produ
 procedure (ossel/trim.py, doc/trim.rst) on a model fitted to five transients of each mismatch
 sample.
 
-The same CI run took CPUMIN CPU-minutes and WALLS s of wall time on 8 cores. That is over the aim
+The same CI run took 286.8 CPU-minutes and 2971 s of wall time on 8 cores. That is over the aim
 of 200 CPU-minutes with wire resistance: one 7 ns transient of the whole mixer takes about a
 minute, because the extraction joins the VSS terminals of the devices into a dense resistor
 network (doc/design_note.rst, CPU time), and the new planted fault adds a match run at every
@@ -202,8 +202,8 @@ Both install the Python packages they need (numpy, scipy, pytest, klayout, matpl
 `make layout` draws every block and the core, `make model` compiles the behavioural model with
 OpenVAF, `make signoff` runs the whole sign-off of the mixer, and `bash .ci/run` is what CI runs:
 the tests, the layout, the model, and `signoff run` on every configuration in signoff/, then the
-cores, the wall time and the CPU-minutes of every configuration and bench (WALLS s and
-CPUMIN CPU-minutes on 8 cores, clean clone). After a whole sign-off run, `make lo-drive` (loss
+cores, the wall time and the CPU-minutes of every configuration and bench (2971 s and
+286.8 CPU-minutes on 8 cores, clean clone). After a whole sign-off run, `make lo-drive` (loss
 against LO power) and `make datasheet` redraw the datasheet's plots and tables. The runs behind
 doc/design_note.rst are `make design-runs`, `make code-sweep`, `make crossings`, `make nodes`
 (line-node capacitance of the extracted core), `make schematic-runs` (figures that read devices
@@ -250,7 +250,7 @@ The list that CI prints is signoff/pending. Every part of the specification is b
   -3.06 dBm at tt, slow and fast against -3 dBm (doc/model_note.rst).
 - The planted fault gate_leads_long (the cells 114 to 121 um below their gate pins) is not caught
   by rf_return_loss, which it was meant to fail (doc/design_note.rst, RF leads).
-- CI takes WALLS s and CPUMIN CPU-minutes on 8 cores with wire resistance, over the 30-minute aim
+- CI takes 2971 s and 286.8 CPU-minutes on 8 cores with wire resistance, over the 30-minute aim
   and the 200 CPU-minute aim; on a 2-core machine it would take about two hours.
 - signoff's report gives each check's wall seconds but no CPU time of a bench, so .ci/cpu.py
   measures it (listed with a reason starting 'tool:').
