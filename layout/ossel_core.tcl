@@ -83,6 +83,9 @@ set p12 71.5
 set p34 79.0
 set p23 96.0
 
+# the cells 2.7 um above the drain line (room for the inner drain bars, 3 um below the cells, to
+# clear its top plates) and the gate line 2.5 um above the inner cells (their gate bars, 3 um tall
+# from a 0.45 um neck, end below it)
 set cell_y [expr {$drain_height + 2.7}]
 set inner_top [expr {$cell_y + $inner_height}]
 set end_top [expr {$cell_y + $end_height}]
@@ -125,7 +128,8 @@ proc lead {name metal length width} {
 }
 
 # gates on TopMetal1: an end cell's lead straight up from its gate pin to the top edge; an inner
-# cell's gate joined by a bar along its top to two leads, one for each coil
+# cell's gate joined by a bar along its top to two leads, one for each coil; 4 um leads keep each
+# under 0.2 ohm (0.018 ohm/sq over 34 to 41 um), their inductance is taken out of the coils
 # (a neck as wide as the cell's gate pin keeps the wider metal 1.64 um clear of its padding's plate)
 set neck 0.45
 foreach n {1 2 3 4} {
@@ -160,7 +164,7 @@ rect m6 [expr {$c(4) - 2.0}] $jy $g4x2 [expr {$jy + 4.0}]
 # drains on TopMetal2: an end cell's lead straight down from its drain pin to the bottom edge, 2 um
 # wide to keep the end drains within their 35 fF, cell 4's with a branch to Lif1's pin beside it
 # (Lif1 is an IF choke, so its lead may share ld34's); an inner cell's drain joined by a bar along its
-# bottom to two leads, one for each coil
+# bottom to two 4 um leads, one for each coil (0.06 ohm each; the inner drains have room for them)
 set bar_y [expr {$cell_y - 3.0}]
 foreach n {1 4} {
     rect m7 [expr {$c($n) - 1.0}] 0 [expr {$c($n) + 1.0}] [expr {$cell_y + 1.0}]
