@@ -11,7 +11,7 @@ LAYOUT_CELLS := $(LEAVES) ossel_core
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir --root-user-action=ignore -r requirements.txt
 
-test: setup
+test: setup layout
 	$(PYTHON) -m pytest -q
 
 mix18: setup layout model
