@@ -12,7 +12,16 @@ foreach rf 6 9 12 15 18 21 24 27 30
   alterparam frf = $&fr
   alterparam flo = $&fl
   reset
-  tran 0.5p 4n 0 1p
+  * largest step: a sixtieth of the LO period, down to 0.5 ps steps, 1 to 2 ps (bench/mixer_runs.py, max_step)
+  let tm = floor(2e12/(60*fl))/2
+  if tm > 2
+    let tm = 2
+  end
+  if tm < 1
+    let tm = 1
+  end
+  let tmax = tm*1e-12
+  tran 0.5p 4n 0 $&tmax
   write match_$rf
   destroy all
 end

@@ -125,6 +125,42 @@ def transistor_deck(title, body, control, rf=False):
     ])
 
 
+def file_deck(path):
+    """A deck file of bench/ on this run's netlist, as signoff would run it as a deck bench.
+
+    The mixer's include becomes the corner's header, the extracted core and the mixer's top level;
+    mixer_ports.inc takes the deck's .param line; any other include is read from bench/.
+    """
+    path = Path(path)
+    lines, param = [], None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".param"] and "code=" in line:
+            param = dict(word.split("=", 1) for word in words[1:])
+            continue
+        if words[:1] == [".include"]:
+            if words[1] == "../circuit/ossel_mixer.spice":
+                lines += [f".include {setting('SIGNOFF_HEADER')}", f".include {setting('SIGNOFF_NETLIST')}", mixer_top()]
+            elif words[1] == "mixer_ports.inc":
+                if param is None:
+                    raise RunError(f"{path} includes mixer_ports.inc before its .param line")
+                lines.append(ports(int(param["code"]), _number(param["frf"]), _number(param["prf"]),
+                                   _number(param["plo"])))
+            else:
+                lines.append(f".include {path.parent / words[1]}")
+            continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def _number(text):
+    """A SPICE number with an optional g, meg or k suffix, as the decks' .param lines write them."""
+    for suffix, scale in (("meg", 1e6), ("g", 1e9), ("k", 1e3)):
+        if text.lower().endswith(suffix):
+            return float(text[:-len(suffix)]) * scale
+    return float(text)
+
+
 def _spiceinit(osdi):
     text = (KIT_NGSPICE / ".spiceinit").read_text() if not osdi else ""
     text += "set num_threads=1\n"
@@ -187,15 +223,20 @@ class _Slots:
 _SLOTS = _Slots()
 
 
-def run(folder, deck, rawfiles=(), osdi=False):
+def run(folder, deck, rawfiles=(), osdi=False, inputs=()):
     """Run one deck with ngspice in its own folder; return the log text.
 
     osdi: the deck uses the compiled behavioural model alone, with no kit models.
+    inputs: files that the deck reads, linked into its folder under their own names.
     """
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
+    for path in inputs:
+        if not Path(path).is_file():
+            raise RunError(f"{path}, an input of the run in {folder}, is missing")
+        os.link(path, folder / Path(path).name)
     (folder / ".spiceinit").write_text(_spiceinit(osdi))
     (folder / "run.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
@@ -342,13 +383,23 @@ def point_stop(frf):
     return "6n" if frf >= 18e9 else "7n"
 
 
+def max_step(flo):
+    """An RF transient's largest time step: a sixtieth of the LO period, down to 0.5 ps steps, 1 to 2 ps.
+
+    From 14 GHz of LO up that is 1 ps, where the truncation error already sets the step near it;
+    below, the step is held well short of where it does (doc/design_note.rst, simulation
+    tolerances). The decks' control blocks compute the same.
+    """
+    return min(2.0, max(1.0, np.floor(2e12 / (60 * flo)) / 2)) * 1e-12
+
+
 def point_deck(frf, vb=None, code=8, prf=RF_DBM, plo=LO_DBM):
     """A transient of the whole mixer at one RF frequency and drive; VB forced at the core's VB net when given."""
     body = [ports(code, frf, prf, plo), ".save v(if)"]
     if vb is not None:
         # the bias generator's output is overridden by a DC force at the core's VB net
         body.append(f"vforce xdut.xcore.vb 0 dc {vb:.6f}")
-    control = f"tran 0.5p {point_stop(frf)} 0 1p\nwrite point"
+    control = f"tran 0.5p {point_stop(frf)} 0 {max_step(frf - IF_FREQUENCY):.3g}\nwrite point"
     title = f"whole mixer, RF {frf / 1e9:g} GHz at {prf:g} dBm, " + (f"VB forced to {vb:.4f} V" if vb is not None
                                                                       else f"code {code}")
     return transistor_deck(title, "\n".join(body), control, rf=True)

@@ -11,7 +11,16 @@ foreach lo 5 11 29
   alterparam frf = $&fr
   alterparam flo = $&fl
   reset
-  tran 0.5p 6n 0 1p
+  * largest step: a sixtieth of the LO period, down to 0.5 ps steps, 1 to 2 ps (bench/mixer_runs.py, max_step)
+  let tm = floor(2e12/(60*fl))/2
+  if tm > 2
+    let tm = 2
+  end
+  if tm < 1
+    let tm = 1
+  end
+  let tmax = tm*1e-12
+  tran 0.5p 6n 0 $&tmax
   write stress_$lo
   destroy all
 end

@@ -1,12 +1,16 @@
-"""The RF decks at the configuration's tolerances (tight) and at bench/rf_options.inc's (loose).
+"""The RF decks at the tight setting and as the sign-off runs them.
 
-Each RF transient deck of the sign-off runs both ways at this corner, every frequency it lists, on
-the same netlist: conversion (mix18 is its 18 GHz run with fewer nodes saved), match, pump, and the
-point transients of the model and trim benches at the ends and the middle of the code range
-and at the top of the power sweep. bench/measure.py and the trim procedure's measurement read
-both. Printed: every figure both ways, and the largest difference of a dB figure. A deck keeps the
-loose setting only where its figures hold, so the conversion deck, whose IF leakage figures move,
-runs tight in the sign-off.
+Tight is the configuration's reltol of 1e-4 with a 1 ps step at every frequency; the sign-off runs
+the match and stress decks and the point transients with their largest step scaled to the LO period
+(bench/mixer_runs.py, max_step), the pump deck at 1 ps, and each deck that includes
+bench/rf_options.inc at reltol 3e-4. Each RF transient deck of the sign-off runs
+both ways at this corner, every frequency it lists, on the same netlist: match, pump, stress, and
+the point transients of the model and trim benches at the ends and the middle of the code range at
+6, 12 and 18 GHz and at the top of the power sweep. The conversion deck runs at the tight setting in
+the sign-off (its IF leakage figures move by several dB at either looser one), so it is not run
+here; nor is mix18, which runs as the 18 GHz point transients do (reltol 3e-4, 1 ps) with the
+generator setting the bias. bench/measure.py and the trim procedure's measurement read both. Printed: every
+figure both ways, and the largest difference of a dB figure.
 """
 import contextlib
 import io
@@ -19,9 +23,18 @@ import measure  # noqa: E402
 import mixer_runs as mr  # noqa: E402
 from mixer_runs import RunError, show  # noqa: E402
 
-DECKS = {name: mr.ROOT / "bench" / f"{name}.sp" for name in ("conversion", "match", "pump")}
-LOOPS = {"conversion": "rf", "match": "rf", "pump": "lo"}
-SETTINGS = ("tight", "loose")
+DECKS = {name: mr.ROOT / "bench" / f"{name}.sp" for name in ("match", "pump", "stress")}
+LOOPS = {"match": "rf", "pump": "lo", "stress": "lo"}
+SETTINGS = ("tight", "signoff")
+TRAN = re.compile(r"^(\s*tran \S+ \S+ 0) \S+$", re.MULTILINE)
+
+
+def one_ps(control):
+    """A control block or deck with every transient's largest step at 1 ps."""
+    changed, count = TRAN.subn(r"\1 1p", control)
+    if count == 0:
+        raise RunError("no transient with a largest step to set")
+    return changed
 
 
 def parts(name):
@@ -33,17 +46,22 @@ def parts(name):
     if control is None or loop is None or param is None:
         raise RunError(f"{DECKS[name]} has no .param line or .control block with a foreach loop")
     saves = [line for line in text.splitlines() if line.startswith(".save")]
-    return param.group(0), saves, control.group(1), [int(f) for f in loop.group(1).split()]
+    loose = re.search(r"^\.include rf_options\.inc\s*$", text, re.MULTILINE) is not None
+    return param.group(0), saves, control.group(1), [int(f) for f in loop.group(1).split()], loose
 
 
 def deck_runs(folder, name, setting):
-    param, saves, control, frequencies = parts(name)
+    param, saves, control, frequencies, loose = parts(name)
     prf = float(re.search(r"prf=(\S+)", param).group(1))
-    body = "\n".join([mr.ports(8, 18e9, prf=prf)] + saves)
+    plo = float(re.search(r"plo=(\S+)", param).group(1))
+    body = "\n".join([mr.ports(8, 18e9, prf=prf, plo=plo)] + saves)
+    if setting == "tight":
+        control = one_ps(control)
     jobs, rawfiles = [], []
     for f in frequencies:
         one = re.sub(rf"^foreach {LOOPS[name]} [\d ]+$", f"foreach {LOOPS[name]} {f}", control, flags=re.MULTILINE)
-        deck = mr.transistor_deck(f"{name} at {f} GHz, {setting} tolerances", body, one, rf=setting == "loose")
+        deck = mr.transistor_deck(f"{name} at {f} GHz, {setting} setting", body, one,
+                                  rf=setting == "signoff" and loose)
         where = folder / setting / f"{name}_{f}"
         jobs.append((mr.run, (where, deck, [f"{name}_{f}"])))
         rawfiles.append(where / f"{name}_{f}")
@@ -72,11 +90,11 @@ def measured(folder, rawfiles, reader):
 
 def point_jobs(folder, setting, voltages):
     jobs = []
-    for name, vb, prf in (("code0", voltages[0], mr.RF_DBM), ("code8", voltages[8], mr.RF_DBM),
-                          ("code15", voltages[15], mr.RF_DBM), ("sweep_top", None, 3.0)):
-        deck = mr.point_deck(18e9, vb, 8, prf)
+    points = [(f"code{k}_{ghz}g", ghz, voltages[k], mr.RF_DBM) for ghz in (6, 12, 18) for k in (0, 8, 15)]
+    for name, ghz, vb, prf in points + [("sweep_top", 18, None, 3.0)]:
+        deck = mr.point_deck(ghz * 1e9, vb, 8, prf)
         if setting == "tight":
-            deck = deck.replace(mr.RF_OPTIONS.read_text(), "")
+            deck = one_ps(deck.replace(mr.RF_OPTIONS.read_text(), ""))
         jobs.append((name, prf, folder / setting / f"point_{name}", deck))
     return jobs
 
@@ -106,17 +124,22 @@ def main():
         results[setting] = found
 
     worst, where = 0.0, ""
+    worst_v, where_v = 0.0, ""
     for key in sorted(results["tight"]):
-        tight, loose = results["tight"][key], results["loose"].get(key)
-        if loose is None:
+        tight, signoff = results["tight"][key], results["signoff"].get(key)
+        if signoff is None:
             raise RunError(f"{key} was measured at the tight setting only")
         label = key.replace(".", "_")
         show(f"tight_{label}", tight)
-        show(f"loose_{label}", loose)
-        if key.endswith("_db") and abs(loose - tight) > worst:
-            worst, where = abs(loose - tight), key
+        show(f"signoff_{label}", signoff)
+        if key.endswith("_db") and abs(signoff - tight) > worst:
+            worst, where = abs(signoff - tight), key
+        if key.endswith("_v") and abs(signoff - tight) > worst_v:
+            worst_v, where_v = abs(signoff - tight), key
     show("worst_difference_db", worst)
     print(f"largest difference of a dB figure: {where}")
+    show("worst_difference_v", worst_v)
+    print(f"largest difference of a voltage figure: {where_v}")
 
 
 if __name__ == "__main__":
