@@ -246,6 +246,34 @@ def test_mixer_top_refuses_a_stale_lead_file(tmp_path, monkeypatch):
         mr.mixer_top()
 
 
+def test_file_deck_puts_the_noise_decks_on_the_run_netlist(tmp_path, monkeypatch):
+    # bench/noise.py, a command bench, runs both noise decks through file_deck and so through mixer_top
+    project = copy_project(tmp_path)
+    (project / "bench").mkdir()
+    shutil.copy(ROOT / "bench" / "mixer_ports.inc", project / "bench")
+    monkeypatch.setattr(mr, "ROOT", project)
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    tran = mr.file_deck(ROOT / "bench" / "noise.sp").splitlines()
+    points = mr.file_deck(ROOT / "bench" / "noise_points.sp").splitlines()
+    for deck in (tran, points):
+        assert deck.index(".include /run/header.spice") < deck.index(".include /run/cells.spice")
+        assert f".include {ROOT / 'bench' / 'noise_holds.inc'}" in deck
+        assert "vrf rfs 0 dc 0 sin(0 {arf} {frf})" in deck
+        assert ".param code=8 frf=1.8e+10 flo=1.7e+10 prf=-33 plo=4" in deck
+        assert not any("mixer_ports.inc" in line or "../circuit" in line for line in deck)
+    assert ".options sparse" in points and "load noise_tran" in points
+    assert not any("sparse" in line for line in tran)
+
+
+def test_file_deck_refuses_a_stale_lead_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(mr, "ROOT", copy_project(tmp_path, stale=True))
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    with pytest.raises(mr.RunError, match="older than"):
+        mr.file_deck(ROOT / "bench" / "noise.sp")
+
+
 # the posts of the deck benches
 
 def run_post(command, project, run_folder):
@@ -275,8 +303,9 @@ def test_lead_post_passes_a_fresh_lead_file(tmp_path):
 
 
 def test_deck_benches_have_a_lead_check():
-    # every deck bench that loads the mixer has a post that checks the lead file
-    checking = ("bench/leads_fresh.py", "bench/measure.py", "bench/noise_post.py")
+    # every deck bench that loads the mixer has a post that checks the lead file (the command
+    # benches build their decks through mixer_top, which checks it)
+    checking = ("bench/leads_fresh.py", "bench/measure.py")
     configs = [ROOT / "signoff" / "ossel_mixer.toml", *sorted((ROOT / "design").glob("*.toml"))]
     seen = 0
     for config in configs:
@@ -288,4 +317,4 @@ def test_deck_benches_have_a_lead_check():
                 continue
             seen += 1
             assert any(script in bench.get("post", "") for script in checking), f"{config.name}: {bench['name']}"
-    assert seen >= 13
+    assert seen >= 12
