@@ -553,7 +553,10 @@ coil is wide. The core is now drawn as an RF layout:
   edge (Lif1 is a 5 nH IF choke), and the HPterm capacitors join 2.7 um below cell 4.
 - The line coils outside the core are the ladder's inductances less the leads in series with them
   (circuit/ossel_mixer.spice gives each value and the leads it takes off), so a core drawn with
-  other leads detunes the line. Lifdc is left at 9.5 nH: the IFM lead joins all three IF coils to
+  other leads detunes the line. tests/test_coil_leads.py holds every such coil to its ladder value
+  less the leads of the core as built (``make test`` draws the layout first), so a redrawn core
+  fails the tests until its coils are set again; the sign-off's own benches do not check it, and a
+  planted fault, built on a copy, runs no tests. Lifdc is left at 9.5 nH: the IFM lead joins all three IF coils to
   Cif and is in series with none of them alone.
 - The gate leads are 34 to 41 um long (the gate line's MIM row is 31 um tall), the drain leads 20 to
   23 um: more than the 20 um aimed at, which the blocks beside the cells set, and taken out of the
@@ -753,7 +756,7 @@ inductors at each of G1 to G4, gave cl_30g 8.19 dB, flatness 1.00 dB and S11 -10
 The planted fault gate_leads_long (tests/faults/gate_leads_long.patch) draws the gate line 80 um
 higher, so that the cells sit 114 to 121 um below their gate pins again (gate leads of 0.097 to
 0.102 nH, with Cdcb and the termination joined 90 um above cells 1 and 4), and is meant to fail
-rf_return_loss. It does not: in the clean-clone CI run of df88217 the faulted core's worst RF
+rf_return_loss. It does not: in the clean-clone CI runs of df88217 and 57c133c the faulted core's worst RF
 reflection is -7.83, -7.28 and -8.34 dB at tt, slow and fast (30 GHz), against -10.09, -9.41 and
 -10.77 dB on the core as drawn. Each lead is in series with its coil, so a lead 80 um
 longer only makes the gate coils 60 % larger, which lowers the line's cut-off without unmatching it
@@ -768,15 +771,74 @@ Simulation tolerances
 The sign-off configuration sets ``method=gear reltol=1e-4`` for every simulation. An RF transient
 deck that includes bench/rf_options.inc runs at reltol 3e-4 instead, which saves about 15 % of a
 transient's CPU time (77.7 s against 66.3 s for a 10 ns transient of the whole mixer at tt on the
-first core, run by hand): fewer Newton iterations and no rejected time points, with the step still
-held at 1 ps by the decks' ``tmax``. reltol 1e-3 saved little more (65.1 s). A deck takes the loose
-setting only where every figure of it that a row holds stays within 0.05 dB of the tight setting at
-slow, at that row's worst frequency. The bias, start-up, stress and noise decks keep the tight
-setting, and so does the conversion deck, whose IF leakage figures move by up to 13 dB.
+first core, run by hand): fewer Newton iterations and no rejected time points. reltol 1e-3 saved
+little more (65.1 s). A deck takes a looser setting only where every figure of it that a row holds
+stays within 0.05 dB of the tight setting at slow, at that row's worst frequency. The bias,
+start-up, stress and noise decks keep reltol 1e-4, and so does the conversion deck, whose IF
+leakage figures, 31 to 50 dB below the IF port and printed, not held by a row, moved by up to 18 dB
+at reltol 3e-4 (the earlier study, on this core before the step below).
+
+*Largest step.* At 1 ps of ``tmax`` a 7 ns transient takes about 7,000 time points at every
+frequency, and the step is held there by ``tmax``: at LO 17 GHz the truncation error allows about
+1.6 ps, and at 2 ps 1,136 of 5,521 points were rejected. The match and stress decks and the point
+transients of the model and trim benches now take a largest step of a sixtieth of the LO period,
+down to 0.5 ps steps, from 1 to 2 ps (bench/mixer_runs.py, max_step; the decks compute the same,
+tests/test_max_step.py): 2 ps at LO 5 and 8 GHz, 1.5 ps at LO 11 GHz, 1 ps from LO 14 GHz up.
+Runs of mix18's deck at tt by hand on this core, one at a time (cl_db against 1 ps, CPU time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - RF
+     - 1 ps
+     - 1.5 ps
+     - 2 ps
+     - 3 ps
+     - 4 ps
+   * - 6 GHz
+     - 7.980 dB, 39.1 s
+     -
+     - +0.005 dB, 21.8 s
+     - +0.014 dB, 14.5 s
+     - +0.028 dB, 11.4 s
+   * - 12 GHz
+     - 9.082 dB, 44.3 s
+     -
+     - +0.016 dB, 22.2 s
+     - +0.003 dB, 18.7 s (400 rejected)
+     -
+   * - 18 GHz
+     - 8.706 dB, 39.5 s
+     - -0.044 dB, 33.9 s (430 rejected)
+     - -0.002 dB, 33.3 s (1,136 rejected)
+     - +0.119 dB, 34.1 s
+     -
+   * - 24 GHz
+     - 8.654 dB, 46.4 s
+     - +0.145 dB, 45.2 s (1,759 rejected)
+     -
+     -
+     -
+   * - 30 GHz
+     - 8.824 dB, 39.1 s
+     -
+     - -0.053 dB, 49.7 s (1,393 rejected)
+     -
+     - -0.053 dB, 41.1 s
+
+Where the truncation error sets the step, the figure moves by up to 0.15 dB and the run is no
+faster, so from LO 14 GHz up the step stays at 1 ps. A first cut at up to 3 ps moved the pump
+deck's LO match at 5 GHz at slow from -7.024 to -6.988 dB, across the -7 dB of the stretch row
+lo_return_loss (doc/failures.rst), so the step is held to 2 ps and the pump deck keeps 1 ps. The
+conversion deck keeps 1 ps with its tight reltol: in that first cut, at 3 ps (6 GHz) and 1.5 ps
+(12 GHz), its IF leakage figures moved by 2.4 to 4.3 dB, though its losses moved by 0.011 dB at
+most.
 
 ``make tolerances`` (``signoff sim design/tolerances.toml tolerances --corner slow --samples 0``,
-2026-12-23, on the present core with its leads and wire resistance extracted) runs every RF deck
-at every frequency it lists at both settings. In dB:
+2026-12-23, on the tree of commit b173a9e, the present core with its leads and wire resistance
+extracted) runs the match, pump and stress decks at every frequency they list, and point
+transients at codes 0000, 1000 and 1111 at 6, 12 and 18 GHz and at +3 dBm, both at the tight
+setting (reltol 1e-4, 1 ps everywhere) and as the sign-off runs them:
 
 .. list-table::
    :header-rows: 1
@@ -785,55 +847,55 @@ at every frequency it lists at both settings. In dB:
      - Setting in the sign-off
      - Figure (worst frequency at slow)
      - Tight
-     - Loose
-   * - mix18 (as conversion at 18 GHz)
-     - 3e-4
-     - cl_db
-     - 8.266
-     - 8.267
+     - Sign-off
    * - match
-     - 3e-4
+     - 3e-4, step scaled
      - s11_db (6 GHz)
-     - -9.411
-     - -9.411
+     - -9.4115
+     - -9.4121
    * - match
-     - 3e-4
+     - 3e-4, step scaled
      - iso_lo_rf_db (LO 23 GHz)
      - 20.630
      - 20.618
    * - pump
-     - 3e-4
+     - 3e-4, 1 ps
      - lo_match_db (5 GHz)
-     - -7.024
-     - -7.024
-   * - point transients (model and trim benches)
-     - 3e-4
-     - loss at code 0000, 1000, 1111 (18 GHz)
-     - 10.549, 8.265, 12.478
+     - -7.0238
+     - -7.0238
+   * - stress
+     - 1e-4, step scaled
+     - peak_v (V)
+     - 1.16201
+     - 1.16201
+   * - point transients, 6 GHz
+     - 3e-4, 2 ps
+     - loss at code 0000, 1000, 1111
+     - 10.734, 7.423, 14.208
+     - 10.734, 7.428, 14.212
+   * - point transients, 12 GHz
+     - 3e-4, 1.5 ps
+     - loss at code 0000, 1000, 1111
+     - 10.759, 8.728, 13.700
+     - 10.766, 8.734, 13.703
+   * - point transients, 18 GHz
+     - 3e-4, 1 ps
+     - loss at code 0000, 1000, 1111
+     - 10.550, 8.265, 12.476
      - 10.534, 8.267, 12.479
-   * - point transients
-     - 3e-4
+   * - point transients, 18 GHz
+     - 3e-4, 1 ps
      - loss at +3 dBm, code 1000
      - 11.950
      - 11.948
-   * - conversion
-     - 1e-4
-     - cl_worst_db (12 GHz), flatness_db
-     - 8.728, 1.305
-     - 8.728, 1.305
-   * - conversion
-     - 1e-4
-     - cl_30g_db, if_in_lo_source_24g_db
-     - 8.382, -31.0
-     - 8.453, -49.4
 
-Every figure of a loose deck that a row holds stays within 0.015 dB of the tight setting (the point
-transient at code 0000). Away from the worst frequencies the match figures move more, up to
-0.19 dB for the isolation at LO 29 GHz (22.8 dB, limit 15 dB) and 0.09 dB for the return loss at
-27 GHz (-10.6 dB). Those figures lie 3 dB or more inside their limits at every corner in the
-sign-off's match bench, so none of them sets a row. The conversion deck stays tight: its 30 GHz
-loss moves by 0.07 dB and its IF leakage figures, 31 to 50 dB below the IF port and printed, not
-held by a row, by up to 18 dB. Every planted fault reruns its row at these settings in each
+Every figure that a row holds stays within 0.016 dB of the tight setting (the point transient at
+code 0000, 18 GHz, where only reltol differs). Away from the worst frequencies the match figures
+move more, up to 0.19 dB for the isolation at LO 29 GHz (22.8 dB, limit 15 dB) and 0.09 dB for the
+return loss at 27 GHz (-10.6 dB), both at 1 ps, from reltol alone; the scaled step moves no match
+figure by more than 0.023 dB (isolation at LO 11 GHz). Those figures lie 3 dB or more inside their
+limits at every corner in the sign-off's match bench, so none of them sets a row. The stress
+peaks move by at most 0.6 mV. Every planted fault reruns its row at these settings in each
 sign-off run. The point transients end at 6 ns from 18 GHz up and at 7 ns below it, and mix18 and
 conversion at 7 ns (doc/model_note.rst): in every grid and trim run the IF's last two periods agree
 within 0.07 dB at 6 ns from 18 GHz up, and the last two pairs of periods of a run at code 1000
@@ -1093,96 +1155,122 @@ fits keep their whole grids (doc/model_note.rst, lean fits). A command bench sta
 process whenever fewer are running on the machine than it has cores, rather than a fixed three,
 and sets ``minutes`` for a two-core machine.
 
+On the core with its leads two more changes brought the run under the aim. The match and stress
+decks and the point transients below LO 14 GHz take a largest step scaled to the LO period, up to
+2 ps (simulation tolerances, above): a 7 ns run at 6 GHz takes 21.8 s of CPU against 39.1 s at
+1 ps, one at 12 GHz about 30 s against 44.3 s (1.5 ps; 22.2 s at 2 ps). The noise bench's 10 ns
+transient ran under Sparse, since KLU has no .noise, and took 167 of the deck's 170 s at tt; it now
+runs with KLU in a run of its own and the frozen points load its rawfile (bench/noise.py,
+doc/failures.rst): 68 s of CPU for the bench at tt against 184 s.
+
+A 7 ns transient of mix18's deck at 18 GHz and tt on this core, by hand and alone, takes 39.5 s of
+CPU: 22.8 s loading the devices and 13.9 s factoring, in 21,336 Newton iterations over 7,048 time
+points. The same deck with every VSS piece of the extraction merged into one node takes 28.5 s
+(factoring 5.0 s): the VSS net keeps 211 nodes (127 device terminals, 83 nodes of the mesh that
+the extraction's reduction left, and one capacitor node) joined by 3,477 resistors, a block about
+a sixth dense that the factoring nearly fills. Eight such runs side by side take 49 to 58 s each,
+four 49 to 55 s: the machine's cores share more than their time, so a run's CPU time depends on
+what runs beside it.
+
 .ci/run prints the cores, the wall time, the CPU time of each configuration (its whole process
 tree) and each bench's share: a command bench prints its own CPU time with its children's, and a
 deck bench's runs are single ngspice threads, timed from their deck to their log. The clean-clone
-CI run of the redrawn core with its leads, beside the last run before the leads (3936b81) and the
-last run with capacitance only (1768e8f), in CPU-minutes:
+CI run of 57c133c, beside that of df88217 (the redrawn core with its leads, before the two changes
+above, with other runs on the machine for part of it), the last run before the leads (3936b81) and
+the last run with capacitance only (1768e8f), in CPU-minutes:
 
 .. list-table::
    :header-rows: 1
 
    * - Configuration or bench
      - Runs
+     - 57c133c
      - df88217
      - 3936b81
      - 1768e8f (capacitance only)
    * - whole CI run (tests, layout, model, every configuration)
      -
+     - 194.6
      - 286.8
      - 230.2
      - 106.4
    * - ossel_mixer, in all
      -
+     - 190.0
      - 282.1
      - 223.6
      - 102.6
    * - model
      - 3
+     - 82.3
      - 129.1
      - 99.4
      - 44.0
    * - trim
      - 16
+     - 49.7
      - 63.6
      - 53.7
      - 30.4
    * - conversion
      - 3
+     - 14.4
      - 16.5
      - 15.4
      - 8.0
    * - noise
      - 3
+     - 4.1
      - 20.3
      - 15.9
      - 2.4
    * - match
      - 3
+     - 9.9
      - 12.6
      - 12.5
      - 6.4
    * - stress
      - 3
+     - 5.8
      - 13.0
      - 11.2
      - 3.8
    * - mix18
      - 11
+     - 7.2
      - 1.9
      - 9.4
      - 4.5
    * - pump
      - 3
+     - 3.7
      - 5.8
      - 6.0
      - 1.9
    * - faults/gate_leads_long (match at three corners)
      - 3
+     - 8.0
      - 15.3
      -
      -
    * - ossel_core, in all (DRC, LVS, extraction, mix18 at three corners, its fault)
      -
+     - 2.5
      - 2.7
      - 4.3
      - 1.7
 
-The run of df88217 took 2971 s of wall time on 8 cores; ``make lo-drive`` (three ngspice processes)
-and two crossing benches shared the machine for part of it. It is over the aim of 200 CPU-minutes
-with wire resistance and leads, and on a 2-core machine it would take about two hours, at the
-120-minute limit of a CI run. The planted fault gate_leads_long adds its match run at every corner.
-
-What stands in the way is still the VSS network. On the redrawn core the extraction keeps 3,477
-VSS resistors (4,614 before; the strips' vias in 2 um columns every 6 um took off 1,100 and about
-6 % of a transient with the same source paths), and one 7 ns transient of mix18 at tt takes about
-a minute of CPU beside other runs. On the first mesh, run by hand alone: 75.5 s as extracted
-(factoring 25.1 s, 17,890 non-zeros after fill-in) against 46.3 s with every VSS piece merged
-into one node (factoring 8.4 s), 25 s on the first core with wire resistance and 18.5 s with
-capacitance only; a mesh of Metal2 and Metal3 alone cut the VSS resistors to 1,714 but not the
-time. Most of the VSS resistors sit in a few dense blocks, about 27 internal nodes each joined to
-about 108 terminals, the trace of the extraction reducing a large tile with many contacts. The
-model and trim benches, about 60 % of the run, are as lean as their grids allow
-(doc/model_note.rst), so the remaining levers are fewer VSS terminals (the cells' source stripes
-and dummies) or a return drawn so that the extraction keeps fewer of its nodes. The first drawn
-core's clean-clone CI took 358 CPU-minutes and 2881 s.
+The run of 57c133c took 1826 s of wall time on 8 cores with nothing else running, and 194.6
+CPU-minutes, 5.4 under the aim of 200 with wire resistance and leads. Most of the fall from df88217 is the
+quieter machine, not the changes: benches whose runs did not change fell too (trim, whose 18 GHz
+transients keep 1 ps, from 63.6 to 49.7; conversion from 16.5 to 14.4; pump from 5.8 to 3.7
+CPU-minutes). At the pace of runs alone, the two changes save about 18 CPU-minutes a CI run
+(from the per-run times above: noise about 6, the model bench's 6 and 12 GHz fits about 8, match,
+stress and the faulted match about 4), so a run that shares the machine as that of df88217 did
+would again go over 200. On a 2-core machine the run would take about 100 minutes (194.6 CPU-minutes over
+two cores; no 2-core machine was run), within the 120-minute limit of a CI run and over the
+30-minute aim (pending row ci_wall_time). The model and trim benches take 132 of the 194.6
+CPU-minutes; the VSS network is the lever left (fewer VSS terminals, or a return that the
+extraction reduces to fewer nodes). The first drawn core's clean-clone CI took 358 CPU-minutes
+and 2881 s.

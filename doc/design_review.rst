@@ -204,7 +204,7 @@ full tables.
        This change of the plan was not put through an independent review; it is recorded here
        with its run.
      - model bench (row model_agreement), now at three unfitted biases (L14): 0.11, 0.11 and
-       0.11 dB at tt, slow and fast in the clean-clone CI run of commit df88217. The quadratic's
+       0.11 dB at tt, slow and fast in the clean-clone CI run of commit 57c133c. The quadratic's
        largest residual at 18 GHz stays printed (``fit_residual_18g_db``, 0.68 to 0.75 dB). Met.
    * - L1
      - The cells sat 109 to 117 um below their gate pins on 3 um TopMetal1 straps, about 0.1 nH in
@@ -216,7 +216,7 @@ full tables.
        coil; every lead in build/layout/ossel_leads.spice (make layout, layout/leads.py), placed by
        ossel_mixer in every bench; the coils outside the core sized less the drawn leads (design
        note, RF leads). Extraction has no inductance: pending row lead_inductance (tool:).
-     - every row on the core with its leads in the clean-clone CI run of df88217 (worst conversion
+     - every row on the core with its leads in the clean-clone CI run of 57c133c (worst conversion
        loss 9.62 dB at 12 GHz, fast; flatness at most 1.30 dB; worst S11 -9.41 dB at slow). The planted fault gate_leads_long (cells 114 to 121 um below their gate pins) is not
        caught: rf_return_loss holds at -7.28 dB (slow) on the faulted core, because each lead is in
        series with its coil, and the joins it stretches inside the core carry no inductance
@@ -228,7 +228,7 @@ full tables.
      - The termination row draws Cbyp's five units beside Rterm, joined by an 8 um TopMetal1
        column; Rlt sits against HPterm's outer capacitor on a 3 um stub. Both are inside the core
        and listed as not modelled in the design note.
-     - match and pump benches on the redrawn core in the clean-clone CI run of df88217: worst RF
+     - match and pump benches on the redrawn core in the clean-clone CI run of 57c133c: worst RF
        return loss -9.41 dB at slow, LO return loss -7.02 dB at slow.
    * - L7
      - The G3 and G4 pins were 31 um apart and G1 to G3 46 and 52 um, while a 0.25 nH coil at
@@ -246,7 +246,7 @@ full tables.
      - One inductor a lead, each device at the end where it joins: Cdcb and the RF entry at cell 1,
        the termination at cell 4, the high-pass capacitors 2.7 um below cells 1 and 4.
      - the lead list written by the core's script and the netlist of ossel_mixer; layout DRC and
-       LVS of the core in the clean-clone CI run of df88217. Met.
+       LVS of the core in the clean-clone CI run of 57c133c. Met.
    * - L9
      - The command benches rewrite the mixer's includes, so a relative include of a build file
        breaks the model, trim and trimmed benches, and a stale lead file could pass unseen.
@@ -260,9 +260,10 @@ full tables.
    * - L10
      - 30 points a period read a device-voltage peak up to 7 mV low.
      - minor
-     - The stress bench keeps its own step (bench/stress.sp), not the RF decks' tolerances.
-     - stress bench, row device_voltage, in the clean-clone CI run of df88217: 1.16 V at slow
-       against 1.32 V. Met.
+     - The stress bench keeps reltol 1e-4 and at least 34 points a LO period (1 ps at LO 29 GHz;
+       the scaled step gives 60 at LO 11 GHz and 100 at LO 5 GHz), not the RF decks' reltol.
+     - stress bench, row device_voltage, in the clean-clone CI run of 57c133c: 1.16 V at slow
+       against 1.32 V; ``make tolerances``: the peaks move by at most 0.6 mV against 1 ps. Met.
    * - L3
      - The cells' sources, Cbyp and Rlt returned through a 1.2 um Metal2 bus 150 to 250 um long to
        one VSS pin, about 10 ohm shared by every cell and carrying 2 to 5 mA of rectified LO, which
@@ -273,7 +274,7 @@ full tables.
        the cells' VSS straps are Metal1 to Metal4 columns.
      - resistance bench, rows source1_path to source4_path and shared_return: 0.94, 0.50, 0.51 and
        0.98 ohm, and 0.077 ohm shared with Cbyp (was 10.1 ohm for all four tied), in the
-       clean-clone CI run of commit df88217, on the strips of the redrawn core. Met.
+       clean-clone CI run of commit 57c133c, on the strips of the redrawn core. Met.
    * - L12
      - With wire resistance extracted the 18 GHz loss was 11.99, 12.13 and 12.30 dB at tt, slow
        and fast, and cl_12g, cl_24g and cl_30g failed at tt; each drain had 11.4 to 12.6 ohm of
@@ -286,7 +287,7 @@ full tables.
        resistance).
      - every row on the "rc" extraction: conversion loss at most 9.62 dB (12 GHz, fast),
        flatness at most 1.30 dB; resistance rows drain2_path and drain3_path 0.80 ohm, gate1_path to gate4_path
-       0.56 to 1.06 ohm, in the clean-clone CI run of commit df88217. The end drains miss their
+       0.56 to 1.06 ohm, in the clean-clone CI run of commit 57c133c. The end drains miss their
        1 ohm row (L17).
    * - L13
      - The shared source resistance lifted the sources with the rectified and LO currents, and
@@ -294,7 +295,7 @@ full tables.
      - serious
      - The VSS mesh of L3.
      - match bench on the "rc" extraction at every corner: least isolation 20.4 dB at fast
-       (20.6 dB at tt), in the clean-clone CI run of commit df88217. Met.
+       (20.6 dB at tt), in the clean-clone CI run of commit 57c133c. Met.
    * - L17
      - The end drain (30.7 of 31.5 fF) needs about ten times the via area to reach 1 ohm, and a
        mesh under its bar or the D1 and D4 wires would spend the same margin.
@@ -316,7 +317,7 @@ full tables.
        is tested on a known ladder, both orders and garbled netlists (tests/test_wires.py). The
        planted fault drain_stack_narrow draws the inner cells' stack at its first width.
      - drain_stack_narrow fails drain2_path (5.56 ohm) in the clean-clone CI run of commit
-       df88217. Met.
+       57c133c. Met.
    * - L4
      - signoff's ``[spice] options`` reach every simulation, so a tolerance loosened there would
        reach the start-up bench, whose fault is caught only by a 30 us leakage start at tt.
@@ -324,11 +325,14 @@ full tables.
      - The configuration keeps reltol 1e-4. Only the RF transient decks whose every figure held
        within 0.05 dB of it at slow include bench/rf_options.inc (reltol 3e-4): mix18, match, pump
        and the command benches' point transients. conversion keeps 1e-4, since its IF leakage
-       figures move by up to 13.4 dB between the settings.
-     - ``make tolerances`` at slow (design note, simulation tolerances): the worst row figure moves
-       by at most 0.015 dB (the point transient at code 0000), on the redrawn core with its leads.
+       figures move by up to 13.4 dB between the settings. The largest step, 1 ps, is scaled to
+       the LO period below LO 14 GHz (up to 2 ps) only in match, stress and the point transients;
+       conversion, mix18, pump and noise keep 1 ps.
+     - ``make tolerances`` at slow (design note, simulation tolerances), against reltol 1e-4 at
+       1 ps: the worst row figure moves by at most 0.016 dB (the point transient at code 0000,
+       18 GHz), on the redrawn core with its leads.
        Every planted fault of the models configuration but gate_leads_long (L1), and the layout
-       fault of the core, caught in the clean-clone CI run of commit df88217. Met.
+       fault of the core, caught in the clean-clone CI run of commit 57c133c. Met.
    * - L5
      - Removing VB's supply slope would move VB(1000) less the best bias from +39 and -19 mV to
        about +54 and -34 mV, outside the 40 mV window.
@@ -364,7 +368,7 @@ full tables.
        points misses the others by up to 1.54 dB, corrected through three points by 0.75 dB, and a
        frequency's own cubic by 1.70 dB (``make fits``, doc/model_note.rst).
      - model bench, row model_agreement: 0.11, 0.11 and 0.11 dB at tt, slow and fast, each the
-       worst of three biases, in the clean-clone CI run of commit df88217 (wire resistance
+       worst of three biases, in the clean-clone CI run of commit 57c133c (wire resistance
        extracted, leads counted). Met.
    * - L14
      - A model card committed once would ease the specification's check and can hide a stale fit;
@@ -383,7 +387,7 @@ full tables.
        4 to 16 of the 16 samples, and the cubic that holds it best misses the bottom point by
        0.47 to 0.90 dB (``make fits``, trimgrid).
      - trim bench at slow and fast, eight samples each: trim error at most 0.016 dB (slow sample
-       4), error before trim at most 0.23 dB, in the clean-clone CI run of commit df88217 (wire
+       4), error before trim at most 0.23 dB, in the clean-clone CI run of commit 57c133c (wire
        resistance extracted, leads counted). Met.
    * - L16
      - CPU aims set before wire resistance and with an escape through a pending row could let a
@@ -391,7 +395,9 @@ full tables.
      - serious
      - Firm aims: at most 100 CPU-minutes with capacitance-only extraction, 200 with wire
        resistance and leads, measured on every core that changes. No pending row covers them.
-     - .ci/run's printed CPU-minutes with wire resistance and leads: 286.8 on the clean-clone
-       run of commit df88217 (230.2 on that of 3936b81, before the leads; 106.4 with capacitance only
-       on 1768e8f). Open: the dense VSS resistor network doubles a transient's factoring time, and
-       the new planted fault adds a match run at every corner (design note, CPU time).
+     - .ci/run's printed CPU-minutes with wire resistance and leads: 194.6 (1826 s on 8 cores) on
+       the clean-clone run of commit 57c133c, after the RF transients below LO 14 GHz took a largest
+       step scaled to the LO period and the noise transient moved to KLU (286.8 on df88217 with
+       other runs sharing the machine; 230.2 on 3936b81, before the leads; 106.4 with capacitance
+       only on 1768e8f). Met, by 5.4 CPU-minutes; the dense VSS resistor network still takes about
+       a third of a transient's time (design note, CPU time).

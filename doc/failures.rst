@@ -191,4 +191,22 @@ Bias deck stalled under KLU on the redrawn core
    the first core's netlist it ran 10 ns of its start transient in 20 s but took 7,419 Newton
    iterations for 177 time points. With Sparse in place of KLU, 10 ns took 0.6 s and 119
    iterations, and the whole deck 14 s with every code. The bias deck now sets ``.options sparse``
-   after the sign-off's options, as the noise deck does; the RF decks keep KLU.
+   after the sign-off's options, as the noise deck then did; the RF decks keep KLU.
+
+A coarser step moved the LO match across its row
+   A first cut of the scaled largest step let RF transients at LO 5 GHz take up to 3 ps. In
+   ``make tolerances`` at slow the pump deck's LO match at 5 GHz moved from -7.024 dB (1 ps) to
+   -6.988 dB, across the -7 dB of the stretch row lo_return_loss, which the figure at 1 ps meets by
+   0.02 dB: the step, not the design, would have decided the row. The step is now held to 2 ps, the
+   pump deck keeps 1 ps, and the conversion deck, whose IF leakage figures moved by 2.4 to 4.3 dB,
+   keeps 1 ps too (doc/design_note.rst, simulation tolerances).
+
+The noise deck's transient under Sparse
+   KLU has no .noise, so the noise deck set ``.options sparse`` for the whole deck, and its 10 ns
+   transient of the whole mixer took 167 s at tt (56 s with KLU); the 16 frozen points after it
+   take about 2 s. Setting ``option sparse`` and ``reset`` after a KLU transient in the same deck
+   left KLU in place, and every .noise stopped. The noise bench is now a command bench
+   (bench/noise.py): bench/noise.sp runs the transient with KLU, and bench/noise_points.sp loads
+   its rawfile and runs the frozen points with Sparse. At tt the noise figure read 8.3849 dB
+   against 8.3857 dB before, in 68 s of CPU against 184 s
+   (``signoff sim signoff/ossel_mixer.toml noise --corner tt``, before and after).

@@ -65,7 +65,7 @@ stops every bench. `make layout-plot` draws the picture above from the GDS.
 
 The datasheet, doc/datasheet.rst, is the product's reference: every row with its limit, worst
 figure and where, the plots, the trim procedure and the model. The figures below come from the
-clean-clone CI run (`bash .ci/run`) of commit df88217 on 2026-12-23, whose `signoff run
+clean-clone CI run (`bash .ci/run`) of commit 57c133c on 2026-12-23, whose `signoff run
 signoff/ossel_mixer.toml` (signoff 1.6c) ended in SIGNOFF OPEN on the flat extraction of the drawn
 core (Magic, wire resistance and capacitance), with the coil models and the leads' inductance
 outside: every row of the specification holds, and what stands open is the end drains' wire
@@ -80,7 +80,7 @@ corner's trimmed code (0111 at tt, slow and fast).
 | Conversion loss at 18 GHz with mismatch, 8 samples | at most 12 dB | | 8.78 dB | tt sample 7 |
 | Conversion loss at 6, 12, 18, 24, 30 GHz | at most 12 dB | 7.98 to 9.08 dB | 9.62 dB | 12 GHz, fast |
 | Flatness over those five points | at most 3 dB | 1.10 dB | 1.30 dB | slow |
-| RF return loss, 6 to 30 GHz, LO applied | -7 dB or better | -10.09 dB | -9.41 dB | slow |
+| RF return loss, 6 to 30 GHz, LO applied | -7 dB or better | -10.10 dB | -9.41 dB | slow |
 | LO-to-RF isolation, LO 5 to 29 GHz | at least 15 dB | 20.6 dB | 20.4 dB | fast |
 | Bias generator power | at most 120 uW at tt | 22.1 uW | | |
 | Bias start-up (worse of ramp and zero-current state) | at most 10 us | 3.36 us | 4.08 us | slow |
@@ -124,11 +124,14 @@ decks at that code (the rows at the trimmed code). The trim bench runs the produ
 procedure (ossel/trim.py, doc/trim.rst) on a model fitted to five transients of each mismatch
 sample.
 
-The same CI run took 286.8 CPU-minutes and 2971 s of wall time on 8 cores. That is over the aim
-of 200 CPU-minutes with wire resistance: one 7 ns transient of the whole mixer takes about a
-minute, because the extraction joins the VSS terminals of the devices into a dense resistor
-network (doc/design_note.rst, CPU time), and the new planted fault adds a match run at every
-corner. .ci/run prints the CPU-minutes of every configuration and bench.
+The same CI run took 194.6 CPU-minutes and 1826 s of wall time on 8 cores with nothing else
+running, within the aim of 200 CPU-minutes with wire resistance. The match and stress decks and
+the point transients take a largest step scaled to the LO period below LO 14 GHz, and the noise
+bench runs its transient with KLU (doc/design_note.rst, simulation tolerances and CPU time). The
+margin is thin: those changes save about 18 CPU-minutes, and the run of df88217, which shared the
+machine with other runs, took 286.8. One 7 ns transient of the whole mixer takes about 40 s of CPU
+alone, a third of it for the dense resistor network into which the extraction joins the VSS
+terminals of the devices. .ci/run prints the CPU-minutes of every configuration and bench.
 
 The bias bench (`signoff sim signoff/ossel_mixer.toml bias --corner tt,slow,fast --samples 0`, on
 the redrawn core with its leads, 2026-12-23, Sparse solver) gives these figures of the generator
@@ -195,20 +198,20 @@ PDK_ROOT), two commands do all the set-up and run the design:
 
 ```
 make mix18     # draws the core, then the whole mixer at 18 GHz at tt on its extraction, code 1000
-make test      # the measurement package's tests
+make test      # draws the layout, whose lead file a test reads, then the tests
 ```
 
 Both install the Python packages they need (numpy, scipy, pytest, klayout, matplotlib) first.
 `make layout` draws every block and the core, `make model` compiles the behavioural model with
 OpenVAF, `make signoff` runs the whole sign-off of the mixer, and `bash .ci/run` is what CI runs:
 the tests, the layout, the model, and `signoff run` on every configuration in signoff/, then the
-cores, the wall time and the CPU-minutes of every configuration and bench (2971 s and
-286.8 CPU-minutes on 8 cores, clean clone). After a whole sign-off run, `make lo-drive` (loss
+cores, the wall time and the CPU-minutes of every configuration and bench (1826 s and
+194.6 CPU-minutes on 8 cores, clean clone of 57c133c). After a whole sign-off run, `make lo-drive` (loss
 against LO power) and `make datasheet` redraw the datasheet's plots and tables. The runs behind
 doc/design_note.rst are `make design-runs`, `make code-sweep`, `make crossings`, `make nodes`
 (line-node capacitance of the extracted core), `make schematic-runs` (figures that read devices
-inside the blocks, so they run on the schematic), `make tolerances` (the RF decks at both
-tolerance settings) and `make rc-compare` (mix18 and match with the core extracted for capacitance
+inside the blocks, so they run on the schematic), `make tolerances` (the RF decks at the tight
+setting and as the sign-off runs them) and `make rc-compare` (mix18 and match with the core extracted for capacitance
 only, against the sign-off's extraction with wire resistance); the
 grids behind doc/model_note.rst are `make fits`.
 
@@ -216,7 +219,7 @@ grids behind doc/model_note.rst are `make fits`.
 |---|---|
 | circuit/ | one SPICE subcircuit a block; ossel_core and ossel_mixer are the levels above the leaves |
 | layout/ | one Magic script a block and the core, their shared drawing helpers (common.tcl), the EXTBlock step for rppd, the layout picture |
-| bench/ | ngspice testbenches, measure.py, which reads their rawfiles, and the command benches model.py, trim.py and resistance.py with their runner (mixer_runs.py) |
+| bench/ | ngspice testbenches, measure.py, which reads their rawfiles, and the command benches model.py, trim.py, noise.py and resistance.py with their runner (mixer_runs.py) |
 | ossel/ | rawfile reader, tone measurement over whole periods, worst and best picks, the production trim procedure (trim.py), the model's fits and card (model.py), the extracted netlist's resistor network (wires.py) |
 | model/ | the Verilog-A behavioural model for OpenVAF and its description |
 | signoff/ | the sign-off configurations (the mixer, each drawn block, the core), the locked limits and the list of open items |
@@ -250,7 +253,8 @@ The list that CI prints is signoff/pending. Every part of the specification is b
   -3.06 dBm at tt, slow and fast against -3 dBm (doc/model_note.rst).
 - The planted fault gate_leads_long (the cells 114 to 121 um below their gate pins) is not caught
   by rf_return_loss, which it was meant to fail (doc/design_note.rst, RF leads).
-- CI takes 2971 s and 286.8 CPU-minutes on 8 cores with wire resistance, over the 30-minute aim
-  and the 200 CPU-minute aim; on a 2-core machine it would take about two hours.
+- CI takes 1826 s and 194.6 CPU-minutes on 8 cores with wire resistance (clean clone of 57c133c),
+  within the 200 CPU-minute aim by 5.4 and over the 30-minute aim; on a 2-core machine it would
+  take about 100 minutes.
 - signoff's report gives each check's wall seconds but no CPU time of a bench, so .ci/cpu.py
   measures it (listed with a reason starting 'tool:').
