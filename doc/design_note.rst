@@ -762,7 +762,12 @@ reflection is -7.83, -7.28 and -8.34 dB at tt, slow and fast (30 GHz), against -
 longer only makes the gate coils 60 % larger, which lowers the line's cut-off without unmatching it
 below 27 GHz; on the first core the same strap stood between the node and its shunt. The joins
 that the fault stretches to 90 um, from Cdcb and the termination down to cells 1 and 4, are wires
-inside the core, which the lead file cannot carry. The fault stays listed, as a miss, in
+inside the core, which the lead file cannot carry. The G1 join is in series with Cdcb alone, so
+its inductance could stand in the RF entry's lead, on the port side of Cdcb: a copy of the faulted
+core that counted it there (99 um of TopMetal1, 75 pH in the RF lead; 2026-12-23, ``signoff sim
+signoff/ossel_mixer.toml match --corner slow,tt,fast`` on that copy) read a worst RF reflection of
+-9.85 dB at slow, better than without it, so that route catches nothing either, and the core keeps
+the join as not modelled (about 7 pH as drawn). The fault stays listed, as a miss, in
 signoff/pending.
 
 Simulation tolerances
