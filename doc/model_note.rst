@@ -4,10 +4,10 @@ Model note
 The behavioural model (model/ossel_mixer.va, described in model/README.rst) is fitted in every
 sign-off run by the model bench (bench/model.py), at each corner, from transistor transients of the
 whole mixer on the flat extraction of the core. No model card is committed. The figures in the
-tables below come from the clean-clone CI run of commit 1768e8f (``bash .ci/run``,
-2026-12-23), read from
+tables below come from the clean-clone CI run of commit 57c133c (``bash .ci/run``,
+2026-12-23; the core extracted with wire resistance, its leads counted), read from
 ``build/signoff/ossel_mixer/spec/model/CORNER/command.log``. The grids of the section on lean fits
-come from ``make fits``.
+come from ``make fits`` on the earlier core extracted for capacitance only, and were not run again.
 
 The fit
 -------
@@ -15,7 +15,9 @@ The fit
 The bias axis runs from 100 mV below code 0000 to 100 mV above code 1111, with the code voltages
 taken from operating points of the whole mixer at that corner. Five equally spaced points of the
 axis, VB forced at the core's VB net, RF at -33 dBm and LO at RF - 1 GHz and 4 dBm, at 6, 12, 18,
-24 and 30 GHz: 25 transients a corner, 7 ns long at 6 and 12 GHz and 6 ns from 18 GHz up. Each is
+24 and 30 GHz: 25 transients a corner, 7 ns long at 6 and 12 GHz and 6 ns from 18 GHz up, with a
+largest step of 2 ps at 6 GHz, 1.5 ps at 12 GHz and 1 ps from 18 GHz up (doc/design_note.rst,
+simulation tolerances). Each is
 read over its last IF period once the period before agrees within 0.1 dB. The loss at each
 frequency is the quartic in VB through its five points, and the model interpolates the coefficients
 linearly in frequency. VB is held to the axis, so the quartic is never extrapolated.
@@ -31,39 +33,41 @@ linearly in frequency. VB is held to the axis, so the quartic is never extrapola
      - Point 3
      - Point 4
    * - tt
-     - 0.345 to 0.858
-     - 13.22
-     - 10.20
-     - 8.38
-     - 11.17
-     - 17.70
+     - 0.346 to 0.858
+     - 13.43
+     - 10.40
+     - 8.68
+     - 11.59
+     - 18.09
    * - slow
-     - 0.435 to 0.928
-     - 12.92
-     - 9.74
-     - 7.91
-     - 10.92
-     - 17.44
+     - 0.436 to 0.929
+     - 13.11
+     - 9.94
+     - 8.23
+     - 11.35
+     - 17.82
    * - fast
-     - 0.249 to 0.776
-     - 13.53
-     - 10.58
-     - 8.93
-     - 11.68
-     - 18.04
+     - 0.250 to 0.777
+     - 13.74
+     - 10.79
+     - 9.23
+     - 12.09
+     - 18.44
 
-The loss rises faster above the best bias than below it. At slow it is 1.83 dB above the centre
-point's loss 123 mV below it and 3.01 dB above 123 mV above it, and 5.01 and 9.53 dB at 246 mV. The
+The loss rises faster above the best bias than below it. At slow it is 1.71 dB above the centre
+point's loss 123 mV below it and 3.12 dB above 123 mV above it, and 4.89 and 9.59 dB at 246 mV. The
 plan's first fit, a least-squares quadratic in VB, cannot follow that: at 18 GHz its largest
-residual is 0.68 to 0.75 dB (``fit_residual_18g_db``, printed for this record). The quartic goes
+residual is 0.64 to 0.70 dB (``fit_residual_18g_db``, printed for this record). The quartic goes
 through the points, so it has no residual there, and the checks below judge it between them.
 
 Lean fits
 ---------
 
 A fit through fewer points would save transients in every CI run, so the whole grids were run once
-on the present core and every leaner fit was judged on them (``make fits``, 2026-12-23). None
-holds, and the benches keep the whole grids.
+on the core of the time, extracted for capacitance only, and every leaner fit was judged on them
+(``make fits``, 2026-12-23). None holds, and the benches keep the whole grids. The grids were not
+run again on the core with wire resistance and leads, whose loss curves have the same shape (the
+18 GHz points above lie 0.19 to 0.43 dB higher than on that core).
 
 *Other frequencies.* ``signoff sim design/fits.toml grid --corner tt,slow,fast --samples 0`` runs
 the 25 points at each corner and prints the error at the points that each leaner fit leaves out,
@@ -191,27 +195,27 @@ ngspice at the same biases and the same tone measurement reads both.
      - Error (dB)
      - cl18_error_db (dB)
    * - tt
-     - 0.552 / 0.594 / 0.636
-     - 8.74 / 8.40 / 8.52
-     - 8.62 / 8.38 / 8.64
-     - 0.11 / 0.02 / 0.12
-     - 0.12
-   * - slow
-     - 0.633 / 0.672 / 0.711
-     - 8.26 / 7.93 / 8.05
-     - 8.15 / 7.90 / 8.16
+     - 0.550 / 0.592 / 0.633
+     - 9.03 / 8.70 / 8.82
+     - 8.91 / 8.67 / 8.93
      - 0.11 / 0.03 / 0.11
      - 0.11
+   * - slow
+     - 0.630 / 0.669 / 0.708
+     - 8.56 / 8.24 / 8.36
+     - 8.45 / 8.20 / 8.46
+     - 0.11 / 0.04 / 0.10
+     - 0.11
    * - fast
-     - 0.459 / 0.502 / 0.546
-     - 9.27 / 8.95 / 9.08
-     - 9.16 / 8.92 / 9.18
-     - 0.11 / 0.03 / 0.10
+     - 0.457 / 0.500 / 0.544
+     - 9.56 / 9.25 / 9.37
+     - 9.45 / 9.21 / 9.47
+     - 0.11 / 0.04 / 0.10
      - 0.11
 
 One more pair at 21 GHz, a frequency that the fit never used, at the best bias, is printed
 (``cl21_error_db``). No row gates it: it shows how well the linear interpolation in frequency
-holds between two fit frequencies. It came to 0.07, 0.10 and 0.04 dB at tt, slow and fast.
+holds between two fit frequencies. It came to 0.06, 0.09 and 0.04 dB at tt, slow and fast.
 
 Compression
 -----------
@@ -230,20 +234,20 @@ back (its loss peaks near +6 dBm) and is not used.
      - P1dB, transistors (dBm)
      - P1dB, model (dBm)
    * - tt
-     - 8.40 / 10.61 / 11.88
-     - 3.15
-     - -4.51
-     - -3.39
+     - 8.71 / 10.91 / 12.17
+     - 3.14
+     - -4.49
+     - -3.37
    * - slow
-     - 7.94 / 10.34 / 11.65
-     - 3.40
-     - -5.06
-     - -3.72
+     - 8.27 / 10.65 / 11.95
+     - 3.37
+     - -5.03
+     - -3.69
    * - fast
-     - 8.96 / 11.03 / 12.25
-     - 2.95
-     - -4.05
-     - -3.09
+     - 9.27 / 11.32 / 12.54
+     - 2.94
+     - -4.02
+     - -3.06
 
 The transistors start to compress earlier and more gently than a cubic does: the fitted cubic
 meets the points at 1 to 3 dB of compression, but reaches 1 dB 0.96 to 1.34 dB of input power later
