@@ -1,9 +1,3 @@
-"""noise: the DSB noise figure at 18 GHz in two runs of the whole mixer on this run's netlist.
-
-bench/noise.sp is the large-signal transient, solved with KLU as every RF transient is;
-bench/noise_points.sp loads its rawfile and runs .noise at 16 frozen points of its last LO period
-with Sparse, since KLU has no .noise. bench/noise_post.py reads both runs' rawfiles.
-"""
 import os
 import sys
 
@@ -15,6 +9,9 @@ import noise_post
 
 def main():
     folder = mr.run_folder()
+
+    # klu has no .noise, and option sparse with reset after the transient left klu in place, so
+    # the frozen points run in a second deck with sparse, from the transient's rawfile
     tran = folder / "tran"
     mr.run(tran, mr.file_deck(mr.ROOT / "bench" / "noise.sp"), rawfiles=["noise_tran"])
     points = folder / "points"

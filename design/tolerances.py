@@ -1,17 +1,3 @@
-"""The RF decks at the tight setting and as the sign-off runs them.
-
-Tight is the configuration's reltol of 1e-4 with a 1 ps step at every frequency; the sign-off runs
-the match and stress decks and the point transients with their largest step scaled to the LO period
-(bench/mixer_runs.py, max_step), the pump deck at 1 ps, and each deck that includes
-bench/rf_options.inc at reltol 3e-4. Each RF transient deck of the sign-off runs
-both ways at this corner, every frequency it lists, on the same netlist: match, pump, stress, and
-the point transients of the model and trim benches at the ends and the middle of the code range at
-6, 12 and 18 GHz and at the top of the power sweep. The conversion deck runs at the tight setting in
-the sign-off (its IF leakage figures move by several dB at either looser one), so it is not run
-here; nor is mix18, which runs as the 18 GHz point transients do (reltol 3e-4, 1 ps) with the
-generator setting the bias. bench/measure.py and the trim procedure's measurement read both. Printed: every
-figure both ways, and the largest difference of a dB figure.
-"""
 import contextlib
 import io
 import re
