@@ -22,9 +22,11 @@ alter rrf noisy = 0
 alter rif noisy = 0
 alter vrf acmag = 1
 let period = 1/17e9
+* the phases count back from the loaded transient's own last point
+let tend = time[length(time) - 1]
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   setplot $tranplot
-  let at = 10e-9 - period + $k*period/16
+  let at = tend - period + $k*period/16
   foreach node d1 d2 d3 d4 g1 g2 g3 g4
     unlet held
     meas tran held find v(xdut.$node) at=$&at > /dev/null
