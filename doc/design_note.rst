@@ -1269,7 +1269,9 @@ the last run with capacitance only (1768e8f), in CPU-minutes:
 The run of 57c133c took 1826 s of wall time on 8 cores with nothing else running, and 194.6
 CPU-minutes, 5.4 under the aim of 200 with wire resistance and leads. A second clean-clone run, of
 3821121 (documents changed since 57c133c), took 1891 s and 195.6 CPU-minutes, with every row's
-figure within 0.005 dB of the first (the extraction numbers the netlist differently each run). Most of the fall from df88217 is the
+figure within 0.005 dB of the first (the extraction numbers the netlist differently each run), and
+one of 6c4f680 (the noise points' phases read from the loaded transient) 1792 s and 190.0
+CPU-minutes, again within 0.005 dB. Most of the fall from df88217 is the
 quieter machine, not the changes: benches whose runs did not change fell too (trim, whose 18 GHz
 transients keep 1 ps, from 63.6 to 49.7; conversion from 16.5 to 14.4; pump from 5.8 to 3.7
 CPU-minutes). At the pace of runs alone, the two changes save about 18 CPU-minutes a CI run

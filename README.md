@@ -255,6 +255,6 @@ The list that CI prints is signoff/pending. Every part of the specification is b
   by rf_return_loss, which it was meant to fail (doc/design_note.rst, RF leads).
 - CI takes 1826 s and 194.6 CPU-minutes on 8 cores with wire resistance (clean clone of 57c133c),
   within the 200 CPU-minute aim by 5.4 and over the 30-minute aim (1891 s and 195.6 CPU-minutes
-  on a second clean clone, of 3821121); on a 2-core machine it would take about 100 minutes.
+  on a second clean clone, of 3821121, and 1792 s and 190.0 on one of 6c4f680); on a 2-core machine it would take about 100 minutes.
 - signoff's report gives each check's wall seconds but no CPU time of a bench, so .ci/cpu.py
   measures it (listed with a reason starting 'tool:').
