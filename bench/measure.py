@@ -7,11 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import ossel  # noqa: E402
 from ossel.leads import LeadFileError, check_lead_file  # noqa: E402
-
-IF_FREQUENCY = 1e9
-RF_DBM = -33.0
-LO_DBM = 4.0
-PORT_OHMS = 50.0
+from ossel.ports import IF_FREQUENCY, LO_DBM, PORT_OHMS, RF_DBM  # noqa: E402
 
 
 class MeasureError(RuntimeError):
@@ -29,7 +25,7 @@ def run_folder():
 
 
 def check_leads():
-    """signoff runs a post in the root of the project whose lead file the deck included: that file must be fresh."""
+    """The lead file must be fresh; signoff runs a post in the root of the project whose deck included it."""
     try:
         check_lead_file(Path.cwd())
     except LeadFileError as error:
@@ -106,7 +102,7 @@ def conversion():
 
         if rf == 6:
             # the IF filter's own rejection of the 5 GHz LO, from d4 to the IF port
-            lo_frequency = (rf - 1) * 1e9
+            lo_frequency = rf * 1e9 - IF_FREQUENCY
             at_d4 = settled_tone(plot, "v(xdut.d4)", lo_frequency, 2, 0.2)
             at_if = settled_tone(plot, "v(if)", lo_frequency, 2, 40, reference=at_d4)
             show("if_filter_rejection_5g_db", 20 * np.log10(abs(at_d4) / abs(at_if)))
@@ -133,7 +129,7 @@ def match():
     for rf in range(6, 31, 3):
         plot = load(f"match_{rf}")
         reflections[rf] = reflection(plot, rf * 1e9)
-        leak = settled_tone(plot, "v(rf)", (rf - 1) * 1e9, 1, 0.2)
+        leak = settled_tone(plot, "v(rf)", rf * 1e9 - IF_FREQUENCY, 1, 0.2)
         isolations[rf - 1] = LO_DBM - ossel.power_dbm(leak, PORT_OHMS)
         show(f"s11_{rf}g_db", reflections[rf])
         show(f"iso_lo{rf - 1}g_db", isolations[rf - 1])

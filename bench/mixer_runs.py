@@ -466,7 +466,7 @@ def trim_card(coefficients, vc, axis):
     """
     import ossel.model as om
 
-    return om.model_card("mixm", {f: coefficients for f in om.FIT_FREQUENCIES}, vc, 0.0, axis=(axis[0], axis[-1]))
+    return om.model_card("mixm", {f: coefficients for f in om.FIT_FREQUENCIES}, vc, axis=(axis[0], axis[-1]))
 
 
 def fitted_card(folder, voltages, frf=18e9):

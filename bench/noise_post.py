@@ -7,27 +7,23 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import ossel  # noqa: E402
 from measure import MeasureError, check_leads, run_folder, settled_tone, show  # noqa: E402
+from ossel.ports import IF_FREQUENCY, PORT_OHMS  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
-PORT_OHMS = 50.0
-IF_FREQUENCY = 1e9
 RF_FREQUENCY = 18e9
-LO_FREQUENCY = 17e9
+LO_FREQUENCY = RF_FREQUENCY - IF_FREQUENCY
 FROZEN_POINTS = 16
 HELD_NODES = ("d1", "d2", "d3", "d4", "g1", "g2", "g3", "g4")
 HELD_TOLERANCE = 1e-3
 
-# dsb noise figure, an estimate from frozen points of the lo cycle
-# N_k = onoise_spectrum^2 (V^2/Hz across the 50 ohm IF load) from .noise at 1 GHz with the cells
-# held at phase k; the deck makes the load and the rf source's resistor noiseless, so N_k holds the
-# mixer's own noise (the lo source's 50 ohm stays noisy, as in use).
-# N = mean(N_k) stands for the time-averaged IF noise, taking each phase as quasi-static; noise that
-# reaches the cells at 16 and 18 GHz through the high-pass sections is not seen at 1 GHz.
-# G = IF power into the load / available rf power, from the transient at the same bias and LO.
-# an rf source at T0 gives k*T0 per Hz in each sideband; taking the 16 GHz image to convert with the
-# same G as 18 GHz, it puts 2*G*k*T0 per Hz into the load.
-# F_dsb = (N/R_load + 2*G*k*T0) / (2*G*k*T0) = 1 + N / (2*G*k*T0*R_load)
+# dsb noise figure, an estimate from frozen points of the lo cycle: F = 1 + N / (2 G k T0 R)
+# N is the mean over the phases of the IF noise density (V^2/Hz across the load) from .noise with
+# the cells held at each phase, taken as quasi-static; the deck makes the load and the RF source's
+# resistor noiseless, and the LO source's 50 ohm stays noisy, as in use. Noise reaching the cells
+# at 16 and 18 GHz through the high-pass sections is not seen at 1 GHz.
+# G is IF power into the load over available RF power, from the transient; the 16 GHz image is
+# taken to convert with the same G, so an RF source at T0 puts 2 G k T0 per Hz into the load.
 
 
 def conversion_gain(plot):

@@ -1,6 +1,6 @@
 import sys
 
-import mixer_runs as mr
+import mixer_runs
 from mixer_runs import RunError, show
 
 from ossel.wires import NetlistError, NetworkError, read_netlist, wire_figures
@@ -9,7 +9,7 @@ CELL = "ossel_core"
 
 
 def main():
-    netlist = read_netlist(mr.setting("SIGNOFF_NETLIST"), CELL)
+    netlist = read_netlist(mixer_runs.setting("SIGNOFF_NETLIST"), CELL)
     figures = wire_figures(netlist)
 
     # all figures or none
@@ -23,4 +23,4 @@ if __name__ == "__main__":
     except (RunError, NetlistError, NetworkError, OSError) as error:
         sys.exit(f"resistance: {error}")
     finally:
-        mr.show_cpu()
+        mixer_runs.show_cpu()

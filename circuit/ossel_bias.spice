@@ -2,8 +2,8 @@
 * ladder unit, 12 um bar at w = 1 um, about 3.1 kohm
 .param lu=12u
 
-* lbase alone moves the code range: about 1.7 mV of VB(1000) per um at tt, steps unchanged;
-* 50.5 um centres code 1000 on the best bias with the LO on: -6, +5 and +6 mV at tt, slow and fast
+* lbase alone moves the code range, about 1.7 mV of VB(1000) per um at tt, steps unchanged;
+* 50.5 um centres code 1000 on the best bias with the LO on (doc/bias.rst)
 .param lbase=50.5u
 
 * the ptat to ctat mix: lref sets the beta multiplier, lc the threshold-tracking part;

@@ -7,6 +7,6 @@ xdl VSS VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xdr VSS VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * padding
-xpg G VSS cap_cmim w=5.45u l=5.45u $ 45 fF: extracted node 184.7 fF, 188.9 fF at slow, 90 % of 210 fF; 5.5 um goes over (signoff run signoff/ossel_cell_inner.toml, wire resistance extracted)
-xpd D VSS cap_cmim w=5.15u l=5.2u $ 40 fF: extracted node 123.8 fF, 128.3 fF at slow, 90 % of 143 fF; 5.2 um square goes over (same run)
+xpg G VSS cap_cmim w=5.45u l=5.45u $ 45 fF: brings the extracted node to 90 % of 210 fF at slow; 5.5 um goes over
+xpd D VSS cap_cmim w=5.15u l=5.2u $ 40 fF: brings the extracted node to 90 % of 143 fF at slow; 5.2 um square goes over
 .ends ossel_cell_inner

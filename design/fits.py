@@ -6,7 +6,7 @@ grid (each corner, no mismatch): transistor transients at all five points of the
 frequency's own polynomial through three or four, for the best choice of points.
 
 sweep (each corner): an 18 GHz sweep of RF power at code 1000 from -30 to +3 dBm at ten powers (the
-eight of the first model bench and the lean sweep's), and the cubic and the P1dB of all ten, of
+eight of the first model bench and the lean sweep's), and the limiter and the P1dB of all ten, of
 the first eight and of the lean five.
 
 trimgrid (each mismatch sample at slow and fast): the five 18 GHz points of the trim bench's fit,
@@ -88,11 +88,13 @@ def sweep():
         show(f"sweep{k}_cl_db", cl)
     for name, powers in (("full", FULL_SWEEP_DBM), ("first", FIRST_SWEEP_DBM), ("lean", LEAN_SWEEP_DBM)):
         values = [sweep[FULL_SWEEP_DBM.index(prf)] for prf in powers]
-        show(f"{name}_c3_per_v2", om.fit_cubic(powers, values))
+        limiter = om.fit_rapp(powers, values)
+        show(f"{name}_vsat_v", limiter[0])
+        show(f"{name}_smoothness", limiter[1])
         p1db = om.p1db_dbm(powers, values)
         if p1db is not None:
             show(f"{name}_p1db_transistor_dbm", p1db)
-        show(f"{name}_p1db_model_dbm", om.analytic_p1db_dbm(om.fit_cubic(powers, values)))
+        show(f"{name}_p1db_limiter_dbm", om.rapp_p1db_dbm(*limiter))
 
 
 def trimgrid():

@@ -1,8 +1,3 @@
-"""Design runs behind doc/design_note.rst: cell width sweep, passive line loss, coil model comparison.
-
-Run from the project root: python3 design/runs.py [sections|junctions|widths|lines|coils] (all by default).
-Each case is one ngspice process with one thread, in build/design/.
-"""
 import math
 import os
 import subprocess
@@ -16,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 import ossel  # noqa: E402
 from ossel.leads import LEAD_INCLUDE, check_lead_file  # noqa: E402
+from ossel.ports import IF_FREQUENCY, LO_DBM, PORT_OHMS, RF_DBM  # noqa: E402
 
 BUILD = ROOT / "build" / "design"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -95,18 +91,18 @@ def transient_figures(name, rf_ghz):
     plot = ossel.read_plot(BUILD / name)
     time = plot["time"]
     start, stop = ossel.last_periods(time, 2)
-    if_amplitude = ossel.tone_amplitude(time, plot["v(if)"], 1e9, start, stop)
+    if_amplitude = ossel.tone_amplitude(time, plot["v(if)"], IF_FREQUENCY, start, stop)
     voltage = ossel.tone_amplitude(time, plot["v(rf)"], rf_ghz * 1e9, start, stop)
     current = -ossel.tone_amplitude(time, plot["i(vrf)"], rf_ghz * 1e9, start, stop)
-    leak = ossel.tone_amplitude(time, plot["v(rf)"], (rf_ghz - 1) * 1e9, start, stop)
-    loss = -33 - ossel.power_dbm(if_amplitude, 50)
-    s11 = 20 * np.log10(abs(voltage - 50 * current) / abs(voltage + 50 * current))
-    isolation = 4 - ossel.power_dbm(leak, 50)
+    leak = ossel.tone_amplitude(time, plot["v(rf)"], rf_ghz * 1e9 - IF_FREQUENCY, start, stop)
+    loss = RF_DBM - ossel.power_dbm(if_amplitude, PORT_OHMS)
+    s11 = 20 * np.log10(abs(voltage - PORT_OHMS * current) / abs(voltage + PORT_OHMS * current))
+    isolation = LO_DBM - ossel.power_dbm(leak, PORT_OHMS)
     return loss, s11, isolation
 
 
 def transient(name, rf_ghz, bias=0.62, replace=None, coil=None):
-    params = f".param code=8 frf={rf_ghz}g flo={rf_ghz - 1}g prf=-33 plo=4"
+    params = f".param code=8 frf={rf_ghz}g flo={rf_ghz - IF_FREQUENCY / 1e9:g}g prf={RF_DBM:g} plo={LO_DBM:g}"
     deck = mixer_deck(name, params, f"tran 0.5p 10n 0 1p\nwrite {name}", ".save v(if) v(rf) i(vrf)", bias, replace, coil)
     return transient_figures(run(name, deck), rf_ghz)
 
@@ -184,13 +180,13 @@ def sections():
             middle = np.array([[1, 0], [1 / coil[k], 1]])
             last = np.array([[1, 1 / (1j * w * series_out)], [0, 1]])
             (a, b), (c, d) = first @ middle @ last
-            loss.append(-20 * np.log10(abs(2 / (a + b / 50 + c * 50 + d))))
+            loss.append(-20 * np.log10(abs(2 / (a + b / PORT_OHMS + c * PORT_OHMS + d))))
         return np.array(loss)
 
     def impedance_at_if(series_in, shunt, series_out):
-        omega = 2 * np.pi * 1e9
+        omega = 2 * np.pi * IF_FREQUENCY
         coil = 1j * omega * shunt + omega * shunt / 10
-        source = 1 / (1j * omega * series_in) + 50
+        source = 1 / (1j * omega * series_in) + PORT_OHMS
         return abs(1 / (1j * omega * series_out) + 1 / (1 / coil + 1 / source))
 
     def cost(x):
@@ -222,9 +218,12 @@ def junctions():
             print(line)
 
 
+STEPS = {"sections": sections, "junctions": junctions, "widths": widths,
+         "lines": lambda: [lines(0.0), lines(0.62)], "coils": coils}
+
+# python3 design/runs.py [STEP ...] from the project's root, every step by default
 if __name__ == "__main__":
     prepare()
-    chosen = sys.argv[1:] or ["sections", "junctions", "widths", "lines", "coils"]
-    for step in chosen:
-        {"sections": sections, "junctions": junctions, "widths": widths, "lines": lambda: [lines(0.0), lines(0.62)], "coils": coils}[step]()
+    for step in sys.argv[1:] or list(STEPS):
+        STEPS[step]()
         print()

@@ -1,15 +1,18 @@
 import contextlib
 import io
+import os
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import measure  # noqa: E402
-import mixer_runs as mr  # noqa: E402
+import mixer_runs  # noqa: E402
 from mixer_runs import RunError, show  # noqa: E402
 
-DECKS = {name: mr.ROOT / "bench" / f"{name}.sp" for name in ("match", "pump", "stress")}
+from ossel.ports import RF_DBM  # noqa: E402
+
+DECKS = {name: mixer_runs.ROOT / "bench" / f"{name}.sp" for name in ("match", "pump", "stress")}
 LOOPS = {"match": "rf", "pump": "lo", "stress": "lo"}
 SETTINGS = ("tight", "signoff")
 TRAN = re.compile(r"^(\s*tran \S+ \S+ 0) \S+$", re.MULTILINE)
@@ -40,16 +43,16 @@ def deck_runs(folder, name, setting):
     param, saves, control, frequencies, loose = parts(name)
     prf = float(re.search(r"prf=(\S+)", param).group(1))
     plo = float(re.search(r"plo=(\S+)", param).group(1))
-    body = "\n".join([mr.ports(8, 18e9, prf=prf, plo=plo)] + saves)
+    body = "\n".join([mixer_runs.ports(8, 18e9, prf=prf, plo=plo)] + saves)
     if setting == "tight":
         control = one_ps(control)
     jobs, rawfiles = [], []
     for f in frequencies:
         one = re.sub(rf"^foreach {LOOPS[name]} [\d ]+$", f"foreach {LOOPS[name]} {f}", control, flags=re.MULTILINE)
-        deck = mr.transistor_deck(f"{name} at {f} GHz, {setting} setting", body, one,
+        deck = mixer_runs.transistor_deck(f"{name} at {f} GHz, {setting} setting", body, one,
                                   rf=setting == "signoff" and loose)
         where = folder / setting / f"{name}_{f}"
-        jobs.append((mr.run, (where, deck, [f"{name}_{f}"])))
+        jobs.append((mixer_runs.run, (where, deck, [f"{name}_{f}"])))
         rawfiles.append(where / f"{name}_{f}")
     return jobs, rawfiles
 
@@ -63,31 +66,31 @@ def measured(folder, rawfiles, reader):
         if target.exists():
             target.unlink()
         target.hardlink_to(path)
-    saved = measure.os.environ.get("SIGNOFF_DIR")
-    measure.os.environ["SIGNOFF_DIR"] = str(gathered)
+    saved = os.environ.get("SIGNOFF_DIR")
+    os.environ["SIGNOFF_DIR"] = str(gathered)
     text = io.StringIO()
     try:
         with contextlib.redirect_stdout(text):
             reader()
     finally:
-        measure.os.environ["SIGNOFF_DIR"] = saved
-    return mr.figures(text.getvalue())
+        os.environ["SIGNOFF_DIR"] = saved
+    return mixer_runs.figures(text.getvalue())
 
 
 def point_jobs(folder, setting, voltages):
     jobs = []
-    points = [(f"code{k}_{ghz}g", ghz, voltages[k], mr.RF_DBM) for ghz in (6, 12, 18) for k in (0, 8, 15)]
+    points = [(f"code{k}_{ghz}g", ghz, voltages[k], RF_DBM) for ghz in (6, 12, 18) for k in (0, 8, 15)]
     for name, ghz, vb, prf in points + [("sweep_top", 18, None, 3.0)]:
-        deck = mr.point_deck(ghz * 1e9, vb, 8, prf)
+        deck = mixer_runs.point_deck(ghz * 1e9, vb, 8, prf)
         if setting == "tight":
-            deck = one_ps(deck.replace(mr.RF_OPTIONS.read_text(), ""))
+            deck = one_ps(deck.replace(mixer_runs.RF_OPTIONS.read_text(), ""))
         jobs.append((name, prf, folder / setting / f"point_{name}", deck))
     return jobs
 
 
 def main():
-    folder = mr.run_folder()
-    voltages = mr.rising_code_voltages(folder / "codes")
+    folder = mixer_runs.run_folder()
+    voltages = mixer_runs.rising_code_voltages(folder / "codes")
     jobs, rawfiles, points = [], {}, {}
     for setting in SETTINGS:
         for name in DECKS:
@@ -95,8 +98,8 @@ def main():
             jobs += more
             rawfiles[setting, name] = files
         points[setting] = point_jobs(folder, setting, voltages)
-        jobs += [(mr.run, (where, deck, ["point"])) for _, _, where, deck in points[setting]]
-    mr.run_all(jobs)
+        jobs += [(mixer_runs.run, (where, deck, ["point"])) for _, _, where, deck in points[setting]]
+    mixer_runs.run_all(jobs)
 
     results = {}
     for setting in SETTINGS:
@@ -106,7 +109,7 @@ def main():
             found.update({f"{name}.{key}": value for key, value in
                           measured(sub, rawfiles[setting, name], getattr(measure, name)).items()})
         for name, prf, where, _ in points[setting]:
-            found[f"point.{name}_cl_db"] = mr.if_loss(where / "point", prf)
+            found[f"point.{name}_cl_db"] = mixer_runs.if_loss(where / "point", prf)
         results[setting] = found
 
     worst, where = 0.0, ""

@@ -9,7 +9,8 @@ is ``layout/ossel_bias.tcl``.
 
 The generator has 64 MOS fingers. The drawn core is extracted flat, and Magic extracts every
 finger as a device of its own, so each finger costs as much as a mixing cell's finger at every
-time step of an RF transient, although the generator is idle there. The first cut had 352 fingers.
+time step of an RF transient, although the generator is idle there (doc/failures.rst, Bias
+generator fingers that set the CPU time).
 
 Topology and sizes
 ------------------
@@ -22,68 +23,69 @@ does not depend on the sheet resistance:
 - I_P from a beta multiplier: xmn1 (one finger) and xmn2 (eight fingers) of sg13_lv_nmos at
   L = 0.13 um and 10 um a finger, in weak inversion, with R_ref (three bars of ``lref``, 35 kohm)
   under xmn2 and a 1:1 PMOS mirror (L = 2 um, 4 um fingers). I_P is about 2.4 uA at tt. The 10 um
-  finger gives xmn1 1.3 um2 of gate for matching (the first cut's xmn1 had 1.56 um2). L = 0.13 um
-  is kept from the first cut: its threshold is about 0.1 V higher than at L = 0.5 um, so the pair
-  leaks less with the loop off.
+  finger gives xmn1 1.3 um2 of gate for matching. At L = 0.13 um the threshold is about 0.1 V
+  higher than at L = 0.5 um, so the pair leaks less with the loop off.
 - I_C = Vgs(xmc)/R_c: a copy of I_P runs through the stack xms (L = 1 um) + xmc (four fingers of
   2 um at L = 0.13 um, as in the cells). The follower xmd is matched to xms and copies Vgs(xmc)
   onto R_c (four bars of ``lc``, 99 kohm). I_C is about 3.6 uA at tt. It falls with temperature
   and with a lower threshold.
 
 The mix (``lref`` against ``lc``) sets how VB(1000) moves from slow to fast. It is chosen so that
-code 1000 sits as far above the best bias at slow as at fast; the mean step is then 0.94 times its tt
-value at slow and 1.05 times at fast.
+code 1000 sits as far above the best bias at slow as at fast. The mean step is then 0.94 times its
+tt value at slow and 1.05 times at fast.
 
 *Output.* I = I_P + I_C, about 6 uA at tt, flows from xmp3 + xmp6 into the replica xmr
 (sg13_lv_nmos, diode-connected, 16 fingers of 2 um at L = 0.13 um). The replica has the cells'
-finger width, 2 um, rather than the first cut's 1.5 um, so that its narrow-width threshold shift is
-the cells' own; 16 fingers are as many as an end cell has. At about 0.4 uA a finger its Vgs is
-0.38 V at tt, which leaves room under 0.62 V for R_base, and its threshold moves less from slow to
-fast than the first cut's replica at 25 nA a finger did, which is what lets code 1000 sit within
-6 mV of the best bias at all three corners. Under the replica's source sit R_base (one bar of
-``lbase``) and the 8, 4, 2 and 1 unit segments (one unit is a 12 um rppd bar, about 3.1 kohm),
-each built from unit bars. Each segment is shorted by an sg13_lv_nmos switch whose source is the
-segment's lower node. The LSB sits next to VSS, so no switch source is more than 7 units (about
-0.15 V) above VSS. The switch widths (12, 6, 3 and 3 um) keep R_on/R about the same for bits 0 to
-2; xs3 is as wide as xs2 because its source sits highest. An inverter on each TRIM pin drives its
-switch. Two dummy unit bars (xrdl, xrdr) with both heads on VSS close the bar row. VB carries 1 pF
-of cap_cmim.
+finger width, 2 um, so that its narrow-width threshold shift is the cells' own, and 16 fingers are
+as many as an end cell has. At about 0.4 uA a finger its Vgs is 0.38 V at tt, which leaves room
+under 0.62 V for R_base, and its threshold moves less from slow to fast than that of a replica at
+25 nA a finger, which keeps code 1000 near the best bias at all three corners. Under the replica's
+source sit R_base (one bar of ``lbase``) and the 8, 4, 2 and 1 unit segments (one unit is a 12 um
+rppd bar, about 3.1 kohm), each built from unit bars. Each segment is shorted by an sg13_lv_nmos
+switch whose source is the segment's lower node. The LSB sits next to VSS, so no switch source is
+more than 7 units (about 0.15 V) above VSS. The switch widths (12, 6, 3 and 3 um) keep R_on/R about
+the same for bits 0 to 2; xs3 is as wide as xs2 because its source sits highest. An inverter on each
+TRIM pin drives its switch. Two dummy unit bars (xrdl, xrdr) with both heads on VSS close the bar
+row. VB carries 1 pF of cap_cmim.
 
 *Moving the centre.* Change ``lbase`` and nothing else. VB(1000) moves by about 1.7 mV per um at
-tt and the steps do not change. ``lbase`` = 50.5 um puts code 1000 6 mV below the best bias at tt
-and 5 to 6 mV above it at slow and fast.
+tt and the steps do not change. ``lbase`` = 50.5 um centres code 1000 on the best bias with the LO
+on. The row vb_code_1000 of signoff/ossel_bias.toml holds VB(1000) within 40 mV (two codes) of the
+best bias at each corner, and its figures are in the README (Drawn blocks).
 
 *Start-up.* A PMOS copy of twice the loop current (xmps) works against an always-on weak sink
 (xmns, 0.15/20 um). Their node snb is low only when the loop carries no current. An inverter with
 a high threshold (xmjip, xmjin) then drives the injector xmst (1/0.5 um, mirror gate to n1), which
 pulls the mirror gate down within a few ns of the zero-current state at every corner and
-crossing (a scratch transient of the schematic, not a committed bench). At the operating point snb sits within 20 mV of VDD and the injector's gate within
-0.2 mV of VSS. There is no keeper.
+crossing (a scratch transient of the schematic, not a committed bench). At the operating point snb
+sits within 20 mV of VDD and the injector's gate within 0.2 mV of VSS. There is no keeper.
 
-Fingers, by device, in the first cut and now (the ``ng`` of each device in the schematic; the
-extracted layout of ``signoff run signoff/ossel_bias.toml`` holds the same 64 MOS devices):
+Fingers by device (the ``ng`` of each device in the schematic; the extracted layout of ``signoff
+run signoff/ossel_bias.toml`` holds the same 64 MOS devices):
 
-========================  ==========  ==========  =================================
-device                    first cut   now         drawn as
-========================  ==========  ==========  =================================
-xmr (replica)             192         16          2 um fingers, L = 0.13 um
-xmn2, xmn1 (1:8 pair)     64, 8       8, 1        10 um fingers, L = 0.13 um
-xmc                       24          4           2 um fingers, L = 0.13 um
-xms, xmd                  4, 4        2, 2        8 um fingers, L = 1 um
-xmp1, xmp2, xmp3, xmp4    4 each      2 each      4 um fingers, L = 2 um
-xmp5, xmp6                4, 4        2, 2        8 um fingers, L = 2 um
-xmps                      4           2           8 um fingers, L = 2 um
-xs3, xs2, xs1, xs0        2, 2, 4, 8  1, 1, 1, 2  3, 3, 6 and 2 x 6 um, L = 0.13 um
-xmns, xmjip, xmjin, xmst  1 each      1 each      unchanged
-inverters (8 devices)     1 each      1 each      unchanged
-total                     352         64
-========================  ==========  ==========  =================================
+========================  ==========  =================================
+device                    fingers     drawn as
+========================  ==========  =================================
+xmr (replica)             16          2 um fingers, L = 0.13 um
+xmn2, xmn1 (1:8 pair)     8, 1        10 um fingers, L = 0.13 um
+xmc                       4           2 um fingers, L = 0.13 um
+xms, xmd                  2, 2        8 um fingers, L = 1 um
+xmp1, xmp2, xmp3, xmp4    2 each      4 um fingers, L = 2 um
+xmp5, xmp6                2, 2        8 um fingers, L = 2 um
+xmps                      2           8 um fingers, L = 2 um
+xs3, xs2, xs1, xs0        1, 1, 1, 2  3, 3, 6 and 2 x 6 um, L = 0.13 um
+xmns                      1           0.15 um, L = 20 um
+xmjip, xmjin              1 each      1 and 0.15 um, L = 0.13 and 1 um
+xmst                      1           1 um, L = 0.5 um
+inverters (8 devices)     1 each      1 and 0.5 um, L = 0.13 um
+total                     64
+========================  ==========  =================================
 
 Layout
 ------
 
-``make build/layout/ossel_bias.gds`` runs ``layout/ossel_bias.tcl``: 127.0 by 73.2 um (the first
-cut was 127.0 by 83.2 um), DRC clean, LVS match (``signoff run signoff/ossel_bias.toml``). Devices
+``make build/layout/ossel_bias.gds`` runs ``layout/ossel_bias.tcl``: 127.0 by 73.2 um, DRC clean,
+LVS match (``signoff run signoff/ossel_bias.toml``). Devices
 are drawn by the kit's generators into cells named ossel_bias_*. Sources and drains drop on Metal1
 to Metal2 tracks, one a net in each channel, and Metal3 risers join the channels.
 
@@ -105,9 +107,7 @@ to Metal2 tracks, one a net in each channel, and Metal3 risers join the channels
   72.6); TRIM3, TRIM2, TRIM1, TRIM0 on Metal3 at the right edge (y from 47.4, 44.4, 41.4, 38.4,
   each 2 um); VSS on Metal2 at the bottom edge (x 60 to 64).
 
-``layout/ossel_core.tcl`` places and wires the block from its size and ports, so it is unchanged.
-The block sets the core's height, which falls from 158.2 to 148.2 um. The flat extraction of the
-core holds 237 devices, 184 of them MOS fingers (first cut: 525 and 472).
+``layout/ossel_core.tcl`` places and wires the block from its size and ports.
 
 Benches
 -------
@@ -139,14 +139,12 @@ state.
 Figures
 -------
 
-Code voltages, steps, slope and power from ``signoff sim signoff/ossel_mixer.toml bias --corner
-tt,slow,fast --samples 0``; start-up from ``signoff sim signoff/ossel_mixer.toml startup --corner
-tt,slow,fast --samples 0``, both on the extracted core; the margin from ``signoff sim
-design/schematic.toml bias_margin --corner tt,slow,fast --samples 0 --schematic``; the offset from
-``signoff run signoff/ossel_bias.toml`` (the generator's own extracted layout). Every run extracts
-wire resistance; the figures come from runs on 2026-12-23 on the present core (redrawn with its RF
-leads, the bias deck on Sparse, doc/failures.rst), start-up and offset from the clean-clone CI run
-named in the README, the margin from the schematic before that:
+Code voltages, steps, supply sensitivity and power come from ``signoff sim signoff/ossel_mixer.toml
+bias --corner tt,slow,fast --samples 0`` on the redrawn core with its leads (2026-12-23, the bias
+deck on Sparse, doc/failures.rst). Start-up comes from the startup bench of the clean-clone CI run
+of 57c133c (2026-12-23). Both run on the core extracted with wire resistance. The PMOS margin comes
+from ``signoff sim design/schematic.toml bias_margin --corner tt,slow,fast --samples 0
+--schematic`` (``make schematic-runs``, 2026-12-23), on the schematic of the present generator.
 
 ================================  ========  ========  ========
 figure                            tt        slow      fast
@@ -163,14 +161,13 @@ pmos_margin_mv (code 1111)        294       127       461
 settle_zero_us                    3.36      4.08      2.74
 settle_ramp_us                    0         0         0
 settle_us                         3.36      4.08      2.74
-vb_offset_mv (ossel_bias row)     -4.1      +6.5      +7.8
 ================================  ========  ========  ========
 
-The settling is VB's own time constant into its 1 pF, Rfeed, Cbyp and the gates; the source
-resistance at code 1000 is about 43 kohm (38 kohm of ladder and 1/gm of the replica). The best
-gate bias at 18 GHz with the LO on (doc/design_note.rst) is about 0.62 V at tt, 0.69 V at slow and
-0.52 V at fast, and the row vb_code_1000 of signoff/ossel_bias.toml holds code 1000 within 40 mV
-(two codes) of it; the design keeps it within 8 mV at all three corners.
+The settling is VB's own time constant into its 1 pF, Rfeed, Cbyp and the gates. The source
+resistance at code 1000 is about 43 kohm (38 kohm of ladder and 1/gm of the replica). The best gate
+bias at 18 GHz with the LO on is given in doc/design_note.rst (Cell widths). The row vb_code_1000 of
+signoff/ossel_bias.toml judges VB(1000) on the generator's own extracted layout against it
+(README, Drawn blocks).
 
 Crossings, ``signoff sim design/crossings.toml bias --corner
 slow_hot,fast_hot_low,slow_passives_fast,fast_passives_slow --samples 0`` and the same for
@@ -191,8 +188,8 @@ settle_us                  4.14      2.80          2.79                4.06
 =========================  ========  ============  ==================  ==================
 
 Mismatch of VB(1000), ``signoff sim signoff/ossel_bias.toml vb --corner slow,fast --schematic
---samples 8``: sigma 7.4 mV at slow and 7.2 mV at fast (offsets from -9.0 to +15.8 mV); the first
-cut gave 7 mV.
+--samples 8`` on the schematic of the present generator (2026-12-23): sigma 7.4 mV at slow and
+7.2 mV at fast, with offsets from -9.0 to +15.8 mV.
 
 No half-started state was found on the schematic in scratch decks (not committed): a 2 ms supply
 ramp with time steps of up to 20 us and a DC sweep of VDD from 0 V both reach the operating point
@@ -201,16 +198,15 @@ at tt, slow, fast and the four crossings.
 What is not met or not known
 ----------------------------
 
-- VB moves 80 to 121 mV per volt of VDD (no cascode), so 0.1 V of supply is 8 to 12 mV, about
-  half a code. The figure stays printed; lowering it is not asked for.
-- Mismatch of the steps was not run by a committed bench; the bias bench has not been run with
+- VB follows VDD (vb_supply_mv_per_v above, no cascode), so 0.1 V of supply moves it by about half
+  a code. The figure stays printed, and lowering it is not asked for.
+- Mismatch of the steps was not run by a committed bench, and the bias bench has not been run with
   ``--samples``.
-- The figures above come from benches run one by one beside the whole sign-off run; the
-  mismatch sigma of VB(1000) was not run again on the present core.
+- The mismatch of VB(1000) was run on the schematic only.
 
 The planted fault tests/faults/no_startup_injector.patch removes xmst from the schematic and the
-layout; without it the loop starts only from the devices' leakage, and bias_startup fails at tt
-(30 us) and at slow (no start within 215 us); at fast the loop starts in 3.4 us (``signoff sim
-signoff/ossel_mixer.toml startup --corner tt,slow,fast --samples 0`` in a patched copy). In a
+layout. Without it the loop starts only from the devices' leakage, and bias_startup fails at tt
+(30 us) and at slow (no start within 215 us), while at fast the loop starts in 3.4 us (``signoff
+sim signoff/ossel_mixer.toml startup --corner tt,slow,fast --samples 0`` in a patched copy). In a
 scratch run of the schematic with the pair at L = 0.5 um, the loop without its injector started
 in 6.5 us at tt.

@@ -1,28 +1,3 @@
-"""The datasheet's plots and tables, from the figures that a sign-off run printed.
-
-    python3 doc/datasheet.py [RUN_FOLDER [LO_DRIVE_FOLDER]]
-
-RUN_FOLDER (default build/signoff/ossel_mixer) is what `signoff run signoff/ossel_mixer.toml`
-leaves: report.json, spec/values.csv and, for each bench and corner or sample, the printed
-figures in spec/BENCH/WHERE/post.log (deck benches) or command.log (command benches).
-LO_DRIVE_FOLDER (default build/signoff/ossel_mixer_lo_drive.sim.lo_drive) is what `make lo-drive`
-leaves: spec/lo_drive/CORNER/post.log with cl_lo{P}dbm_db.
-
-It writes into doc/:
-
-    datasheet_cl_frequency.png  conversion loss against RF frequency, code 1000 (conversion bench)
-    datasheet_cl_code.png       the model's loss at 18 GHz against trim code (model bench)
-    datasheet_match.png         RF reflection and LO-to-RF isolation, code 1000 (match bench)
-    datasheet_cl_lo_power.png   conversion loss at 18 GHz against LO power (lo_drive bench)
-    datasheet_compression.png   the model's compression at 18 GHz, transistor sweep (model bench)
-    datasheet_rows.rst          every row with its limit, worst figure and where (values.csv)
-    datasheet_trim.rst          the trimmed code of each corner and the trim of each sample
-
-Every input is read and checked before anything is written, so a missing bench, corner or figure
-stops the script with a message and leaves the doc's files as they were. A line `name = value`
-whose value is not a number is an error; other lines of a log (ngspice's chatter) are ignored.
-"""
-
 import argparse
 import csv
 import fnmatch
@@ -41,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 from ossel.pick import DEFAULT_CODE, worst_max, worst_min  # noqa: E402
+from ossel.ports import IF_FREQUENCY, LO_DBM  # noqa: E402
 
 DOC = ROOT / "doc"
 CONFIG = ROOT / "signoff" / "ossel_mixer.toml"
@@ -51,9 +27,8 @@ LO_DRIVE_FOLDER = ROOT / "build" / "signoff" / "ossel_mixer_lo_drive.sim.lo_driv
 # the points that the benches print (bench/conversion.sp, bench/match.sp, and bench/model.py at the trimmed code)
 CONVERSION_GHZ = (6, 12, 18, 24, 30)
 MATCH_RF_GHZ = tuple(range(6, 31, 3))  # LO at RF - 1 GHz
-IF_GHZ = 1
+IF_GHZ = IF_FREQUENCY / 1e9
 CODES = tuple(range(16))
-NOMINAL_LO_DBM = 4
 
 PLOT_INCHES = (6.4, 4.0)  # at 100 dpi: 640 by 400 pixels
 PLOT_DPI = 100
@@ -64,7 +39,6 @@ class DatasheetError(Exception):
     """An input that is missing, garbled or inconsistent; the datasheet is not written."""
 
 
-# ---------------------------------------------------------------------------------------------
 # printed figures
 
 # as signoff reads a figure: a name, '=', a value, and whatever meas adds after it (from= to=);
@@ -135,7 +109,6 @@ class Figures:
         return np.array([self.get(name_of(k)) for k in range(count)])
 
 
-# ---------------------------------------------------------------------------------------------
 # rows, limits, pending items and values.csv
 
 
@@ -172,6 +145,11 @@ class Config:
     limits_path: Path
     corners: tuple  # corner names in the order of the limits file
     rows: tuple  # locked rows, then the project's, each in file order
+
+    @property
+    def typical(self):
+        """The typical corner, the first of the limits file."""
+        return self.corners[0]
 
     def row(self, name):
         for row in self.rows:
@@ -289,6 +267,7 @@ class RowLine:
     worst: str
     where: str
     status: str
+    typical: str = ""  # the value at the typical corner, where the row has one
 
 
 def row_lines(config, values, open_rows, report_figures):
@@ -298,13 +277,15 @@ def row_lines(config, values, open_rows, report_figures):
         at = values.get(row.name, {})
         stretch = ["stretch, gates nothing"] if row.stretch else []
         pending = ["open (signoff/pending)"] if row.name in open_rows else []
+        typical = at.get(config.typical)
+        typical = "" if typical is None else f"{number_text(typical)} {row.unit}"
         if not at:
             lines.append(RowLine(row, "", "", "; ".join((pending or ["not run"]) + stretch)))
             continue
         if row.min is None and row.max is None:
             low, high = min(at.values()), max(at.values())
             lines.append(RowLine(row, f"{number_text(low)} to {number_text(high)} {row.unit}",
-                                 f"no limit, {len(at)} values", "; ".join(["measured"] + stretch + pending)))
+                                 f"no limit, {len(at)} values", "; ".join(["measured"] + stretch + pending), typical))
             continue
         where, value = worst(row, at)
         # signoff's own figure for the row is the same worst value, unless the files are of two runs
@@ -315,7 +296,7 @@ def row_lines(config, values, open_rows, report_figures):
                                      f"figure {report_figures[key]}, so they are not of one run")
         status = "; ".join(["met" if row.holds(value) else "missed"] + stretch + pending)
         where_text = where if len(at) == 1 else f"{where} (worst of {len(at)})"
-        lines.append(RowLine(row, f"{number_text(value)} {row.unit}", where_text, status))
+        lines.append(RowLine(row, f"{number_text(value)} {row.unit}", where_text, status, typical))
     return lines
 
 
@@ -327,7 +308,6 @@ def number_text(value):
     return f"{value:#.3g}"
 
 
-# ---------------------------------------------------------------------------------------------
 # the runs that made the figures
 
 
@@ -391,7 +371,6 @@ def lo_drive_run(folder, corners):
     return Run(f"make lo-drive ({name})", netlist, _date(values))
 
 
-# ---------------------------------------------------------------------------------------------
 # the bench figures behind each plot and table
 
 
@@ -411,7 +390,7 @@ def load_match(run_folder, corners):
     for corner in corners:
         log = _log(run_folder, "match", corner, "post")
         out[corner] = (np.array([log.get(f"s11_{rf}g_db") for rf in MATCH_RF_GHZ]),
-                       np.array([log.get(f"iso_lo{rf - IF_GHZ}g_db") for rf in MATCH_RF_GHZ]))
+                       np.array([log.get(f"iso_lo{rf - IF_GHZ:g}g_db") for rf in MATCH_RF_GHZ]))
     return out
 
 
@@ -425,8 +404,8 @@ def load_lo_drive(folder, corners):
             powers = found
         elif found != powers:
             raise DatasheetError(f"{log.source}: LO powers {found} dBm, other corners {powers} dBm")
-        if NOMINAL_LO_DBM not in found or len(found) < 3:
-            raise DatasheetError(f"{log.source}: LO powers {found} dBm; need at least three, {NOMINAL_LO_DBM} among them")
+        if LO_DBM not in found or len(found) < 3:
+            raise DatasheetError(f"{log.source}: LO powers {found} dBm; need at least three, {LO_DBM:g} among them")
         out[corner] = np.array([log.get(f"cl_lo{p}dbm_db") for p in found])
     return np.array(powers, dtype=float), out
 
@@ -545,7 +524,6 @@ def load_trim(run_folder, config):
     return out
 
 
-# ---------------------------------------------------------------------------------------------
 # plots
 
 
@@ -597,7 +575,7 @@ def plot_cl_frequency(losses, limit_db, run, path):
         color, marker = CORNER_STYLE.get(corner, ("0.4", "x"))
         ax.plot(CONVERSION_GHZ, cl, color=color, marker=marker, label=corner)
     _limit(ax, limit_db, f"limit, at most {limit_db:g} dB")
-    ax.set_xlabel(f"RF frequency (GHz); LO at RF - {IF_GHZ} GHz, {NOMINAL_LO_DBM} dBm; IF {IF_GHZ} GHz", fontsize=8)
+    ax.set_xlabel(f"RF frequency (GHz); LO at RF - {IF_GHZ:g} GHz, {LO_DBM:g} dBm; IF {IF_GHZ:g} GHz", fontsize=8)
     ax.set_ylabel("conversion loss (dB)", fontsize=8)
     ax.set_xticks(CONVERSION_GHZ)
     ax.legend(fontsize=8)
@@ -606,7 +584,8 @@ def plot_cl_frequency(losses, limit_db, run, path):
 
 def plot_match(match, s11_limit_db, iso_limit_db, run, path):
     """RF reflection against RF frequency and LO-to-RF isolation against LO frequency, with limits."""
-    plt, fig, (left, right) = _figure("RF reflection and LO-to-RF isolation, code 1000, LO 4 dBm", run, panels=2)
+    title = f"RF reflection and LO-to-RF isolation, code 1000, LO {LO_DBM:g} dBm"
+    plt, fig, (left, right) = _figure(title, run, panels=2)
     lo_ghz = [rf - IF_GHZ for rf in MATCH_RF_GHZ]
     for corner, (s11, iso) in match.items():
         color, marker = CORNER_STYLE.get(corner, ("0.4", "x"))
@@ -647,7 +626,7 @@ def plot_cl_lo_power(powers, losses, limit_db, run, path):
         color, marker = CORNER_STYLE.get(corner, ("0.4", "x"))
         ax.plot(powers, cl, color=color, marker=marker, label=corner)
     _limit(ax, limit_db, f"limit, at most {limit_db:g} dB")
-    ax.axvline(NOMINAL_LO_DBM, color="0.5", linestyle=":", linewidth=1, label=f"LO {NOMINAL_LO_DBM} dBm, nominal")
+    ax.axvline(LO_DBM, color="0.5", linestyle=":", linewidth=1, label=f"LO {LO_DBM:g} dBm, nominal")
     ax.set_xticks(powers)
     ax.set_xlabel("LO power (dBm), LO 17 GHz, RF 18 GHz", fontsize=8)
     ax.set_ylabel("conversion loss (dB)", fontsize=8)
@@ -678,7 +657,6 @@ def plot_compression(model, limit_dbm, run, path):
     return _save(plt, fig, path)
 
 
-# ---------------------------------------------------------------------------------------------
 # tables
 
 GENERATED = ".. generated by doc/datasheet.py from the run folder {source}; do not edit"
@@ -699,22 +677,227 @@ def _list_table(title, header, body, widths):
     return lines
 
 
-def rows_rst(config, lines, run, lo_run, run_folder):
-    """datasheet_rows.rst: the runs' captions as substitutions, then one table line for each row."""
-    body = []
+@dataclass(frozen=True)
+class TableRow:
+    """One row of the rows table, each cell as written."""
+    name: str
+    kind: str  # locked or project, then ", stretch" for a stretch row
+    about: str
+    limit: str
+    typical: str
+    worst: str
+    where: str
+    status: str
+
+
+@dataclass(frozen=True)
+class RowsTable:
+    run: str  # the caption of the sign-off run
+    typical: str  # the typical corner; empty for a table written before it had that column
+    rows: tuple
+
+
+def rows_table(config, lines, run):
+    rows = []
     for line in lines:
         row = line.row
         kind = "locked" if row.locked else "project"
         if row.stretch:
             kind += ", stretch"
-        body.append([f"{row.name} ({kind})", row.about, row.limit_text(), line.worst, line.where, line.status])
+        rows.append(TableRow(row.name, kind, row.about, row.limit_text(), line.typical, line.worst, line.where,
+                             line.status))
+    return RowsTable(run.caption(), config.typical, tuple(rows))
+
+
+def _rows_header(typical):
+    middle = [f"At {typical}"] if typical else []
+    return ["Row", "What", "Limit"] + middle + ["Worst", "Where", "Status"]
+
+
+def rows_rst(table, config, lo_run, run_folder):
+    """datasheet_rows.rst: the runs' captions as substitutions, then one table line for each row."""
+    body = [[f"{row.name} ({row.kind})", row.about, row.limit, row.typical, row.worst, row.where, row.status]
+            for row in table.rows]
     out = [GENERATED.format(source=Path(run_folder).name), "",
            ".. the runs, named in the captions of doc/datasheet.rst and in datasheet_trim.rst", "",
-           f".. |run| replace:: {run.caption()}",
+           f".. |run| replace:: {table.run}",
            f".. |lo_drive_run| replace:: {lo_run.caption()}", ""]
     out += _list_table(f"Rows of {config.limits_path.name} (locked) and {config.path.name} (project), from |run|",
-                       ["Row", "What", "Limit", "Worst", "Where", "Status"], body, [14, 34, 11, 10, 13, 18])
+                       _rows_header(table.typical), body, [14, 30, 11, 9, 9, 12, 15])
     return "\n".join(out) + "\n"
+
+
+def parse_rows_rst(text, source="doc/datasheet_rows.rst"):
+    """The RowsTable that rows_rst wrote, read back from its text."""
+    run = re.search(r"^\.\. \|run\| replace:: (.+)$", text, re.MULTILINE)
+    if run is None:
+        raise DatasheetError(f"{source} names no run (no |run| substitution)")
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.startswith(".. list-table:: Rows of ")]
+    if len(starts) != 1:
+        raise DatasheetError(f"{source} holds {len(starts)} tables of rows, not one")
+    cells = []
+    for line in lines[starts[0] + 1:]:
+        if line.startswith("   * -"):
+            cells.append([])
+        elif not line.startswith("     -"):
+            if cells:
+                break
+            continue
+        cells[-1].append(re.sub(r"\\(.)", r"\1", line[6:].strip()))
+    if not cells:
+        raise DatasheetError(f"{source}: the table of rows is empty")
+    header, body = cells[0], cells[1:]
+    typical = header[3][3:] if len(header) == 7 and header[3].startswith("At ") else ""
+    if header != _rows_header(typical):
+        raise DatasheetError(f"{source}: the table's header {header} is not one that doc/datasheet.py writes")
+    rows = []
+    for number, row in enumerate(body, 1):
+        if len(row) != len(header):
+            raise DatasheetError(f"{source}: row {number} of the table has {len(row)} cells, not {len(header)}")
+        if not typical:
+            row.insert(3, "")
+        name = re.fullmatch(r"(\S+) \((.+)\)", row[0])
+        if name is None:
+            raise DatasheetError(f"{source}: {row[0]!r} is not a row's name and kind")
+        rows.append(TableRow(name[1], name[2], *row[1:]))
+    return RowsTable(run[1], typical, tuple(rows))
+
+
+# the README's results table
+
+README = ROOT / "README.md"
+README_BEGIN = "<!-- results: generated by doc/datasheet.py from the run named below; do not edit -->"
+README_END = "<!-- end of results -->"
+
+
+def _members(*names, **labelled):
+    return tuple((name, "") for name in names) + tuple(labelled.items())
+
+
+# each line of the README's table and the rows it merges; a member's label goes before its Where
+README_LINES = (
+    ("Conversion loss at 18 GHz", _members("function_typical", "function")),
+    ("Conversion loss at 18 GHz with mismatch", _members("function_mismatch")),
+    ("Conversion loss at 6, 12, 18, 24 and 30 GHz", _members(**{f"cl_{f}g": f"{f} GHz" for f in CONVERSION_GHZ})),
+    ("Flatness over those five points", _members("cl_flatness")),
+    ("RF reflection, 6 to 30 GHz, LO applied", _members("rf_return_loss")),
+    ("LO-to-RF isolation, LO 5 to 29 GHz", _members("lo_rf_isolation")),
+    ("Bias generator power", _members("bias_power")),
+    ("Bias start-up, the worse of ramp and zero-current state", _members("bias_startup")),
+    ("Trim error after trim at 18 GHz, from the model", _members("trim")),
+    ("Error before trim, at code 1000", _members("pretrim")),
+    ("Model against transistors at 18 GHz, at biases the fit did not use", _members("model_agreement")),
+    ("DSB noise figure at 18 GHz, estimate from frozen LO phases", _members("noise_figure")),
+    ("Input 1 dB compression, from the model", _members("compression")),
+    ("Peak voltage on any cell terminal pair, LO at 7 dBm", _members("device_voltage")),
+    ("LO reflection at 5, 17 and 29 GHz", _members("lo_return_loss")),
+    ("Conversion loss at the trimmed code", _members(**{f"trimmed_cl_{f}g": f"{f} GHz" for f in CONVERSION_GHZ})),
+    ("Flatness at the trimmed code", _members("trimmed_cl_flatness")),
+    ("RF reflection at the trimmed code", _members("trimmed_rf_return_loss")),
+    ("LO-to-RF isolation at the trimmed code", _members("trimmed_lo_rf_isolation")),
+    ("Drain wire resistance of D1 and D4", _members(drain1_path="D1", drain4_path="D4")),
+    ("Drain wire resistance of D2 and D3", _members(drain2_path="D2", drain3_path="D3")),
+    ("Gate wire resistance of G1 to G4", _members(**{f"gate{n}_path": f"G{n}" for n in range(1, 5)})),
+    ("Source wire resistance of each cell, the others open",
+     _members(**{f"source{n}_path": f"cell {n}" for n in range(1, 5)})),
+    ("Return resistance shared by the cells and Cbyp", _members("shared_return")),
+)
+
+
+def _figure_of(text, source):
+    """(value, number as written, unit) of a figure such as '9.62 dB'."""
+    match = re.fullmatch(r"(\S+)(?: (.+))?", text)
+    if match is None or not _NUMBER.fullmatch(match[1]):
+        raise DatasheetError(f"{source}: {text!r} is not one figure")
+    return float(match[1]), match[1], match[2] or ""
+
+
+def _readme_line(label, members, typical):
+    rows = [row for row, _ in members]
+    if len({row.kind.split(",")[0] for row in rows}) != 1 or len({row.limit for row in rows}) != 1:
+        raise DatasheetError(f"README line {label!r} merges rows of different kinds or limits")
+    if rows[0].kind.startswith("project"):
+        label += " (project)"
+    statuses = {row.status for row in rows}
+    status = statuses.pop() if len(statuses) == 1 else " / ".join(
+        f"{name or row.name} {row.status}" for row, name in members)
+    if len(rows) == 1:
+        chosen, name = members[0]
+    else:
+        if rows[0].limit.startswith("at most "):
+            pick = max
+        elif rows[0].limit.startswith("at least "):
+            pick = min
+        else:
+            raise DatasheetError(f"README line {label!r} merges rows whose limit {rows[0].limit!r} has no worst side")
+        figures = [_figure_of(row.worst, f"row {row.name}")[0] for row in rows]
+        chosen, name = members[figures.index(pick(figures))]
+    where = re.sub(r" \(worst of \d+\)$", "", chosen.where)
+    if name and where:
+        where = f"{name}, {where}"
+    cells = [label, rows[0].limit]
+    if typical:
+        cells.append(_typical_of(label, rows))
+    return cells + [chosen.worst, where, status]
+
+
+def _typical_of(label, rows):
+    texts = [row.typical for row in rows]
+    if not any(texts):
+        return ""
+    if not all(texts):
+        raise DatasheetError(f"README line {label!r} merges rows with and without a typical figure")
+    if len(set(texts)) == 1:
+        return texts[0]
+    figures = [_figure_of(text, f"README line {label!r}") for text in texts]
+    if len({unit for _, _, unit in figures}) != 1:
+        raise DatasheetError(f"README line {label!r} merges figures in different units")
+    low, high = min(figures), max(figures)
+    return f"{low[1]} to {high[1]} {low[2]}".rstrip()
+
+
+def readme_results(table, lines=README_LINES):
+    """The README's results table, the text between its markers, from the rows table alone."""
+    by_name = {row.name: row for row in table.rows}
+    named = [name for _, members in lines for name, _ in members]
+    for name in named:
+        if name not in by_name:
+            raise DatasheetError(f"the README's results table names row {name}, which the rows table lacks")
+        if named.count(name) > 1:
+            raise DatasheetError(f"row {name} is in two lines of the README's results table")
+    for name in by_name:
+        if name not in named:
+            raise DatasheetError(f"row {name} is in no line of the README's results table")
+    header = ["Row", "Limit"] + ([table.typical] if table.typical else []) + ["Worst", "Where", "Status"]
+    body = [_readme_line(label, [(by_name[name], member) for name, member in members], table.typical)
+            for label, members in lines]
+    out = [f"From {table.run}, as in doc/datasheet_rows.rst.", "",
+           "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    out += ["| " + " | ".join(cell.replace("|", "\\|") for cell in cells) + " |" for cells in body]
+    return "\n".join(out + [""]) + "\n"
+
+
+def _markers(lines, source):
+    begins = [k for k, line in enumerate(lines) if line == README_BEGIN]
+    ends = [k for k, line in enumerate(lines) if line == README_END]
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise DatasheetError(f"{source} has not one line {README_BEGIN!r} followed by one line {README_END!r}")
+    return begins[0], ends[0]
+
+
+def readme_block(text, source="README.md"):
+    """The text between the README's results markers."""
+    lines = text.split("\n")
+    begin, end = _markers(lines, source)
+    return "".join(line + "\n" for line in lines[begin + 1:end])
+
+
+def readme_with_results(text, block, source="README.md"):
+    """The README's text with block between its results markers, the rest as it was."""
+    lines = text.split("\n")
+    begin, end = _markers(lines, source)
+    return "\n".join(lines[:begin + 1] + block.split("\n")[:-1] + lines[end:])
 
 
 def trim_rst(trimmed, samples, run_folder):
@@ -741,7 +924,6 @@ def trim_rst(trimmed, samples, run_folder):
     return "\n".join(out) + "\n"
 
 
-# ---------------------------------------------------------------------------------------------
 # the whole datasheet
 
 
@@ -752,10 +934,16 @@ def _single_limit(config, names, side):
     return limits.pop()
 
 
-def write_datasheet(run_folder, lo_folder, out_folder, config_path=CONFIG, pending_path=PENDING):
-    """Read and check every input, then write the plots and tables; returns the paths written."""
+def write_datasheet(run_folder, lo_folder, out_folder, config_path=CONFIG, pending_path=PENDING, *, readme_path,
+                    readme_lines=README_LINES):
+    """Read and check every input, then write the plots, the tables and the README's results; the paths written."""
     config = load_config(config_path)
     run_folder, lo_folder, out_folder = Path(run_folder), Path(lo_folder), Path(out_folder)
+    readme_path = Path(readme_path)
+    if not readme_path.is_file():
+        raise DatasheetError(f"{readme_path} is missing")
+    readme = readme_path.read_text()
+    readme_block(readme, readme_path)
     if not Path(pending_path).is_file():
         raise DatasheetError(f"{pending_path} is missing")
     open_rows = pending_rows(Path(pending_path).read_text(), config)
@@ -779,6 +967,13 @@ def write_datasheet(run_folder, lo_folder, out_folder, config_path=CONFIG, pendi
     lo_run = lo_drive_run(lo_folder, corners)
     lines = row_lines(config, values, open_rows, report_figures)
     cl_limit = _single_limit(config, [f"cl_{f}g" for f in CONVERSION_GHZ] + ["function"], "max")
+    table = rows_table(config, lines, run)
+    tables = {"datasheet_rows.rst": rows_rst(table, config, lo_run, run_folder),
+              "datasheet_trim.rst": trim_rst(trimmed, samples, run_folder)}
+    # the README's results are rebuilt from the rows table's text alone, so that a test can do the same
+    if parse_rows_rst(tables["datasheet_rows.rst"]) != table:
+        raise DatasheetError("the rows table does not read back as written")
+    readme = readme_with_results(readme, readme_results(table, readme_lines), readme_path)
 
     out_folder.mkdir(parents=True, exist_ok=True)
     written = [
@@ -789,22 +984,23 @@ def write_datasheet(run_folder, lo_folder, out_folder, config_path=CONFIG, pendi
         plot_cl_lo_power(powers, lo_losses, cl_limit, lo_run, out_folder / "datasheet_cl_lo_power.png"),
         plot_compression(model, config.row("compression").min, run, out_folder / "datasheet_compression.png"),
     ]
-    for name, text in (("datasheet_rows.rst", rows_rst(config, lines, run, lo_run, run_folder)),
-                       ("datasheet_trim.rst", trim_rst(trimmed, samples, run_folder))):
+    for name, text in tables.items():
         (out_folder / name).write_text(text)
         written.append(out_folder / name)
-    return written
+    readme_path.write_text(readme)
+    return written + [readme_path]
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser = argparse.ArgumentParser(description="The datasheet's plots and tables and the README's results, "
+                                                 "from a whole sign-off run and the LO drive run.")
     parser.add_argument("run_folder", nargs="?", default=RUN_FOLDER, type=Path,
                         help="folder of `signoff run signoff/ossel_mixer.toml` (default %(default)s)")
     parser.add_argument("lo_drive_folder", nargs="?", default=LO_DRIVE_FOLDER, type=Path,
                         help="folder of `make lo-drive` (default %(default)s)")
     args = parser.parse_args(argv)
     try:
-        written = write_datasheet(args.run_folder, args.lo_drive_folder, DOC)
+        written = write_datasheet(args.run_folder, args.lo_drive_folder, DOC, readme_path=README)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

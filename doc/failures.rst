@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each failure met while building the first cut, with its cause and fix.
+Each failure met while building the mixer, with its cause and fix. An entry that is not fixed says
+where it stays open.
 
 Coil resistance undefined
    The coil model would not load: ``pi`` is not defined inside a subcircuit's parameter
@@ -54,14 +55,14 @@ LO absorbed by the first cells
    two take most of the LO above 17 GHz and the last drains swing 0.07 to 0.16 V. The LO return
    loss missed -7 dB at slow (-6.84 dB on the core before its RF leads were redrawn). Conversion
    loss still met every row with 3 dB of margin. Not fixed as such: on the redrawn core, with its
-   leads in the line, the stretch row holds at -7.02 dB at slow (clean-clone CI run named in the
-   README), 0.02 dB inside its limit, and the open item lo_return_loss was dropped.
+   leads in the line, the stretch row holds at slow by 0.02 dB (clean-clone CI run of 57c133c), and
+   the open item lo_return_loss was dropped.
 
 Stale load on VB
    The bias and start-up benches hung 200 kohm and 5 pF on VB, while the gate line feeds VB
    through 10 kohm into 6.75 pF with the cells' gates behind Rterm. Both benches now load VB with
-   the whole mixer, RF and LO at 0 V through 50 ohm. Start-up is 5.0 to 6.0 us, set by VB's own
-   time constant of about 1.1 us.
+   the whole mixer, RF and LO at 0 V through 50 ohm. With the first bias generator start-up then
+   took 5.0 to 6.0 us, set by VB's own time constant of about 1.1 us.
 
 Devices drawn at the origin
    The kit's Magic generators draw at the origin whatever the box, so every device of a block
@@ -95,6 +96,16 @@ MIM spacing at a pin stub
 High-pass sections under 300 ohm after extraction
    The extracted D1-to-HPI plate coupling (2.2 fF) took the impedance into each section to 298.7
    ohm at slow. The inner capacitors were cut from 17.5 to 17.35 um, which gives 304 ohm.
+
+IF filter over its loss budget
+   The plan gives the IF filter at most 0.7 dB of loss at 1 GHz with its coils, and the drawn
+   filter misses it (README, Drawn blocks). The series resistance of the Q = 10 coils takes most of
+   the budget (doc/design_note.rst, IF filter). Three searches were recorded on the filter's own
+   bench, extracted for capacitance only. The first-cut values (Cif 2.7 pF, Cifo 4.05 pF) gave
+   0.87 dB. Cif, Cifo and extra capacitors at the filter's pins (a shunt at IFO, a shunt at IF, a
+   trap across IFM and IFO) never went below 0.870 dB. Coil values that keep 20 dB of 5 GHz
+   rejection and 10 ohm to VSS never went below 0.81 dB. Not fixed: the row stays open in
+   signoff/pending (if_loss). The conversion loss includes the filter and holds its row.
 
 Termination low after extraction
    Rterm read 49.25 ohm at tt and 45.3 ohm at fast with the heads' model and the G4 padding. Its
@@ -151,6 +162,14 @@ Diode bridge on an outer stripe
    bridge met the strap only along the strap's edge beside its end, and KLayout found Metal1
    narrower than 0.16 um at seven places (M1.a). The bridge now overlaps the strap's whole height.
 
+Bias generator fingers that set the CPU time
+   The first bias generator had 352 MOS fingers, idle in every RF transient, and the flat
+   extraction makes every finger a device of its own: they were 352 of the first core's 472 MOS
+   fingers, and its clean-clone CI took 358 CPU-minutes and 2881 s. The generator was redesigned
+   with 64 fingers (doc/bias.rst), and one 10 ns transient of the whole mixer at tt fell from 85.9 s
+   to 33.4 s of CPU (``signoff sim signoff/ossel_core.toml mix18 --corner tt``, extracted for
+   capacitance only, before and after).
+
 Termination high once contacts were extracted
    With wire resistance extracted, the gate line's termination seen at G4 rose from 50.3 to
    54.2 ohm at tt and 58.0 ohm at slow, out of its 45 to 55 ohm row: the rppd model leaves out its
@@ -159,6 +178,36 @@ Termination high once contacts were extracted
    long (was 0.71 um), which gives 50.1, 53.6 and 46.6 ohm at tt, slow and fast
    (``signoff sim signoff/ossel_gate_line.toml termination``). Rlt, drawn the same way, is 0.61 um
    (was 0.69 um).
+
+Return through one narrow bus
+   With wire resistance extracted, the first drawn core lost 3.6 dB at 18 GHz and 5.3 dB of
+   LO-to-RF isolation to its wires. All the cells' sources reached its one VSS pin through a 1.2 um
+   Metal2 bus (10.1 ohm), and each drain went up one narrow via stack (11.4 to 12.6 ohm). The cells'
+   drains and sources were rewired (doc/design_note.rst, Cell wiring resistance), and Metal1 to
+   Metal4 strips now return every source to VSS pins along the edges (doc/design_note.rst, Wire
+   resistance of the core).
+
+End drain resistance over its row
+   The end drains D1 and D4 miss the project's 1 ohm rows (drain1_path, drain4_path). Their
+   diffusion contacts alone take 0.71 ohm, and each ohm removed costs about 0.5 fF of the end cell's
+   31.5 fF drain row. Five via stacks were drawn on the end cell with the rest of the cell
+   unchanged. The drawn one, a 4.5 um block under 4.0 um of TopMetal, is the widest that stays
+   within the row (doc/design_note.rst, Cell wiring resistance). The other four, with the drain
+   resistance and the drain node at slow on the cell's configuration:
+
+   ==========================================  ========  =============
+   Stack (Metal2 to Metal5 block, TopMetal)    Drain     Node at slow
+   ==========================================  ========  =============
+   2.1 um, 2.1 um (one TopVia2)                4.60 ohm  29.44 fF
+   4.1 um, 4.0 um (two TopVia2)                2.52 ohm  31.18 fF
+   4.9 um, 4.0 um                              2.33 ohm  31.50 fF, over
+   6.0 um, 6.0 um (three TopVia2)              2.01 ohm  32.23 fF, over
+   ==========================================  ========  =============
+
+   On earlier drafts, dropping the Metal1 bar saved about 0.5 fF for 0.2 to 0.3 ohm more, a Metal3
+   bar over the drain bar cost about 1 fF an ohm, as the stack does, and a Metal2 skirt around the
+   stack saved nothing. Not fixed: the rows stay open in signoff/pending, and at about 1 ohm the
+   18 GHz loss would be 0.02 dB lower (doc/design_note.rst, Wire resistance of the core).
 
 VSS plates that needed slits
    The first VSS mesh joined the plate right of the last cell with a plate down to Rlt into a
@@ -182,6 +231,28 @@ Trim runs lost to a solved singular matrix
    run. A singular matrix now fails a run only when no later stepping in its log completes
    (bench/mixer_runs.py, tests/test_run_log.py); errors, aborted runs and time steps too small
    still fail it.
+
+Gate straps between the nodes and their shunts
+   The first drawn core put each cell 109 to 117 um below its gate pins on a 3 um TopMetal1 strap,
+   about 0.1 nH between the line node and its 138 to 210 fF shunt, and its G3 and G4 pins 31 um
+   apart, closer than a coil is wide. No bench saw it, since Magic extracts no inductance. A copy of
+   the whole mixer on that core at tt with series inductors at G1 to G4 gave cl_30g 8.19 dB,
+   flatness 1.00 dB and S11 -10.43 dB with 0.05 nH each, and 14.55 dB, 7.60 dB and -1.67 dB
+   (30 GHz) with 0.10 nH each. Each cell now sits on its line node with its pins straight above and
+   below it, every lead is in series with a coil, and the coils are shortened by the drawn leads
+   (doc/design_note.rst, RF leads).
+
+End drains over their shunts
+   On the redrawn core the end drains D1 and D4 read over their 35 fF shunts at every corner
+   (doc/design_note.rst, Line nodes). The end cell alone nearly fills its 31.5 fF row, and its lead,
+   the join to the high-pass capacitor and that capacitor's plate take the rest. Three lead layouts
+   were read with ``make nodes``. A bar along each end cell's drain with two 4 um leads, as on the
+   inner cells, gave D1 36.2 to 36.9 fF and D4 39.5 to 40.2 fF. One 2 um lead straight down from
+   each end cell, with the high-pass joins 3 um tall and 2.7 um below the cells and Lif1's pin on a
+   branch at the bottom edge, gave D1 35.6 to 36.3 fF and D4 37.0 to 37.7 fF. The HPterm section
+   moved from 12 to 7 um beside cell 4, as HPin is beside cell 1, is drawn. Not fixed: a narrower
+   end-cell drain stack would take off a few tenths of a fF at the price of the end drains'
+   resistance rows, which are already open, and the miss stays in signoff/pending (line_nodes).
 
 Bias deck stalled under KLU on the redrawn core
    On the core redrawn with each cell on its line node, the bias bench at tt ran past signoff's

@@ -1,10 +1,10 @@
 Production trim of the gate bias
 ================================
 
-The 4-bit code on TRIM3..TRIM0 sets the gate bias VB of the mixing cells (a higher code gives a
-higher VB, about 21 mV a step, 1000 is the default). Trim picks, for each part, the code of least
-conversion loss at 18 GHz. The procedure is ``ossel/trim.py``; a tester and the sign-off bench run
-the same code.
+The 4-bit code on TRIM3..TRIM0 sets the gate bias VB of the mixing cells. A higher code gives a
+higher VB by one step of the bias generator's ladder (doc/bias.rst), and 1000 is the default. Trim
+picks, for each part, the code of least conversion loss at 18 GHz. The procedure is
+``ossel/trim.py``, and a tester and the sign-off bench run the same code.
 
 Set-up
 ------
@@ -13,7 +13,7 @@ Set-up
   -3 dBm input compression point.
 - LO: 17 GHz at 4 dBm.
 - IF: into 50 ohm, read at 1 GHz by a power meter, or captured by a digitiser.
-- VDD at the level the part will run at: VB moves about 120 mV per volt of supply at code 1000.
+- VDD at the level the part will run at, since VB follows the supply (doc/bias.rst, Figures).
 
 Procedure
 ---------
@@ -74,8 +74,7 @@ What was run
 ``python3 -m pytest -q tests/test_trim.py`` ran synthetic captures with known IF power (unevenly
 sampled, with 17 and 35 GHz leftovers and a DC offset), ngspice rawfiles of a resistive IF-like
 deck (no kit models), broken rawfiles, and loss curves whose pick, best bias and error are worked
-out by hand in the tests. No part has been trimmed with it. The sign-off run
-``signoff run signoff/ossel_mixer.toml`` of 2026-12-22 trimmed the model for each of eight
-mismatch samples at slow and at fast: codes 0101 to 1001, with an error after trim of at most
-0.019 dB (slow sample 5) and an error at code 1000 of up to 0.63 dB (slow sample 8); the
-datasheet lists each sample.
+out by hand in the tests. No part has been trimmed with it. Every ``signoff run
+signoff/ossel_mixer.toml`` trims the model for each of eight mismatch samples at slow and at fast,
+and the datasheet (doc/datasheet.rst, Trim) lists each sample's code, error after trim and error at
+code 1000 from the sign-off run that it names.

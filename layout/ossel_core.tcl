@@ -65,9 +65,7 @@ load ossel_core -silent
 units microns
 set origin {}
 
-# floorplan: the gate line along the top and the drain line along the bottom, each with its gap
-# under the cells; each cell on its line node with its coil pins straight above (gate) and below
-# (drain); the IF filter and the bias generator to the right
+# floorplan: gate line on top, drain line at the bottom, IF filter and bias generator to the right
 lassign [dict get $sizes ossel_gate_line] gate_width gate_height
 lassign [dict get $sizes ossel_drain_line] drain_width drain_height
 lassign [dict get $sizes ossel_cell_end] end_width end_height
@@ -127,10 +125,9 @@ proc lead {name metal length width} {
     puts $::leads [format "%s %s %.3f %.3f" $name $metal $length $width]
 }
 
-# gates on TopMetal1: an end cell's lead straight up from its gate pin to the top edge; an inner
-# cell's gate joined by a bar along its top to two leads, one for each coil; 4 um leads keep each
-# under 0.2 ohm (0.018 ohm/sq over 34 to 41 um), their inductance is taken out of the coils
-# (a neck as wide as the cell's gate pin keeps the wider metal 1.64 um clear of its padding's plate)
+# gates on TopMetal1: an end cell's lead straight up to its pin, an inner cell's gate barred to two
+# leads, one for each coil; 4 um leads stay under 0.2 ohm, and a neck as wide as the gate pin keeps the
+# wider metal 1.64 um clear of its padding's plate
 set neck 0.45
 foreach n {1 2 3 4} {
     set t [expr {$n == 1 || $n == 4 ? $end_top : $inner_top}]
@@ -142,10 +139,11 @@ foreach n {1 4} {
     lead g$n m6 [expr {$top - $end_top}] 4.0
 }
 foreach n {2 3} {
-    set xl [expr {$c($n) - $pair}]
-    set xr [expr {$c($n) + $pair}]
-    rect m6 [expr {$xl - 2.0}] [expr {$inner_top + $neck}] [expr {$xr + 2.0}] [expr {$inner_top + $neck + 3.0}]
-    foreach x [list $xl $xr] side {a b} {
+    set pin_left [expr {$c($n) - $pair}]
+    set pin_right [expr {$c($n) + $pair}]
+    rect m6 [expr {$pin_left - 2.0}] [expr {$inner_top + $neck}] \
+        [expr {$pin_right + 2.0}] [expr {$inner_top + $neck + 3.0}]
+    foreach x [list $pin_left $pin_right] side {a b} {
         rect m6 [expr {$x - 2.0}] [expr {$inner_top + $neck}] [expr {$x + 2.0}] $top
         dict set pins G$n$side [list m6 [expr {$x - 2.0}] [expr {$top - 2.0}] [expr {$x + 2.0}] $top]
         lead g$n$side m6 $pair 3.0
@@ -155,16 +153,15 @@ foreach n {2 3} {
 
 # g1: Cdcb's plate stack down beside cell 1 and across to its gate, so that Cdcb and the RF entry join
 # G1 at the cell; g4: the termination's G4 head the same way at cell 4
-set jy [expr {$end_top + $neck}]
-rect m6 $g1x1 $jy $g1x2 [expr {$gate_y + 1.0}]
-rect m6 $g1x1 $jy [expr {$c(1) + 2.0}] [expr {$jy + 4.0}]
-rect m6 $g4x1 $jy $g4x2 [expr {$gate_y + 1.0}]
-rect m6 [expr {$c(4) - 2.0}] $jy $g4x2 [expr {$jy + 4.0}]
+set gate_join_y [expr {$end_top + $neck}]
+rect m6 $g1x1 $gate_join_y $g1x2 [expr {$gate_y + 1.0}]
+rect m6 $g1x1 $gate_join_y [expr {$c(1) + 2.0}] [expr {$gate_join_y + 4.0}]
+rect m6 $g4x1 $gate_join_y $g4x2 [expr {$gate_y + 1.0}]
+rect m6 [expr {$c(4) - 2.0}] $gate_join_y $g4x2 [expr {$gate_join_y + 4.0}]
 
-# drains on TopMetal2: an end cell's lead straight down from its drain pin to the bottom edge, 2 um
-# wide to keep the end drains within their 35 fF, cell 4's with a branch to Lif1's pin beside it
-# (Lif1 is an IF choke, so its lead may share ld34's); an inner cell's drain joined by a bar along its
-# bottom to two 4 um leads, one for each coil (0.06 ohm each; the inner drains have room for them)
+# drains on TopMetal2: an end cell's lead straight down to its pin, 2 um wide to keep the end drains
+# within their 35 fF, cell 4's with a branch to Lif1's pin (an IF choke may share ld34's lead); an
+# inner cell's drain barred to two 4 um leads, one for each coil
 set bar_y [expr {$cell_y - 3.0}]
 foreach n {1 4} {
     rect m7 [expr {$c($n) - 1.0}] 0 [expr {$c($n) + 1.0}] [expr {$cell_y + 1.0}]
@@ -176,10 +173,10 @@ dict set pins D4i [list m7 [expr {$c(4) + 3.0}] 0 [expr {$c(4) + 5.0}] 2.0]
 lead d4i m7 $cell_y 2.0
 lead d4i m7 4.0 2.0
 foreach n {2 3} {
-    set xl [expr {$c($n) - $pair}]
-    set xr [expr {$c($n) + $pair}]
-    rect m7 [expr {$xl - 2.0}] $bar_y [expr {$xr + 2.0}] [expr {$cell_y + 1.0}]
-    foreach x [list $xl $xr] side {a b} {
+    set pin_left [expr {$c($n) - $pair}]
+    set pin_right [expr {$c($n) + $pair}]
+    rect m7 [expr {$pin_left - 2.0}] $bar_y [expr {$pin_right + 2.0}] [expr {$cell_y + 1.0}]
+    foreach x [list $pin_left $pin_right] side {a b} {
         rect m7 [expr {$x - 2.0}] 0 [expr {$x + 2.0}] $bar_y
         dict set pins D$n$side [list m7 [expr {$x - 2.0}] 0 [expr {$x + 2.0}] 2.0]
         lead d$n$side m7 $pair 4.0
@@ -190,19 +187,18 @@ foreach n {2 3} {
 # d1 and d4: the high-pass capacitors' top plates joined to the drain leads 2.7 um below the cells,
 # through TopVia2
 lassign [at xdrain D1] x1 y1 x2 y2
-set jy1 [expr {$y1 - 1.0}]
+set drain_join_y [expr {$y1 - 1.0}]
 foreach x [list $c(1) $c(4)] {
-    rect m7 [expr {$x - 1.5}] $jy1 [expr {$x + 1.5}] $y2
-    rect via6 [expr {$x - 1.0}] [expr {$jy1 + 0.5}] [expr {$x + 1.0}] [expr {$y2 - 0.5}]
+    rect m7 [expr {$x - 1.5}] $drain_join_y [expr {$x + 1.5}] $y2
+    rect via6 [expr {$x - 1.0}] [expr {$drain_join_y + 0.5}] [expr {$x + 1.0}] [expr {$y2 - 0.5}]
 }
-rect m6 $x1 $jy1 [expr {$c(1) + 1.5}] $y2
-rect m6 [expr {$c(4) - 1.5}] $jy1 $d4x2 $y2
+rect m6 $x1 $drain_join_y [expr {$c(1) + 1.5}] $y2
+rect m6 [expr {$c(4) - 1.5}] $drain_join_y $d4x2 $y2
 
-# vss: Metal1 to Metal4 strips no taller than 20 um (wider metal would need slits), bridged every
-# 25 um, between and beside the cells, under the lines' gaps and out to the ports' and coils' pins;
-# none under a gate or drain lead, a drain bar, or Cdcb's and the high-pass capacitors' plates
-# vias between the strips' layers in columns 2 um wide every 6 um: the source paths read as with vias
-# all over (0.936 against 0.939 ohm at cell 1), and the extraction keeps 3,477 VSS resistors, not 4,577
+# vss: Metal1 to Metal4 strips at most 20 um tall (taller metal needs slits), bridged every 12.5 um,
+# under no gate or drain lead, drain bar, or plate of Cdcb and the high-pass capacitors
+# vias in columns 2 um wide every 6 um read as vias all over (0.936 against 0.939 ohm at cell 1)
+# and leave the extraction 3,477 VSS resistors, not 4,577
 proc vias {x1 y1 x2 y2 layers} {
     foreach a [lrange $layers 0 end-1] b [lrange $layers 1 end] {
         set via via[string range $a 1 end]
@@ -232,18 +228,18 @@ proc mesh {x1 y1 x2 y2 {layers {m1 m2 m3 m4}}} {
 }
 # the strips reach 1.5 um above the inner cells, 1 um short of the gate line
 set mesh_top [expr {$inner_top + 1.5}]
-lassign $edge(1) e1l e1r
-lassign $edge(2) e2l e2r
-lassign $edge(3) e3l e3r
-lassign $edge(4) e4l e4r
+lassign $edge(1) cell1_left cell1_right
+lassign $edge(2) cell2_left cell2_right
+lassign $edge(3) cell3_left cell3_right
+lassign $edge(4) cell4_left cell4_right
 # the gap rows beside the end cells, clear of the d1/d4 joins below and the g1/g4 joins above
 set side_y1 [expr {$cell_y + 3.0}]
-set side_y2 [expr {$jy - 2.0}]
+set side_y2 [expr {$gate_join_y - 2.0}]
 
 # between the cells, from the bottom edge to the gate line
-mesh $e1r 0 $e2l $mesh_top
-mesh $e2r 0 $e3l $mesh_top
-mesh $e3r 0 $e4l $mesh_top
+mesh $cell1_right 0 $cell2_left $mesh_top
+mesh $cell2_right 0 $cell3_left $mesh_top
+mesh $cell3_right 0 $cell4_left $mesh_top
 # under the inner cells, below their drain bars, so that the end cells' return passes them
 foreach n {2 3} {
     bridge [lindex $edge($n) 0] 0 [lindex $edge($n) 1] [expr {$bar_y - 2.0}]
@@ -254,14 +250,14 @@ set lo_x [expr {$drain_x - 3.0}]
 mesh 0 [expr {$drain_height + 1.5}] [expr {$g1x1 - 2.0}] $mesh_top
 mesh 0 0 [expr {$lo_x - 2.0}] $drain_height
 foreach x {1.0 26.0} {bridge $x $drain_height [expr {$x + 6.0}] [expr {$drain_height + 1.5}]}
-bridge [expr {$g1x1 - 2.0}] $side_y1 $e1l $side_y2
+bridge [expr {$g1x1 - 2.0}] $side_y1 $cell1_left $side_y2
 
 # right: beside cell 4 and over the termination section to Rlt, Cbyp's substrate ties and the IF
 # filter; Metal1 and Metal2 alone up to the ties (their own vias join them), Metal3 and Metal4 kept
 # under the bias line
 set right_x1 [expr {max($d4x2, $g4x2) + 2.0}]
 set vb_y [expr {$mesh_top - 2.5}]
-bridge $e4r $side_y1 $right_x1 $side_y2
+bridge $cell4_right $side_y1 $right_x1 $side_y2
 lassign [at xdrain VSS] rlt_x1 - rlt_x2 -
 set drain_end [expr {$drain_x + $drain_width}]
 mesh $right_x1 [expr {$drain_height + 1.5}] [expr {$drain_end + 1.5}] [expr {$vb_y - 1.8}]
@@ -280,13 +276,13 @@ rect m2 [expr {$if_x - 2.0}] 0.3 $x2 1.8
 rect m2 $x1 0 $x2 $y2
 
 # vss pins beside the cells' leads, the ports and the grounded coils
-set mid [expr {($c(2) + $c(3)) / 2}]
-edge_pin VSS m2 [expr {$mid - 4.0}] 0 [expr {$mid + 4.0}] 2.0
+set middle_23 [expr {($c(2) + $c(3)) / 2}]
+edge_pin VSS m2 [expr {$middle_23 - 4.0}] 0 [expr {$middle_23 + 4.0}] 2.0
 dict set pins VSS_left [list m2 0 [expr {$mesh_top - 6.0}] 2.0 [expr {$mesh_top - 2.0}]]
 dict set pins VSS_lo [list m2 [expr {$lo_x - 12.0}] 0 [expr {$lo_x - 8.0}] 2.0]
-dict set pins VSS_hpi [list m2 [expr {$e1r + 1.0}] 0 [expr {$e1r + 5.0}] 2.0]
-set m34 [expr {($c(3) + $c(4)) / 2}]
-dict set pins VSS_34 [list m2 [expr {$m34 - 2.0}] 0 [expr {$m34 + 2.0}] 2.0]
+dict set pins VSS_hpi [list m2 [expr {$cell1_right + 1.0}] 0 [expr {$cell1_right + 5.0}] 2.0]
+set middle_34 [expr {($c(3) + $c(4)) / 2}]
+dict set pins VSS_34 [list m2 [expr {$middle_34 - 2.0}] 0 [expr {$middle_34 + 2.0}] 2.0]
 dict set pins VSS_rlt [list m2 $rlt_x1 0 $rlt_x2 2.0]
 dict set pins VSS_if [list m2 [expr {$if_x - 6.0}] 0 [expr {$if_x - 2.0}] 2.0]
 dict set pins VSS_bias [list m2 $x1 0 $x2 2.0]

@@ -7,7 +7,8 @@
 //              frequencies f1 < ... < f5, held at the end values outside f1..f5
 //   cl = a0 + a1*u + a2*u^2 + a3*u^3 + a4*u^4 conversion loss, dB
 //   g  = 10^(-cl/20)                          voltage conversion gain
-//   x  = V(rf) - c3*V(rf)^3                   RF with third-order compression
+//   x  = V(rf) / (1 + (V(rf)/vsat)^(2*smoothness))^(1/(2*smoothness))
+//                                             RF through a limiter of the Rapp form
 //   I(rf)  <+ V(rf)/r0                        ideal r0 RF port
 //   I(lo)  <+ V(lo)/r0                        ideal r0 LO port
 //   I(vb)  <+ V(vb)/1e9                       sense input
@@ -17,7 +18,8 @@
 // V(ifo) = 2*g*x*V(lo)/vlo. With V(rf) = A cos(wrf t) and V(lo) = vlo cos(wlo t), the tone at
 // |frf - flo| has amplitude g*A. A matched source of available power P gives A = sqrt(2*r0*P),
 // and the IF power in the load is (g*A)^2/(2*r0) = g^2*P, so the port-to-port loss is cl.
-// The cubic turns the fundamental of an RF amplitude A into A - 0.75*c3*A^3.
+// The limiter acts on the instantaneous RF voltage: it passes small signals unchanged, clips
+// at vsat, and smoothness sets how sharp its knee is.
 //
 // The LO is normalised linearly by vlo, so the loss holds at the LO power that gives vlo only.
 // The bias is held to the fitted axis [vmin, vmax]: the polynomial is not extrapolated.
@@ -69,12 +71,13 @@ module ossel_mixer_model(rf, lo, ifo, vb);
     parameter real vc = 0.0;                    // V, centre of the fitted bias axis
     parameter real vmin = -10.0;                // V, low end of the fitted bias axis
     parameter real vmax = 10.0 from [vmin:inf); // V, high end of the fitted bias axis
-    parameter real c3 = 0.0 from [0:inf);       // 1/V^2, third-order term on V(rf)
+    parameter real vsat = 1e3 from (0:inf);     // V, limiter's saturation; 1 kV does not compress
+    parameter real smoothness = 1.0 from [0.5:inf); // limiter's knee, Rapp's p
     // V, LO pin amplitude at 4 dBm from a 50 ohm source into 50 ohm: sqrt(2*50*10^0.4*1e-3)
     parameter real vlo = 0.5012 from (0:inf);
     parameter real r0 = 50.0 from (0:inf);      // ohm, port resistance of RF, LO and IF
 
-    real w, a0, a1, a2, a3, a4, u, cl, g, x;
+    real w, a0, a1, a2, a3, a4, u, cl, g, x, rf2;
 
     analog begin
         // piecewise-linear in frf; w is the weight of the upper fit frequency
@@ -103,7 +106,9 @@ module ossel_mixer_model(rf, lo, ifo, vb);
         u = min(max(V(vb), vmin), vmax) - vc;
         cl = a0 + u*(a1 + u*(a2 + u*(a3 + u*a4)));
         g = pow(10.0, -cl/20.0);
-        x = V(rf) - c3*V(rf)*V(rf)*V(rf);
+        // the 1e-30 keeps the derivative of pow finite at V(rf) = 0 when smoothness < 1
+        rf2 = V(rf)*V(rf)/(vsat*vsat) + 1e-30;
+        x = V(rf) / pow(1.0 + pow(rf2, smoothness), 0.5/smoothness);
 
         I(rf) <+ V(rf)/r0;
         I(lo) <+ V(lo)/r0;

@@ -1,21 +1,10 @@
-"""Fits that turn transistor figures into the parameters of model/ossel_mixer.va, and its card.
-
-The model's conversion loss at fit frequency f_i is CL_i(VB) = a0_i + a1_i*u + ... + a4_i*u^4 with
-u = VB - vc (VB held to the fitted axis), linear in frequency between the five fit frequencies and
-held outside them. The bench fits the quartic through five points of the bias axis
-(fit_quartic); a quadratic (fit_quadratic, a3 = a4 = 0) is what the plan first named, and its
-residuals are printed for the record. Its RF
-pin voltage is compressed by a cubic: x = V(rf) - c3*V(rf)^3, so the fundamental of an RF pin
-amplitude A becomes A*(1 - 0.75*c3*A^2) and the loss rises by -20*log10(1 - 0.75*c3*A^2).
-"""
-
 from __future__ import annotations
 
 import math
 from typing import Dict, Mapping, Optional, Sequence, Tuple
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 __all__ = [
     "FIT_FREQUENCIES",
@@ -23,9 +12,12 @@ __all__ = [
     "fit_quadratic",
     "fit_quartic",
     "quartic_minimum",
-    "fit_cubic",
+    "rapp_gain",
+    "rapp_rise_db",
+    "fit_rapp",
+    "rapp_p1db_dbm",
+    "p1db_straddle",
     "p1db_dbm",
-    "analytic_p1db_dbm",
     "model_card",
     "interpolate",
 ]
@@ -35,10 +27,6 @@ FIT_FREQUENCIES = (6e9, 12e9, 18e9, 24e9, 30e9)
 
 # LO pin amplitude at 4 dBm available from 50 ohm into the model's 50 ohm, V
 VLO_4DBM = math.sqrt(2.0 * 50.0 * 10.0 ** 0.4 * 1e-3)
-
-# a compression point counts towards the cubic fit only above this, dB (the tone measurement
-# resolves about 0.01 dB, so smaller rises say nothing about c3)
-_MIN_COMPRESSION_DB = 0.1
 
 Coefficients = Mapping[float, Tuple[float, ...]]
 
@@ -136,87 +124,128 @@ def quartic_minimum(coefficients, vc, lo, hi, step=1e-4) -> Tuple[float, float]:
     return float(v[k]), float(cl[k])
 
 
-def _compression_db(c3: float, a2_pin: np.ndarray) -> np.ndarray:
-    return -20.0 * np.log10(1.0 - 0.75 * c3 * a2_pin)
+# quadrature points of one RF period for the limiter's fundamental
+_PHASES = 256
+
+# the reader's first crossing: a rise of 1 dB over the reference
+_P1DB_RISE = 1.0
 
 
-def fit_cubic(pin_dbm, cl_db, r0: float = 50.0, max_compression_db: float = 3.0) -> float:
-    """c3 (1/V^2) fitted to a sweep of RF available power (dBm) and conversion loss (dB).
+def _amplitude(pin_dbm, r0):
+    """RF pin amplitude, V, of an available power in dBm from a matched r0 source."""
+    return np.sqrt(2.0 * r0 * 1e-3 * 10.0 ** (np.asarray(pin_dbm, dtype=float) / 10.0))
 
-    The small-signal loss is the loss at the lowest power. A matched RF pin of resistance r0
-    sees the amplitude A = sqrt(2*r0*P) for an available power P, and the model compresses by
-    dCL = -20*log10(1 - 0.75*c3*A^2). c3 is the least-squares fit of the model's rise over the
-    lowest power, in dB, to the measured rise, on the points that have risen by at most
-    max_compression_db.
+
+def rapp_gain(amplitude, vsat: float, smoothness: float) -> np.ndarray:
+    """Fundamental gain of x = v / (1 + (v/vsat)^(2p))^(1/(2p)) applied to v = A*cos(wt), p = smoothness.
+
+    The limiter acts on the instantaneous pin voltage, as the Verilog-A model does, so its gain is
+    the describing function, not the Rapp envelope law itself.
     """
-    p, cl = _sweep(pin_dbm, cl_db)
+    theta = (np.arange(_PHASES) + 0.5) * (2.0 * math.pi / _PHASES)
+    cosine = np.cos(theta)
+    amplitude = np.atleast_1d(np.asarray(amplitude, dtype=float))
+    v = amplitude[:, None] * cosine[None, :]
+    x = v / (1.0 + (v * v / vsat ** 2) ** smoothness) ** (0.5 / smoothness)
+    return 2.0 * np.mean(x * cosine[None, :], axis=1) / amplitude
+
+
+def rapp_rise_db(pin_dbm, vsat: float, smoothness: float, r0: float = 50.0) -> np.ndarray:
+    """Loss rise, dB, of the model's limiter at each available RF power, against zero drive."""
+    return -20.0 * np.log10(rapp_gain(_amplitude(pin_dbm, r0), vsat, smoothness))
+
+
+def _reference(p, cl, reference_dbm):
+    matches = np.nonzero(np.isclose(p, reference_dbm, rtol=0.0, atol=1e-9))[0]
+    if matches.size != 1:
+        raise ValueError(f"the sweep has no point at the reference {reference_dbm:g} dBm")
+    return float(cl[matches[0]])
+
+
+def fit_rapp(pin_dbm, cl_db, reference_dbm: float = -30.0, r0: float = 50.0,
+             max_compression_db: float = 3.0) -> Tuple[float, float]:
+    """(vsat, smoothness) of the model's limiter fitted to a sweep of RF available power (dBm) and loss (dB).
+
+    The rise of each point over the reference point is fitted, by least squares in dB, to the
+    limiter's rise over the same reference, on the points that have risen by at most
+    max_compression_db. The sweep may come in any order.
+    """
+    p, cl = _sorted_sweep(pin_dbm, cl_db)
     r0 = _positive(r0, "r0")
     max_compression_db = _positive(max_compression_db, "max_compression_db")
-    rise = cl - cl[0]
-    used = rise <= max_compression_db
-    compressed = int(np.count_nonzero(used & (rise > _MIN_COMPRESSION_DB)))
+    rise = cl - _reference(p, cl, reference_dbm)
+    used = (p != reference_dbm) & (rise <= max_compression_db)
+    compressed = int(np.count_nonzero(used & (rise > 0.1)))
     if compressed < 2:
         raise ValueError(
-            f"the sweep compresses by more than {_MIN_COMPRESSION_DB} dB (and at most "
-            f"{max_compression_db} dB) at {compressed} point(s), need at least 2 to fit c3; "
-            f"loss rises above the lowest power: {np.round(rise, 3).tolist()} dB"
+            f"the sweep compresses by 0.1 to {max_compression_db:g} dB at {compressed} point(s), "
+            f"need at least 2 to fit the limiter; rise over {reference_dbm:g} dBm: "
+            f"{np.round(rise, 3).tolist()} dB"
         )
-    a2_pin = 2.0 * r0 * 1e-3 * 10.0 ** (p[used] / 10.0)
-    rise = rise[used]
-    # the measured rise is referred to the lowest power, so the model's is too
-    a2_lowest = 2.0 * r0 * 1e-3 * 10.0 ** (p[0] / 10.0)
-    # the model's dB rise is finite only while 0.75*c3*A^2 < 1 at every point used
-    c3_limit = 1.0 / (0.75 * float(a2_pin.max()))
-    # start from the fit that is linear in c3: 1 - 10^(-dCL/20) = 0.75*c3*A^2
-    y = 1.0 - 10.0 ** (-rise / 20.0)
-    start = float(np.dot(y, a2_pin) / (0.75 * np.dot(a2_pin, a2_pin)))
-    if start <= 0:
-        raise ValueError(
-            "the sweep expands rather than compresses (the loss falls with power on balance), "
-            "so no c3 >= 0 fits it"
-        )
-    top = c3_limit * (1.0 - 1e-9)
-    start = min(start, top * (1.0 - 1e-6))
-    fit = least_squares(
-        lambda c: _compression_db(c[0], a2_pin) - _compression_db(c[0], a2_lowest) - rise,
-        x0=[start],
-        bounds=([0.0], [top]),
-        xtol=1e-14,
-        ftol=1e-14,
-        gtol=1e-14,
-    )
-    c3 = float(fit.x[0])
-    if not fit.success or not (c3 > 0):
-        raise ValueError(f"the fit of c3 found no compression (c3 = {c3:g}, {fit.message})")
-    return c3
+    if np.any(rise[used] < -0.1):
+        raise ValueError("the sweep expands rather than compresses, so no limiter fits it")
+
+    def residuals(q):
+        vsat, smoothness = math.exp(q[0]), math.exp(q[1])
+        model = rapp_rise_db(p[used], vsat, smoothness, r0) - rapp_rise_db([reference_dbm], vsat, smoothness, r0)[0]
+        return model - rise[used]
+
+    # start at a limiter whose 1 dB point sits at the sweep's 1 dB point, smoothness 1
+    start_amplitude = float(_amplitude(p[used][np.argmin(np.abs(rise[used] - 1.0))], r0))
+    fit = least_squares(residuals, x0=[math.log(start_amplitude), 0.0],
+                        bounds=([math.log(1e-3), math.log(0.5)], [math.log(1e2), math.log(20.0)]),
+                        xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    if not fit.success:
+        raise ValueError(f"the limiter fit did not converge: {fit.message}")
+    return math.exp(fit.x[0]), math.exp(fit.x[1])
+
+
+def rapp_p1db_dbm(vsat: float, smoothness: float, r0: float = 50.0) -> float:
+    """The model's input P1dB, dBm available: the power at which the limiter's rise reaches 1 dB."""
+    vsat = _positive(vsat, "vsat")
+    smoothness = _positive(smoothness, "smoothness")
+    r0 = _positive(r0, "r0")
+    return float(brentq(lambda pin: rapp_rise_db([pin], vsat, smoothness, r0)[0] - _P1DB_RISE,
+                        -80.0, 60.0, xtol=1e-6))
+
+
+def _sorted_sweep(pin_dbm, cl_db):
+    p, cl = _vector(pin_dbm, "input powers"), _vector(cl_db, "conversion losses")
+    if p.size != cl.size:
+        raise ValueError(f"{p.size} input powers but {cl.size} conversion losses")
+    order = np.argsort(p, kind="stable")
+    return _sweep(p[order], cl[order])
+
+
+def p1db_straddle(pin_dbm, cl_db) -> Optional[Tuple[float, float]]:
+    """The two sweep points on either side of the first 1 dB rise over the lowest power, or None.
+
+    The points may come in any order; the lowest power is the small-signal reference.
+    """
+    p, cl = _sorted_sweep(pin_dbm, cl_db)
+    rise = cl - cl[0]
+    above = np.nonzero(rise >= _P1DB_RISE)[0]
+    if above.size == 0:
+        return None
+    k = int(above[0])
+    return float(p[k - 1]), float(p[k])
 
 
 def p1db_dbm(pin_dbm, cl_db) -> Optional[float]:
     """Input power (dBm) where the loss first rises 1 dB above its value at the lowest power.
 
     Linear between the two sweep points that straddle it; None if the sweep never gets there.
+    The points may come in any order.
     """
-    p, cl = _sweep(pin_dbm, cl_db)
+    p, cl = _sorted_sweep(pin_dbm, cl_db)
     rise = cl - cl[0]
-    above = np.nonzero(rise >= 1.0)[0]
+    above = np.nonzero(rise >= _P1DB_RISE)[0]
     if above.size == 0:
         return None
     k = int(above[0])
     # k >= 1, since the rise at the lowest power is 0
-    w = (1.0 - rise[k - 1]) / (rise[k] - rise[k - 1])
+    w = (_P1DB_RISE - rise[k - 1]) / (rise[k] - rise[k - 1])
     return float(p[k - 1] + w * (p[k] - p[k - 1]))
-
-
-def analytic_p1db_dbm(c3: float, r0: float = 50.0) -> Optional[float]:
-    """The model's input P1dB (dBm available): 1 - 0.75*c3*A1^2 = 10^(-1/20), P = A1^2/(2*r0)."""
-    c3 = float(c3)
-    if not math.isfinite(c3):
-        raise ValueError(f"c3 must be finite, not {c3!r}")
-    r0 = _positive(r0, "r0")
-    if c3 <= 0:
-        return None
-    a1_squared = (1.0 - 10.0 ** (-1.0 / 20.0)) / (0.75 * c3)
-    return 10.0 * math.log10(1000.0 * a1_squared / (2.0 * r0))
 
 
 def _rows(coefficients: Coefficients) -> np.ndarray:
@@ -261,7 +290,7 @@ def model_card(
     name: str,
     coefficients: Coefficients,
     vc: float,
-    c3: float,
+    limiter: Optional[Tuple[float, float]] = None,
     vlo: float = VLO_4DBM,
     r0: float = 50.0,
     axis: Optional[Tuple[float, float]] = None,
@@ -273,12 +302,14 @@ def model_card(
     vc = float(vc)
     if not math.isfinite(vc):
         raise ValueError(f"vc must be finite, not {vc!r}")
-    c3 = float(c3)
-    if not (math.isfinite(c3) and c3 >= 0):
-        raise ValueError(f"c3 must be finite and >= 0, not {c3!r}")
     vlo = _positive(vlo, "vlo")
     r0 = _positive(r0, "r0")
-    lines = [f".model {name} ossel_mixer_model vc={vc:.10g} c3={c3:.10g} vlo={vlo:.10g} r0={r0:.10g}"]
+    lines = [f".model {name} ossel_mixer_model vc={vc:.10g} vlo={vlo:.10g} r0={r0:.10g}"]
+    if limiter is not None:
+        if len(tuple(limiter)) != 2:
+            raise ValueError(f"the limiter must be (vsat, smoothness), not {limiter!r}")
+        vsat, smoothness = (_positive(value, what) for value, what in zip(limiter, ("vsat", "smoothness")))
+        lines.append(f"+ vsat={vsat:.10g} smoothness={smoothness:.10g}")
     if axis is not None:
         vmin, vmax = (float(v) for v in axis)
         if not (math.isfinite(vmin) and math.isfinite(vmax) and vmin < vmax):

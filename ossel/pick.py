@@ -92,13 +92,10 @@ def code_value(code: Any) -> int:
 
 
 def best_code(losses: Pairs, tolerance_db: float = 0.0, default: Any = DEFAULT_CODE) -> Any:
-    """The code of least loss, from ``{code: loss_db}`` (or (code, loss) pairs).
+    """The code of least loss, from ``{code: loss_db}`` or (code, loss) pairs, returned as given.
 
-    Codes are integers or strings of bits ("1000" = 8); the code is returned
-    as given.  Codes whose loss is within ``tolerance_db`` of the least loss
-    (exactly equal with the default 0) are tied; a tie goes to the code
-    closest to ``default`` (1000 = 8), then to the lower code.  NaN, an empty
-    input or two keys for the same code raise ``ValueError``.
+    Codes are integers or strings of bits ("1000" = 8). Losses within ``tolerance_db`` of the least
+    tie, and a tie goes to the code nearest ``default``, then to the lower code.
     """
     tolerance_db = float(tolerance_db)
     if math.isnan(tolerance_db) or tolerance_db < 0:

@@ -144,8 +144,6 @@ def _guess_type(name: str) -> str:
     return "notype"
 
 
-
-
 class _Reader:
     def __init__(self, path: PathLike, blob: bytes):
         self.path = path
@@ -524,8 +522,6 @@ def read_plot(path: PathLike, name: Optional[str] = None) -> Plot:
             + ", ".join(repr(p.plotname) for p in plots),
         )
     return found[0]
-
-
 
 
 def write_raw(path: PathLike, plots: Union[Plot, Iterable[Plot]], binary: bool = True,

@@ -5,6 +5,8 @@ from typing import Tuple
 
 import numpy as np
 
+from .ports import IF_FREQUENCY, PORT_OHMS
+
 __all__ = [
     "IF_PERIOD",
     "ToneError",
@@ -17,8 +19,8 @@ __all__ = [
     "port_power_dbm",
 ]
 
-# every tone of the mixer is a multiple of the 1 GHz IF, so one IF period holds whole cycles of all
-IF_PERIOD = 1e-9
+# every tone of the mixer is a multiple of the IF, so one IF period holds whole cycles of each
+IF_PERIOD = 1.0 / IF_FREQUENCY
 
 _WHOLE_TOL = 1e-6
 _GAUSS_N = 6
@@ -173,25 +175,25 @@ def fourier_integral(time, x, freq: float, start: float, stop: float, *, method:
     # window and stencil margin
     lo = max(int(np.searchsorted(t, start, side="right")) - 1 - _MARGIN, 0)
     hi = min(int(np.searchsorted(t, stop, side="left")) + 1 + _MARGIN, t.size)
-    tl, vl = t[lo:hi], v[lo:hi]
-    if not np.all(np.isfinite(vl)):
+    near_time, near_signal = t[lo:hi], v[lo:hi]
+    if not np.all(np.isfinite(near_signal)):
         raise ToneError("the signal holds NaN or infinite values in the window")
-    tl, vl = _merge_close(tl, vl)
-    if tl.size < 2:
+    near_time, near_signal = _merge_close(near_time, near_signal)
+    if near_time.size < 2:
         raise ToneError("fewer than 2 distinct samples around the window")
 
     # breakpoints
-    inner = tl[(tl > start) & (tl < stop)]
+    inner = near_time[(near_time > start) & (near_time < stop)]
     edges = np.concatenate(([start], inner, [stop]))
     a, b = edges[:-1], edges[1:]
     # pieces of at most 1/8 cycle
     pieces = np.maximum(1, np.ceil(omega * (b - a) / _MAX_PHASE_STEP)).astype(int)
     if pieces.max() > 1:
-        seg = np.repeat(np.arange(a.size), pieces)
+        interval = np.repeat(np.arange(a.size), pieces)
         first = np.cumsum(pieces) - pieces
-        k = np.arange(seg.size) - first[seg]
-        h = (b - a)[seg] / pieces[seg]
-        a = a[seg] + k * h
+        k = np.arange(interval.size) - first[interval]
+        h = (b - a)[interval] / pieces[interval]
+        a = a[interval] + k * h
         b = a + h
         b[np.cumsum(pieces) - 1] = edges[1:]
     half = 0.5 * (b - a)
@@ -199,8 +201,8 @@ def fourier_integral(time, x, freq: float, start: float, stop: float, *, method:
     nodes = mid[:, None] + half[:, None] * _GAUSS_X[None, :]
     weights = half[:, None] * _GAUSS_W[None, :]
     # sample step of each piece
-    step = np.clip(np.searchsorted(tl, mid, side="right") - 1, 0, tl.size - 2)
-    values = _interpolate(tl, vl, step, nodes, method)
+    step = np.clip(np.searchsorted(near_time, mid, side="right") - 1, 0, near_time.size - 2)
+    values = _interpolate(near_time, near_signal, step, nodes, method)
     if omega == 0.0:
         integral = complex(np.sum(weights * values))
         return integral / (stop - start)
@@ -232,8 +234,8 @@ def _merge_close(t: np.ndarray, v: np.ndarray) -> Tuple[np.ndarray, np.ndarray]:
             last = t[i]
     if kept[-1] != t.size - 1:
         kept[-1] = t.size - 1
-    idx = np.asarray(kept)
-    return t[idx], v[idx]
+    kept = np.asarray(kept)
+    return t[kept], v[kept]
 
 
 def _interpolate(t: np.ndarray, v: np.ndarray, step: np.ndarray, nodes: np.ndarray, method: str) -> np.ndarray:
@@ -263,7 +265,7 @@ def watts_to_dbm(watts: float) -> float:
     return 10.0 * math.log10(watts / 1e-3)
 
 
-def power_dbm(amplitude, resistance: float = 50.0) -> float:
+def power_dbm(amplitude, resistance: float = PORT_OHMS) -> float:
     """dBm of a tone of peak amplitude (V) across resistance."""
     resistance = float(resistance)
     if not (resistance > 0 and math.isfinite(resistance)):

@@ -1,14 +1,4 @@
-"""The production trim procedure of the gate bias.
-
-An 18 GHz tone at a known available power goes into RF (the LO, 17 GHz at 4 dBm, is the source's
-job), the 4-bit trim steps through its 16 codes, the IF power at 1 GHz is measured at each code,
-and the code of least conversion loss (RF available power less IF power, in dB) is picked.
-
-The procedure drives any source of IF power: a callable ``source(code) -> record``, where the
-record is the IF power in dBm (a float, as a tester's power meter gives), a ``(time, v_if)`` pair
-of arrays (a digitiser capture) or the path of an ngspice rawfile (a simulation).  A tester and the
-sign-off bench run the same code.
-"""
+"""The production trim procedure of the gate bias, run alike by a tester and by the sign-off bench."""
 
 from __future__ import annotations
 
@@ -21,8 +11,9 @@ from typing import Any, Callable, Dict, Iterable, List, Mapping, NamedTuple, Seq
 import numpy as np
 
 from .pick import best_code
+from .ports import IF_FREQUENCY, PORT_OHMS, RF_DBM
 from .rawfile import RawFileError, read_plot
-from .tone import ToneError, last_periods, power_dbm, tone_amplitude
+from .tone import IF_PERIOD, ToneError, last_periods, power_dbm, tone_amplitude
 
 __all__ = [
     "TRIM_RF_HZ",
@@ -46,13 +37,11 @@ __all__ = [
 ]
 
 TRIM_RF_HZ = 18e9
-TRIM_RF_DBM = -33.0  # available power of the RF tone, 30 dB below the specified -3 dBm compression point
-IF_HZ = 1e9
-PORT_OHMS = 50.0
+# earlier names of the shared port figures, still imported
+TRIM_RF_DBM = RF_DBM
+IF_HZ = IF_FREQUENCY
 CODES = tuple(range(16))  # TRIM3..TRIM0 = 0000 .. 1111
 
-# every tone of the mixer is a multiple of 1 GHz, so one IF period holds whole cycles of all of them
-_IF_PERIOD = 1.0 / IF_HZ
 _ROUND_OFF = 1e-9  # a tone this far below the record's peak is no tone (double round-off is 1e-16)
 
 Record = Union[float, Tuple[Sequence[float], Sequence[float]], str, "os.PathLike[str]"]
@@ -67,7 +56,6 @@ def _bits(code: int) -> str:
     return format(code, "04b")
 
 
-# ---------------------------------------------------------------------------
 # IF power of one record
 
 
@@ -78,10 +66,10 @@ def if_power_dbm(time, v_if, ohms: float = PORT_OHMS, periods: int = 1, settle_d
     taken while the IF is still growing or decaying is refused, not measured.
     """
     try:
-        start, stop = last_periods(time, 2 * periods, _IF_PERIOD)
-        middle = start + periods * _IF_PERIOD
-        earlier = tone_amplitude(time, v_if, IF_HZ, start, middle, period=_IF_PERIOD)
-        later = tone_amplitude(time, v_if, IF_HZ, middle, stop, period=_IF_PERIOD)
+        start, stop = last_periods(time, 2 * periods, IF_PERIOD)
+        middle = start + periods * IF_PERIOD
+        earlier = tone_amplitude(time, v_if, IF_FREQUENCY, start, middle, period=IF_PERIOD)
+        later = tone_amplitude(time, v_if, IF_FREQUENCY, middle, stop, period=IF_PERIOD)
     except ToneError as e:
         raise TrimError(f"the IF capture cannot be measured: {e}") from e
     # a record with no IF still yields a tone at the level of round-off of the Fourier sum
@@ -131,7 +119,7 @@ def record_if_power_dbm(record: Record) -> float:
     )
 
 
-def loss_db(record: Record, rf_dbm: float = TRIM_RF_DBM) -> float:
+def loss_db(record: Record, rf_dbm: float = RF_DBM) -> float:
     """Conversion loss (dB) of one record: RF available power less IF power."""
     return _finite(rf_dbm, "the RF power") - record_if_power_dbm(record)
 
@@ -142,8 +130,7 @@ def _finite(value, what: str) -> float:
     return float(value)
 
 
-# ---------------------------------------------------------------------------
-# The code sweep and the pick
+# code sweep and pick
 
 
 def _code(code: Any) -> int:
@@ -164,7 +151,7 @@ def _check_all_codes(codes: List[int]) -> None:
 
 
 def sweep(source: Callable[[int], Record], codes: Sequence[int] = CODES,
-          rf_dbm: float = TRIM_RF_DBM) -> Dict[int, float]:
+          rf_dbm: float = RF_DBM) -> Dict[int, float]:
     """{code: loss_db}, stepping ``codes`` (all 16, each once, in the order given)."""
     codes = [_code(c) for c in codes]
     _check_all_codes(codes)  # before the first step, so a bad list wastes no part time
@@ -212,14 +199,13 @@ class TrimResult:
 
 
 def trim(source: Callable[[int], Record], codes: Sequence[int] = CODES,
-         rf_dbm: float = TRIM_RF_DBM) -> TrimResult:
+         rf_dbm: float = RF_DBM) -> TrimResult:
     """Sweep every code and pick the one of least loss."""
     losses = sweep(source, codes, rf_dbm)
     return TrimResult(code=pick(losses), losses=losses)
 
 
-# ---------------------------------------------------------------------------
-# Best continuous bias and the error after trim (sign-off bench)
+# best continuous bias and error after trim
 
 _GOLDEN = (math.sqrt(5.0) - 1.0) / 2.0  # 0.618: each step keeps this share of the bracket
 
@@ -232,14 +218,11 @@ class BestBias(NamedTuple):
 
 def best_bias(loss_at: Callable[[float], float], lo: float, hi: float, step: float = 0.005,
               tol: float = 1e-4, edge: float = 0.010) -> BestBias:
-    """The gate bias of least loss on [lo, hi], from ``loss_at(vb) -> loss_db``.
+    """The gate bias of least loss on [lo, hi], from ``loss_at(vb) -> loss_db``, each bias run once.
 
-    A grid at ``step`` or finer (both ends included) finds the basin without assuming one minimum,
-    then a golden-section search narrows the bracket of the best grid point's neighbours to
-    ``tol``.  No bias is run twice.  Calls: the grid's ceil((hi - lo) / step) + 1 points, plus
-    about log(2 step / tol) / log(1.618) + 1 for the search (10 or 11 with the defaults).
-    ``at_edge`` is True when the best bias lies within ``edge`` of lo or hi: the curve may go on
-    falling beyond the axis, so the caller must print no value.
+    A grid at ``step`` or finer finds the basin without assuming one minimum, and a golden-section
+    search narrows it to ``tol``. Where ``at_edge`` is set the loss may go on falling beyond the axis,
+    so the caller prints no value.
     """
     lo, hi = _finite(lo, "lo"), _finite(hi, "hi")
     step, tol, edge = _finite(step, "step"), _finite(tol, "tol"), _finite(edge, "edge")
@@ -281,9 +264,8 @@ def best_bias(loss_at: Callable[[float], float], lo: float, hi: float, step: flo
 def trim_error(losses: Mapping[int, float], code: int, best_loss: float) -> float:
     """Loss at the trimmed code less the loss at the best continuous bias (dB).
 
-    Both sides must be the same quantity: the same source read by the same measurement (in the
-    bench, the model run in ngspice at the code's voltage and at the best bias, both through
-    :func:`loss_db`).  A loss taken from a fit on one side only puts the fit's offset into the error.
+    Both sides must come from one source read by one measurement: a fit on one side only puts the
+    fit's offset into the error.
     """
     code = _code(code)
     if code not in losses:

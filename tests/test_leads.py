@@ -13,7 +13,7 @@ from ossel.leads import LEAD_INCLUDE, LeadFileError, check_lead_file
 sys.path.insert(0, str(ROOT / "layout"))
 sys.path.insert(0, str(ROOT / "bench"))
 import leads  # noqa: E402
-import mixer_runs as mr  # noqa: E402
+import mixer_runs  # noqa: E402
 
 SAMPLE = CASES / "leads" / "sample.txt"
 SCRIPT = ROOT / "layout" / "leads.py"
@@ -233,17 +233,17 @@ def copy_project(tmp_path, stale=False):
 
 def test_mixer_top_includes_the_lead_file_by_its_path(tmp_path, monkeypatch):
     project = copy_project(tmp_path)
-    monkeypatch.setattr(mr, "ROOT", project)
-    top = mr.mixer_top().splitlines()
+    monkeypatch.setattr(mixer_runs, "ROOT", project)
+    top = mixer_runs.mixer_top().splitlines()
     assert f".include {project / 'build' / 'layout' / 'ossel_leads.spice'}" in top
     assert LEAD_INCLUDE not in top
     assert not any(line.strip().lower() == ".include ossel_core.spice" for line in top)
 
 
 def test_mixer_top_refuses_a_stale_lead_file(tmp_path, monkeypatch):
-    monkeypatch.setattr(mr, "ROOT", copy_project(tmp_path, stale=True))
-    with pytest.raises(mr.RunError, match="older than"):
-        mr.mixer_top()
+    monkeypatch.setattr(mixer_runs, "ROOT", copy_project(tmp_path, stale=True))
+    with pytest.raises(mixer_runs.RunError, match="older than"):
+        mixer_runs.mixer_top()
 
 
 def test_file_deck_puts_the_noise_decks_on_the_run_netlist(tmp_path, monkeypatch):
@@ -251,11 +251,11 @@ def test_file_deck_puts_the_noise_decks_on_the_run_netlist(tmp_path, monkeypatch
     project = copy_project(tmp_path)
     (project / "bench").mkdir()
     shutil.copy(ROOT / "bench" / "mixer_ports.inc", project / "bench")
-    monkeypatch.setattr(mr, "ROOT", project)
+    monkeypatch.setattr(mixer_runs, "ROOT", project)
     monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
-    tran = mr.file_deck(ROOT / "bench" / "noise.sp").splitlines()
-    points = mr.file_deck(ROOT / "bench" / "noise_points.sp").splitlines()
+    tran = mixer_runs.file_deck(ROOT / "bench" / "noise.sp").splitlines()
+    points = mixer_runs.file_deck(ROOT / "bench" / "noise_points.sp").splitlines()
     for deck in (tran, points):
         assert deck.index(".include /run/header.spice") < deck.index(".include /run/cells.spice")
         assert f".include {ROOT / 'bench' / 'noise_holds.inc'}" in deck
@@ -267,11 +267,11 @@ def test_file_deck_puts_the_noise_decks_on_the_run_netlist(tmp_path, monkeypatch
 
 
 def test_file_deck_refuses_a_stale_lead_file(tmp_path, monkeypatch):
-    monkeypatch.setattr(mr, "ROOT", copy_project(tmp_path, stale=True))
+    monkeypatch.setattr(mixer_runs, "ROOT", copy_project(tmp_path, stale=True))
     monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
-    with pytest.raises(mr.RunError, match="older than"):
-        mr.file_deck(ROOT / "bench" / "noise.sp")
+    with pytest.raises(mixer_runs.RunError, match="older than"):
+        mixer_runs.file_deck(ROOT / "bench" / "noise.sp")
 
 
 # the posts of the deck benches

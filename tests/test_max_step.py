@@ -6,7 +6,7 @@ import pytest
 from conftest import ROOT, run_ngspice
 
 sys.path.insert(0, str(ROOT / "bench"))
-import mixer_runs as mr  # noqa: E402
+import mixer_runs  # noqa: E402
 
 DECKS = ("match", "stress")
 
@@ -14,7 +14,7 @@ DECKS = ("match", "stress")
 @pytest.mark.parametrize("flo, step", [(5e9, 2e-12), (8e9, 2e-12), (11e9, 1.5e-12), (14e9, 1e-12), (17e9, 1e-12),
                                        (29e9, 1e-12), (1e9, 2e-12), (100e9, 1e-12)])
 def test_max_step(flo, step):
-    assert mr.max_step(flo) == pytest.approx(step, abs=1e-18)
+    assert mixer_runs.max_step(flo) == pytest.approx(step, abs=1e-18)
 
 
 def snippet(name):
@@ -47,5 +47,5 @@ def test_decks_compute_the_same_step(tmp_path, name):
     found = {int(lo): float(value) for lo, value in re.findall(r"^step (\d+) (\S+)$", proc.stdout, re.MULTILINE)}
     assert set(found) == set(los), proc.stdout
     for lo in los:
-        assert found[lo] == pytest.approx(mr.max_step(lo * 1e9), abs=1e-18)
+        assert found[lo] == pytest.approx(mixer_runs.max_step(lo * 1e9), abs=1e-18)
 

@@ -12,14 +12,17 @@ from ossel import last_periods, power_dbm, read_plot, tone_amplitude
 from ossel.model import (
     FIT_FREQUENCIES,
     VLO_4DBM,
-    analytic_p1db_dbm,
-    fit_cubic,
     fit_quadratic,
     fit_quartic,
+    fit_rapp,
     interpolate,
     model_card,
     p1db_dbm,
+    p1db_straddle,
     quartic_minimum,
+    rapp_gain,
+    rapp_p1db_dbm,
+    rapp_rise_db,
 )
 
 VA = ROOT / "model" / "ossel_mixer.va"
@@ -42,9 +45,15 @@ def loss_db(coefficients, frf, vb, vc=VC):
     return a0 + a1 * u + a2 * u * u
 
 
-def model_rise_db(c3, pin_dbm, r0=50.0):
-    a2_pin = 2.0 * r0 * 1e-3 * 10.0 ** (np.asarray(pin_dbm) / 10.0)
-    return -20.0 * np.log10(1.0 - 0.75 * c3 * a2_pin)
+def envelope_rapp_rise_db(pin_dbm, asat, p, r0=50.0):
+    """Rise of a Rapp envelope law, whose P1dB is known in closed form."""
+    amplitude = np.sqrt(2.0 * r0 * 1e-3 * 10.0 ** (np.asarray(pin_dbm, dtype=float) / 10.0))
+    return 10.0 / p * np.log10(1.0 + (amplitude / asat) ** (2.0 * p))
+
+
+def envelope_rapp_p1db_dbm(asat, p, r0=50.0):
+    amplitude = asat * (10.0 ** (p / 10.0) - 1.0) ** (1.0 / (2.0 * p))
+    return 10.0 * math.log10(1000.0 * amplitude ** 2 / (2.0 * r0))
 
 
 # --- fit_quartic
@@ -151,84 +160,96 @@ def test_fit_quadratic_rejects_bad_input(vb, cl, vc, message):
         fit_quadratic(vb, cl, vc)
 
 
-# --- fit_cubic
+# --- the limiter, its fit and the P1dB reader
+
+LIMITER = (0.35, 0.9)
 
 
-def test_fit_cubic_recovers_c3_from_the_model_formula():
-    pin = np.linspace(-30.0, 3.0, 10)
-    for c3 in (1.5, 0.4):
-        cl = 8.0 + model_rise_db(c3, pin)
-        assert fit_cubic(pin, cl) == pytest.approx(c3, rel=1e-9)
+def test_rapp_gain_is_one_for_small_signals_and_a_clipper_for_large():
+    assert rapp_gain([1e-4], *LIMITER)[0] == pytest.approx(1.0, abs=1e-6)
+    # a sharp knee driven ten times past vsat is a clipper: its fundamental is 4/pi of vsat
+    assert rapp_gain([3.5], 0.35, 20.0)[0] * 3.5 == pytest.approx(4.0 / math.pi * 0.35, rel=0.01)
+    gains = rapp_gain([0.1, 0.2, 0.4], *LIMITER)
+    assert np.all(np.diff(gains) < 0)
 
 
-def test_fit_cubic_ignores_points_beyond_max_compression():
-    pin = np.array([-30.0, -10.0, -5.0, -2.0, 0.0, 2.0, 5.0])
-    cl = 8.0 + model_rise_db(1.5, pin)
-    assert cl[-1] - cl[0] > 3.0  # the last point has compressed beyond the default 3 dB
-    cl[-1] += 5.0  # a wrong value there must not move the fit
-    assert fit_cubic(pin, cl) == pytest.approx(1.5, rel=1e-9)
-    # with a larger limit the wrong point is used and the fit moves
-    assert fit_cubic(pin, cl, max_compression_db=20.0) != pytest.approx(1.5, rel=1e-3)
+def test_rapp_p1db_rises_1_db_and_scales_with_vsat():
+    p1db = rapp_p1db_dbm(*LIMITER)
+    assert rapp_rise_db([p1db], *LIMITER)[0] == pytest.approx(1.0, abs=1e-4)
+    # twice vsat is 6 dB more power; a 25 ohm pin is 3 dB more available power
+    assert rapp_p1db_dbm(0.7, 0.9) == pytest.approx(p1db + 20 * math.log10(2), abs=1e-4)
+    assert rapp_p1db_dbm(*LIMITER, r0=25.0) == pytest.approx(p1db + 10 * math.log10(2), abs=1e-4)
+    with pytest.raises(ValueError, match="vsat"):
+        rapp_p1db_dbm(0.0, 1.0)
 
 
-def test_fit_cubic_uses_r0():
-    # the same sweep seen through a 25 ohm pin has half the A^2, so twice the c3
-    pin = np.linspace(-30.0, 3.0, 10)
-    cl = 8.0 + model_rise_db(1.5, pin, r0=25.0)
-    assert fit_cubic(pin, cl, r0=25.0) == pytest.approx(1.5, rel=1e-9)
-    assert fit_cubic(pin, cl) == pytest.approx(0.75, rel=1e-9)
+def limiter_sweep(pin, limiter=LIMITER, offset=8.0):
+    return offset + rapp_rise_db(pin, *limiter)
 
 
-def test_fit_cubic_needs_two_compressed_points():
-    pin = [-30.0, -20.0, -10.0, 0.0]
-    cl = [8.0, 8.0, 8.05, 8.3]  # one point above 0.1 dB
-    with pytest.raises(ValueError, match="at 1 point"):
-        fit_cubic(pin, cl)
+@pytest.mark.parametrize("order", [1, -1])
+def test_fit_rapp_recovers_the_limiter_in_either_order(order):
+    pin = np.array([-30.0, -8.0, -6.0, -4.5, -3.0, 0.0])
+    for limiter in (LIMITER, (0.22, 2.5)):
+        vsat, smoothness = fit_rapp(pin[::order], limiter_sweep(pin, limiter)[::order])
+        assert (vsat, smoothness) == pytest.approx(limiter, rel=1e-4)
 
 
-def test_fit_cubic_rejects_expansion():
-    pin = [-30.0, -20.0, -10.0, 0.0]
-    cl = [8.0, 8.0, 7.7, 7.2]  # the loss falls: expansion only
-    with pytest.raises(ValueError, match="at 0 point"):
-        fit_cubic(pin, cl)
-    # compression at two points, outweighed by expansion elsewhere
-    pin = [-30.0, -20.0, -15.0, -10.0, -5.0, 0.0]
-    cl = [8.0, 5.0, 5.0, 5.0, 8.2, 8.2]
+def test_fit_rapp_ignores_points_beyond_max_compression():
+    pin = np.array([-30.0, -6.0, -3.0, 0.0, 6.0])
+    cl = limiter_sweep(pin)
+    cl[-1] += 5.0  # far past 3 dB, where the transistors no longer follow any limiter
+    assert fit_rapp(pin, cl) == pytest.approx(LIMITER, rel=1e-4)
+    assert fit_rapp(pin, cl, max_compression_db=20.0) != pytest.approx(LIMITER, rel=1e-2)
+
+
+def test_fit_rapp_needs_the_reference_and_two_compressed_points():
+    pin = np.array([-30.0, -20.0, -3.0])
+    with pytest.raises(ValueError, match="at least 2"):
+        fit_rapp(pin, limiter_sweep(pin))
+    with pytest.raises(ValueError, match="reference"):
+        fit_rapp([-29.0, -6.0, -3.0, 0.0], limiter_sweep([-29.0, -6.0, -3.0, 0.0]))
+
+
+def test_fit_rapp_rejects_expansion():
     with pytest.raises(ValueError, match="expands"):
-        fit_cubic(pin, cl)
+        fit_rapp([-30.0, -6.0, -3.0, 0.0], [8.0, 8.3, 8.6, 7.5])
 
 
-def test_fit_cubic_rejects_unsorted_sweep():
-    pin = np.linspace(-30.0, 3.0, 10)
-    cl = 8.0 + model_rise_db(1.5, pin)
-    with pytest.raises(ValueError, match="rise strictly"):
-        fit_cubic(pin[::-1], cl[::-1])
+@pytest.mark.parametrize("order", [1, -1])
+def test_p1db_reader_on_a_known_law_between_close_points(order):
+    asat, p = 0.4, 1.2
+    known = envelope_rapp_p1db_dbm(asat, p)
+    # coarse points 3 dB apart read the knee off by tenths of a dB; two points 0.4 dB either side do not
+    coarse = np.array([-30.0, -9.0, -6.0, -3.0, 0.0, 3.0])
+    coarse_reading = p1db_dbm(coarse[::order], (8.0 + envelope_rapp_rise_db(coarse, asat, p))[::order])
+    assert abs(coarse_reading - known) > 0.05
+    pin = np.sort(np.append(coarse, [known - 0.4, known + 0.4]))
+    cl = 8.0 + envelope_rapp_rise_db(pin, asat, p)
+    assert p1db_dbm(pin[::order], cl[::order]) == pytest.approx(known, abs=0.02)
+    assert p1db_straddle(pin[::order], cl[::order]) == pytest.approx((known - 0.4, known + 0.4), abs=1e-12)
 
 
-# --- p1db_dbm and analytic_p1db_dbm
-
-
-def test_p1db_on_hand_made_sweep():
-    pin = [-30.0, -10.0, -5.0, -2.0, 0.0, 2.0]
+def test_p1db_reader_on_hand_made_sweeps():
+    pin = [-30.0, -10.0, -5.0, -2.0, 0.0, 3.0]
     assert p1db_dbm(pin, [8.0, 8.0, 8.2, 8.6, 9.0, 9.5]) == pytest.approx(0.0, abs=1e-12)
-    # straddled: 8.5 at -5 dBm and 9.5 at 0 dBm put 9.0 half way
     assert p1db_dbm([-10.0, -5.0, 0.0], [8.0, 8.5, 9.5]) == pytest.approx(-2.5, abs=1e-12)
-    # the reference is the lowest power's loss, not the smallest loss
-    assert p1db_dbm([-10.0, -5.0, 0.0], [8.0, 7.5, 8.75]) is None
-
-
-def test_p1db_takes_the_first_crossing():
+    # the first crossing counts
     assert p1db_dbm([-10.0, -5.0, 0.0, 5.0], [8.0, 9.2, 8.5, 9.5]) == pytest.approx(-10.0 + 5.0 / 1.2, abs=1e-12)
 
 
-def test_p1db_none_when_never_reached():
-    assert p1db_dbm([-30.0, -10.0, 0.0, 3.0], [8.0, 8.0, 8.4, 8.99]) is None
+def test_p1db_none_when_the_sweep_never_compresses_1_db():
+    pin = [-30.0, -10.0, 0.0, 3.0]
+    assert p1db_dbm(pin, [8.0, 8.0, 8.4, 8.99]) is None
+    assert p1db_dbm(pin[::-1], [8.99, 8.4, 8.0, 8.0]) is None
+    assert p1db_straddle(pin, [8.0, 8.0, 8.4, 8.99]) is None
+    # a loss that falls does not compress
+    assert p1db_dbm([-10.0, -5.0, 0.0], [8.0, 7.5, 8.75]) is None
 
 
 @pytest.mark.parametrize(
     "pin, cl, message",
     [
-        ([2.0, 0.0, -2.0, -5.0, -10.0, -30.0], [9.5, 9.0, 8.6, 8.2, 8.0, 8.0], "rise strictly"),
         ([-30.0, -10.0, -10.0, 0.0], [8.0, 8.0, 8.5, 9.5], "rise strictly"),
         ([-30.0, -10.0, 0.0], [8.0, 8.5], "3 input powers but 2"),
         ([-30.0], [8.0], "at least 2"),
@@ -238,24 +259,6 @@ def test_p1db_none_when_never_reached():
 def test_p1db_rejects_bad_sweep(pin, cl, message):
     with pytest.raises(ValueError, match=message):
         p1db_dbm(pin, cl)
-
-
-def test_analytic_p1db():
-    c3 = 1.5
-    a1_squared = (1.0 - 10.0 ** (-1.0 / 20.0)) / (0.75 * c3)
-    assert analytic_p1db_dbm(c3) == pytest.approx(10.0 * math.log10(1000.0 * a1_squared / 100.0), abs=1e-12)
-    # the model formula rises exactly 1 dB there
-    assert model_rise_db(c3, analytic_p1db_dbm(c3)) == pytest.approx(1.0, abs=1e-12)
-    # a dense sweep of the formula finds the same point
-    pin = np.linspace(-40.0, 2.0, 4201)
-    assert p1db_dbm(pin, 8.0 + model_rise_db(c3, pin)) == pytest.approx(analytic_p1db_dbm(c3), abs=0.01)
-    # four times c3 is 6 dB lower; a 25 ohm pin is 3 dB lower in available power
-    assert analytic_p1db_dbm(4 * c3) == pytest.approx(analytic_p1db_dbm(c3) - 10 * math.log10(4), abs=1e-12)
-    assert analytic_p1db_dbm(c3, r0=25.0) == pytest.approx(analytic_p1db_dbm(c3) + 10 * math.log10(2), abs=1e-12)
-    assert analytic_p1db_dbm(0.0) is None
-    assert analytic_p1db_dbm(-1.0) is None
-    with pytest.raises(ValueError, match="finite"):
-        analytic_p1db_dbm(float("nan"))
 
 
 # --- interpolate and model_card
@@ -287,11 +290,11 @@ def test_coefficients_must_hold_the_five_fit_frequencies(coefficients, message):
     with pytest.raises(ValueError, match=message):
         interpolate(coefficients, 18e9)
     with pytest.raises(ValueError, match=message):
-        model_card("mixm", coefficients, VC, 0.0)
+        model_card("mixm", coefficients, VC)
 
 
 def test_model_card_text():
-    card = model_card("mixm", COEFFICIENTS, VC, 1.25)
+    card = model_card("mixm", COEFFICIENTS, VC, (0.35, 0.9))
     lines = card.splitlines()
     assert lines[0].split()[:3] == [".model", "mixm", "ossel_mixer_model"]
     assert all(line.startswith("+ ") for line in lines[1:])
@@ -302,7 +305,8 @@ def test_model_card_text():
         assert key not in values
         values[key] = float(value)
     assert values.pop("vc") == VC
-    assert values.pop("c3") == 1.25
+    assert values.pop("vsat") == 0.35
+    assert values.pop("smoothness") == 0.9
     assert values.pop("vlo") == pytest.approx(0.5012, abs=1e-4)
     assert values.pop("r0") == 50.0
     for i, f in enumerate(FIT_FREQUENCIES, start=1):
@@ -316,14 +320,16 @@ def test_model_card_text():
     [
         (dict(name="mix m"), "one word"),
         (dict(name=""), "one word"),
-        (dict(c3=-0.1), "c3"),
+        (dict(limiter=(-0.1, 1.0)), "vsat"),
+        (dict(limiter=(0.35, 0.0)), "smoothness"),
+        (dict(limiter=(0.35,)), "limiter"),
         (dict(vc=float("inf")), "vc"),
         (dict(vlo=0.0), "vlo"),
         (dict(r0=-50.0), "r0"),
     ],
 )
 def test_model_card_rejects_bad_values(kwargs, message):
-    args = dict(name="mixm", coefficients=COEFFICIENTS, vc=VC, c3=0.0)
+    args = dict(name="mixm", coefficients=COEFFICIENTS, vc=VC)
     args.update(kwargs)
     with pytest.raises(ValueError, match=message):
         model_card(**args)
@@ -401,7 +407,7 @@ def run_model(folder, osdi_path, card, cases):
 
 
 def test_model_loss_follows_the_bias_quadratic(tmp_path, osdi):
-    card = model_card("mixm", COEFFICIENTS, VC, 0.0)
+    card = model_card("mixm", COEFFICIENTS, VC)
     biases = (VC, VC + 0.1, VC - 0.15)
     measured = run_model(tmp_path, osdi, card, [(18e9, PRF_SMALL, vb) for vb in biases])
     a0, a1, a2 = COEFFICIENTS[18e9]
@@ -413,7 +419,7 @@ def test_model_loss_follows_the_bias_quadratic(tmp_path, osdi):
 
 def test_model_loss_follows_a_quartic_and_holds_the_axis_ends(tmp_path, osdi):
     quartic = {f: (8.4, 2.0, 100.0, 150.0, 400.0) for f in FIT_FREQUENCIES}
-    card = model_card("mixm", quartic, VC, 0.0, axis=(VC - 0.2, VC + 0.2))
+    card = model_card("mixm", quartic, VC, axis=(VC - 0.2, VC + 0.2))
 
     def expected(vb):
         u = min(max(vb, VC - 0.2), VC + 0.2) - VC
@@ -428,7 +434,7 @@ def test_model_loss_follows_a_quartic_and_holds_the_axis_ends(tmp_path, osdi):
 
 
 def test_model_loss_interpolates_in_frequency(tmp_path, osdi):
-    card = model_card("mixm", COEFFICIENTS, VC, 0.0)
+    card = model_card("mixm", COEFFICIENTS, VC)
     vb = VC + 0.1
     frequencies = (12e9, 15e9, 18e9, 5e9, 27e9)
     measured = dict(zip(frequencies, run_model(tmp_path, osdi, card, [(f, PRF_SMALL, vb) for f in frequencies])))
@@ -439,10 +445,10 @@ def test_model_loss_interpolates_in_frequency(tmp_path, osdi):
     assert measured[27e9] == pytest.approx(loss_db(COEFFICIENTS, 27e9, vb), abs=0.05)
 
 
-def test_model_compresses_1_db_at_the_analytic_p1db(tmp_path, osdi):
-    c3 = 1.5
-    p1db = analytic_p1db_dbm(c3)
-    card = model_card("mixm", COEFFICIENTS, VC, c3)
-    small, large = run_model(tmp_path, osdi, card, [(18e9, PRF_SMALL, VC), (18e9, p1db, VC)])
+def test_model_compresses_as_its_limiter(tmp_path, osdi):
+    p1db = rapp_p1db_dbm(*LIMITER)
+    card = model_card("mixm", COEFFICIENTS, VC, LIMITER)
+    small, large, beyond = run_model(tmp_path, osdi, card, [(18e9, PRF_SMALL, VC), (18e9, p1db, VC), (18e9, 0.0, VC)])
     assert small == pytest.approx(COEFFICIENTS[18e9][0], abs=0.05)
-    assert large - small == pytest.approx(1.0, abs=0.1)
+    assert large - small == pytest.approx(1.0, abs=0.05)
+    assert beyond - small == pytest.approx(rapp_rise_db([0.0], *LIMITER)[0], abs=0.05)

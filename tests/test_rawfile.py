@@ -51,8 +51,7 @@ def check_rc_plots(plots, tran_points=None):
     np.testing.assert_allclose(-ac["i(v1)"], (1 - h_rc(f)) / R, rtol=1e-9)
 
 
-# ---------------------------------------------------------------------------
-# committed cases (tests/cases, made by make_cases.py with ngspice 45)
+# committed cases, made by tests/cases/make_cases.py with ngspice 45
 
 
 def test_case_ascii_and_binary_read():
@@ -266,8 +265,7 @@ def test_write_read_round_trip(tmp_path, binary):
         np.testing.assert_allclose(g.data, w.data, rtol=0 if binary else 2e-15, atol=0)
 
 
-# ---------------------------------------------------------------------------
-# ngspice run here: both formats, several plots, appendwrite, -r
+# ngspice run here
 
 
 RC_DECK = """* ossel rawfile check

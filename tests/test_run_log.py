@@ -4,24 +4,24 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
-import mixer_runs as mr  # noqa: E402
+import mixer_runs  # noqa: E402
 
 SINGULAR = "Warning: singular matrix:  check node xdut.xcore.net_a\n"
 
 
 def test_clean_log_passes():
-    mr.check_log("Note: Simulation executed from .control section\n", "run")
+    mixer_runs.check_log("Note: Simulation executed from .control section\n", "run")
 
 
 def test_singular_matrix_solved_by_stepping_passes():
     log = SINGULAR + "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
-    mr.check_log(log, "run")
+    mixer_runs.check_log(log, "run")
 
 
 def test_singular_matrix_solved_only_by_source_stepping_passes():
     log = (SINGULAR + "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n" + SINGULAR
            + "Warning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n")
-    mr.check_log(log, "run")
+    mixer_runs.check_log(log, "run")
 
 
 @pytest.mark.parametrize("log", [
@@ -30,8 +30,8 @@ def test_singular_matrix_solved_only_by_source_stepping_passes():
     SINGULAR + "Warning: Dynamic gmin stepping failed\n",
 ])
 def test_singular_matrix_left_unsolved_fails(log):
-    with pytest.raises(mr.RunError, match="singular matrix"):
-        mr.check_log(log, "run")
+    with pytest.raises(mixer_runs.RunError, match="singular matrix"):
+        mixer_runs.check_log(log, "run")
 
 
 @pytest.mark.parametrize("line", [
@@ -40,5 +40,5 @@ def test_singular_matrix_left_unsolved_fails(log):
     "run simulation(s) aborted",
 ])
 def test_error_lines_fail(line):
-    with pytest.raises(mr.RunError):
-        mr.check_log(SINGULAR + "Note: Source stepping completed\n" + line + "\n", "run")
+    with pytest.raises(mixer_runs.RunError):
+        mixer_runs.check_log(SINGULAR + "Note: Source stepping completed\n" + line + "\n", "run")

@@ -80,7 +80,7 @@ def check_figures(figures):
         assert figures[name] == pytest.approx(value, rel=TIGHT, abs=0), name
 
 
-# ---- the solver on small networks ----
+# the solver on small networks
 
 def ladder(*pairs):
     return [Resistor(f"R{number}", a, b, ohms) for number, (a, b, ohms) in enumerate(pairs)]
@@ -151,7 +151,7 @@ def test_no_resistors_fails():
         Network([])
 
 
-# ---- the netlist's figures ----
+# the netlist's figures
 
 def test_core_by_hand():
     check_figures(wire_figures(read_netlist(WIRES / "core.spice")))
@@ -201,7 +201,7 @@ def test_grounded_resistors_stay_out():
     assert all("0" not in (r.a, r.b) for r in netlist.resistors)
 
 
-# ---- netlists that must fail ----
+# netlists that must fail
 
 def test_garbled_value_fails():
     with pytest.raises(NetlistError, match=r"Rw21 has the value '1,25'"):
@@ -303,7 +303,7 @@ def test_capacitance_only_fails():
         wire_figures(read_netlist(WIRES / "capacitance_only.spice"))
 
 
-# ---- the bench ----
+# the bench
 
 def as_core(text):
     """The netlist under the name of the core, which the bench reads."""

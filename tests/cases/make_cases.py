@@ -1,16 +1,4 @@
-"""Regenerate the rawfile test cases in this folder.
-
-    cd tests/cases && python3 make_cases.py
-
-Runs ngspice 45 on rc.cir (an RC low-pass, no kit models) to write
-rc_ascii.rawfile and rc_binary.rawfile (three plots each: op, tran, ac), then makes
-the broken copies that the reader must refuse:
-
-    rc_ascii_truncated.rawfile   cut in the middle of a number of the tran plot
-    rc_binary_truncated.rawfile  the last 100 bytes of the ac binary block gone
-    rc_ascii_garbled.rawfile     a value of the tran plot replaced by 'garbage'
-    rc_binary_garbled.rawfile    tran header says No. Variables: 5 but lists 4
-"""
+"""The rawfile cases: ngspice 45 on rc.cir (an RC low-pass, no kit models), and broken copies."""
 
 import pathlib
 import subprocess
@@ -25,9 +13,11 @@ def main() -> None:
     binary = (HERE / "rc_binary.rawfile").read_bytes()
 
     tran = ascii_.index(b"Plotname: Transient Analysis")
+    # cut in the middle of a number of the tran plot
     point = ascii_.index(b"\n 17\t", tran) + 1
     (HERE / "rc_ascii_truncated.rawfile").write_bytes(ascii_[: point + 12])
 
+    # the last 100 bytes of the ac binary block gone
     (HERE / "rc_binary_truncated.rawfile").write_bytes(binary[:-100])
 
     p5 = ascii_.index(b"\n 5\t", tran) + 1
@@ -36,6 +26,7 @@ def main() -> None:
     garbled = ascii_[:line2] + b"\tgarbage" + ascii_[end2:]
     (HERE / "rc_ascii_garbled.rawfile").write_bytes(garbled)
 
+    # the tran header says 5 variables but lists 4
     tran_b = binary.index(b"Plotname: Transient Analysis")
     head = binary[:tran_b] + binary[tran_b:].replace(
         b"No. Variables: 4", b"No. Variables: 5", 1)

@@ -1,29 +1,4 @@
-"""Write the hand-made sign-off run that tests/test_datasheet.py reads.
-
-    cd tests/cases/datasheet && python3 make_cases.py
-
-Nothing here was simulated: every figure is made up from the simple curves below, so that the
-tests know the answers. The folders mimic what `signoff run` and `make lo-drive` leave:
-
-    signoff/ossel_mixer.toml, signoff/ossel_mixer.limits.toml, signoff/pending
-        a small configuration: corners tt, slow, fast; the rows the datasheet reads its limits
-        from; trim at slow and fast with 2 samples; a row with both limits (band, project);
-        noise_figure open in pending; bias_power neither run nor pending
-    run/report.json, run/spec/values.csv
-        verdict OPEN and the worst figure of each row with one limit, as signoff writes them
-    run/spec/conversion/CORNER/post.log      cl_{6,12,18,24,30}g_db = 8 + offset + 0.1 k
-    run/spec/match/CORNER/post.log           s11_{6..30}g_db, iso_lo{5..29}g_db
-    run/spec/model/CORNER/command.log        transistor sweep rising 2 dB (fast: 0.8 dB, so it has
-                                             no transistor P1dB), model sweep -30 to 10 dBm; the
-                                             trimmed code: CL(code) = 8 + 0.02 (code - best)^2,
-                                             best tt 8, slow 6, fast 10
-    run/spec/trim/{slow,fast}_sample_{1,2}/command.log
-                                             slow sample 2 has its best bias at the axis edge (no
-                                             error figure), fast sample 2 has falling code voltages
-    lo/case_lo_drive.sim.lo_drive/spec/lo_drive/CORNER/post.log
-                                             cl_lo{0,2,4,6,8}dbm_db
-Every log starts with a line saying it is generated here, and carries some ngspice-like chatter.
-"""
+"""The made-up sign-off run that tests/test_datasheet.py reads: nothing here was simulated."""
 
 import json
 import shutil
