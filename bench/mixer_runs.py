@@ -1,12 +1,3 @@
-"""Runs of the whole mixer and of its model for the command benches (model, trim, trimmed).
-
-signoff runs a command bench once for each corner and sample, with the corner and the sample's
-seed in $SIGNOFF_HEADER and the extracted core in $SIGNOFF_NETLIST. Every transistor run here
-includes both, so it sees the same corner, the same mismatch draw and the same netlist as the deck
-benches. Each run is one ngspice process with one thread in its own folder under $SIGNOFF_DIR;
-a run that fails (non-zero exit, an ngspice error, a missing rawfile or figure) raises RunError, and
-the bench exits non-zero.
-"""
 import os
 import re
 import resource
@@ -22,18 +13,17 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-import ossel  # noqa: E402
-import ossel.trim as ot  # noqa: E402
+from ossel import trim  # noqa: E402
+from ossel.model import FIT_FREQUENCIES, fit_quadratic, model_card  # noqa: E402
+from ossel.ports import IF_FREQUENCY, LO_DBM, PORT_OHMS, RF_DBM  # noqa: E402
 from ossel.leads import LEAD_INCLUDE, LeadFileError, check_lead_file  # noqa: E402
 
 KIT_NGSPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 MODEL_OSDI = ROOT / "build" / "model" / "ossel_mixer.osdi"
 
-IF_FREQUENCY = 1e9
-PORT_OHMS = 50.0
-RF_DBM = -33.0
-LO_DBM = 4.0
 CODES = tuple(range(16))
+# the trim bench's 18 GHz fit: codes 0100, 1000 and 1100, four either side of the default
+TRIM_FIT_CODES = (4, 8, 12)
 
 RF_OPTIONS = ROOT / "bench" / "rf_options.inc"
 
@@ -319,10 +309,10 @@ def if_loss(path, prf=RF_DBM):
     that the period before agrees within 0.1 dB, so an IF still settling gives no figure. Transistor
     and model runs are read by the same code.
     """
-    return ot.loss_db(Path(path), prf)
+    return trim.loss_db(Path(path), prf)
 
 
-# ---- transistor runs ----
+# transistor runs
 
 def code_voltages(folder):
     """VB at each of the 16 codes from operating points of the whole mixer, RF and LO off.
@@ -426,7 +416,7 @@ def fit_axis(voltages, points=5, beyond=0.1):
     return np.linspace(voltages[0] - beyond, voltages[-1] + beyond, points)
 
 
-# ---- model runs ----
+# model runs
 
 def model_deck(card, frf, vb, prf=RF_DBM, plo=LO_DBM, stop="2n"):
     """The behavioural model between the same 50 ohm ports, VB from a DC source."""
@@ -457,21 +447,22 @@ def model_loss(folder, card, frf, vb, prf=RF_DBM):
     return if_loss(Path(folder) / "point", prf)
 
 
-# ---- the model of this run, and the model as a source of IF power for the trim procedure ----
+# the model of this run, and the model as a source of IF power for the trim procedure
 
 def trim_card(coefficients, vc, axis):
-    """A model card for the trim procedure: one 18 GHz quartic at every frequency, no compression.
+    """A model card for the trim procedure: one 18 GHz fit at every frequency, no compression.
 
     The trim needs 18 GHz alone, so the card carries that fit at every frequency and is run at 18 GHz only.
     """
-    import ossel.model as om
-
-    return om.model_card("mixm", {f: coefficients for f in om.FIT_FREQUENCIES}, vc, axis=(axis[0], axis[-1]))
+    return model_card("mixm", {f: coefficients for f in FIT_FREQUENCIES}, vc, axis=(axis[0], axis[-1]))
 
 
 def fitted_card(folder, voltages, frf=18e9):
-    """The trim card of this run: the quartic of the 18 GHz loss in VB through five points of the axis."""
-    axis = fit_axis(voltages)
+    """The trim card of this run: the quadratic of the 18 GHz loss in VB through the voltages of TRIM_FIT_CODES.
+
+    The card holds VB to those voltages' range, so the best bias is searched within it.
+    """
+    axis = np.array([voltages[code] for code in TRIM_FIT_CODES])
     vc = float(axis[len(axis) // 2])
     for k, vb in enumerate(axis):
         show(f"fit_vb{k}_v", vb)
@@ -479,9 +470,7 @@ def fitted_card(folder, voltages, frf=18e9):
     losses = run_all(jobs)
     for k, value in enumerate(losses):
         show(f"cl_18g_vb{k}_db", value)
-    import ossel.model as om
-
-    card = trim_card(om.fit_quartic(axis, losses, vc), vc, axis)
+    card = trim_card(fit_quadratic(axis, losses, vc)[:3], vc, axis)
     (folder / "ossel_mixer.model").write_text(card + "\n")
     return card, axis
 
@@ -496,7 +485,7 @@ class ModelSource:
     def at_bias(self, vb):
         self.runs += 1
         where = self.folder / f"model_{self.runs:03d}"
-        run(where, model_deck(self.card, ot.TRIM_RF_HZ, vb, ot.TRIM_RF_DBM), rawfiles=["point"], osdi=True)
+        run(where, model_deck(self.card, trim.TRIM_RF_HZ, vb, RF_DBM), rawfiles=["point"], osdi=True)
         return where / "point"
 
     def __call__(self, code):

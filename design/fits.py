@@ -1,19 +1,3 @@
-"""The grids behind the lean fits of the model and trim benches (doc/model_note.rst, Lean fits).
-
-grid (each corner, no mismatch): transistor transients at all five points of the bias axis at 6, 12,
-18, 24 and 30 GHz. Printed: at each frequency but 18 GHz, the error at the points left out of the
-18 GHz quartic plus a polynomial through two (a level and a tilt), three or four points, and of a
-frequency's own polynomial through three or four, for the best choice of points.
-
-sweep (each corner): an 18 GHz sweep of RF power at code 1000 from -30 to +3 dBm at ten powers (the
-eight of the first model bench and the lean sweep's), and the limiter and the P1dB of all ten, of
-the first eight and of the lean five.
-
-trimgrid (each mismatch sample at slow and fast): the five 18 GHz points of the trim bench's fit,
-and the code that each lean fit picks against the quartic's pick, with what the lean pick costs on
-the quartic. The picks are read from the fitted polynomials at the code voltages, not from model
-runs in ngspice.
-"""
 import itertools
 import sys
 from pathlib import Path
@@ -21,10 +5,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
-import mixer_runs as mr  # noqa: E402
+import mixer_runs  # noqa: E402
 from mixer_runs import RunError, show  # noqa: E402
 
-import ossel.model as om  # noqa: E402
+import ossel.model  # noqa: E402
 
 FREQUENCIES_GHZ = (6, 12, 18, 24, 30)
 FULL_SWEEP_DBM = (-30, -18, -12, -8, -6, -5, -3, -2, 0, 3)
@@ -45,13 +29,13 @@ def evaluate(coefficients, u):
 
 
 def grid():
-    folder = mr.run_folder()
-    voltages = mr.rising_code_voltages(folder / "codes")
-    axis = mr.fit_axis(voltages)
+    folder = mixer_runs.run_folder()
+    voltages = mixer_runs.rising_code_voltages(folder / "codes")
+    axis = mixer_runs.fit_axis(voltages)
     vc = float(axis[2])
-    jobs = [(mr.point_loss, (folder / f"fit_{ghz}g_{k}", ghz * 1e9, vb))
+    jobs = [(mixer_runs.point_loss, (folder / f"fit_{ghz}g_{k}", ghz * 1e9, vb))
             for ghz in FREQUENCIES_GHZ for k, vb in enumerate(axis)]
-    losses = mr.run_all(jobs)
+    losses = mixer_runs.run_all(jobs)
     table = {ghz: losses[5 * i:5 * i + 5] for i, ghz in enumerate(FREQUENCIES_GHZ)}
     for ghz, cl in table.items():
         for k, value in enumerate(cl):
@@ -60,7 +44,7 @@ def grid():
     # each other frequency as 18 GHz's quartic plus a polynomial through two to four of its points
     # (two: a level and a tilt), or as its own polynomial through three or four; the worst error at
     # the points left out, over the four frequencies, for the best choice of points
-    base = om.fit_quartic(axis, table[18], vc)
+    base = ossel.model.fit_quartic(axis, table[18], vc)
     u = np.array(axis) - vc
     for name, shaped, counts in (("corrected", True, (2, 3, 4)), ("own", False, (3, 4))):
         for count in counts:
@@ -80,29 +64,29 @@ def grid():
 
 
 def sweep():
-    folder = mr.run_folder()
-    jobs = [(mr.point_loss, (folder / f"sweep_{k}", 18e9, None, 8, prf)) for k, prf in enumerate(FULL_SWEEP_DBM)]
-    sweep = mr.run_all(jobs)
+    folder = mixer_runs.run_folder()
+    jobs = [(mixer_runs.point_loss, (folder / f"sweep_{k}", 18e9, None, 8, prf)) for k, prf in enumerate(FULL_SWEEP_DBM)]
+    sweep = mixer_runs.run_all(jobs)
     for k, (prf, cl) in enumerate(zip(FULL_SWEEP_DBM, sweep)):
         show(f"sweep{k}_pin_dbm", prf)
         show(f"sweep{k}_cl_db", cl)
     for name, powers in (("full", FULL_SWEEP_DBM), ("first", FIRST_SWEEP_DBM), ("lean", LEAN_SWEEP_DBM)):
         values = [sweep[FULL_SWEEP_DBM.index(prf)] for prf in powers]
-        limiter = om.fit_rapp(powers, values)
+        limiter = ossel.model.fit_rapp(powers, values)
         show(f"{name}_vsat_v", limiter[0])
         show(f"{name}_smoothness", limiter[1])
-        p1db = om.p1db_dbm(powers, values)
+        p1db = ossel.model.p1db_dbm(powers, values)
         if p1db is not None:
             show(f"{name}_p1db_transistor_dbm", p1db)
-        show(f"{name}_p1db_limiter_dbm", om.rapp_p1db_dbm(*limiter))
+        show(f"{name}_p1db_limiter_dbm", ossel.model.rapp_p1db_dbm(*limiter))
 
 
 def trimgrid():
-    folder = mr.run_folder()
-    voltages = mr.rising_code_voltages(folder / "codes")
-    axis = mr.fit_axis(voltages)
+    folder = mixer_runs.run_folder()
+    voltages = mixer_runs.rising_code_voltages(folder / "codes")
+    axis = mixer_runs.fit_axis(voltages)
     vc = float(axis[2])
-    cl = mr.run_all([(mr.point_loss, (folder / f"fit_18g_{k}", 18e9, vb)) for k, vb in enumerate(axis)])
+    cl = mixer_runs.run_all([(mixer_runs.point_loss, (folder / f"fit_18g_{k}", 18e9, vb)) for k, vb in enumerate(axis)])
     for k, value in enumerate(cl):
         show(f"cl_18g_vb{k}_db", value)
     codes = np.array(voltages) - vc

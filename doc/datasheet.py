@@ -635,24 +635,25 @@ def plot_cl_lo_power(powers, losses, limit_db, run, path):
 
 
 def plot_compression(model, limit_dbm, run, path):
-    """The model's loss against RF input power at 18 GHz, the transistor sweep as points, P1dB marked."""
+    """Rise of the loss over its small-signal value at 18 GHz: the model as lines, the transistors as points."""
     plt, fig, ax = _figure("Compression at 18 GHz, code 1000: model (lines), transistors (points)", run)
 
     def p1db_text(value):
-        return "no P1dB in the sweep" if value is None else f"P1dB {value:.1f} dBm"
+        return "no P1dB in the sweep" if value is None else f"P1dB {value:.2f} dBm"
 
     for corner, c in model.items():
         color, marker = CORNER_STYLE.get(corner, ("0.4", "x"))
-        ax.plot(c.model_pin, c.model_cl, color=color, linewidth=1.2,
+        shown = c.model_pin >= -12.0
+        ax.plot(c.model_pin[shown], (c.model_cl - c.model_cl[0])[shown], color=color, linewidth=1.2,
                 label=f"{corner} model, {p1db_text(c.p1db_model)}")
-        ax.plot(c.sweep_pin, c.sweep_cl, color=color, marker=marker, linestyle="none", markersize=5,
-                markerfacecolor="none", label=f"{corner} transistors, {p1db_text(c.p1db_transistor)}")
-        if c.p1db_model is not None:
-            ax.plot([c.p1db_model], [np.interp(c.p1db_model, c.model_pin, c.model_cl)], marker="D",
-                    color=color, markersize=6, linestyle="none")
+        shown = c.sweep_pin >= -12.0
+        ax.plot(c.sweep_pin[shown], (c.sweep_cl - c.sweep_cl[0])[shown], color=color, marker=marker,
+                linestyle="none", markersize=5, markerfacecolor="none",
+                label=f"{corner} transistors, {p1db_text(c.p1db_transistor)}")
+    ax.axhline(1.0, color="0.5", linewidth=0.6, linestyle=":")
     _limit(ax, limit_dbm, f"stretch limit, P1dB at least {limit_dbm:g} dBm", horizontal=False)
     ax.set_xlabel("RF input power (dBm), LO 17 GHz at 4 dBm", fontsize=8)
-    ax.set_ylabel("conversion loss (dB)", fontsize=8)
+    ax.set_ylabel("loss above its value at -30 dBm (dB)", fontsize=8)
     ax.legend(fontsize=6.5)
     return _save(plt, fig, path)
 

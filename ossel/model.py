@@ -1,10 +1,12 @@
 from __future__ import annotations
 
 import math
-from typing import Dict, Mapping, Optional, Sequence, Tuple
+from typing import Mapping, Optional, Tuple
 
 import numpy as np
 from scipy.optimize import brentq, least_squares
+
+from .ports import LO_DBM, PORT_OHMS
 
 __all__ = [
     "FIT_FREQUENCIES",
@@ -26,7 +28,7 @@ __all__ = [
 FIT_FREQUENCIES = (6e9, 12e9, 18e9, 24e9, 30e9)
 
 # LO pin amplitude at 4 dBm available from 50 ohm into the model's 50 ohm, V
-VLO_4DBM = math.sqrt(2.0 * 50.0 * 10.0 ** 0.4 * 1e-3)
+VLO_4DBM = math.sqrt(2.0 * PORT_OHMS * 10.0 ** (LO_DBM / 10.0) * 1e-3)
 
 Coefficients = Mapping[float, Tuple[float, ...]]
 
@@ -150,7 +152,7 @@ def rapp_gain(amplitude, vsat: float, smoothness: float) -> np.ndarray:
     return 2.0 * np.mean(x * cosine[None, :], axis=1) / amplitude
 
 
-def rapp_rise_db(pin_dbm, vsat: float, smoothness: float, r0: float = 50.0) -> np.ndarray:
+def rapp_rise_db(pin_dbm, vsat: float, smoothness: float, r0: float = PORT_OHMS) -> np.ndarray:
     """Loss rise, dB, of the model's limiter at each available RF power, against zero drive."""
     return -20.0 * np.log10(rapp_gain(_amplitude(pin_dbm, r0), vsat, smoothness))
 
@@ -162,7 +164,7 @@ def _reference(p, cl, reference_dbm):
     return float(cl[matches[0]])
 
 
-def fit_rapp(pin_dbm, cl_db, reference_dbm: float = -30.0, r0: float = 50.0,
+def fit_rapp(pin_dbm, cl_db, reference_dbm: float = -30.0, r0: float = PORT_OHMS,
              max_compression_db: float = 3.0) -> Tuple[float, float]:
     """(vsat, smoothness) of the model's limiter fitted to a sweep of RF available power (dBm) and loss (dB).
 
@@ -200,7 +202,7 @@ def fit_rapp(pin_dbm, cl_db, reference_dbm: float = -30.0, r0: float = 50.0,
     return math.exp(fit.x[0]), math.exp(fit.x[1])
 
 
-def rapp_p1db_dbm(vsat: float, smoothness: float, r0: float = 50.0) -> float:
+def rapp_p1db_dbm(vsat: float, smoothness: float, r0: float = PORT_OHMS) -> float:
     """The model's input P1dB, dBm available: the power at which the limiter's rise reaches 1 dB."""
     vsat = _positive(vsat, "vsat")
     smoothness = _positive(smoothness, "smoothness")
@@ -292,7 +294,7 @@ def model_card(
     vc: float,
     limiter: Optional[Tuple[float, float]] = None,
     vlo: float = VLO_4DBM,
-    r0: float = 50.0,
+    r0: float = PORT_OHMS,
     axis: Optional[Tuple[float, float]] = None,
 ) -> str:
     """The `.model NAME ossel_mixer_model ...` text, one `+` line for each fit frequency."""

@@ -1,5 +1,3 @@
-"""ossel.model fits, and model/ossel_mixer.va compiled with OpenVAF and run in ngspice."""
-
 import math
 import shutil
 import subprocess
@@ -56,7 +54,7 @@ def envelope_rapp_p1db_dbm(asat, p, r0=50.0):
     return 10.0 * math.log10(1000.0 * amplitude ** 2 / (2.0 * r0))
 
 
-# --- fit_quartic
+# fit_quartic
 
 
 def test_fit_quartic_goes_through_five_points_and_recovers_a_quartic():
@@ -86,10 +84,10 @@ def test_fit_quartic_refuses_bad_input(vb, cl, message):
         fit_quartic(vb, cl, 0.5)
 
 
-# --- fit_quadratic
+# fit_quadratic
 
 
-# --- quartic_minimum
+# quartic_minimum
 
 BASE = (8.4, 2.0, 100.0, 150.0, 400.0)
 
@@ -160,7 +158,7 @@ def test_fit_quadratic_rejects_bad_input(vb, cl, vc, message):
         fit_quadratic(vb, cl, vc)
 
 
-# --- the limiter, its fit and the P1dB reader
+# the limiter, its fit and the P1dB reader
 
 LIMITER = (0.35, 0.9)
 
@@ -261,7 +259,7 @@ def test_p1db_rejects_bad_sweep(pin, cl, message):
         p1db_dbm(pin, cl)
 
 
-# --- interpolate and model_card
+# interpolate and model_card
 
 
 def test_interpolate_is_piecewise_linear_and_held_at_the_ends():
@@ -339,7 +337,7 @@ def test_vlo_is_4_dbm_into_50_ohm():
     assert power_dbm(VLO_4DBM, 50.0) == pytest.approx(4.0, abs=1e-12)
 
 
-# --- the Verilog-A model in ngspice
+# the Verilog-A model in ngspice
 
 PRF_SMALL = -33.0  # dBm, the conversion benches' RF drive
 PLO = 4.0  # dBm

@@ -26,7 +26,6 @@ from ossel.trim import (
     trim_error,
 )
 
-# ---------------------------------------------------------------------------
 # captures: the IF tone under the mixer's leftovers, sampled unevenly as a transient is
 
 LO_HZ = TRIM_RF_HZ - IF_HZ  # 17 GHz
@@ -122,7 +121,6 @@ def test_bad_captures_fail():
         if_power_dbm(*capture(0.0))
 
 
-# ---------------------------------------------------------------------------
 # rawfiles
 
 
@@ -215,7 +213,6 @@ def test_written_rawfiles_as_records(tmp_path):
     assert result.losses[9] - result.losses[6] == pytest.approx(0.3, abs=0.01)
 
 
-# ---------------------------------------------------------------------------
 # the pick
 
 
@@ -279,7 +276,6 @@ def test_pick_refuses_bad_tables():
         pick([(1, 2.0, 3.0)])
 
 
-# ---------------------------------------------------------------------------
 # the sweep
 
 
@@ -348,7 +344,6 @@ def test_sweep_fails_on_an_unsettled_capture():
         trim(source)
 
 
-# ---------------------------------------------------------------------------
 # known loss curves: the pick, the best continuous bias and the error after trim
 
 VB = [0.450 + 0.021 * k for k in CODES]  # 0.450 to 0.765 V
@@ -479,7 +474,6 @@ def test_trim_error_needs_the_code_and_numbers():
         trim_error(losses, 7, math.nan)
 
 
-# ---------------------------------------------------------------------------
 # code voltages
 
 
