@@ -101,6 +101,6 @@ build/model/ossel_mixer.osdi: model/ossel_mixer.va
 	@mkdir -p build/model
 	openvaf --target_cpu generic $< -o $@
 
-# datasheet plots and tables from the last whole sign-off run and the LO drive run
+# datasheet plots and tables and the README's results table from the last whole sign-off run and the LO drive run
 datasheet: setup
 	$(PYTHON) doc/datasheet.py build/signoff/ossel_mixer build/signoff/ossel_mixer_lo_drive.sim.lo_drive

@@ -139,42 +139,43 @@ bench now runs (-30, -6, -3, 0 and +3 dBm):
 The five powers give c3 within 4 % and both P1dB within 0.17 dB of all ten, about what the first
 eight gave (0.13 dB). The bench runs the five.
 
-*Trim.* ``signoff sim design/fits.toml trimgrid --corner slow,fast`` runs the trim bench's five
-18 GHz points on each of the eight mismatch samples at slow and fast, and reads the code that each
-leaner fit picks from the fitted polynomial at the code voltages (not from model runs in ngspice).
-That run's transients stopped at 7 ns, before the 18 GHz point transients were cut to 6 ns, which
-moves a point by at most 0.012 dB:
+*Trim.* The trim reads each sample's curve only near its bottom, so the trim bench fits the
+quadratic through three transistor points at the voltages of codes 0100, 1000 and 1100 of that
+sample, and the model holds VB to that range. Across the whole axis no fit through fewer than five
+points holds: ``signoff sim design/fits.toml trimgrid --corner slow,fast`` (the capacitance-only
+core) found that a cubic through four of the five axis points moves the pick on 4 to 16 of the 16
+samples, and the one that moves it least misses the bottom point by 0.47 to 0.90 dB. The three
+points around the default code were compared with the five-point fit of the clean-clone CI run of
+df88217 (the same core) by ``signoff sim signoff/ossel_mixer.toml trim --corner slow,fast`` on
+commit ce549a2:
 
 .. list-table::
    :header-rows: 1
 
-   * - Fit
-     - Samples picking the quartic's code (of 16)
-     - Largest cost on the quartic (dB)
-     - Miss at the left-out point (dB)
-   * - quartic through points 0 to 4
-     - 16
-     - 0
-     - none
-   * - cubic through points 0, 1, 3, 4
-     - 12
-     - 0.036
-     - 0.47 to 0.90 (point 2)
-   * - cubic through points 0, 1, 2, 4
-     - 2
-     - 0.163
-     - 0.71 to 1.35 (point 3)
-   * - cubic through points 0, 2, 3, 4
-     - 0
-     - 0.219
-     - 0.71 to 1.35 (point 1)
-   * - quadratic through points 0, 2, 4
-     - 0
-     - 0.242
+   * - Figure over the 16 samples
+     - Five points across the axis (df88217)
+     - Three points, codes 0100, 1000, 1100 (ce549a2)
+   * - Largest error after trim (dB)
+     - 0.0160 (slow sample 4)
+     - 0.0186 (slow sample 7)
+   * - Largest change of one sample's error after trim (dB)
      -
+     - 0.0135 (fast sample 1)
+   * - Samples picking 0111 (the rest 0110)
+     - 13
+     - 16
+   * - Largest error before trim (dB)
+     - 0.230 (slow sample 7)
+     - 0.180 (slow sample 7)
+   * - Best bias (V), slow / fast
+     - 0.669 to 0.670 / 0.500 to 0.501
+     - 0.672 to 0.675 / 0.503 to 0.505
+   * - Transients a sample
+     - 5
+     - 3
 
-The cubic that keeps the pick on most samples does so by missing the bottom of the curve by up to
-0.9 dB, where the trim reads it, so the trim bench keeps five transients a sample.
+The picks moved on slow samples 2 and 7 and fast sample 7, whose error after trim is at most
+0.019 dB with either fit.
 
 Agreement with the transistors
 ------------------------------

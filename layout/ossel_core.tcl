@@ -197,14 +197,14 @@ rect m6 [expr {$c(4) - 1.5}] $drain_join_y $d4x2 $y2
 
 # vss: Metal1 to Metal4 strips at most 20 um tall (taller metal needs slits), bridged every 12.5 um,
 # under no gate or drain lead, drain bar, or plate of Cdcb and the high-pass capacitors
-# vias in columns 2 um wide every 6 um read as vias all over (0.936 against 0.939 ohm at cell 1)
-# and leave the extraction 3,477 VSS resistors, not 4,577
+# vias in columns 2 um wide every 12 um: each column is a node of the extraction, and a column
+# every 6 um takes only 0.003 ohm off the source paths
 proc vias {x1 y1 x2 y2 layers} {
     foreach a [lrange $layers 0 end-1] b [lrange $layers 1 end] {
         set via via[string range $a 1 end]
         set ya [expr {min($y1, $y2) + 0.3}]
         set yb [expr {max($y1, $y2) - 0.3}]
-        for {set x [expr {min($x1, $x2) + 0.3}]} {$x + 2.0 <= max($x1, $x2) - 0.3 + 1e-6} {set x [expr {$x + 6.0}]} {
+        for {set x [expr {min($x1, $x2) + 0.3}]} {$x + 2.0 <= max($x1, $x2) - 0.3 + 1e-6} {set x [expr {$x + 12.0}]} {
             rect $via $x $ya [expr {$x + 2.0}] $yb
         }
     }
@@ -236,13 +236,21 @@ lassign $edge(4) cell4_left cell4_right
 set side_y1 [expr {$cell_y + 3.0}]
 set side_y2 [expr {$gate_join_y - 2.0}]
 
-# between the cells, from the bottom edge to the gate line
-mesh $cell1_right 0 $cell2_left $mesh_top
-mesh $cell2_right 0 $cell3_left $mesh_top
-mesh $cell3_right 0 $cell4_left $mesh_top
+# between the cells, from the bottom edge to the gate line, 0.6 um short of the cells' edge straps
+# and joined to each along its height by a bridge without vias
+set strap_gap 0.6
+mesh [expr {$cell1_right + $strap_gap}] 0 [expr {$cell2_left - $strap_gap}] $mesh_top
+mesh [expr {$cell2_right + $strap_gap}] 0 [expr {$cell3_left - $strap_gap}] $mesh_top
+mesh [expr {$cell3_right + $strap_gap}] 0 [expr {$cell4_left - $strap_gap}] $mesh_top
+foreach n {1 2 3 4} leaf {ossel_cell_end ossel_cell_inner ossel_cell_inner ossel_cell_end} {
+    lassign $edge($n) left right
+    set strap_top [expr {$cell_y + [lindex [dict get $sizes $leaf] 1] - 0.3}]
+    bridge [expr {$left - $strap_gap}] [expr {$cell_y + 0.3}] $left $strap_top
+    bridge $right [expr {$cell_y + 0.3}] [expr {$right + $strap_gap}] $strap_top
+}
 # under the inner cells, below their drain bars, so that the end cells' return passes them
 foreach n {2 3} {
-    bridge [lindex $edge($n) 0] 0 [lindex $edge($n) 1] [expr {$bar_y - 2.0}]
+    bridge [expr {[lindex $edge($n) 0] - $strap_gap}] 0 [expr {[lindex $edge($n) 1] + $strap_gap}] [expr {$bar_y - 2.0}]
 }
 
 # left: above the input section and beside it to the RF and LO side, under no part of Cdcb
@@ -269,9 +277,9 @@ set ties_x1 [expr {$x1 - 8.0}]
 rect m1 $ties_x1 [expr {$vb_y - 1.8}] [expr {$gate_width - 1.0}] [expr {$gate_y + 1.5}]
 rect m2 $ties_x1 [expr {$vb_y - 1.8}] [expr {$gate_width - 1.0}] [expr {$gate_y + 1.5}]
 
-# the bias generator's return: Metal1 and Metal2 along the bottom edge under the IF filter
+# the bias generator's return: Metal2 alone along the bottom edge under the IF filter, since Metal1
+# beside it would add a loop to the extracted VSS network
 lassign [at xbias VSS] x1 y1 x2 y2
-rect m1 [expr {$if_x - 2.0}] 0.3 $x2 1.8
 rect m2 [expr {$if_x - 2.0}] 0.3 $x2 1.8
 rect m2 $x1 0 $x2 $y2
 
