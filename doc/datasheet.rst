@@ -129,10 +129,11 @@ Performance
    Conversion loss at 18 GHz against LO power from 0 to 8 dBm, code 1000; |lo_drive_run|.
 
 .. figure:: datasheet_compression.png
-   :alt: conversion loss at 18 GHz against RF input power, model and transistors
+   :alt: rise of the conversion loss at 18 GHz against RF input power, model and transistors
 
-   Compression at 18 GHz: the behavioural model's loss against RF power (lines) and the transistor
-   sweep it was fitted to (points), P1dB marked; model bench of |run|.
+   Compression at 18 GHz: the rise of the loss over its value at -30 dBm against RF power, the
+   behavioural model (lines) and the transistor sweep it was fitted to (points), with each P1dB
+   in the legend; model bench of |run|.
 
 Trim
 ----
@@ -158,8 +159,8 @@ Behavioural model
 
 ``model/ossel_mixer.va`` is a Verilog-A model of the whole mixer between 50 ohm ports, for OpenVAF
 and ngspice. Its loss is a fit of CL(frf, VB), made in the same sign-off run from transistor
-transients of the whole mixer at each corner, with a third-order term fitted to a transistor sweep
-of RF power at 18 GHz. Its pins, equations and parameters are in ``model/README.rst``. The model
+transients of the whole mixer at each corner, with a limiter of the Rapp form fitted to a
+transistor sweep of RF power at 18 GHz. Its pins, equations and parameters are in ``model/README.rst``. The model
 agreement row holds the model to the transistors at three biases the fit did not use (the best
 bias and two codes either side), and the compression row is the model's input P1dB.
 

@@ -141,8 +141,16 @@ Quadratic bias fit
 
 Cubic past its range
    Run from -30 to +10 dBm, the model's cubic folded back above about +4 dBm and its loss fell to
-   6 dB at +10 dBm. The model's compression curve is now run only over the transistor sweep's
-   range, -30 to +3 dBm, where the cubic was fitted.
+   6 dB at +10 dBm. The cubic has since been replaced by a limiter, which does not fold back.
+
+Cubic compression reached 1 dB too late
+   The cubic fitted to the transistor sweep at 1 to 3 dB of compression put the model's P1dB 0.96
+   to 1.34 dB above the transistors' (-3.37 against -4.49 dBm at tt in the clean-clone CI run of
+   57c133c). The transistors compress earlier and more gently than a cubic, and their own P1dB,
+   read linearly between sweep points 3 dB apart, was itself about 0.2 dB low. The model now
+   compresses through a limiter of the Rapp form with its smoothness fitted, and the sweep adds two
+   transistor points either side of the estimated P1dB, read between them (doc/model_note.rst,
+   Compression).
 
 LO power as a corner parameter
    ``signoff sim ... mix18 --at plo=...`` was refused: the mix18 deck reaches ``plo`` only through

@@ -9,8 +9,8 @@ picks, for each part, the code of least conversion loss at 18 GHz. The procedure
 Set-up
 ------
 
-- RF: an 18 GHz tone at -33 dBm available power (``TRIM_RF_DBM``), 30 dB below the specified
-  -3 dBm input compression point.
+- RF: an 18 GHz tone at -33 dBm available power (``TRIM_RF_DBM``), more than 28 dB below the
+  input 1 dB compression point (doc/datasheet.rst, Ports).
 - LO: 17 GHz at 4 dBm.
 - IF: into 50 ohm, read at 1 GHz by a power meter, or captured by a digitiser.
 - VDD at the level the part will run at, since VB follows the supply (doc/bias.rst, Figures).
