@@ -140,9 +140,9 @@ Figures
 -------
 
 Code voltages, steps, supply sensitivity and power come from ``signoff sim signoff/ossel_mixer.toml
-bias --corner tt,slow,fast --samples 0`` on the redrawn core with its leads (2026-12-23, the bias
-deck on Sparse, doc/failures.rst). Start-up comes from the startup bench of the clean-clone CI run
-of 57c133c (2026-12-23). Both run on the core extracted with wire resistance. The PMOS margin comes
+bias --corner tt,slow,fast --samples 0`` on the redrawn core with its leads, before its VSS strips
+were redrawn (2026-12-23, the bias deck on Sparse, doc/failures.rst). Start-up comes from the
+startup bench of the clean-clone CI run of 3216c20 (2026-12-24). Both run on the core extracted with wire resistance. The PMOS margin comes
 from ``signoff sim design/schematic.toml bias_margin --corner tt,slow,fast --samples 0
 --schematic`` (``make schematic-runs``, 2026-12-23), on the schematic of the present generator.
 
@@ -158,9 +158,9 @@ step_max_mv                       22.1      20.5      23.5
 range_mv                          312       292       327
 vb_supply_mv_per_v                96        112       82
 pmos_margin_mv (code 1111)        294       127       461
-settle_zero_us                    3.36      4.08      2.74
+settle_zero_us                    3.35      4.10      2.74
 settle_ramp_us                    0         0         0
-settle_us                         3.36      4.08      2.74
+settle_us                         3.35      4.10      2.74
 ================================  ========  ========  ========
 
 The settling is VB's own time constant into its 1 pF, Rfeed, Cbyp and the gates. The source

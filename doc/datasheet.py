@@ -5,6 +5,7 @@ import json
 import math
 import re
 import sys
+import textwrap
 import tomllib
 from dataclasses import dataclass
 from datetime import datetime, timezone
@@ -317,10 +318,12 @@ class Run:
     netlist: str
     date: str
     verdict: str = ""
+    commit: str = ""
 
     def caption(self):
         ending = f", ending in SIGNOFF {self.verdict}" if self.verdict else ""
-        return f"{self.command}, {self.netlist}, {self.date}{ending}"
+        tree = f" on commit {self.commit}" if self.commit else ""
+        return f"{self.command}{tree}, {self.netlist}, {self.date}{ending}"
 
 
 def _date(path):
@@ -358,7 +361,7 @@ def read_report(run_folder, config):
     return verdict, report.get("figures", {})
 
 
-def lo_drive_run(folder, corners):
+def lo_drive_run(folder, corners, commit=""):
     """The run of `make lo-drive`, from its folder's name (CONFIG.sim.BENCH) and its files."""
     folder = Path(folder)
     name, _, bench = folder.name.partition(".sim.")
@@ -368,7 +371,7 @@ def lo_drive_run(folder, corners):
     if not values.is_file():
         raise DatasheetError(f"{values} is missing: the LO drive run has not finished")
     netlist = netlist_of([folder / "spec" / bench / corner for corner in corners])
-    return Run(f"make lo-drive ({name})", netlist, _date(values))
+    return Run(f"make lo-drive ({name})", netlist, _date(values), commit=commit)
 
 
 # the bench figures behind each plot and table
@@ -540,7 +543,7 @@ def _pyplot():
 def _figure(title, run, panels=1):
     plt = _pyplot()
     fig, axes = plt.subplots(1, panels, figsize=PLOT_INCHES, dpi=PLOT_DPI)
-    fig.suptitle(f"{title}\n{run.caption()}", fontsize=9)
+    fig.suptitle(f"{title}\n" + textwrap.fill(run.caption(), 100), fontsize=9)
     for ax in np.atleast_1d(axes):
         ax.grid(True, color="0.85", linewidth=0.6)
         ax.tick_params(labelsize=8)
@@ -791,6 +794,7 @@ README_LINES = (
     ("Model against transistors at 18 GHz, at biases the fit did not use", _members("model_agreement")),
     ("DSB noise figure at 18 GHz, estimate from frozen LO phases", _members("noise_figure")),
     ("Input 1 dB compression, from the model", _members("compression")),
+    ("Model's input P1dB less the transistors', 18 GHz", _members("compression_model")),
     ("Peak voltage on any cell terminal pair, LO at 7 dBm", _members("device_voltage")),
     ("LO reflection at 5, 17 and 29 GHz", _members("lo_return_loss")),
     ("Conversion loss at the trimmed code", _members(**{f"trimmed_cl_{f}g": f"{f} GHz" for f in CONVERSION_GHZ})),
@@ -917,7 +921,7 @@ def trim_rst(trimmed, samples, run_folder):
     out = [GENERATED.format(source=Path(run_folder).name), ""]
     out += _list_table("Trimmed code of each corner, no mismatch (model bench of |run|)",
                        ["Corner", "Code", "VB at the code (V)", "Model loss at 18 GHz, trimmed (dB)",
-                        "At code 1000 (dB)"], first, [12, 10, 16, 22, 18])
+                        "Model loss at code 1000 (dB)"], first, [12, 10, 16, 22, 18])
     out.append("")
     out += _list_table("Trim of each mismatch sample (trim bench of |run|): loss above the best continuous bias",
                        ["Sample", "Code", "VB at the code (V)", "Best bias (V)", "Error after trim (dB)",
@@ -936,7 +940,7 @@ def _single_limit(config, names, side):
 
 
 def write_datasheet(run_folder, lo_folder, out_folder, config_path=CONFIG, pending_path=PENDING, *, readme_path,
-                    readme_lines=README_LINES):
+                    readme_lines=README_LINES, commit=""):
     """Read and check every input, then write the plots, the tables and the README's results; the paths written."""
     config = load_config(config_path)
     run_folder, lo_folder, out_folder = Path(run_folder), Path(lo_folder), Path(out_folder)
@@ -964,8 +968,8 @@ def write_datasheet(run_folder, lo_folder, out_folder, config_path=CONFIG, pendi
     if netlists - {"configured"}:
         netlist += f" ({', '.join(sorted(netlists))} netlists in values.csv)"
     run = Run(f"signoff run {config.path.parent.name}/{config.path.name}", netlist,
-              _date(run_folder / "report.json"), verdict)
-    lo_run = lo_drive_run(lo_folder, corners)
+              _date(run_folder / "report.json"), verdict, commit)
+    lo_run = lo_drive_run(lo_folder, corners, commit)
     lines = row_lines(config, values, open_rows, report_figures)
     cl_limit = _single_limit(config, [f"cl_{f}g" for f in CONVERSION_GHZ] + ["function"], "max")
     table = rows_table(config, lines, run)
@@ -999,9 +1003,11 @@ def main(argv=None):
                         help="folder of `signoff run signoff/ossel_mixer.toml` (default %(default)s)")
     parser.add_argument("lo_drive_folder", nargs="?", default=LO_DRIVE_FOLDER, type=Path,
                         help="folder of `make lo-drive` (default %(default)s)")
+    parser.add_argument("--commit", default="",
+                        help="the commit of the tree that both runs were made on, which the captions name")
     args = parser.parse_args(argv)
     try:
-        written = write_datasheet(args.run_folder, args.lo_drive_folder, DOC, readme_path=README)
+        written = write_datasheet(args.run_folder, args.lo_drive_folder, DOC, readme_path=README, commit=args.commit)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

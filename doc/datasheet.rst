@@ -29,7 +29,8 @@ Ports and pins
      - Notes
    * - RF
      - input
-     - 50 ohm, 6 to 30 GHz, up to -3 dBm
+     - 50 ohm, 6 to 30 GHz, up to -4.9 dBm, the transistors' input P1dB at 18 GHz at slow (model
+       bench of |run|)
      - DC blocked by Cdcb
    * - LO
      - input
@@ -101,8 +102,8 @@ Specification
 -------------
 
 The table lists every row of the specification: the locked rows of
-``signoff/ossel_mixer.limits.toml`` and the project's rows of ``signoff/ossel_mixer.toml``. Worst is
-the worst figure over the corners and mismatch samples that the row runs at (the largest for an
+``signoff/ossel_mixer.limits.toml`` and the project's rows of ``signoff/ossel_mixer.toml``. At tt is
+the figure at the typical corner without mismatch, and Worst is the worst figure over the corners and mismatch samples that the row runs at (the largest for an
 upper limit, the least for a lower limit, the one furthest out for a band), and Where names that
 corner or sample. A stretch row is printed and gates nothing. A row with no figure is either open
 (listed in ``signoff/pending``) or not run (the run had no bench for it).
@@ -191,6 +192,8 @@ After a whole ``signoff run signoff/ossel_mixer.toml`` (``make signoff``) and ``
     make datasheet
 
 runs ``python3 doc/datasheet.py build/signoff/ossel_mixer build/signoff/ossel_mixer_lo_drive.sim.lo_drive``,
-which rewrites the five plots, ``doc/datasheet_rows.rst`` and ``doc/datasheet_trim.rst``. It reads
+which rewrites the five plots, ``doc/datasheet_rows.rst``, ``doc/datasheet_trim.rst`` and the
+results table between the markers of README.md. Given ``--commit HASH``, the tree both runs were
+made on, the captions name it. It reads
 every input first and stops with a message, writing nothing, when a bench, corner, sample or figure
 is missing or a printed figure is not a number.

@@ -250,8 +250,8 @@ The fault gate_leads_long
 The planted fault gate_leads_long (tests/faults/gate_leads_long.patch) draws the gate line 80 um
 higher, so that the cells sit 114 to 121 um below their gate pins (gate leads of 0.097 to
 0.102 nH, with Cdcb and the termination joined 90 um above cells 1 and 4), and is aimed at
-rf_return_loss. The row does not catch it. In the clean-clone CI run of 57c133c the faulted core's
-worst RF reflection is -7.83, -7.28 and -8.34 dB at tt, slow and fast (30 GHz), within the -7 dB
+rf_return_loss. The row does not catch it. In the clean-clone CI run of 3216c20 the faulted core's
+worst RF reflection is -7.83, -7.29 and -8.34 dB at tt, slow and fast (30 GHz), within the -7 dB
 limit. Each lead is in series with its coil, so a lead 80 um longer only makes the gate coils 60 %
 larger, which lowers the line's cut-off without unmatching it below 27 GHz. The joins that the
 fault stretches to 90 um, from Cdcb and the termination down to cells 1 and 4, are wires inside the
@@ -380,7 +380,7 @@ Planted faults
 --------------
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy and builds with
-``make layout``. The outcome is that of the clean-clone CI run of 57c133c.
+``make layout``. The outcome is that of the clean-clone CI run of 3216c20.
 
 ===================  ======================================  ==============  ==========
 Fault                What the patch draws                    Aimed at        Outcome
@@ -420,26 +420,26 @@ frequency:
 ``make tolerances`` (``signoff sim design/tolerances.toml tolerances --corner slow --samples 0``)
 runs the match, pump and stress decks at every frequency they list, and point transients at codes
 0000, 1000 and 1111 at 6, 12 and 18 GHz and at +3 dBm, both at the tight setting and as the
-sign-off runs them. The figures below come from its run on the tree of commit b173a9e (2026-12-23,
+sign-off runs them. The figures below come from its run on the tree of commit 58bf54b (2026-12-24,
 the present core with its leads and wire resistance), at the worst frequency at slow:
 
 ========================  ==================  =========================  =====================  =====================
 Deck                      Sign-off setting    Figure                     Tight                  Sign-off
 ========================  ==================  =========================  =====================  =====================
-match                     3e-4, step scaled   s11_db (6 GHz)             -9.4115                -9.4121
-match                     3e-4, step scaled   iso_lo_rf_db (LO 23 GHz)   20.630                 20.618
-pump                      3e-4, 1 ps          lo_match_db (5 GHz)        -7.0238                -7.0238
-stress                    1e-4, step scaled   peak_v (V)                 1.16201                1.16201
-point transients, 6 GHz   3e-4, 2 ps          loss at 0000, 1000, 1111   10.734, 7.423, 14.208  10.734, 7.428, 14.212
-point transients, 12 GHz  3e-4, 1.5 ps        loss at 0000, 1000, 1111   10.759, 8.728, 13.700  10.766, 8.734, 13.703
-point transients, 18 GHz  3e-4, 1 ps          loss at 0000, 1000, 1111   10.550, 8.265, 12.476  10.534, 8.267, 12.479
+match                     3e-4, step scaled   s11_db (6 GHz)             -9.4125                -9.4130
+match                     3e-4, step scaled   iso_lo_rf_db (LO 23 GHz)   20.631                 20.619
+pump                      3e-4, 1 ps          lo_match_db (5 GHz)        -7.0233                -7.0232
+stress                    1e-4, step scaled   peak_v (V)                 1.16205                1.16205
+point transients, 6 GHz   3e-4, 2 ps          loss at 0000, 1000, 1111   10.732, 7.423, 14.211  10.733, 7.428, 14.215
+point transients, 12 GHz  3e-4, 1.5 ps        loss at 0000, 1000, 1111   10.758, 8.728, 13.702  10.765, 8.734, 13.705
+point transients, 18 GHz  3e-4, 1 ps          loss at 0000, 1000, 1111   10.548, 8.266, 12.479  10.532, 8.267, 12.481
 point transients, 18 GHz  3e-4, 1 ps          loss at +3 dBm, code 1000  11.950                 11.948
 ========================  ==================  =========================  =====================  =====================
 
 Every figure that a row holds stays within 0.016 dB of the tight setting (the point transient at
 code 0000, 18 GHz, where only reltol differs). Away from the worst frequencies the match figures
-move by up to 0.19 dB, from reltol alone, in figures that lie 3 dB or more inside their limits at
-every corner. Every planted fault reruns its row at these settings in each sign-off run. The point
+move by up to 0.19 dB (isolation at LO 29 GHz), from reltol alone, in figures that lie 3 dB or
+more inside their limits at every corner. Every planted fault reruns its row at these settings in each sign-off run. The point
 transients end at 6 ns from 18 GHz up and at 7 ns below it, and mix18 and conversion at 7 ns
 (doc/model_note.rst).
 
@@ -448,45 +448,56 @@ CPU time
 
 ngspice spends most of an RF transient evaluating the devices, and the flat extraction puts every
 finger in as a device, so the cost follows the finger count (doc/failures.rst, Bias generator
-fingers that set the CPU time). A 7 ns transient of mix18's deck at 18 GHz and tt on the present
-core, by hand and alone, takes 39.5 s of CPU: 22.8 s loading the devices and 13.9 s factoring, in
-21,336 Newton iterations over 7,048 time points. The same deck with every VSS piece of the
-extraction merged into one node takes 28.5 s (factoring 5.0 s). The VSS net keeps 211 nodes (127
-device terminals, 83 nodes of the strips that the extraction's reduction left, and one capacitor
-node) joined by 3,477 resistors, a block about a sixth dense that the factoring nearly fills. A
-run's CPU time depends on what runs beside it: eight such runs side by side take 49 to 58 s each.
+fingers that set the CPU time). The rest goes mostly to factoring, which the VSS network sets. The
+extraction keeps every device terminal on VSS as a node and joins them through what is left of the
+strips, so each cell's source terminals end up linked to each other and to the strip nodes beside
+the cell, a block that the factoring nearly fills. The strips stop 0.6 um short of each cell's edge
+straps and join them by bridges without vias, and their via columns stand every 12 um, which leaves
+2,364 VSS resistors on 187 nodes (5,562 resistors in the core). A 7 ns transient of mix18's deck at
+18 GHz and tt takes about 35 s of CPU by hand and alone, and callgrind counts 12.3 million
+instructions a Newton iteration against 13.6 million with the strips as first drawn (3,477 VSS
+resistors). On the core as first drawn, merging every VSS piece into one node by hand took the
+transient from 40.0 s to 29.5 s, while lumping only the strips that the core draws cut the factoring
+by a quarter: the rest of the dense block lies in the cells' own source straps.
+
+A run's CPU time depends on what runs beside it. Copies of the model bench's 6 ns point transient
+at 18 GHz and tt (from the CI run below) took 28.0 to 28.9 s two at a time, 26.3 to 28.9 s four at
+a time and 29.6 to 33.1 s eight at a time.
 
 Besides the tolerances above, mix18 and conversion run 7 ns and the point transients 6 ns from
-18 GHz up. The runs at each corner's trimmed code belong to the model bench, which trims on its own
-18 GHz fit and runs each frequency once. The noise bench runs its transient with KLU and its frozen
-points with Sparse (doc/failures.rst, The noise deck's transient under Sparse). A command bench
-starts an ngspice process whenever fewer are running on the machine than it has cores, and sets
-``minutes`` for a two-core machine.
+18 GHz up, the time the IF network takes to settle at the ends of the fitted bias axis. The runs at
+each corner's trimmed code belong to the model bench, which trims on its own 18 GHz fit and runs
+each frequency once. The trim bench fits each sample on three transients (doc/model_note.rst, Lean
+fits). The noise bench runs its transient with KLU and its frozen points with Sparse
+(doc/failures.rst, The noise deck's transient under Sparse). A command bench starts an ngspice
+process whenever fewer are running on the machine than it has cores, and sets ``minutes`` for a
+two-core machine.
 
 .ci/run prints the cores, the wall time, the CPU time of each configuration (its whole process
 tree) and each bench's share. A command bench prints its own CPU time with its children's, and a
 deck bench's runs are single ngspice threads, timed from their deck to their log. The clean-clone
-CI run of 57c133c (2026-12-23, 8 cores, nothing else running), in CPU-minutes:
+CI run of 3216c20 (2026-12-24, 8 cores, nothing else running), in CPU-minutes:
 
 ========================================================================  ====  ===========
 Configuration or bench                                                    Runs  CPU-minutes
 ========================================================================  ====  ===========
-whole CI run (tests, layout, model, every configuration)                        194.6
-ossel_mixer, in all                                                             190.0
-model                                                                     3     82.3
-trim                                                                      16    49.7
-conversion                                                                3     14.4
+whole CI run (tests, layout, model, every configuration)                        178.4
+ossel_mixer, in all                                                             172.4
+model                                                                     3     84.5
+trim                                                                      16    29.8
+conversion                                                                3     13.4
+match                                                                     3     9.5
+faults/gate_leads_long (match at three corners)                           3     8.1
+mix18                                                                     11    7.5
+stress                                                                    3     6.4
+pump                                                                      3     4.4
 noise                                                                     3     4.1
-match                                                                     3     9.9
-stress                                                                    3     5.8
-mix18                                                                     11    7.2
-pump                                                                      3     3.7
-faults/gate_leads_long (match at three corners)                           3     8.0
-ossel_core, in all (DRC, LVS, extraction, mix18 at three corners, fault)        2.5
+startup and the fault no_startup_injector                                 6     4.1
+ossel_core, in all (DRC, LVS, extraction, mix18 at three corners, fault)        3.0
 ========================================================================  ====  ===========
 
-The run took 1826 s of wall time. The model and trim benches take 132 of its 194.6 CPU-minutes,
-and the VSS network is the lever left (fewer VSS terminals, or a return that the extraction
-reduces to fewer nodes). On a 2-core machine the run would take about 100 minutes (194.6
-CPU-minutes over two cores, not run), within the 120-minute limit of a CI run and over the
-30-minute aim (signoff/pending, ci_wall_time).
+The run took 1731 s of wall time and 178.4 CPU-minutes, over the aim of 150. The model bench takes
+84.5 of them: at each corner 25 transients for the fit, six for the compression sweep, four checks
+and nine at the trimmed code, none of which repeats another run's figure. On a 2-core machine the
+run would take about 90 minutes (178.4 CPU-minutes over two cores, not run), within the 120-minute
+limit of a CI run and over the 30-minute aim (signoff/pending, ci_wall_time).

@@ -6,7 +6,8 @@ nodal calculation on the kit's model cards. A second reading of the plan added t
 S2). A second round read the first cut's netlists and waveforms (D1 to D3) and the plan for layout,
 model and trim (H1 to H4). M1 records a change of the plan's model fit made while building it. A
 third round read the drawn core as an RF layout and the plan for leads, returns and CPU time (L1
-to L21); the rows below hold the cases that the present core closes.
+to L21); the rows below hold the cases that the present core closes. A fifth round read the plan
+for the drawn coils, the whole macro, the compression knee and the CPU time (C1).
 The table keeps each failing case, its severity, the fix and the run that
 covers it. Figures of R1 to R14 come from the first cut on the schematic at the typical corner
 unless the run says otherwise. Figures of D1 to D3, H1 and S1 come from ``signoff run
@@ -42,8 +43,8 @@ full tables.
      - Lifdc across Cif returns the DC to VSS, Cifo AC-couples the IF port, trim centred with the
        LO on.
      - conversion bench prints ``d4_mean_*`` and ``if_dc_*``. At tt d4 sits at 24 to 33 mV and
-       the IF load carries no DC. The sweep of loss against code at 18 GHz with the LO on (design
-       note, ``make code-sweep``) puts the best code within two codes of 1000 at tt, slow and fast.
+       the IF load carries no DC. Trim with the LO on picks 0111, one code from 1000, at tt, slow
+       and fast (datasheet, Trim).
    * - R4
      - LO-to-RF coupling is the overlap plus a third of the channel capacitance, so isolation
        falls under 15 dB for 250 to 300 um of cells.
@@ -58,8 +59,8 @@ full tables.
      - Ladder current derived to track the spread of the best bias.
      - bias bench prints every code's VB, the smallest and largest step and the range at every
        corner. With the present generator the steps stay within 18.5 to 23.0 mV at the three
-       corners and the four crossings, and code 1000 lies within 6 mV of the best bias at each
-       corner (doc/bias.rst).
+       corners and the four crossings, and code 1000 lies within 8 mV of the best bias at each
+       corner (README, Drawn blocks).
    * - R6
      - The start-up bench can pass without a start-up circuit, or from a stuck generator.
      - serious
@@ -87,14 +88,15 @@ full tables.
      - 4 dBm cannot pump cells sized to the capacitance budget alone.
      - serious
      - Cells sized by LO drive and isolation as well, padding makes up the shunts.
-     - width sweep in the design note and the pump bench. The drains after the inner cells still
-       see little LO above 17 GHz (0.16 V at d4 at 17 GHz at tt); conversion loss meets its row
-       regardless, and the figures are kept in the design note.
+     - width sweep in the design note (Cell widths) and the pump bench. The drains after the inner
+       cells still see little LO above 17 GHz (0.16 V at d4 at 17 GHz at tt); conversion loss meets
+       its row regardless (doc/failures.rst, LO absorbed by the first cells).
    * - R10
      - A series resistance for Q = 10 at the LO puts LO-frequency loss on the IF.
      - minor
      - Parallel resistance for Q = 10 at the carried frequency, series for Q = 10 at 1 GHz.
-     - coil comparison in the design note: 8.26 dB against 8.67 dB at 30 GHz at tt.
+     - coil comparison in the design note (Coil model and line loss): 0.41 dB less loss at 30 GHz
+       at tt than the series model.
    * - R11
      - Kind models runs no DRC, LVS or extraction.
      - serious
@@ -158,28 +160,26 @@ full tables.
        about half a code off.
      - minor
      - The sensitivity is printed for the datasheet. No cascode was added.
-     - bias bench figure ``vb_supply_mv_per_v`` at code 1000: 95 mV/V at tt, 111 at slow, 82 at
-       fast on the extracted core with the present generator, so 0.1 V of supply moves VB by up to
-       about half a code. Printed, not improved (L5).
+     - bias bench figure ``vb_supply_mv_per_v`` at code 1000, at most 112 mV/V (slow) on the
+       extracted core with the present generator (doc/bias.rst, Figures), so 0.1 V of supply moves
+       VB by up to about half a code. Printed, not improved (L5).
    * - H1
-     - Cdcb's Metal5 bottom plates on the RF port add 27 to 31 fF outside g1's shunt and take the
+     - Cdcb's Metal5 bottom plates on the RF port add about 30 fF outside g1's shunt and take the
        worst S11 to about -7.4 dB.
      - serious
      - Every bottom plate on VSS or on a node whose shunt counts it: Cdcb's on G1 (with the end
        cell's gate padding cut and a matching pad at G4), the high-pass capacitors' on HPI and HPT,
        Cifo's on IFO.
      - match bench on the extracted core: worst S11 -8.91 dB at slow. Extracted capacitance of
-       every line node against its shunt in the design note (``make nodes``): every node within
-       its shunt. Met.
+       every line node against its shunt in the design note (Line nodes, ``make nodes``): every
+       node but the end drains D1 and D4 within its shunt (signoff/pending, line_nodes). Met for
+       G1.
    * - H2
      - A compression term fitted 30 dB below compression leaves the model's P1dB an assumption.
      - serious
      - An 18 GHz sweep of RF power on transistors at each corner, the cubic fitted to it.
-     - model bench: five transients from -30 to +3 dBm at each corner (the grid of ten in
-       doc/model_note.rst shows five hold the cubic within 4 %); transistor P1dB -4.51, -5.06 and
-       -4.05 dBm beside the model's -3.39, -3.72 and -3.09 dBm (tt, slow, fast), clean-clone CI run
-       of commit 1768e8f. The cubic reaches 1 dB later than the transistors. Built; the stretch row
-       compression is missed at every corner.
+     - model bench at every corner. The cubic reached 1 dB later than the transistors and was
+       replaced by a limiter (C1). The stretch row compression is missed at every corner.
    * - H3
      - No trimmed code at tt, and plain decks cannot take a code chosen at run time.
      - minor
@@ -204,8 +204,8 @@ full tables.
        This change of the plan was not put through an independent review; it is recorded here
        with its run.
      - model bench (row model_agreement), now at three unfitted biases (L14): 0.11, 0.11 and
-       0.11 dB at tt, slow and fast in the clean-clone CI run of commit 57c133c. The quadratic's
-       largest residual at 18 GHz stays printed (``fit_residual_18g_db``, 0.68 to 0.75 dB). Met.
+       0.11 dB at tt, slow and fast in the clean-clone CI run of commit 3216c20. The quadratic's
+       largest residual at 18 GHz stays printed (``fit_residual_18g_db``, 0.64 to 0.70 dB). Met.
    * - L1
      - The cells sat 109 to 117 um below their gate pins on 3 um TopMetal1 straps, about 0.1 nH in
        series with each gate shunt, which no bench saw; with 0.10 nH at each of G1 to G4 the whole
@@ -216,9 +216,9 @@ full tables.
        coil; every lead in build/layout/ossel_leads.spice (make layout, layout/leads.py), placed by
        ossel_mixer in every bench; the coils outside the core sized less the drawn leads (design
        note, RF leads). Extraction has no inductance: pending row lead_inductance (tool:).
-     - every row on the core with its leads in the clean-clone CI run of 57c133c (worst conversion
+     - every row on the core with its leads in the clean-clone CI run of 3216c20 (worst conversion
        loss 9.62 dB at 12 GHz, fast; flatness at most 1.30 dB; worst S11 -9.41 dB at slow). The planted fault gate_leads_long (cells 114 to 121 um below their gate pins) is not
-       caught: rf_return_loss holds at -7.28 dB (slow) on the faulted core, because each lead is in
+       caught: rf_return_loss holds at -7.29 dB (slow) on the faulted core, because each lead is in
        series with its coil, and the joins it stretches inside the core carry no inductance
        (design note, RF leads). Open: the fault stays in signoff/pending as a miss.
    * - L2
@@ -228,7 +228,7 @@ full tables.
      - The termination row draws Cbyp's five units beside Rterm, joined by an 8 um TopMetal1
        column; Rlt sits against HPterm's outer capacitor on a 3 um stub. Both are inside the core
        and listed as not modelled in the design note.
-     - match and pump benches on the redrawn core in the clean-clone CI run of 57c133c: worst RF
+     - match and pump benches on the redrawn core in the clean-clone CI run of 3216c20: worst RF
        return loss -9.41 dB at slow, LO return loss -7.02 dB at slow.
    * - L7
      - The G3 and G4 pins were 31 um apart and G1 to G3 46 and 52 um, while a 0.25 nH coil at
@@ -246,7 +246,7 @@ full tables.
      - One inductor a lead, each device at the end where it joins: Cdcb and the RF entry at cell 1,
        the termination at cell 4, the high-pass capacitors 2.7 um below cells 1 and 4.
      - the lead list written by the core's script and the netlist of ossel_mixer; layout DRC and
-       LVS of the core in the clean-clone CI run of 57c133c. Met.
+       LVS of the core in the clean-clone CI run of 3216c20. Met.
    * - L9
      - The command benches rewrite the mixer's includes, so a relative include of a build file
        breaks the model, trim and trimmed benches, and a stale lead file could pass unseen.
@@ -262,7 +262,7 @@ full tables.
      - minor
      - The stress bench keeps reltol 1e-4 and at least 34 points a LO period (1 ps at LO 29 GHz;
        the scaled step gives 60 at LO 11 GHz and 100 at LO 5 GHz), not the RF decks' reltol.
-     - stress bench, row device_voltage, in the clean-clone CI run of 57c133c: 1.16 V at slow
+     - stress bench, row device_voltage, in the clean-clone CI run of 3216c20: 1.16 V at slow
        against 1.32 V; ``make tolerances``: the peaks move by at most 0.6 mV against 1 ps. Met.
    * - L3
      - The cells' sources, Cbyp and Rlt returned through a 1.2 um Metal2 bus 150 to 250 um long to
@@ -272,9 +272,9 @@ full tables.
      - A VSS mesh of Metal1 to Metal4 plates under, between and over the cells, out to the ports,
        the terminations and the IF filter, with VSS pins beside RF, LO, HPI, Rlt and the IF filter;
        the cells' VSS straps are Metal1 to Metal4 columns.
-     - resistance bench, rows source1_path to source4_path and shared_return: 0.94, 0.50, 0.51 and
-       0.98 ohm, and 0.077 ohm shared with Cbyp (was 10.1 ohm for all four tied), in the
-       clean-clone CI run of commit 57c133c, on the strips of the redrawn core. Met.
+     - resistance bench, rows source1_path to source4_path and shared_return: 0.94, 0.50, 0.50 and
+       0.98 ohm, and 0.080 ohm shared with Cbyp (was 10.1 ohm for all four tied), in the
+       clean-clone CI run of commit 3216c20, on the strips of the redrawn core. Met.
    * - L12
      - With wire resistance extracted the 18 GHz loss was 11.99, 12.13 and 12.30 dB at tt, slow
        and fast, and cl_12g, cl_24g and cl_30g failed at tt; each drain had 11.4 to 12.6 ohm of
@@ -287,7 +287,7 @@ full tables.
        resistance).
      - every row on the "rc" extraction: conversion loss at most 9.62 dB (12 GHz, fast),
        flatness at most 1.30 dB; resistance rows drain2_path and drain3_path 0.80 ohm, gate1_path to gate4_path
-       0.56 to 1.06 ohm, in the clean-clone CI run of commit 57c133c. The end drains miss their
+       0.56 to 1.06 ohm, in the clean-clone CI run of commit 3216c20. The end drains miss their
        1 ohm row (L17).
    * - L13
      - The shared source resistance lifted the sources with the rectified and LO currents, and
@@ -295,7 +295,7 @@ full tables.
      - serious
      - The VSS mesh of L3.
      - match bench on the "rc" extraction at every corner: least isolation 20.4 dB at fast
-       (20.6 dB at tt), in the clean-clone CI run of commit 57c133c. Met.
+       (20.6 dB at tt), in the clean-clone CI run of commit 3216c20. Met.
    * - L17
      - The end drain (30.7 of 31.5 fF) needs about ten times the via area to reach 1 ohm, and a
        mesh under its bar or the D1 and D4 wires would spend the same margin.
@@ -303,7 +303,7 @@ full tables.
      - A stack and a micron of bar were measured first (0.53 and 0.17 fF at slow with resistance
        extracted); the mesh keeps 2 um clear of the D1 and D4 wires and out from under the drain
        bars. Five stacks were drawn on the end cell: 2.01 ohm fits only at 32.23 fF, and the drawn
-       stack gives 2.45 ohm in the cell at 31.30 fF, 2.59 ohm to the core's pin. The diffusion
+       stack gives 2.45 ohm in the cell at 31.30 fF, 2.56 ohm to the core's pin. The diffusion
        contacts alone take 0.71 ohm.
      - ``signoff run signoff/ossel_cell_end.toml`` (drain row 31.3 fF at slow) and rows
        drain1_path and drain4_path (2.56 ohm on the redrawn core, single 2 um leads), open in signoff/pending with their loss: at 1 ohm
@@ -317,7 +317,7 @@ full tables.
        is tested on a known ladder, both orders and garbled netlists (tests/test_wires.py). The
        planted fault drain_stack_narrow draws the inner cells' stack at its first width.
      - drain_stack_narrow fails drain2_path (5.56 ohm) in the clean-clone CI run of commit
-       57c133c. Met.
+       3216c20. Met.
    * - L4
      - signoff's ``[spice] options`` reach every simulation, so a tolerance loosened there would
        reach the start-up bench, whose fault is caught only by a 30 us leakage start at tt.
@@ -330,18 +330,18 @@ full tables.
        conversion, mix18, pump and noise keep 1 ps.
      - ``make tolerances`` at slow (design note, simulation tolerances), against reltol 1e-4 at
        1 ps: the worst row figure moves by at most 0.016 dB (the point transient at code 0000,
-       18 GHz), on the redrawn core with its leads.
+       18 GHz), on the core of commit 58bf54b.
        Every planted fault of the models configuration but gate_leads_long (L1), and the layout
-       fault of the core, caught in the clean-clone CI run of commit 57c133c. Met.
+       fault of the core, caught in the clean-clone CI run of commit 3216c20. Met.
    * - L5
      - Removing VB's supply slope would move VB(1000) less the best bias from +39 and -19 mV to
        about +54 and -34 mV, outside the 40 mV window.
      - serious
-     - The slope stays and is printed. The new bias generator centres code 1000 within 6 mV of the
-       best bias at every corner, which leaves the window 34 mV of margin.
-     - bias bench ``vb_supply_mv_per_v``: 95, 111 and 82 mV/V at tt, slow and fast; row
-       vb_code_1000 of ``signoff run signoff/ossel_bias.toml``: -5.6, +5.3 and +6.0 mV
-       (doc/bias.rst). Printed, not lowered.
+     - The slope stays and is printed. The new bias generator centres code 1000 within 8 mV of the
+       best bias at every corner, which leaves the window 32 mV of margin.
+     - bias bench ``vb_supply_mv_per_v`` (doc/bias.rst, Figures) and row vb_code_1000 of
+       ``signoff run signoff/ossel_bias.toml``: -4.1, +6.5 and +7.8 mV at tt, slow and fast in the
+       clean-clone CI run of 3216c20 (README, Drawn blocks). Printed, not lowered.
    * - L6
      - 350 of the core's 525 extracted devices were the bias generator's idle fingers, a model
        bench run took 34 CPU-minutes, and the whole CI 358 CPU-minutes on 8 cores, so it could not
@@ -368,7 +368,7 @@ full tables.
        points misses the others by up to 1.54 dB, corrected through three points by 0.75 dB, and a
        frequency's own cubic by 1.70 dB (``make fits``, doc/model_note.rst).
      - model bench, row model_agreement: 0.11, 0.11 and 0.11 dB at tt, slow and fast, each the
-       worst of three biases, in the clean-clone CI run of commit 57c133c (wire resistance
+       worst of three biases, in the clean-clone CI run of commit 3216c20 (wire resistance
        extracted, leads counted). Met.
    * - L14
      - A model card committed once would ease the specification's check and can hide a stale fit;
@@ -377,27 +377,39 @@ full tables.
      - No card is committed. The agreement row takes the worst of three unfitted biases: the
        fitted best bias and two codes either side of it.
      - model bench at tt, slow and fast, each fitting its own card; the error at 21 GHz, which the
-       fit does not use, is printed and gates nothing (0.07, 0.10 and 0.04 dB at tt, slow and fast).
+       fit does not use, is printed and gates nothing (0.07, 0.09 and 0.04 dB at tt, slow and fast).
    * - L15
      - One card per corner would trim every seed on the nominal loss curve, a test of the DC codes
        alone.
      - serious
-     - The trim bench keeps its own 18 GHz fit on each sample, five transients, since no leaner
-       fit holds the pick: through four of the five points the pick moves by one or two codes on
-       4 to 16 of the 16 samples, and the cubic that holds it best misses the bottom point by
-       0.47 to 0.90 dB (``make fits``, trimgrid).
-     - trim bench at slow and fast, eight samples each: trim error at most 0.016 dB (slow sample
-       4), error before trim at most 0.23 dB, in the clean-clone CI run of commit 57c133c (wire
+     - The trim bench keeps its own 18 GHz fit on each sample. Across the whole axis no fit
+       through fewer than five points holds the pick (``make fits``, trimgrid), so the fit is the
+       quadratic through three transients at codes 0100, 1000 and 1100, where the trim reads the
+       curve (doc/model_note.rst, Lean fits).
+     - trim bench at slow and fast, eight samples each: trim error at most 0.0187 dB (slow sample
+       7), error before trim at most 0.181 dB, in the clean-clone CI run of commit 3216c20 (wire
        resistance extracted, leads counted). Met.
    * - L16
      - CPU aims set before wire resistance and with an escape through a pending row could let a
        CI land on 8 cores that a 2-core session cannot land.
      - serious
-     - Firm aims: at most 100 CPU-minutes with capacitance-only extraction, 200 with wire
-       resistance and leads, measured on every core that changes. No pending row covers them.
-     - .ci/run's printed CPU-minutes with wire resistance and leads: 194.6 (1826 s on 8 cores) on
-       the clean-clone run of commit 57c133c, after the RF transients below LO 14 GHz took a largest
-       step scaled to the LO period and the noise transient moved to KLU (286.8 on df88217 with
-       other runs sharing the machine; 230.2 on 3936b81, before the leads; 106.4 with capacitance
-       only on 1768e8f). Met, by 5.4 CPU-minutes; the dense VSS resistor network still takes about
-       a third of a transient's time (design note, CPU time).
+     - Firm aim: at most 150 CPU-minutes for the whole CI with wire resistance and leads, measured
+       on every core that changes. No pending row covers it.
+     - .ci/run's printed CPU-minutes: 178.4 (1731 s on 8 cores) on the clean-clone run of commit
+       3216c20, with the trim bench's three-point fit and the redrawn VSS strips (194.6 on 57c133c
+       before them). Not met: the model bench takes 84.5, and the rest of the VSS network's density
+       lies in the cells (design note, CPU time).
+   * - C1
+     - The 0.3 dB compression row was no larger than the error of its own reference. Read linearly
+       between sweep points 3 dB apart, the transistors' P1dB came out 0.14 to 0.17 dB low
+       (-4.49 against -4.32 dBm at tt), and the cubic model reached 1 dB 0.96 to 1.34 dB after the
+       transistors.
+     - serious
+     - A limiter of the Rapp form with its smoothness fitted replaces the cubic. -30 dBm stays the
+       reference; after the coarse sweep two transistor points 0.4 dB either side of the estimated
+       P1dB bracket it and it is read between them. The project row compression_model holds the
+       model's P1dB within 0.3 dB of the transistors'. The reader is tested on a Rapp law with a
+       known P1dB, both orders, and a sweep that never compresses 1 dB (tests/test_model.py).
+     - model bench at tt, slow and fast: transistors -4.32, -4.88 and -3.88 dBm, model -4.30,
+       -4.87 and -3.85 dBm, at most 0.023 dB apart, in the clean-clone CI run of commit 3216c20.
+       Met. The stretch row compression stays missed (signoff/pending).

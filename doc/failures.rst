@@ -147,7 +147,7 @@ Cubic compression reached 1 dB too late
    The cubic fitted to the transistor sweep at 1 to 3 dB of compression put the model's P1dB 0.96
    to 1.34 dB above the transistors' (-3.37 against -4.49 dBm at tt in the clean-clone CI run of
    57c133c). The transistors compress earlier and more gently than a cubic, and their own P1dB,
-   read linearly between sweep points 3 dB apart, was itself about 0.2 dB low. The model now
+   read linearly between sweep points 3 dB apart, was itself 0.14 to 0.17 dB low. The model now
    compresses through a limiter of the Rapp form with its smoothness fitted, and the sweep adds two
    transistor points either side of the estimated P1dB, read between them (doc/model_note.rst,
    Compression).
@@ -289,3 +289,14 @@ The noise deck's transient under Sparse
    its rawfile and runs the frozen points with Sparse. At tt the noise figure read 8.3849 dB
    against 8.3857 dB before, in 68 s of CPU against 184 s
    (``signoff sim signoff/ossel_mixer.toml noise --corner tt``, before and after).
+
+VSS network that filled the factoring
+   The core's first VSS strips carried via columns every 6 um and met the cells' edge straps along
+   their whole height. The extraction kept 3,477 VSS resistors on 211 nodes, and a 7 ns transient of
+   the whole mixer spent about 14 of its 40 s of CPU factoring. Fewer via columns or cross bridges
+   alone saved nothing, or lifted cell 4's source path over its 1 ohm row (1.00 to 1.05 ohm with
+   vias or bridges only at the strips' ends, every 18 um or on Metal2 alone). The strips now stop
+   0.6 um short of the edge straps and join them by bridges without vias, with via columns every
+   12 um and the bias generator's return on Metal2 alone: 2,364 resistors on 187 nodes, 9 % fewer
+   instructions a Newton iteration, every resistance row within 0.003 ohm and the RF rows within
+   0.002 dB (mix18 and match at tt, before and after).

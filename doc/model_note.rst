@@ -4,8 +4,8 @@ Model note
 The behavioural model (model/ossel_mixer.va, described in model/README.rst) is fitted in every
 sign-off run by the model bench (bench/model.py), at each corner, from transistor transients of the
 whole mixer on the flat extraction of the core. No model card is committed. The figures in the
-tables below come from the clean-clone CI run of commit 57c133c (``bash .ci/run``,
-2026-12-23; the core extracted with wire resistance, its leads counted), read from
+tables below come from the clean-clone CI run of commit 3216c20 (``bash .ci/run``,
+2026-12-24; the core extracted with wire resistance, its leads counted), read from
 ``build/signoff/ossel_mixer/spec/model/CORNER/command.log``. The grids of the section on lean fits
 come from ``make fits`` on the earlier core extracted for capacitance only, and were not run again.
 
@@ -42,8 +42,8 @@ linearly in frequency. VB is held to the axis, so the quartic is never extrapola
    * - slow
      - 0.436 to 0.929
      - 13.11
-     - 9.94
-     - 8.23
+     - 9.93
+     - 8.22
      - 11.35
      - 17.82
    * - fast
@@ -52,10 +52,10 @@ linearly in frequency. VB is held to the axis, so the quartic is never extrapola
      - 10.79
      - 9.23
      - 12.09
-     - 18.44
+     - 18.45
 
 The loss rises faster above the best bias than below it. At slow it is 1.71 dB above the centre
-point's loss 123 mV below it and 3.12 dB above 123 mV above it, and 4.89 and 9.59 dB at 246 mV. The
+point's loss 123 mV below it and 3.12 dB above 123 mV above it, and 4.89 and 9.60 dB at 246 mV. The
 plan's first fit, a least-squares quadratic in VB, cannot follow that: at 18 GHz its largest
 residual is 0.64 to 0.70 dB (``fit_residual_18g_db``, printed for this record). The quartic goes
 through the points, so it has no residual there, and the checks below judge it between them.
@@ -209,56 +209,74 @@ ngspice at the same biases and the same tone measurement reads both.
      - 0.11
    * - fast
      - 0.457 / 0.500 / 0.544
-     - 9.56 / 9.25 / 9.37
+     - 9.56 / 9.24 / 9.37
      - 9.45 / 9.21 / 9.47
      - 0.11 / 0.04 / 0.10
      - 0.11
 
 One more pair at 21 GHz, a frequency that the fit never used, at the best bias, is printed
 (``cl21_error_db``). No row gates it: it shows how well the linear interpolation in frequency
-holds between two fit frequencies. It came to 0.06, 0.09 and 0.04 dB at tt, slow and fast.
+holds between two fit frequencies. It came to 0.07, 0.09 and 0.04 dB at tt, slow and fast.
 
 Compression
 -----------
 
-Five transistor transients at 18 GHz, code 1000 (the bias generator running), RF at -30, -6, -3,
-0 and +3 dBm. The cubic c3 is fitted to the rise of loss at the points compressed by 0.1 to 3 dB,
-and the model is then run from -30 to +3 dBm in 1 dB steps; beyond the fitted range the cubic folds
-back (its loss peaks near +6 dBm) and is not used.
+The model compresses the RF pin voltage through a limiter of the Rapp form (model/README.rst),
+whose saturation voltage and smoothness are fitted to a transistor sweep of RF power at 18 GHz at
+code 1000, with the bias generator running. The sweep's small-signal reference is -30 dBm, since a
+point 10 dB below P1dB is already compressed by 0.12 to 0.13 dB (the fitted model at tt, slow and
+fast). Four coarse points (-30, -6, -3 and 0 dBm) give a first fit, whose P1dB is the estimate; two
+more transistor points 0.4 dB either side of it must then bracket the 1 dB rise, and the
+transistors' P1dB is read linearly between them (``p1db_transistor_dbm``). A pair that does not
+bracket it is followed by a second pair about a new estimate, and a sweep that still has no bracket
+prints no P1dB, which leaves both compression rows without a value. The limiter is fitted to every
+point that has risen by at most 3 dB. The model then runs at each transistor power, on a 1 dB grid
+from -30 to +3 dBm and 0.1 dB either side of its own P1dB, and its P1dB (``p1db_in_dbm``) is read
+from those runs by the same reader.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Loss at -30 / 0 / +3 dBm, transistors (dB)
-     - c3 (1/V^2)
+     - Bracket (dBm)
      - P1dB, transistors (dBm)
      - P1dB, model (dBm)
+     - Difference (dB)
+     - vsat (V)
+     - Smoothness
    * - tt
-     - 8.71 / 10.91 / 12.17
-     - 3.14
-     - -4.49
-     - -3.37
+     - -4.72 / -3.92
+     - -4.32
+     - -4.30
+     - 0.020
+     - 0.342
+     - 0.958
    * - slow
-     - 8.27 / 10.65 / 11.95
-     - 3.37
-     - -5.03
-     - -3.69
+     - -5.29 / -4.49
+     - -4.88
+     - -4.87
+     - 0.015
+     - 0.332
+     - 0.932
    * - fast
-     - 9.27 / 11.32 / 12.54
-     - 2.94
-     - -4.02
-     - -3.06
+     - -4.26 / -3.46
+     - -3.88
+     - -3.85
+     - 0.023
+     - 0.354
+     - 0.972
 
-The transistors start to compress earlier and more gently than a cubic does: the fitted cubic
-meets the points at 1 to 3 dB of compression, but reaches 1 dB 0.96 to 1.34 dB of input power later
-than the transistors. The stretch row compression (model P1dB at least -3 dBm) is missed at every
-corner, and the transistors' own P1dB is lower still. Both stand in signoff/pending.
+The model's loss rise meets the transistor points within 0.01 dB at every corner up to 0 dBm, where
+the transistors have compressed by 2.1 to 2.4 dB. The project row compression_model holds the
+difference of the two P1dB to at most 0.3 dB. The stretch row compression (the model's P1dB at
+least -3 dBm) is missed at every corner, by 0.85 to 1.87 dB, and stands in signoff/pending. The
+reader is tested on a Rapp law with a known P1dB, on points given in either order and on a sweep
+that never compresses 1 dB (tests/test_model.py).
 
 Limits of the model
 -------------------
 
 It holds at 4 dBm of LO only (the LO is normalised linearly), has ideal 50 ohm ports (no
 reflection, no isolation), no noise and no memory, and its bias input is held to the fitted axis.
-The trim bench fits its own 18 GHz model in each run (five transients a mismatch sample), as the
+The trim bench fits its own 18 GHz model in each run (three transients a mismatch sample), as the
 benches share no results.
