@@ -219,17 +219,24 @@ def _sorted_sweep(pin_dbm, cl_db):
     return _sweep(p[order], cl[order])
 
 
+def _first_crossing(pin_dbm, cl_db):
+    """(powers, rises over the lowest power, index of the first point risen 1 dB), or None."""
+    p, cl = _sorted_sweep(pin_dbm, cl_db)
+    rise = cl - cl[0]
+    above = np.nonzero(rise >= _P1DB_RISE)[0]
+    # the index is at least 1, since the rise at the lowest power is 0
+    return (p, rise, int(above[0])) if above.size else None
+
+
 def p1db_straddle(pin_dbm, cl_db) -> Optional[Tuple[float, float]]:
     """The two sweep points on either side of the first 1 dB rise over the lowest power, or None.
 
     The points may come in any order; the lowest power is the small-signal reference.
     """
-    p, cl = _sorted_sweep(pin_dbm, cl_db)
-    rise = cl - cl[0]
-    above = np.nonzero(rise >= _P1DB_RISE)[0]
-    if above.size == 0:
+    crossing = _first_crossing(pin_dbm, cl_db)
+    if crossing is None:
         return None
-    k = int(above[0])
+    p, _, k = crossing
     return float(p[k - 1]), float(p[k])
 
 
@@ -239,13 +246,10 @@ def p1db_dbm(pin_dbm, cl_db) -> Optional[float]:
     Linear between the two sweep points that straddle it; None if the sweep never gets there.
     The points may come in any order.
     """
-    p, cl = _sorted_sweep(pin_dbm, cl_db)
-    rise = cl - cl[0]
-    above = np.nonzero(rise >= _P1DB_RISE)[0]
-    if above.size == 0:
+    crossing = _first_crossing(pin_dbm, cl_db)
+    if crossing is None:
         return None
-    k = int(above[0])
-    # k >= 1, since the rise at the lowest power is 0
+    p, rise, k = crossing
     w = (_P1DB_RISE - rise[k - 1]) / (rise[k] - rise[k - 1])
     return float(p[k - 1] + w * (p[k] - p[k - 1]))
 

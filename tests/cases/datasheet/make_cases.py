@@ -176,7 +176,7 @@ def main():
                     for x in ((f"sweep{k}_pin_dbm", p), (f"sweep{k}_cl_db", c))]
         if p1db(sweep_pin, sweep_cl) is not None:
             figures.append(("p1db_transistor_dbm", p1db(sweep_pin, sweep_cl)))
-        figures += [("c3_per_v2", 0.5), ("cl18_transistor_db", 8.4 + offset), ("cl18_model_db", 8.5 + offset),
+        figures += [("limiter_vsat_v", 0.34), ("limiter_smoothness", 0.96), ("cl18_transistor_db", 8.4 + offset), ("cl18_model_db", 8.5 + offset),
                     ("cl18_error_db", 0.1)]
         figures += [x for k, (p, c) in enumerate(zip(model_pin, model_cl))
                     for x in ((f"model_sweep{k}_pin_dbm", p), (f"model_sweep{k}_cl_db", c))]
