@@ -460,9 +460,11 @@ resistors). On the core as first drawn, merging every VSS piece into one node by
 transient from 40.0 s to 29.5 s, while lumping only the strips that the core draws cut the factoring
 by a quarter: the rest of the dense block lies in the cells' own source straps.
 
-A run's CPU time depends on what runs beside it. Copies of the model bench's 6 ns point transient
-at 18 GHz and tt (from the CI run below) took 28.0 to 28.9 s two at a time, 26.3 to 28.9 s four at
-a time and 29.6 to 33.1 s eight at a time.
+A run's CPU time depends on what runs beside it and on the host. Copies of the model bench's 6 ns
+point transient at 18 GHz and tt (from the CI run of 3216c20 below) took 28.0 to 28.9 s two at a
+time, 26.3 to 28.9 s four at a time and 29.6 to 33.1 s eight at a time, and later the same day, with
+nothing else of the project running, 40.0 s alone, 44.3 to 45.0 s two at a time and 37.3 to 43.6 s
+eight at a time.
 
 Besides the tolerances above, mix18 and conversion run 7 ns and the point transients 6 ns from
 18 GHz up, the time the IF network takes to settle at the ends of the fitted bias axis. The runs at
@@ -496,8 +498,11 @@ startup and the fault no_startup_injector                                 6     
 ossel_core, in all (DRC, LVS, extraction, mix18 at three corners, fault)        3.0
 ========================================================================  ====  ===========
 
-The run took 1731 s of wall time and 178.4 CPU-minutes, over the aim of 150. The model bench takes
-84.5 of them: at each corner 25 transients for the fit, six for the compression sweep, four checks
-and nine at the trimmed code, none of which repeats another run's figure. On a 2-core machine the
-run would take about 90 minutes (178.4 CPU-minutes over two cores, not run), within the 120-minute
-limit of a CI run and over the 30-minute aim (signoff/pending, ci_wall_time).
+The run took 1731 s of wall time and 178.4 CPU-minutes, over the aim of 150. A second clean-clone
+run, of a8076fc (the same benches, every row figure within 0.003 dB of the first), took 1535 s and
+154.5 CPU-minutes, its model bench 67.1 of them against 84.5 for the same runs, so the host moves the
+total by about 15 % between runs. The model bench takes the most: at each corner 25 transients for
+the fit, six for the compression sweep, four checks and nine at the trimmed code, none of which
+repeats another run's figure. On a 2-core machine a run would take 80 to 90 minutes (154.5 to
+178.4 CPU-minutes over two cores, not run), within the 120-minute limit of a CI run and over the
+30-minute aim (signoff/pending, ci_wall_time).

@@ -396,9 +396,10 @@ full tables.
      - Firm aim: at most 150 CPU-minutes for the whole CI with wire resistance and leads, measured
        on every core that changes. No pending row covers it.
      - .ci/run's printed CPU-minutes: 178.4 (1731 s on 8 cores) on the clean-clone run of commit
-       3216c20, with the trim bench's three-point fit and the redrawn VSS strips (194.6 on 57c133c
-       before them). Not met: the model bench takes 84.5, and the rest of the VSS network's density
-       lies in the cells (design note, CPU time).
+       3216c20 and 154.5 (1535 s) on that of a8076fc, the same benches, with the trim bench's
+       three-point fit and the redrawn VSS strips (194.6 on 57c133c before them). Not met: the
+       model bench takes 67 to 85, and the rest of the VSS network's density lies in the cells
+       (design note, CPU time).
    * - C1
      - The 0.3 dB compression row was no larger than the error of its own reference. Read linearly
        between sweep points 3 dB apart, the transistors' P1dB came out 0.14 to 0.17 dB low
