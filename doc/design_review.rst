@@ -73,9 +73,11 @@ full tables.
    * - R7
      - A trim row fitted only over the code range cannot see a range shortfall.
      - serious
-     - Fit 100 mV beyond both ends, no value near the fitted edge, 16 strictly rising codes.
-     - trim bench (row trim, slow and fast, eight samples each): worst error after trim 0.014 dB
-       (slow sample 7, clean-clone CI run of commit 1768e8f). The planted fault ladder_top_short
+     - Fit 100 mV beyond both ends, no value near the fitted edge, 16 strictly rising codes. The
+       trim bench now fits each sample over codes 0100 to 1100 (L15); a best bias within 10 mV of
+       either end still gives no value, so a shortfall fails the row.
+     - trim bench (row trim, slow and fast, eight samples each): worst error after trim 0.0187 dB
+       (slow sample 7, clean-clone CI run of commit 3216c20). The planted fault ladder_top_short
        shorts the top segment in the schematic and the layout; codes 1000 to 1111 then repeat 0000
        to 0111, and all 16 trim runs give no value. Met.
    * - R8

@@ -112,36 +112,17 @@ at 18 GHz, and its highest point 13.0 dB above the bottom against 9.3 dB), so ne
 shape nor a lower-order curve carries over. Each frequency keeps its own five points.
 
 *Power sweep.* ``signoff sim design/fits.toml sweep --corner tt,slow,fast --samples 0`` runs the
-18 GHz sweep at code 1000 at ten powers and fits the cubic and the transistor P1dB on all ten, on the
-eight of the first model bench (-30, -18, -12, -8, -5, -2, 0 and +3 dBm) and on the five that the
-bench now runs (-30, -6, -3, 0 and +3 dBm):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - c3, 10 / 8 / 5 powers (1/V^2)
-     - P1dB transistors, 10 / 8 / 5 (dBm)
-     - P1dB model, 10 / 8 / 5 (dBm)
-   * - tt
-     - 3.27 / 3.18 / 3.15
-     - -4.39 / -4.44 / -4.51
-     - -3.53 / -3.41 / -3.37
-   * - slow
-     - 3.54 / 3.44 / 3.40
-     - -4.91 / -4.92 / -5.06
-     - -3.88 / -3.75 / -3.70
-   * - fast
-     - 3.05 / 2.98 / 2.95
-     - -3.97 / -4.05 / -4.05
-     - -3.23 / -3.13 / -3.09
-
-The five powers give c3 within 4 % and both P1dB within 0.17 dB of all ten, about what the first
-eight gave (0.13 dB). The bench runs the five.
+18 GHz sweep at code 1000 at ten powers from -30 to +3 dBm and fits the limiter and reads the
+transistor P1dB on all ten, on eight and on five of them. It was last run with the cubic, on the
+capacitance-only core, and has not been run since the limiter and the bracketing points replaced it
+(Compression; doc/failures.rst, Cubic compression reached 1 dB too late).
 
 *Trim.* The trim reads each sample's curve only near its bottom, so the trim bench fits the
 quadratic through three transistor points at the voltages of codes 0100, 1000 and 1100 of that
-sample, and the model holds VB to that range. Across the whole axis no fit through fewer than five
+sample, and the model holds VB to that range. A best bias within 10 mV of either end gives no value,
+so a sample whose best bias lies more than about three codes from 1000, or beyond the code range,
+fails the trim row. The row's own description in the locked limits, a model fitted 100 mV beyond
+the code range, is that of the model bench's axis. Across the whole axis no fit through fewer than five
 points holds: ``signoff sim design/fits.toml trimgrid --corner slow,fast`` (the capacitance-only
 core) found that a cubic through four of the five axis points moves the pick on 4 to 16 of the 16
 samples, and the one that moves it least misses the bottom point by 0.47 to 0.90 dB. The three

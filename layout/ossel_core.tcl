@@ -237,7 +237,8 @@ set side_y1 [expr {$cell_y + 3.0}]
 set side_y2 [expr {$gate_join_y - 2.0}]
 
 # between the cells, from the bottom edge to the gate line, 0.6 um short of the cells' edge straps
-# and joined to each along its height by a bridge without vias
+# and joined to each along its height by a bridge too narrow for vias, so that the extraction keeps
+# no via node between a cell's source terminals and the strips
 set strap_gap 0.6
 mesh [expr {$cell1_right + $strap_gap}] 0 [expr {$cell2_left - $strap_gap}] $mesh_top
 mesh [expr {$cell2_right + $strap_gap}] 0 [expr {$cell3_left - $strap_gap}] $mesh_top
