@@ -498,11 +498,12 @@ startup and the fault no_startup_injector                                 6     
 ossel_core, in all (DRC, LVS, extraction, mix18 at three corners, fault)        3.0
 ========================================================================  ====  ===========
 
-The run took 1731 s of wall time and 178.4 CPU-minutes, over the aim of 150. Two more clean-clone
-runs of the same benches, every row figure within 0.003 dB of the first, took 1535 s and
-154.5 CPU-minutes (a8076fc, its model bench 67.1 of them against 84.5 for the same runs) and 1750 s
-and 180.5 CPU-minutes (d537838), so the host moves the total by about 15 % between runs. The model
+The run took 1731 s of wall time and 178.4 CPU-minutes, over the aim of 150. Three more clean-clone
+runs of the same benches, every row figure within 0.005 dB of the first, took 1535 s and
+154.5 CPU-minutes (a8076fc, its model bench 67.1 of them against 84.5 for the same runs), 1750 s
+and 180.5 CPU-minutes (d537838) and 1506 s and 147.0 CPU-minutes (08fc2b5), so the host moves the
+total by about 20 % between runs, and the aim is met in one run of four. The model
 bench takes the most: at each corner 25 transients for the fit, six for the compression sweep, four
 checks and nine at the trimmed code, none of which repeats another run's figure. On a 2-core machine
-a run would take 80 to 90 minutes (154.5 to 180.5 CPU-minutes over two cores, not run), within the
+a run would take 75 to 90 minutes (147.0 to 180.5 CPU-minutes over two cores, not run), within the
 120-minute limit of a CI run and over the 30-minute aim (signoff/pending, ci_wall_time).

@@ -201,8 +201,8 @@ each open item with its best figure and its reason. In short:
 - The stretch row compression is missed at every corner (doc/model_note.rst).
 - The planted fault gate_leads_long is not caught by rf_return_loss, which it is aimed at
   (doc/design_note.rst, RF leads).
-- CI takes 154.5 to 180.5 CPU-minutes on 8 cores against the aim of 150, and longer than the
-  30-minute aim (doc/design_note.rst, CPU time).
+- CI takes 147.0 to 180.5 CPU-minutes on 8 cores against the aim of 150 (met in one clean-clone run
+  of four), and longer than the 30-minute aim (doc/design_note.rst, CPU time).
 - Two items are listed with a reason starting 'tool:'. Magic extracts no inductance, so the lead
   file stands in for it, and signoff's report gives no CPU time of a bench, so .ci/cpu.py
   measures it.
