@@ -36,8 +36,10 @@ crossings: setup layout
 	  signoff sim design/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 || exit 1; \
 	done
 
-# layout: one Magic script a cell, run in build/layout so that the core finds the leaves' .mag
+# layout: one Magic script a cell, run in build/layout so that the core finds the leaves' .mag;
+# then the kit's space rules beside wide lines, which signoff's drc measures shielded (README, Tools)
 layout: setup $(LAYOUT_CELLS:%=build/layout/%.gds)
+	$(KLAYOUT_PYTHON) layout/wide_space.py $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 # the core's script also writes its lead list, which leads.py turns into the lead file that
 # ossel_mixer includes; it runs after extblock.py, the last writer of the GDS, so that the lead

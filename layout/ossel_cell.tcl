@@ -158,9 +158,12 @@ foreach s {-1 1} {
     rect m1 [expr {min($a, $b)}] -1.395 [expr {max($a, $b)}] -1.235
 }
 
-# gate strap over the gate contacts, up to topmetal1
+# gate strap over the gate contacts, up to topmetal1; metal2 and up start 0.25 um above the
+# source bar, since both are wider than 0.39 um and run side by side (M2.e and M3.e: 0.24 um)
 set yc 3.2
-column -$xs 1.045 $xs $yc 1 6
+set ygs [expr {0.835 + 0.25}]
+rect m1 -$xs 1.045 $xs $ygs
+column -$xs $ygs $xs $yc 1 6
 
 # gate padding beside the device, bottom plate to vss
 set gw [expr {[lindex $gate_pad 0] / 2.0 + 0.6}]
