@@ -121,20 +121,20 @@ the far plates of Cdcb and the high-pass capacitors follow their node, so that o
 loads count. The figure includes the devices, the padding and all the extracted wiring and plates.
 G4 also carries the termination branch (Rterm into Cbyp), about 4.6 fF at 18 GHz. With wire
 resistance extracted the followers drive those plates through the wires, so G1, D1 and D4 read
-wrongly there (105, 32 and 42 fF at tt). The table therefore gives the core extracted for
+wrongly there (117, 35 and 44 fF at tt). The table therefore gives the core extracted for
 capacitance only (design/nodes_capacitance.toml) and, for the nodes without a series capacitor, the
-sign-off's extraction as well (design/nodes.toml), both run on the present core on 2026-12-23.
+sign-off's extraction as well (design/nodes.toml), both run on commit 6b97379.
 In fF:
 
 ======  =====  =====  =====  =====  =====================================
 Node    Shunt  tt     slow   fast   With wire resistance, tt, slow, fast
 ======  =====  =====  =====  =====  =====================================
-G1      138    129.3  131.0  127.6
-G2, G3  210    192.0  192.5  191.3  191.9, 192.5, 191.2
-G4      138    130.7  133.5  128.3
-D1      35     35.9   35.6   36.3
+G1      138    128.6  130.3  126.9
+G2, G3  210    190.3  190.8  189.5  190.2, 190.7, 189.5
+G4      138    130.0  132.8  127.6
+D1      35     35.9   35.6   36.2
 D4      35     36.6   36.3   37.0
-D2, D3  143    131.6  134.8  128.5  128.8, 133.3, 124.3
+D2, D3  143    131.6  134.8  128.5  128.8, 133.3, 124.2
 ======  =====  =====  =====  =====  =====================================
 
 Every gate node and the inner drains are within their shunts. The end drains stand over theirs,
@@ -276,7 +276,9 @@ with two rows of via1 along it, and from the bar's middle one stack rises: a Met
 2.1 um tall with TopMetal1 and TopMetal2 over it, 4.5 and 4.0 um wide on the end cell and the whole
 bar (19.64 um) on the inner cell. The source bar is Metal2 and Metal3, the source Metal1 is widened
 over the gates for two columns of via1, and it runs on from the last sources over the dummies into
-the straps. The gate strap is 2.15 um tall, for two rows of TopVia1. Each VSS edge strap is a Metal1
+the straps. The gate strap is 2.15 um tall, for two rows of TopVia1; its Metal1 covers the gate
+contacts, and its Metal2 and up start 0.25 um above the source bar, since both are wider than
+0.39 um and run side by side (0.24 um, M2.e and M3.e). Each VSS edge strap is a Metal1
 to Metal4 column 2 um wide over the full height. The layout is read back from GDS before
 extraction, where via cuts 0.22 um apart become one via region with one node, so every via array is
 drawn as columns of cuts that stand further apart. The extraction then sees the vias spread along

@@ -300,3 +300,13 @@ VSS network that filled the factoring
    12 um and the bias generator's return on Metal2 alone: 2,364 resistors on 187 nodes, 9 % fewer
    instructions a Newton iteration, every resistance row within 0.003 ohm and the RF rows within
    0.002 dB (mix18 and match at tt, before and after).
+
+Gate strap beside the source bar
+   The cells' gate strap rose from Metal1 to TopMetal1 over one box from the gate contacts up,
+   which put its Metal2 and Metal3 0.21 um above the source bar, both lines wider than 0.39 um and
+   side by side over 8 um or more, against 0.24 um (M2.e and M3.e, in both cells and so four times
+   in the core). signoff's drc passed it: the kit's deck measures these rules with shielding, and
+   the wide part's own edges hide the space (README, Tools). The strap's Metal2 and up now start
+   0.25 um above the bar, layout/wide_space.py checks those rules without shielding on every drawn
+   block, and the gate nodes read 0.7 fF (end cell) and 1.7 fF (inner cell) lower at slow
+   (``signoff run`` of both cell configurations, before and after).

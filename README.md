@@ -105,7 +105,8 @@ its figures in doc/bias.rst, and the CPU time of the run in doc/design_note.rst 
 
 Each drawn block has its own configuration of kind analog in signoff/, which runs the kit's DRC,
 LVS against its schematic, extraction and one or more rows on that block alone, at tt, slow and
-fast. Every block and the core are DRC clean and match their schematics. Figures from
+fast. Every block and the core are DRC clean, in the kit's deck and in the check of the space
+rules beside wide lines (Tools), and match their schematics. Figures from
 `signoff run signoff/BLOCK.toml` in the same clean-clone CI run, extracted:
 
 | Block | Row | Limit | tt | slow | fast |
@@ -170,7 +171,7 @@ fits`.
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block; ossel_core and ossel_mixer are the levels above the leaves |
-| layout/ | one Magic script a block and the core, their shared drawing helpers (common.tcl), the EXTBlock step for rppd, the layout picture |
+| layout/ | one Magic script a block and the core, their shared drawing helpers (common.tcl), the EXTBlock step for rppd, the check of the space rules beside wide lines, the layout picture |
 | bench/ | ngspice testbenches, measure.py, which reads their rawfiles, and the command benches model.py, trim.py, noise.py and resistance.py with their runner (mixer_runs.py) |
 | ossel/ | rawfile reader, tone measurement over whole periods, worst and best picks, the production trim procedure (trim.py), the model's fits and card (model.py), the extracted netlist's resistor network (wires.py) |
 | model/ | the Verilog-A behavioural model for OpenVAF and its description |
@@ -183,7 +184,14 @@ fits`.
 The project needs ngspice (45 is used), Magic (8.3), OpenVAF (for the model), the IHP SG13G2 kit
 and `signoff`, the sign-off command that judges every row of the specification over the corners
 and mismatch, and the DRC, LVS and extraction of every drawn block. Only a last line of `SIGNOFF PASS` from `signoff run signoff/ossel_mixer.toml` means signed
-off. While open items remain it ends in `SIGNOFF OPEN`, which lists what is still missing. Python 3
+off. While open items remain it ends in `SIGNOFF OPEN`, which lists what is still missing.
+signoff's drc runs the kit's KLayout deck, whose space rules beside a wide line (M1.e, M1.f, M2.e
+to M5.e, M2.f to M5.f, TM2.bR) measure with shielding: the wide part is cut from the metal itself,
+its edges lie on the metal's own, and they hide every space behind them, so the deck passes a
+0.21 um space between two wide Metal2 lines. layout/wide_space.py checks those rules without
+shielding, with the kit's values, on every drawn block and the core, and `make layout` fails on
+any space it finds (tests/test_wide_space.py tests it on known shapes and on the cells drawn with
+their gate strap put back beside the source bar). Python 3
 with numpy, scipy and pytest runs the measurement code and its tests, and KLayout's Python module
 (klayout) adds the rppd blocking layer to Magic's GDS and draws the layout picture, and matplotlib
 draws the datasheet's plots.
