@@ -455,8 +455,8 @@ extraction keeps every device terminal on VSS as a node and joins them through w
 strips, so each cell's source terminals end up linked to each other and to the strip nodes beside
 the cell, a block that the factoring nearly fills. The strips stop 0.6 um short of each cell's edge
 straps and join them by bridges without vias, and their via columns stand every 12 um, which leaves
-2,364 VSS resistors on 187 nodes (5,562 resistors in the core). A 7 ns transient of mix18's deck at
-18 GHz and tt takes about 35 s of CPU by hand and alone, and callgrind counts 12.3 million
+2,364 VSS resistors on 187 nodes (5,556 resistors in the core). A 7 ns transient of mix18's deck at
+18 GHz and tt took about 35 s of CPU by hand and alone on 2026-12-24, and callgrind counts 12.3 million
 instructions a Newton iteration against 13.6 million with the strips as first drawn (3,477 VSS
 resistors). On the core as first drawn, merging every VSS piece into one node by hand took the
 transient from 40.0 s to 29.5 s, while lumping only the strips that the core draws cut the factoring
@@ -504,8 +504,13 @@ The run took 1731 s of wall time and 178.4 CPU-minutes, over the aim of 150. Thr
 runs of the same benches, every row figure within 0.005 dB of the first, took 1535 s and
 154.5 CPU-minutes (a8076fc, its model bench 67.1 of them against 84.5 for the same runs), 1750 s
 and 180.5 CPU-minutes (d537838) and 1506 s and 147.0 CPU-minutes (08fc2b5), so the host moves the
-total by about 20 % between runs, and the aim is met in one run of four. The model
+total by about 20 % between runs. A fifth, of 83bbd64 (the cells' gate strap redrawn, six fewer
+resistors in the core), took 3682 s and 374.0 CPU-minutes (model 170.9, trim 67.9, conversion 30.4)
+on a host running about 2.3 times slower: the 7 ns mix18 transient above took 83.6 s of CPU alone
+on that commit's netlist and 78.9 s on 55dc240's in the same hour (90.8 and 102.0 s two at a time).
+The aim is met in one run of five. The model
 bench takes the most: at each corner 25 transients for the fit, six for the compression sweep, four
 checks and nine at the trimmed code, none of which repeats another run's figure. On a 2-core machine
 a run would take 75 to 90 minutes (147.0 to 180.5 CPU-minutes over two cores, not run), within the
-120-minute limit of a CI run and over the 30-minute aim (signoff/pending, ci_wall_time).
+120-minute limit of a CI run, and about 190 minutes at the fifth run's host speed, over it; either is
+over the 30-minute aim (signoff/pending, ci_wall_time).

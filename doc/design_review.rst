@@ -399,7 +399,8 @@ full tables.
        on every core that changes. No pending row covers it.
      - .ci/run's printed CPU-minutes: 178.4 (1731 s on 8 cores) on the clean-clone run of commit
        3216c20, 154.5 (1535 s) on that of a8076fc, 180.5 (1750 s) on that of d537838 and 147.0
-       (1506 s) on that of 08fc2b5, the same benches, with the trim bench's
+       (1506 s) on that of 08fc2b5, the same benches, and 374.0 (3682 s) on that of 83bbd64 on a
+       host about 2.3 times slower (design note, CPU time), with the trim bench's
        three-point fit and the redrawn VSS strips (194.6 on 57c133c before them). Not met reliably: the
        model bench takes 67 to 85, and the rest of the VSS network's density lies in the cells
        (design note, CPU time).
