@@ -56,6 +56,10 @@ build/layout/ossel_core.gds: layout/ossel_core.tcl layout/extblock.py layout/lea
 	@test -f $(LEAD_LIST) || { rm -f $@; echo "layout: ossel_core wrote no lead list $(LEAD_LIST), see build/layout/ossel_core.log" >&2; exit 1; }
 	$(PYTHON) layout/leads.py $(LEAD_LIST) $(LEAD_FILE) || { rm -f $@; exit 1; }
 
+# both cells draw from ossel_cell.tcl, and every script from common.tcl
+build/layout/ossel_cell_end.gds build/layout/ossel_cell_inner.gds: layout/ossel_cell.tcl
+$(LAYOUT_CELLS:%=build/layout/%.gds): layout/common.tcl
+
 build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p build/layout
 	@rm -f $@ build/layout/$*.mag
