@@ -8,7 +8,8 @@ RULE_FILE = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_defaul
 IND = (27, 0)
 
 # the kit's space rules beside a wide line: name, metal layer, key of its values in the rule file
-# (space, width that makes a line wide, parallel run); TM2.bR leaves coils out, as the kit's deck does
+# (space, width that makes a line wide, parallel run); TM2.bR takes no wide line inside a coil's
+# IND marker, as the kit's deck does
 RULES = [("M1.e", (8, 0), "M1_e"), ("M1.f", (8, 0), "M1_f")]
 for number, layer in ((2, (10, 0)), (3, (30, 0)), (4, (50, 0)), (5, (67, 0))):
     RULES += [(f"M{number}.e", layer, "Mn_e"), (f"M{number}.f", layer, "Mn_f")]
@@ -24,16 +25,18 @@ def rule_values(pdk_root):
 def violations(layout, cell, layer, space, width, run, exclude=None):
     """Edge pairs closer than space where one side is a line wider than width, over a run of
     more than run (um), measured with no shielding: the wide part is cut from the metal itself,
-    so its edges lie on the metal's own edges, and a shielded check hides every pair behind them."""
+    so its edges lie on the metal's own edges, and a shielded check hides every pair behind them.
+    Metal under exclude is left out of the wide part only, and still counts as a neighbour."""
     index = layout.find_layer(*layer)
     if index is None:
         return db.EdgePairs()
     metal = db.Region(cell.begin_shapes_rec(index))
     metal.merge()
+    lines = metal
     if exclude is not None and layout.find_layer(*exclude) is not None:
-        metal -= db.Region(cell.begin_shapes_rec(layout.find_layer(*exclude)))
+        lines = metal - db.Region(cell.begin_shapes_rec(layout.find_layer(*exclude)))
     half = int(round(width / 2 / layout.dbu))
-    wide = metal.sized(-half).sized(half)
+    wide = lines.sized(-half).sized(half)
     return metal.separation_check(wide, int(round(space / layout.dbu)), False, db.Metrics.Euclidian,
                                   None, int(round((run + 0.001) / layout.dbu)), None, False)
 

@@ -1,5 +1,6 @@
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -64,6 +65,20 @@ def test_coils_left_out_of_tm2_br():
     lines = [(TM2, 0, 0, 6, 60), (TM2, 9, 0, 15, 60)]
     assert count(lines, TM2, "TM2_bR", IND) == 2
     assert count(lines + [(IND, -1, -1, 16, 61)], TM2, "TM2_bR", IND) == 0
+    # a coil's turn beside a wide line outside the coil: the kit takes only the wide line's side
+    assert count(lines + [(IND, 8, -1, 16, 61)], TM2, "TM2_bR", IND) == 1
+
+
+def test_layers_are_the_kits():
+    """Each rule's metal and the coil marker as the kit's deck defines them (layers_def.drc)."""
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    text = (pathlib.Path(pdk_root) / "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/layers_def.drc").read_text()
+    defined = {name: (int(layer), int(datatype))
+               for name, layer, datatype in re.findall(r"^(\w+)_drw = get_polygons\((\d+), (\d+)\)", text, re.M)}
+    names = {"M1": "metal1", "M2": "metal2", "M3": "metal3", "M4": "metal4", "M5": "metal5", "TM2": "topmetal2"}
+    for rule, layer, _ in wide_space.RULES:
+        assert defined[names[rule.split(".")[0]]] == layer, rule
+    assert defined["ind"] == wide_space.IND
 
 
 def write_case(tmp_path, boxes):
